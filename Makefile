@@ -1,0 +1,54 @@
+# erdkeep: make targets. Every simulation goes through `signoff` (the project's sign-off command);
+# only its last line SIGNOFF PASS is signed off.
+CONFIG  := signoff/erdkeep.toml
+BENCH   ?= function
+CORNER  ?= tt
+PYTHON  ?= python3
+
+# benches and corners that exist, read from the configuration and the locked limits
+BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
+CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
+
+.PHONY: all function bench sim sweep benches array wires signoff test pytest pending clean
+
+all: test
+
+## the main job: the function bench (checkerboard and inverse, 512 bits) at the typical corner
+function:
+	signoff sim $(CONFIG) function --corner tt
+
+## one bench at one corner: make bench BENCH=read_access CORNER=ss
+bench sim:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; there are: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; there are: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+## the sizing technique: drawn W/L sweep of nfet_01v8 and pfet_01v8 -> docs/sweep.md, docs/plots/wl_sweep.png
+sweep:
+	$(PYTHON) tools/wl_sweep.py benches/wl_sweep.sp
+	$(PYTHON) tools/sweep_table.py --config $(CONFIG)
+
+## generated sources (each says so in its first lines)
+benches:
+	$(PYTHON) tools/gen_benches.py
+array:
+	$(PYTHON) tools/gen_array.py cells/array.spice
+wires:
+	$(PYTHON) tools/gen_wires.py cells/wires.spice
+
+## the whole sign-off, every configuration in signoff/
+signoff:
+	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do echo "== signoff run $$c"; signoff run $$c; done
+
+## product code tests (measurements and tools the project writes)
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+## everything CI runs: the tests, then the whole sign-off
+test: pytest signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* erdkeep column slice: one bit of the word, at the pitch of two bitcell columns (c = a0).
+* Precharge and equalise, a 2:1 read mux of PMOS that also isolates the sense amplifier, a 2:1
+* write mux of NMOS with its write driver, a cross-coupled latch sense amplifier, the data-in
+* capture flop, the q register and the Q driver, with the q clamp.
+* Everything but the clamp is on the gated rail vddp; every PMOS n-well is on vdd. The nets that
+* must stay high in sleep (pch_b, rsel0_b, rsel1_b) are driven from vdd in the control block, so
+* no PMOS here has its gate on a vddp-driven net that sleep leaves floating.
+* Kit standard cells serve as the flops and the Q driver (VPWR on vddp, VPB on vdd).
+.subckt colslice bl0 blb0 bl1 blb1 d q cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss
+* --- precharge and equalise (pch_b low): restore ~40 fF bitlines within 1.5 ns of clk fall at ss
+Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xp1a bl1 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xp1b blb1 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xe1 bl1 pch_b blb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* --- read mux (rsel<c>_b low selects column c; it rises with sae and isolates the latch). PMOS
+* pass the split near vddp with no threshold loss.
+Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* --- sense amplifier: latch pair at L 0.3 for matching (offset ~1/sqrt(WL)); a wide foot so
+* it resolves a 100 mV split in ~0.2 ns at tt. Its nodes precharge and equalise with the bitlines.
+Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsp2 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output inverters, one on each latch node so both carry the same load; dout = stored bit
+Xon1 sa_o sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xop1 sa_o sa vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xon2 dout sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xop2 dout sab vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* --- q register: takes dout at the rising edge of qclk (reads only), reset while not ready;
+* Q driver into the pin; clamp (on vdd's slp) holds q at vss while not ready.
+xqr qclk dout ready vss vss vdd vddp qr sky130_fd_sc_hd__dfrtp_1
+xqd qr vss vss vdd vddp q sky130_fd_sc_hd__buf_4
+Xqc q slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* --- data in: capture flop at the rising clock edge; write driver (wd = d, wdb = not d)
+xdr cclk d ready vss vss vdd vddp dq sky130_fd_sc_hd__dfrtp_1
+Xwn1 dqb dq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xwp1 dqb dq vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* drivers: pull a ~40 fF bitline to 0 through the mux in ~0.5 ns at ss
+Xwn2 wd dqb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwp2 wd dqb vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwn3 wdb dq vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwp3 wdb dq vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- write mux (wsel<c> high in a write to column c; held at vss in sleep by the control block)
+Xw0a bl0 wsel0 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw0b blb0 wsel0 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw1a bl1 wsel1 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw1b blb1 wsel1 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends colslice

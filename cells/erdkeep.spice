@@ -1,0 +1,52 @@
+* erdkeep: 256-bit (32 words x 8 bits) low-leakage 6T SRAM macro, SKY130, 1.62-1.98 V, -40..85 C.
+* The array, the replica column, the wake block and the header sit on vdd; the periphery (decoder,
+* control, column slices) on the gated rail vddp behind the header, which sleep opens.
+* Pins: clk (rising edge starts an access), ce, we (1 write, 0 read), a0..a4 (a4..a1 row, a0 the
+* column of each pair), d0..d7, q0..q7 (valid tacc after the rising edge of a read, held
+* otherwise, 0 in sleep), sleep (1: periphery off, data held; changes only while clk is low).
+* Bit b of word w = 2r + a0 is in row r, column 2b + a0.
+.include bitcell.spice
+.include array.spice
+.include replica.spice
+.include decoder.spice
+.include colslice.spice
+.include control.spice
+.include wake.spice
+.include header.spice
+.include wires.spice
+.subckt erdkeep clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 sleep
++ vdd vss
+* always on
+xwake vdd vss clk sleep ready slp hdr_off wake
+xhdr vdd vddp hdr_off vss header
+xarr bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6
++ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss array
+xrep rwl rbl rblb rbl_det pch_b vdd vddp vss replica
+* periphery on vddp
+xctl clk ce we a0 a1 a2 a3 a4 cclk a1q a2q a3q a4q wl_en pch_b rsel0_b rsel1_b wsel0 wsel1 sae
++ qclk rwl rbl_det ready slp vdd vddp vss control
+xdec a1q a2q a3q a4q wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl slp vdd vddp vss decoder
+xcs0 bl0 blb0 bl1 blb1 d0 q0 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs1 bl2 blb2 bl3 blb3 d1 q1 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs2 bl4 blb4 bl5 blb5 d2 q2 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs3 bl6 blb6 bl7 blb7 d3 q3 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs4 bl8 blb8 bl9 blb9 d4 q4 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs5 bl10 blb10 bl11 blb11 d5 q5 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs6 bl12 blb12 bl13 blb13 d6 q6 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+xcs7 bl14 blb14 bl15 blb15 d7 q7 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
++ vdd vddp vss colslice
+* estimated wire loads (schematic only)
+xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3
++ blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6
++ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rbl rblb rwl pch_b rsel0_b rsel1_b wsel0 wsel1 sae
++ qclk cclk wl_en vss wires
+.ends erdkeep

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Pin stimulus for erdkeep's transient benches, and the decks that carry it.
+
+A program is a list of cycles; each cycle is a dict with the pins' values for that access
+(ce, we, a = word address 0..31, d = data byte, sleep). Inputs for cycle k change at the clock
+fall before its rising edge (setup and hold of half a period), as the BIST launches them; sleep
+changes only while clk is low. Every pin is a PWL source with 100 ps edges on the bench supply,
+through a kit buffer (sky130_fd_sc_hd__buf_2) into the macro's pin.
+
+Timing: clk rises at T_FIRST + k * PERIOD for k = -N_WAKE .. (cycles before the first access
+are the wake: sleep falls at T_SLEEP_FALL, ready rises at the second clk fall after it).
+"""
+
+PERIOD = 20e-9          # 50 MHz
+EDGE = 100e-12          # 100 ps pin edges
+N_WAKE = 2              # clk rises before the first access, during the wake
+T_SLEEP_FALL = 5e-9
+T_FIRST = 10e-9 + N_WAKE * PERIOD   # first access edge
+PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
+
+
+def rise(k):
+    """Time of the rising clock edge of access k (k may be negative: the wake cycles)."""
+    return T_FIRST + k * PERIOD
+
+
+def word_bits(cycle):
+    a, d = cycle.get("a", 0), cycle.get("d", 0)
+    bits = {"ce": cycle.get("ce", 0), "we": cycle.get("we", 0), "sleep": cycle.get("sleep", 0)}
+    bits |= {f"a{i}": (a >> i) & 1 for i in range(5)}
+    bits |= {f"d{i}": (d >> i) & 1 for i in range(8)}
+    return bits
+
+
+def waveforms(program, t_end, wake_first=True):
+    """{pin: [(time, level 0/1)]} with a point before and after each edge.
+
+    wake_first: the macro starts asleep and sleep falls at T_SLEEP_FALL, N_WAKE clock edges before
+    access 0. Otherwise sleep follows the cycles' own 'sleep' values from the start; a cycle's
+    'sleep_at' (seconds after the clock fall before its edge, default 0.5 ns) places its sleep edge
+    within the low half of the clock, where sleep may change."""
+    levels = {pin: [(0.0, 0)] for pin in PINS}
+    if wake_first:
+        levels["sleep"] = [(0.0, 1), (T_SLEEP_FALL, 1), (T_SLEEP_FALL + EDGE, 0)]
+    else:
+        levels["sleep"] = [(0.0, program[0].get("sleep", 0))]
+    # the clock: low at 0, first rise at rise(-N_WAKE)
+    k = -N_WAKE
+    while rise(k) + PERIOD / 2 < t_end:
+        t = rise(k)
+        levels["clk"] += [(t, 0), (t + EDGE, 1), (t + PERIOD / 2, 1), (t + PERIOD / 2 + EDGE, 0)]
+        k += 1
+    for k, cycle in enumerate(program):
+        fall = rise(k) - PERIOD / 2
+        for pin, value in word_bits(cycle).items():
+            if pin == "sleep" and (k == 0 or wake_first and "sleep" not in cycle):
+                continue
+            t = fall + (cycle.get("sleep_at", 0.5e-9) if pin == "sleep" else 0.5e-9)
+            last = levels[pin][-1][1]
+            if value != last:
+                levels[pin] += [(t, last), (t + EDGE, value)]
+    return levels
+
+
+def pwl(points):
+    words = []
+    for t, v in points:
+        words.append(f"{t * 1e9:.4f}n {'{vdd}' if v else '0'}")
+    lines, line = [], "+ PWL("
+    for word in words:
+        if len(line) + len(word) > 95:
+            lines.append(line)
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip() + ")")
+    return "\n".join(lines)
+
+
+def pin_drivers(program, t_end, wake_first=True):
+    """SPICE lines: a PWL source and a kit buffer for each pin, on the bench supply vbs."""
+    lines = ["* pins: PWL sources (100 ps edges) through kit buffers on the bench supply vbs"]
+    for pin, points in waveforms(program, t_end, wake_first).items():
+        lines.append(f"v{pin}_s {pin}_s 0")
+        lines.append(pwl(points))
+        lines.append(f"xb{pin} {pin}_s 0 0 vbs vbs {pin} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def macro_and_loads():
+    q = " ".join(f"q{i}" for i in range(8))
+    d = " ".join(f"d{i}" for i in range(8))
+    lines = ["* the macro on its own supply vdd; the bench supply vbs is apart",
+             "vdd vdd 0 {vdd}",
+             "vbs vbs 0 {vdd}",
+             f"xdut clk ce we a0 a1 a2 a3 a4 {d} {q} sleep vdd 0 erdkeep",
+             "* each q loaded by a kit inverter and 10 fF"]
+    for i in range(8):
+        lines.append(f"xlq{i} q{i} 0 0 vbs vbs ql{i} sky130_fd_sc_hd__inv_1")
+        lines.append(f"cq{i} q{i} 0 10f")
+    return "\n".join(lines)
+
+
+def physical_checkerboard(word, inverse=False):
+    """cell(r, c) = (r + c) mod 2: word 2r + a0 is 0xFF where r + a0 is odd (columns 2b + a0)."""
+    r, a0 = word >> 1, word & 1
+    value = 0xFF if (r + a0) % 2 else 0x00
+    return value ^ 0xFF if inverse else value
+
+
+def checkerboard_order():
+    """a0 is the slow address bit: words 0, 2, .., 30, then 1, 3, .., 31."""
+    return [2 * r + a0 for a0 in (0, 1) for r in range(16)]
+
+
+def cell_of(word, bit):
+    """The array instance that holds bit b of word w: row w >> 1, column 2b + (w & 1)."""
+    return f"x{word >> 1}_{2 * bit + (word & 1)}"
+
+
+def initial_content(content):
+    """.nodeset lines that start every cell of the array: content maps word -> byte. A nodeset
+    guides the first operating point into each cell's stored state and then lets go, so the
+    point is a converged one (a bistable cell stays where it was put); .ic on 256 cells made the
+    operating point 5 to 20 times slower for the same figures (docs/failures.md, F7)."""
+    lines, words = [], []
+    for word in range(32):
+        for bit in range(8):
+            one = (content[word] >> bit) & 1
+            cell = f"xdut.xarr.{cell_of(word, bit)}"
+            words += [f"v({cell}.q)={'{vdd}' if one else '0'}", f"v({cell}.qb)={'0' if one else '{vdd}'}"]
+    line = ".nodeset"
+    for word in words:
+        if len(line) + len(word) > 95:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def distinct_word(word):
+    """A value of its own for every word: bits 4..0 = a4..a0, bits 7..5 = not a2..a0. Rows of the
+    same parity and the bits of a word differ, so an aliased row, a doubly selected row or swapped
+    data pins lose bits, which the checkerboard's equal rows and equal bits hide."""
+    return (word & 0x1F) | ((~word & 0x7) << 5)

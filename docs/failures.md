@@ -1,0 +1,48 @@
+# Design failures met, with cause and fix
+
+Each entry: what was seen, why, what changed. Figures are schematic simulations through
+`signoff sim`, at the corner named.
+
+## F1. The function bench's operating point left every cell metastable (tt)
+- Seen: with sleep high at the start, the operating point drew 0.81 mA from vdd; every bitcell
+  sat with q = qb near mid-rail (1.58 uA through each device), and the transient crawled.
+- Cause: nothing set the cells' states, and the symmetric latch's metastable point is a valid DC
+  solution.
+- Fix: every transient bench of the macro sets each cell's q and qb by .ic (tools/stimulus.py,
+  initial_content); the operating point then draws 0.16 nA from vdd at tt.
+
+## F2. The transient benches ran 10x slower than needed
+- Seen: 60 ns of the macro took 560 s at tt.
+- Cause: `tran 20p ...` caps ngspice's step at 20 ps for the whole run (TMAX defaults to TSTEP),
+  and the default sparse solver; 90% of the rest was the first operating point.
+- Fix: `tran 0.2n`, truncation-error control sets the step at the edges; `.option klu`.
+
+## F3. bits_ok read 0 with every read right
+- Seen: the function bench's debug run printed bits_ok = 0 while read_access read the same words.
+- Cause: in ngspice's control language a `>` in `let` is output redirection (`let bit = v(q0)[n]
+  > vsup / 2` wrote a file named vsup); and vectors made before `linearize` belong to the old plot.
+- Fix: comparisons in `let` use gt/lt/eq; the supply is read again after linearize.
+
+## F4. gmin outweighed the leakage at tt (DR-4)
+- Seen: an off nfet_01v8 W 1 L 0.5 at tt read 1.92 pA at ngspice's default gmin 1e-12 and 0.124 pA
+  at 1e-18 (bench gmin).
+- Cause: gmin x V flows across each junction.
+- Fix: `[spice] options = "gmin=1e-16"` (0.15% from 1e-19 at tt); the leakage benches set 1e-18.
+
+## F5. The write margin read 5 mV high at fs_cold
+- Cause: a 2 us wordline ramp was not quasi-static for the cell's slow cold flip.
+- Fix: a 10 us ramp, within 1 mV of a 20 us one.
+
+## F6. The wake block's leakage read 1 nA and fell for hundreds of ns
+- Cause: at ngspice's default vntol of 1 uV, the integration error across each on device of a
+  few kOhm reads as nA.
+- Fix: the wake bench sets vntol 1e-9 and abstol 1e-14, and takes its sleep window 125 ns after
+  the entry; the block then reads 0.21 nA at ff.
+
+## F7. The first operating point took up to 12 minutes at the cold corners
+- Seen: read_access took 14 min at ss (dynamic gmin stepping failed, true gmin stepping followed)
+  and 4.4 min at tt, nearly all of it in the operating point.
+- Cause: .ic on the 512 storage nodes holds them through the whole operating-point search, which
+  then fights the floating gated rail in sleep.
+- Fix: .nodeset in place of .ic: the same figures to the last digit at tt and ss (tacc 2.874 /
+  2.936 ns at tt, 4.127 / 4.307 ns at ss), 3.3 min for both corners together.
