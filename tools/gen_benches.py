@@ -36,7 +36,8 @@ def function_deck(order=None):
         ".param vdd=1.8",
         s.macro_and_loads(),
         s.pin_drivers(program, t_end),
-        "* the array starts holding the inverse of the first pattern, so every first write flips its cells",
+        "* the cells start near the inverse of the first pattern (a nodeset: the run writes every word",
+        "* before it reads any, so its figures do not rest on where the cells start)",
         s.initial_content({w: s.physical_checkerboard(w, True) for w in range(32)}),
         f".save v(vdd) {q} v(xdut.vddp) v(xdut.pch_b) v(xdut.rwl) {wl} i(vdd)",
         ".option klu",
@@ -195,16 +196,26 @@ RETENTION_PHASES = (0.5e-9, 5e-9, 9.3e-9)   # sleep falls this long after a cloc
 
 
 def retention_program():
-    """Wake from the settled sleep state, then two sleep entries from active, each woken at another
-    clock phase; while not ready the pins toggle with ce = we = 1 and data that would corrupt the
-    word; reads check every word after the first wake and 8 words after each later one."""
+    """Wake from collapsed sleep, then two sleep entries from active, each woken at another clock
+    phase; while not ready the pins toggle with ce = we = 1 and data that would corrupt the word.
+    After the first wake every word is read (its own value, set before the run); before the second
+    sleep 8 words whose addresses set each row bit alone are written with new values, read back after
+    the second wake; after the third wake 8 other words are read, so a write that lands on an
+    aliased row or with swapped data pins shows. Returns (program, wakes, checks); checks are
+    (cycle, word, expected byte, wake)."""
     def toggling(k):
         a = (7 * k + 3) % 32
         return {"ce": 1, "we": 1, "a": a, "d": s.distinct_word(a) ^ 0xFF}
 
+    content = {w: s.distinct_word(w) for w in range(32)}
+    written = [1, 2, 4, 8, 16, 6, 24, 31]
+    untouched = [0, 3, 5, 9, 17, 10, 20, 30]
     program, wakes, checks = [], [], []
-    later_words = [[1, 6, 11, 16, 21, 26, 31, 4], [0, 9, 14, 19, 24, 29, 2, 27]]
     for n, phase in enumerate(RETENTION_PHASES):
+        if n == 1:
+            for w in written:
+                content[w] = s.distinct_word(w) ^ 0xFF
+                program.append({"ce": 1, "we": 1, "a": w, "d": content[w]})
         if n:   # sleep entry from active: an idle cycle, then sleep rises while clk is low
             program.append({"ce": 0})
             program += [toggling(len(program)) | {"sleep": 1} for _ in range(2)]
@@ -214,9 +225,9 @@ def retention_program():
         program.append(toggling(start) | {"sleep": 0, "sleep_at": phase})
         program.append(toggling(start + 1))
         wakes.append((start, start + 2))       # sleep falls before rise(start); access from start + 2
-        words = [2 * r + a0 for a0 in (0, 1) for r in range(16)] if n == 0 else later_words[n - 1]
+        words = [[2 * r + a0 for a0 in (0, 1) for r in range(16)], written, untouched][n]
         for w in words:
-            checks.append((len(program), w, n))
+            checks.append((len(program), w, content[w], n))
             program.append({"ce": 1, "we": 0, "a": w})
     return program, wakes, checks
 
@@ -226,29 +237,33 @@ def retention_deck():
     t_end = s.rise(len(program)) + 1e-9
     wl = " ".join(f"v(xdut.wl{r})" for r in range(16))
     q = " ".join(f"v(q{i})" for i in range(8))
-    first = [k for k, _, n in checks if n == 0]
+    first = [k for k, _, _, n in checks if n == 0]
     lines = [
-        "* erdkeep retention bench (design review DR-1): the macro starts in the settled sleep state (an",
-        "* operating point with sleep high, every cell set by .nodeset to a word of its own, the gated rail and",
-        "* the periphery wherever their leakage settles them) and wakes with sleep falling 0.5 ns after a",
-        "* clock fall, while the pins toggle with ce = we = 1 and data that would corrupt the word; all 32",
-        "* words are read back (bits_ok of 256). Then sleep is entered from active twice and woken with",
-        "* sleep falling 5 ns and 9.3 ns after a clock fall, 8 words read after each. Figures: bits_ok,",
-        "* bits_lost (wrong bits over all 48 reads), wl_wake_mv (highest wordline or replica wordline from",
-        "* each sleep fall to the first access), vddp_wake_start_mv (the gated rail when sleep first falls:",
-        "* the run fails if it is above vdd/2, as the periphery has then not lost its state), vddp_lag_mv",
-        "* (vdd minus the gated rail when ready rises, worst of the three wakes).",
+        "* erdkeep retention bench (design review DR-1): the macro starts in the collapsed sleep state",
+        "* (uic: every cell set by .ic to a word of its own, the gated rail and every periphery node at",
+        "* 0 V, the wake block in sleep) and wakes with sleep falling 0.5 ns after a clock fall, while",
+        "* the pins toggle with ce = we = 1 and data that would corrupt the word; all 32 words are read",
+        "* back (bits_ok of 256). Then 8 words are written with new values, and sleep is entered from",
+        "* active twice and woken with sleep falling 5 ns and 9.3 ns after a clock fall; the 8 written",
+        "* words are read after the second wake, 8 others after the third. Figures: bits_ok, bits_lost",
+        "* (wrong bits over all 48 reads), wl_wake_mv (highest wordline or replica wordline from each",
+        "* sleep fall to the first access), vddp_wake_start_mv (the gated rail when sleep first falls;",
+        "* the run fails above 350 mV, below the kit's nfet threshold, where no periphery latch holds",
+        "* a state; it read 0.26 V at tt, ss and ff, up from 0 V at the start),",
+        "* vddp_lag_mv (vdd minus the gated rail when ready rises, worst of the three wakes).",
         HEAD,
         ".include ../cells/erdkeep.spice",
         ".param vdd=1.8",
         s.macro_and_loads(),
         s.pin_drivers(program, t_end, wake_first=False),
-        "* every word holds a value of its own",
-        s.initial_content({w: s.distinct_word(w) for w in range(32)}),
+        "* collapsed sleep: every cell holds a word of its own; the gated rail and every node of the",
+        "* periphery start at 0 V; the wake block starts in sleep (header off, ready low, clamps on)",
+        s.initial_content({w: s.distinct_word(w) for w in range(32)}, ".ic"),
+        ".ic v(xdut.vddp)=0 v(xdut.hdr_off)={vdd} v(xdut.slp)={vdd} v(xdut.ready)=0 v(sleep)={vdd}",
         f".save v(vdd) v(sleep) v(xdut.ready) v(xdut.vddp) v(xdut.rwl) {wl} {q}",
         ".option klu",
         ".control",
-        f"tran 0.2n {t_end * 1e9:.3f}n",
+        f"tran 0.2n {t_end * 1e9:.3f}n uic",
         "let vsup = v(vdd)[0]",
         "let half = vsup / 2",
         "let bad = 0",
@@ -261,7 +276,7 @@ def retention_deck():
         "  meas tran vddp_s find v(xdut.vddp) at=$&tsl",
         "  let vddp_wake_start_mv = vddp_s * 1000",
         "  print vddp_wake_start_mv",
-        "  if vddp_s gt half",
+        "  if vddp_s gt 0.35",
         "    let bad = bad + 1",
         "  end",
         "end",
@@ -293,8 +308,8 @@ def retention_deck():
         "linearize v(vdd) " + q,
         "let vsup = v(vdd)[0]",
         "let step = 0.2n",
-        "compose t_sample values " + " ".join(f"{(s.rise(k) + s.PERIOD - 1e-9) * 1e9:.3f}n" for k, _, _ in checks),
-        "compose expect values " + " ".join(str(s.distinct_word(w)) for _, w, _ in checks),
+        "compose t_sample values " + " ".join(f"{(s.rise(k) + s.PERIOD - 1e-9) * 1e9:.3f}n" for k, _, _, _ in checks),
+        "compose expect values " + " ".join(str(e) for _, _, e, _ in checks),
         "let bits_first = 0",
         "let bits_all = 0",
         "let i = 0",
@@ -307,7 +322,8 @@ def retention_deck():
         lines += [f"  let bit = v(q{b})[n] gt vsup / 2",
                   f"  let want = floor(e / {2 ** b}) - 2 * floor(e / {2 ** (b + 1)})",
                   "  let right = right + (bit eq want)"]
-    lines += ["  let bits_all = bits_all + right",
+    lines += ["  echo read $&i right $&right",
+              "  let bits_all = bits_all + right",
               f"  if i lt {len(first)}", "    let bits_first = bits_first + right", "  end",
               "  let i = i + 1", "end",
               "let bits_ok = bits_first",

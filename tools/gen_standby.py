@@ -35,6 +35,44 @@ NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
 PFET_HVT = "msky130_fd_pr__pfet_01v8_hvt"
 BITLINES = [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
+CELLS = [f"xdut.xarr.x{r}_{c}" for r in range(16) for c in range(16)]
+
+
+def ic_lines(content):
+    """.ic on both storage nodes of every cell (content maps word -> byte, the map of
+    stimulus.cell_of). A .nodeset only guides the operating point: in this sleep state it left the
+    cells at their metastable point (q = qb = 0.79 V at ff, 405 uA), so the state is held by .ic."""
+    words = []
+    for word in range(32):
+        for bit in range(8):
+            one = (content[word] >> bit) & 1
+            cell = f"xdut.xarr.{s.cell_of(word, bit)}"
+            words += [f"v({cell}.q)={'{vdd}' if one else '0'}", f"v({cell}.qb)={'0' if one else '{vdd}'}"]
+    lines, line = [], ".ic"
+    for w in words:
+        if len(line) + len(w) > 95:
+            lines.append(line)
+            line = "+"
+        line += " " + w
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def cells_ok_lines(content):
+    """cells_ok: cells whose q and qb are within 10% of vdd of the stored bit at the start and at
+    the end of the transient (a missed .ic leaves a cell at its metastable point). The relations
+    are written lt/gt: in a let line ngspice takes < and > as redirections."""
+    lines = ["let vsup = v(vdd)[0]", "let lim = 0.1 * vsup", "let n = length(time) - 1",
+             "let cells_ok = 0"]
+    for word in range(32):
+        for bit in range(8):
+            one = (content[word] >> bit) & 1
+            c = f"xdut.xarr.{s.cell_of(word, bit)}"
+            q, qb = ("vsup", "0") if one else ("0", "vsup")
+            checks = [f"(abs(v({c}.{node})[{i}] - {lvl}) lt lim)" for i in ("0", "n")
+                      for node, lvl in (("q", q), ("qb", qb))]
+            lines.append("let cells_ok = cells_ok + " + " * ".join(checks))
+    return lines
 
 
 def pu_devices():
@@ -84,7 +122,10 @@ def sum_lines(name, exprs):
 
 
 def saves(devices_params):
-    words = [f"@{d}[{p}]" for d, ps in devices_params for p in ps]
+    return saves_nodes([f"@{d}[{p}]" for d, ps in devices_params for p in ps])
+
+
+def saves_nodes(words):
     lines, line = [], ".save"
     for w in words:
         if len(line) + len(w) > 95:
@@ -147,10 +188,10 @@ def deck():
         ]
     lines += [
         "* the stored data: the physical checkerboard",
-        s.initial_content(content),
-        ".save i(vdd) v(xdut.vddp) v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15)",
-        "+ v(xdut.xarr.x0_0.q) v(xdut.xarr.x0_0.qb) v(xdut.xarr.x15_15.q) v(xdut.xarr.x15_15.qb)",
+        ic_lines(content),
+        ".save i(vdd) v(vdd) v(xdut.vddp) v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15)",
     ]
+    lines += saves_nodes([f"v({n})" for cell in CELLS for n in (f"{cell}.q", f"{cell}.qb")])
     lines += saves([(header, drain_ps)] + [(d, drain_ps) for d in array + replica]
                    + [(d, wake_ps) for d, _ in wake + ctlv])
     lines += [
@@ -166,6 +207,10 @@ def deck():
         for bl in BITLINES:
             for r in ("rkh", "rkl"):
                 lines.append(f"alter {r}_{bl} = {R_ON if r == on else R_OFF:g}")
+        # itl1: at ff the held-high operating point (vddp back-fed to ~1.3 V) took 7.6 min of gmin
+        # stepping after the default 100 Newton iterations and 0.9 min with 300; the other two took
+        # 1 min at 100 and 2 min at 300 (each falls to gmin stepping at either)
+        lines.append(f"option itl1={300 if state == 'high' else 100}")
         lines += [
             f"tran 1n {T_END * 1e9:g}n 0 2n",
             "let bad = 0",
@@ -174,10 +219,12 @@ def deck():
             "let vend = -1",
             f"meas tran vend find v(xdut.vddp) at={T_END * 1e9:g}n",
             "let vstart = v(xdut.vddp)[0]",
-            "if iavg > 0 or vend < 0",
+            "if iavg gt 0 or vend lt 0",
             "  let bad = 1",
             "end",
         ]
+        lines += cells_ok_lines(content)
+        lines += ["if cells_ok lt 256", "  let bad = 1", "end"]
         lines += sum_lines("i_hdr", [drain_expr(header)])
         lines += sum_lines("i_arr", [drain_expr(d) for d in array])
         lines += sum_lines("i_rep", [drain_expr(d) for d in replica])
@@ -191,7 +238,10 @@ def deck():
                       f"if p_{name} eq 1", "  let bad = 1", "end"]
         # ngspice gives each device's currents in its own sense (a conducting PMOS has id > 0), so
         # a pull-up's or the header's drain expression is the current out of its drain
+        cok = f"cells_ok_{state}" if state else "cells_ok"
         lines += [
+            f"let {cok} = cells_ok",
+            f"print {cok}",
             "if bad > 0",
             f"  echo {total} = failed",
         ]
@@ -215,7 +265,7 @@ def deck():
         if not state:
             lines += [
                 f"  print {vp}start_mv {vp}end_mv {vp}drift_mv",
-                f"  if {vp}drift_mv > 1",
+                f"  if {vp}drift_mv gt 1",
                 f"    echo {total} = failed",
                 "  else",
                 f"    let {total} = total",

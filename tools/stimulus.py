@@ -117,18 +117,20 @@ def cell_of(word, bit):
     return f"x{word >> 1}_{2 * bit + (word & 1)}"
 
 
-def initial_content(content):
-    """.nodeset lines that start every cell of the array: content maps word -> byte. A nodeset
-    guides the first operating point into each cell's stored state and then lets go, so the
-    point is a converged one (a bistable cell stays where it was put); .ic on 256 cells made the
-    operating point 5 to 20 times slower for the same figures (docs/failures.md, F7)."""
+def initial_content(content, card=".nodeset"):
+    """Lines that start every cell of the array: content maps word -> byte.
+
+    ".nodeset" guides the first operating point toward each cell's state and then lets go: fast,
+    but not binding (at ff it once settled every cell at 1: docs/failures.md, F8), so it serves
+    benches that write before they read. ".ic" with `tran ... uic` binds: the run then starts from
+    these values and 0 V on every node that no source or other .ic sets."""
     lines, words = [], []
     for word in range(32):
         for bit in range(8):
             one = (content[word] >> bit) & 1
             cell = f"xdut.xarr.{cell_of(word, bit)}"
             words += [f"v({cell}.q)={'{vdd}' if one else '0'}", f"v({cell}.qb)={'0' if one else '{vdd}'}"]
-    line = ".nodeset"
+    line = card
     for word in words:
         if len(line) + len(word) > 95:
             lines.append(line)

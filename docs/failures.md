@@ -46,3 +46,13 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   then fights the floating gated rail in sleep.
 - Fix: .nodeset in place of .ic: the same figures to the last digit at tt and ss (tacc 2.874 /
   2.936 ns at tt, 4.127 / 4.307 ns at ss), 3.3 min for both corners together.
+
+## F8. A nodeset did not hold the cells at ff: every word read 0xFF after the wake
+- Seen: the retention bench at ff read 128 of 256 bits right; every read returned 0xFF. The cells
+  already held 1 everywhere before the wake (bench debug at ff, x0_0.q = 1.98 V at 47 ns).
+- Cause: a .nodeset only guides the first Newton iterations; with gmin stepping at ff the
+  operating point settled every cell at q = 1, also a valid DC solution.
+- Fix: the retention bench starts with `uic` from .ic values: each cell's q and qb, the gated
+  rail and the periphery at 0 V, the wake block in sleep. That is the collapsed sleep the wake must
+  survive, and it needs no operating point. Benches that write every word before reading keep the
+  nodeset (function, read_access).

@@ -1,0 +1,76 @@
+# erdkeep
+
+erdkeep is a 256-bit (32 words x 8 bits) low-leakage 6T SRAM macro on SKY130 for a microcontroller
+that sleeps with its data held. Its main figure is standby current at the fast corner, 1.98 V and
+85 C. The array, the replica column, the wake block and a PMOS header stay on the supply; the
+periphery (decoder, control, column slices) sits on a gated rail, VDDP, that the `sleep` pin opens.
+All circuits are hand-written SPICE for ngspice on the kit's sky130_fd_pr devices (kit standard
+cells serve as flops and small logic in the periphery). The bitcell is sized by a drawn W/L sweep
+of nfet_01v8 and pfet_01v8 at the best ratio of read current (ss, -40 C, 1.62 V) to off-current
+(ff, 85 C, 1.98 V): docs/sweep.md.
+
+```
+          a4..a1      clk ce we a0 d7..d0                        VDD (always on)
+            |              |                                       |
+   +--------v--------+  +--v-----------------------+        +------+------ sleep (pin)
+   | row decoder     |  | control: capture flops,  |        | header PMOS  |<-- wake (VDD):
+   | NAND2 predecode |  | clkd from a dummy flop   |        +------+-------+    ready after 2 clk falls
+   | NOR3 with wl_en |  | pair, sae from replica,  |               | VDDP (periphery)
+   | inverter drivers|  | ordered precharge        |
+   +--------+--------+  +--+---------------+-------+
+      wl0..wl15|  rwl      |pch_b, wl_en   |sae, qclk, rsel_b, wsel
+   +--------v-----------v--+               |
+   | 16 x 16 bitcell array | replica col   |   clamps on wl, rwl, q, wsel (slp, VDD);
+   | (VDD)                 | (4 of 16 on)  |   pch_b and rsel_b driven by NAND gates on VDD
+   +--------+--------------+------+--------+
+       bl/blb x16                 | rbl -> rbl_det -> sae
+   +--------v-----------------------------------------+
+   | 8 column slices (2 columns each), on VDDP:       |
+   | precharge+equalise, 2:1 PMOS read mux (isolates),|
+   | NMOS write mux + driver, latch sense amp,        |
+   | d capture flop, q register, Q driver             |
+   +--------+-----------------------------------------+
+            q7..q0 (clamped low in sleep)
+```
+
+## Results
+
+Every figure is from a schematic simulation (no layout is drawn yet) through `signoff sim` or
+`signoff run`, with the kit's models at the corner named. The datasheet (docs/datasheet.md) gives
+the rest, each with its run.
+
+RESULTS_TABLE
+
+Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`); it
+runs the benches at the specification's corners and holds each figure to its limit. Its last line
+is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is
+on the pending list. It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, and Python 3.11
+with pytest, numpy and matplotlib (`.ci/run` installs the Python packages).
+
+The main job, the function bench (checkerboard and its inverse over all 32 words at 50 MHz,
+512 bits) at the typical corner:
+
+    make function
+
+The tests (pytest on the project's own scripts, then `signoff run` on every configuration in
+`signoff/`), as CI runs them:
+
+    make test
+
+Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner; an unknown name
+stops with the list), `make sweep` (the W/L sweep, docs/sweep.md and its plot), `make benches`,
+`make array`, `make wires` (the generated decks and netlists), `make signoff`, `make pending`.
+
+## Layout of the repository
+
+- `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, control,
+  wake, header, wires (estimated wire loads, generated), erdkeep (the top).
+- `benches/` plain ngspice decks; function, read_access and retention are generated from
+  `tools/stimulus.py` by `tools/gen_benches.py`, standby by `tools/gen_standby.py`.
+- `signoff/` the locked limits (an unchanged copy), the configuration, and `pending`.
+- `docs/` datasheet, W/L sweep, design failures, the review table; `doc/design_review.rst`.
+- `tools/`, `tests/` generators and the tests of the project's own measurement scripts.
