@@ -36,7 +36,7 @@ def function_deck(order=None):
         ".param vdd=1.8",
         s.macro_and_loads(),
         s.pin_drivers(program, t_end),
-        "* the cells start near the inverse of the first pattern (a nodeset: the run writes every word",
+        "* a nodeset guides the cells toward the inverse of the first pattern (it does not bind; the run writes every word",
         "* before it reads any, so its figures do not rest on where the cells start)",
         s.initial_content({w: s.physical_checkerboard(w, True) for w in range(32)}),
         f".save v(vdd) {q} v(xdut.vddp) v(xdut.pch_b) v(xdut.rwl) {wl} i(vdd)",

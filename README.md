@@ -39,7 +39,19 @@ Every figure is from a schematic simulation (no layout is drawn yet) through `si
 `signoff run`, with the kit's models at the corner named. The datasheet (docs/datasheet.md) gives
 the rest, each with its run.
 
-RESULTS_TABLE
+| figure (schematic) | value | corner | limit | run |
+|---|---|---|---|---|
+| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 | signoff sim function |
+| standby current, periphery gated, bitlines floating | 0.0023 uA | ff, 1.98 V, 85 C | <= 2 (stretch 0.5) | signoff sim standby --corner ff |
+| read access, clk to loaded q7, far cell | 4.31 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4) | signoff sim read_access --corner ss |
+| read SNM, mean - 3 sigma, 50 samples | 278.5 mV (worst) | sf_hot, 1.62 V | >= 60 | signoff sim read_snm --samples 50 |
+| write margin | 503.7 mV (worst) | fs_cold, 1.62 V | >= 250 | signoff sim write_margin |
+| read-write power at 50 MHz | 0.218 mW | tt | <= 0.5 | signoff sim function --corner tt |
+| model's standby against the transistors | not built | tt, ff | <= 15% | (pending) |
+| retention after collapsed sleep, 3 wakes | all reads right | tt, ss, ff | 256 bits, 0 lost | signoff sim retention |
+| sense amplifier offset sigma, 30 samples | 8.74 mV (worst) | ff | <= 10 | signoff sim sa_offset --samples 30 |
+
+Nothing is extracted yet: every figure is from the schematic with estimated wire loads.
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 

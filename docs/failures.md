@@ -52,6 +52,8 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   already held 1 everywhere before the wake (bench debug at ff, x0_0.q = 1.98 V at 47 ns).
 - Cause: a .nodeset only guides the first Newton iterations; with gmin stepping at ff the
   operating point settled every cell at q = 1, also a valid DC solution.
+- The standby bench met the same: with nodesets every cell sat at its metastable point (q = qb =
+  0.79 V at ff) and the macro read 405 uA; it sets its cells by .ic (tools/gen_standby.py).
 - Fix: the retention bench starts with `uic` from .ic values: each cell's q and qb, the gated
   rail and the periphery at 0 V, the wake block in sleep. That is the collapsed sleep the wake must
   survive, and it needs no operating point. Benches that write every word before reading keep the

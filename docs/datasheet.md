@@ -1,0 +1,142 @@
+# erdkeep datasheet
+
+256-bit (32 words x 8 bits) single-port 6T SRAM macro, SKY130 (sky130_fd_pr nfet_01v8, pfet_01v8),
+1.62 to 1.98 V, -40 to 85 C, 50 MHz. The array holds its data with the periphery's rail switched
+off; its main figure is standby current at ff, 1.98 V, 85 C.
+
+Every figure below comes from a schematic simulation (no block is drawn yet): `signoff sim
+signoff/erdkeep.toml BENCH --corner C`, or `signoff run` in CI, with the kit's models of that
+corner and the estimated wire loads of cells/wires.spice. Corners: tt (1.8 V, 27 C), ss (1.62 V,
+-40 C), ff (1.98 V, 85 C), sf_hot (kit sf, 1.62 V, 85 C), fs_cold (kit fs, 1.62 V, -40 C).
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| clk | in | rising edge starts an access; 50 MHz, 50% duty |
+| ce, we | in | access this cycle; 1 write, 0 read; taken at the rising edge |
+| a0..a4 | in | word address: a4..a1 row, a0 the column of each pair |
+| d0..d7 | in | write data, taken at the rising edge |
+| q0..q7 | out | read data, valid tacc after the rising edge of a read; held otherwise; 0 in sleep |
+| sleep | in | 1: periphery off, data held, q = 0; changes only while clk is low |
+| vdd, vss | supply | vdd feeds the array, the replica, the wake block and the header; VDDP is internal |
+
+Inputs are taken at the rising edge; the benches change them at the clock fall before it (half a
+period of setup and hold). Bit b of word w = 2r + a0 is in row r, column 2b + a0.
+
+Sleep: raise sleep while clk is low after a cycle with ce = 0; ready falls at once (clamps on,
+header off, control reset). Wake: lower sleep while clk is low; the header turns on at once and
+ready rises at the second clock fall after; the first access is at the rising edge after that.
+
+## Figures (schematic)
+
+| figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
+|---|---|---|---|---|---|---|---|
+| function, bits right of 512 | 512 | 512 | 512 | 512 | 512 | 512 | function |
+| read-write power at 50 MHz (mW) | 0.218 | 0.155 | 0.284 | 0.188 | 0.159 | <= 0.5 at tt | function |
+| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 2.87 / 2.94 | 4.13 / 4.31 | 2.23 / 2.21 | | | <= 6 at ss (stretch 4) | read_access |
+| bitline split at sae (mV) | 496 | 585 | 567 | | | >= 60 | read_access |
+| read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 326.7 | 332.3 | 309.6 | 278.5 | 370.3 | >= 60 | read_snm |
+| write margin, 1.62 V (mV) | 552.6 | 590.9 | 519.7 | 612.0 | 503.7 | >= 250 | write_margin |
+| sense amplifier offset sigma, 30 samples (mV) | 8.50 | 8.15 | 8.74 | 8.22 | 8.15 | <= 10 | sa_offset |
+| VDDP droop in the function run (mV) | 21.9 | 18.2 | 26.6 | 19.9 | 21.5 | <= 90 | function |
+| unselected wordline peak (mV) | 7.7 | 5.2 | 10.0 | 6.9 | 6.9 | <= 150 | function |
+| wordlines low to precharge start (ns) | 0.158 | 0.365 | 0.068 | 0.220 | 0.229 | > 0 | function |
+| retention after collapsed sleep, bits right of 384 (48 reads) | 384 | 384 | 384 | | | 384 | retention |
+| VDDP when sleep first falls (mV) | 267 | 264 | 261 | | | < 350 | retention |
+| standby current, periphery gated, bitlines floating (uA) | 0.000165 | | 0.00228 | | | <= 2 at ff (stretch 0.5) | standby |
+| VDDP drift over the standby window (mV) | 2.1e-5 | | 2.1e-5 | | | <= 1 at ff | standby |
+| header off-current, VDDP at 0 V (uA) | 5.8e-6 | 1.1e-6 | 2.1e-4 | 1.5e-5 | 9.4e-7 | <= 0.15 at ff | header |
+| wake block current, sleep or active (uA) | 3.6e-6 | 2.3e-6 | 2.1e-4 | 9.8e-5 | 7.2e-7 | <= 0.02 at ff | wake |
+| one bitcell in standby (pA) | 0.548 | | 7.257 | | | <= 1000 at ff | cell_leak |
+
+Empty cells were not run in this form; CI runs every row at the corners signoff/erdkeep.toml gives.
+The function row takes 22 minutes at tt on one thread (2.6 us of ~3,300 devices); see "Run time".
+
+## Bitcell and the sizing technique
+
+The cell is sized by a sweep of drawn W and L of nfet_01v8 and pfet_01v8 (`make sweep`, bench
+wl_sweep, table and plot in docs/sweep.md): read current at ss, -40 C, 1.62 V over off-current at
+ff, 85 C, 1.98 V, taken at its best within what read stability (cell ratio ~2), writability (pull-up
+at most half the pass gate's current) and mismatch (L >= 0.5 for pull-down and pass gate) allow.
+
+| device | W/L (um) | read current ss (uA) | off-current ff (pA) | ratio |
+|---|---|---|---|---|
+| pull-down nfet_01v8 | 0.84 / 1.0 | 89.9 | 2.45 | 3.7e7 |
+| pass gate nfet_01v8 | 0.42 / 1.0 | 48.1 | 3.98 | 1.2e7 |
+| pull-up pfet_01v8 | 0.42 / 0.5 | 11.5 | 1.24 | 9.2e6 |
+
+![W/L sweep](plots/wl_sweep.png)
+
+Projected against whole (bench cell_leak): the sum of the six devices' terminal currents, each
+device alone at its state's ideal terminal voltages, against the whole cell in standby (word line
+low, bitlines high): 7.257 pA at ff against 7.257 pA (-0.0003%), 0.547 against 0.548 pA at tt
+(-0.21%). At ff the pass gate on the 0 side leaks most (3.8 pA, subthreshold), then the off
+pull-down (2.2 pA); at tt the off pull-up's GIDL is 75% of the cell (0.41 pA).
+
+Leakage the kit's models carry, read from the cards and measured by cell_leak: subthreshold;
+junction (given ad/as/pd/ps); GIDL in the pfet_01v8 bins used (effective agidl 6.6e-10), not in the
+nfet_01v8 bins used (agidl = 0). They carry no gate leakage: every nfet_01v8 and pfet_01v8 bin sets
+igcmod = igbmod = 0.
+
+gmin: an off nfet_01v8 W 1 L 0.5 at tt reads 1.92 pA at ngspice's default gmin (1e-12) and 0.124 pA
+at 1e-18 (bench gmin); the project sets gmin 1e-16 in every simulation (0.15% from 1e-19 at tt) and
+1e-18 in the benches that read leakage (cell_leak, wl_sweep, standby).
+
+## Circuit notes
+
+- Array and replica on vdd; decoder, control and column slices on VDDP behind a pfet_01v8 header
+  W 600 L 0.25 (60 fingers), sized by its own on/off sweep (bench header_sweep): L 0.25 gives the
+  least gate area for its on-resistance among lengths that do not leak (0.39 pA/um at ff); VDDP
+  decap 30 nfet_01v8 W 5 L 5 gates, 4.7-5.2 pF.
+- The wake block (always on, pfet_01v8_hvt and nfet_01v8 at L 0.25, no kit standard cells) clears
+  ready when sleep rises and sets it at the second clock fall after sleep falls.
+- The nets held high in sleep (pch_b, rsel0_b, rsel1_b) are driven by NAND gates on vdd with ready
+  as enable, so no VDDP driver's PMOS feeds the collapsed rail from them; wordlines, the replica
+  wordline, the write-mux selects and q are clamped to vss by NMOS on slp.
+- Timing: clkd, from a toggle flop on the rising edge, its copy on the falling edge and an XOR (the
+  dummy capture path, slower than a predecode NAND2), starts each access; pch_b rises, then wl_en =
+  clkd and pch_b and not sae and ce. Reads: the replica column (4 of 16 cells on rwl) trips a skewed
+  inverter, sae = rbl_det and read and clkd; sae closes the read mux (which is also the latch's
+  isolation), fires the latches and, after a resolve delay, clocks the q registers. Writes: the
+  write-mux select is wl_en and write, so drivers act only while the wordline is open. The precharge
+  returns only when clkd, sae and the replica wordline are all low.
+- Departures from the plan: the plan's sae latch is an AND, since rbl stays low until the
+  precharge returns, which the AND's clkd input orders; the read mux doubles as the isolation
+  device; the write pulse ends at the clock fall.
+
+## Bitline state in sleep
+
+The standby bench (settled sleep: an operating point with every cell set by .ic, then 300 ns; the
+current averaged over 150-300 ns) runs the three states, the alternatives made by bench devices on
+the bitlines:
+
+| bitline state in sleep | ff (uA) | tt (uA) |
+|---|---|---|
+| floating (the product) | 0.00228 | 0.000165 |
+| held high (pfet_01v8 W 0.42 L 1 keeper from vdd on each) | 0.116 | 0.000535 |
+| held low (nfet_01v8 W 0.42 L 1 clamp on each) | 0.00305 | 0.000294 |
+
+Floating is the least and is the product's state: no device holds the bitlines. Held high pushes
+VDDP to 1.32 V at ff through the precharge and read-mux PMOS (gate and source at the same level),
+the back-feed of DR-2; held low makes the pass gate of every cell that stores a 1 see the whole
+supply. Breakdown of the floating state at ff (nA, from the devices' terminal currents): array
+pull-ups 1.13, header 0.19, wake block 0.09, replica 0.05, the control's three gates on vdd 0.04,
+the rest 0.78 (mostly the n-wells of the periphery's PMOS and kit cells, on vdd). The gated rail
+settles at 113 mV at ff and 465 mV at tt. The schematic figure is three orders of magnitude under
+the 2 uA limit; the extracted array's junctions are not in it yet.
+
+## Run time
+
+The tt function run (128 accesses, 2.6 us) takes 21.9 minutes on one thread (signoff sim function
+--corner tt), over the plan's 12. What was tried: the step cap of `tran 20p` removed (0.2 ns, the
+truncation-error control sets the step at the edges), KLU, and .nodeset in place of .ic on the
+cells (the operating point from minutes to about one); the rest is ~10 ms a Newton iteration for
+~3,300 BSIM4 devices of the kit, ~4 iterations a time point, ~60,000 time points. Not tried yet:
+looser reltol, fewer saved vectors in the checks, a lighter array model for cells far from the
+accessed ones (which would no longer be the macro).
+
+## Not built yet
+
+The layouts (bitcell, array with one column slice, extraction), the Python standby model, the
+March C- BIST and its flow, and the four planted faults: see signoff/pending.
