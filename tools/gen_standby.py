@@ -39,23 +39,10 @@ CELLS = [f"xdut.xarr.x{r}_{c}" for r in range(16) for c in range(16)]
 
 
 def ic_lines(content):
-    """.ic on both storage nodes of every cell (content maps word -> byte, the map of
-    stimulus.cell_of). A .nodeset only guides the operating point: in this sleep state it left the
-    cells at their metastable point (q = qb = 0.79 V at ff, 405 uA), so the state is held by .ic."""
-    words = []
-    for word in range(32):
-        for bit in range(8):
-            one = (content[word] >> bit) & 1
-            cell = f"xdut.xarr.{s.cell_of(word, bit)}"
-            words += [f"v({cell}.q)={'{vdd}' if one else '0'}", f"v({cell}.qb)={'0' if one else '{vdd}'}"]
-    lines, line = [], ".ic"
-    for w in words:
-        if len(line) + len(w) > 95:
-            lines.append(line)
-            line = "+"
-        line += " " + w
-    lines.append(line)
-    return "\n".join(lines)
+    """.ic on both storage nodes of every cell (content maps word -> byte). A .nodeset only guides
+    the operating point: in this sleep state it left the cells at their metastable point
+    (q = qb = 0.79 V at ff, 405 uA), so the state is held by .ic."""
+    return s.initial_content(content, ".ic")
 
 
 def cells_ok_lines(content):
