@@ -58,3 +58,13 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   rail and the periphery at 0 V, the wake block in sleep. That is the collapsed sleep the wake must
   survive, and it needs no operating point. Benches that write every word before reading keep the
   nodeset (function, read_access).
+
+## F9. At gmin 1e-16 the cold corners' first operating point fell back to a transient one
+- Seen: in a whole `signoff run`, the function bench at ss and fs_cold and read_access at ss
+  failed dynamic and true gmin stepping and source stepping ("Transient op started"); read_access
+  at ss then ran past 26 minutes, against 3 minutes for the same deck at gmin 1e-15.
+- Cause: at -40 C, in sleep, the gated rail's nodes are held by currents of 1e-20 A and less;
+  with gmin 1e-16 the Newton iterations find no foothold there.
+- Fix: the benches that read no leakage (function, read_access) set gmin 1e-15 in the deck
+  (2 fA a junction at vdd); leakage benches keep 1e-18, and retention starts with uic, with no
+  operating point to find.
