@@ -80,8 +80,9 @@ nfet_01v8 bins used (agidl = 0). They carry no gate leakage: every nfet_01v8 and
 igcmod = igbmod = 0.
 
 gmin: an off nfet_01v8 W 1 L 0.5 at tt reads 1.92 pA at ngspice's default gmin (1e-12) and 0.124 pA
-at 1e-18 (bench gmin); the project sets gmin 1e-16 in every simulation (0.15% from 1e-19 at tt) and
-1e-18 in the benches that read leakage (cell_leak, wl_sweep, standby).
+at 1e-18 (bench gmin); the project sets gmin 1e-16 in every simulation (0.15% from 1e-19 at tt),
+1e-18 in the benches that read leakage (cell_leak, wl_sweep, standby), and 1e-15 in the two that
+read none and must find a cold operating point (function, read_access: docs/failures.md, F9).
 
 ## Circuit notes
 
