@@ -48,10 +48,12 @@ the rest, each with its run.
 | write margin | 503.7 mV (worst) | fs_cold, 1.62 V | >= 250 | signoff sim write_margin |
 | read-write power at 50 MHz | 0.218 mW | tt | <= 0.5 | signoff sim function --corner tt |
 | model's standby against the transistors | not built | tt, ff | <= 15% | (pending) |
-| retention after collapsed sleep, 3 wakes | all reads right | tt, ss, ff | 256 bits, 0 lost | signoff sim retention |
+| retention after collapsed sleep, 3 wakes | 256 bits, 0 lost | every corner | 256 bits, 0 lost | signoff run (CI) |
 | sense amplifier offset sigma, 30 samples | 8.74 mV (worst) | ff | <= 10 | signoff sim sa_offset --samples 30 |
 
-Nothing is extracted yet: every figure is from the schematic with estimated wire loads.
+Nothing is extracted yet: every figure is from the schematic with estimated wire loads. The whole
+`signoff run` (CI, clean clone, 8 cores) takes 1,780 s and ends SIGNOFF OPEN: what fails is the
+model's and the BIST's rows, whose parts are not built, all on signoff/pending.
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 

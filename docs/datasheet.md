@@ -35,14 +35,15 @@ ready rises at the second clock fall after; the first access is at the rising ed
 | function, bits right of 512 | 512 | 512 | 512 | 512 | 512 | 512 | function |
 | read-write power at 50 MHz (mW) | 0.218 | 0.155 | 0.284 | 0.188 | 0.159 | <= 0.5 at tt | function |
 | read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 2.87 / 2.94 | 4.13 / 4.31 | 2.23 / 2.21 | | | <= 6 at ss (stretch 4) | read_access |
-| bitline split at sae (mV) | 496 | 585 | 567 | | | >= 60 | read_access |
+| bitline split at sae (mV), worst 437.5 at sf_hot | 496 | 585 | 567 | 437.5 | | >= 60 | read_access |
 | read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 326.7 | 332.3 | 309.6 | 278.5 | 370.3 | >= 60 | read_snm |
 | write margin, 1.62 V (mV) | 552.6 | 590.9 | 519.7 | 612.0 | 503.7 | >= 250 | write_margin |
 | sense amplifier offset sigma, 30 samples (mV) | 8.50 | 8.15 | 8.74 | 8.22 | 8.15 | <= 10 | sa_offset |
 | VDDP droop in the function run (mV) | 21.9 | 18.2 | 26.6 | 19.9 | 21.5 | <= 90 | function |
 | unselected wordline peak (mV) | 7.7 | 5.2 | 10.0 | 6.9 | 6.9 | <= 150 | function |
 | wordlines low to precharge start (ns) | 0.158 | 0.365 | 0.068 | 0.220 | 0.229 | > 0 | function |
-| retention after collapsed sleep, bits right of 384 (48 reads) | 384 | 384 | 384 | | | 384 | retention |
+| retention after collapsed sleep, bits right of 256 / lost over 3 wakes | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | retention |
+| wordline peak while waking (mV), worst of tt..fs_cold | | | 15.3 | | | <= 150 | retention |
 | VDDP when sleep first falls (mV) | 267 | 264 | 261 | | | < 350 | retention |
 | standby current, periphery gated, bitlines floating (uA) | 0.000165 | | 0.00228 | | | <= 2 at ff (stretch 0.5) | standby |
 | VDDP drift over the standby window (mV) | 2.1e-5 | | 2.1e-5 | | | <= 1 at ff | standby |
@@ -50,7 +51,10 @@ ready rises at the second clock fall after; the first access is at the rising ed
 | wake block current, sleep or active (uA) | 3.6e-6 | 2.3e-6 | 2.1e-4 | 9.8e-5 | 7.2e-7 | <= 0.02 at ff | wake |
 | one bitcell in standby (pA) | 0.548 | | 7.257 | | | <= 1000 at ff | cell_leak |
 
-Empty cells were not run in this form; CI runs every row at the corners signoff/erdkeep.toml gives.
+Figures are from `signoff run signoff/erdkeep.toml` in a clean clone (.ci/run, 1,780 s wall time on
+8 cores, SIGNOFF OPEN: every failure is on signoff/pending) or from `signoff sim` of the same benches;
+an empty cell is a corner the run covers whose value the report gives only as the worst. The least
+split over the largest offset sigma (goal sense_ratio) is 50.0, against at least 6.
 The function row takes 22 minutes at tt on one thread (2.6 us of ~3,300 devices); see "Run time".
 
 ## Bitcell and the sizing technique
