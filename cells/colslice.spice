@@ -8,7 +8,8 @@
 * Kit standard cells serve as the flops and the Q driver (VPWR on vddp, VPB on vdd).
 .subckt colslice bl0 blb0 bl1 blb1 d q cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
 + vdd vddp vss
-* --- precharge and equalise (pch_b low): restore ~40 fF bitlines within 1.5 ns of clk fall at ss
+* --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
+* measured by the offset bench's probe) within the clock's low half at every corner (function bench)
 Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -22,7 +23,8 @@ Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * --- sense amplifier: latch pair at L 0.3 for matching (offset ~1/sqrt(WL)); a wide foot so
-* it resolves a 100 mV split in ~0.2 ns at tt. Its nodes precharge and equalise with the bitlines.
+* it resolves a 100 mV split in 147 ps at tt, 178 ps at ss (bench sa_offset, mean of 30 samples).
+* Its nodes precharge and equalise with the bitlines.
 Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +47,7 @@ Xqc q slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 xdr cclk d ready vss vss vdd vddp dq sky130_fd_sc_hd__dfrtp_1
 Xwn1 dqb dq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xwp1 dqb dq vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* drivers: pull a ~40 fF bitline to 0 through the mux in ~0.5 ns at ss
+* drivers: twice the mux NMOS, so the series pair pulls a bitline to 0 well inside the write pulse
 Xwn2 wd dqb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xwp2 wd dqb vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwn3 wdb dq vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

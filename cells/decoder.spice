@@ -49,7 +49,7 @@ Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 Xp y a vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends dec_inv
 
-* enable inverter: drives 17 NOR3 inputs (~40 fF with wire); 0.1 ns edges at tt
+* enable inverter: drives 17 NOR3 inputs (~40 fF with wire, by estimate)
 .subckt dec_enb a y vdd vddp vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp y a vddp vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -64,7 +64,7 @@ Xp2 y b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 .ends dec_nand2
 
 * one row: NOR3 (high when both predecode lines and the enable are low), then two inverters; the
-* driver charges 32 pass-gate gates (0.42/1.0) and the wire, ~150 fF, in ~0.2 ns at tt.
+* driver charges 32 pass-gate gates (0.42/1.0) and the wire, ~150 fF by estimate.
 .subckt dec_row pa pb en_b wl slp vdd vddp vss
 * NOR3: three series PMOS at three times the unit width, so its rise matches its fall
 Xn1 s pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

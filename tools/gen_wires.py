@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes cells/wires.spice: the estimated wire loads of the macro before layout, one capacitor a
-net to vss. Lengths come from the planned floorplan; the capacitance per um is a metal-2 line with
-its neighbours (0.12 fF/um, above the kit's plain area-plus-fringe figure to cover coupling).
+net to vss. Lengths come from the planned floorplan; the capacitance per um, 0.12 fF/um, is an
+estimate for a metal-2 line between neighbours, not yet checked against an extraction.
 Once a block is drawn, its nets leave this file and the extraction carries them."""
 import sys
 from pathlib import Path
