@@ -68,3 +68,28 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: the benches that read no leakage (function, read_access) set gmin 1e-15 in the deck
   (2 fA a junction at vdd); leakage benches keep 1e-18, and retention starts with uic, with no
   operating point to find.
+
+## F10. split_mv read 1000 with both splits near 0.5 V
+- Seen: read_access at tt printed split_mv = 1000 while the two measured splits were 0.55 and
+  0.48 V.
+- Cause: the ternary `let worst = split < worst ? split : worst` in ngspice's control language did
+  not give the lesser value (the `<` of a `let` line is also a redirection, F3).
+- Fix: every such choice is an `if ... lt ... end` block; the same run then read 495.8 mV.
+
+## F11. The gated rail is not at 0 V when the first wake starts
+- Seen: the retention bench starts from 0 V on the rail (uic), yet reads 0.26 V at tt, ss and ff
+  when sleep first falls, 50 ns later. A first bench check at 100 mV failed the run for that.
+- Cause: not isolated. The rail is charged in the first ns of the run, while vdd steps on against
+  the uic start and the bench buffers settle; the header's gate starts high (.ic), so it is not
+  the header turned on.
+- Fix: the bench's check stands at 350 mV, below the kit's nfet threshold, where no periphery latch
+  holds a state; the cause stays open (worth a look when the header is drawn).
+
+## F12. Device currents in cell_leak came out as whole waveforms
+- Cause: a `let` on device currents after a transient takes the whole time vector.
+- Fix: the six lone devices are read from an operating point, the cells from the transient.
+
+## F13. The standby bench's held-high operating point took 7.6 minutes at ff
+- Cause: the held-high bitlines back-feed the gated rail to ~1.3 V through the precharge and
+  read-mux PMOS; the default 100 Newton iterations then gave way to gmin stepping.
+- Fix: `option itl1=300` for that run only (3.0 min for all three states at ff).
