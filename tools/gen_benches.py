@@ -265,7 +265,7 @@ def retention_deck():
         "* (wrong bits over all 48 reads), wl_wake_mv (highest wordline or replica wordline from each",
         "* sleep fall to the first access), vddp_wake_start_mv (the gated rail when sleep first falls;",
         "* the run fails above 350 mV, below the kit's nfet threshold, where no periphery latch holds",
-        "* a state; it read 0.26 V at tt, ss and ff, up from 0 V at the start),",
+        "* a state; it read 0.26 V at tt, ss and ff, up from 0 V at the start: docs/failures.md, F11),",
         "* vddp_lag_mv (vdd minus the gated rail when ready rises, worst of the three wakes).",
         HEAD,
         ".include ../cells/erdkeep.spice",

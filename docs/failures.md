@@ -79,9 +79,8 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 ## F11. The gated rail is not at 0 V when the first wake starts
 - Seen: the retention bench starts from 0 V on the rail (uic), yet reads 0.26 V at tt, ss and ff
   when sleep first falls, 50 ns later. A first bench check at 100 mV failed the run for that.
-- Cause: not isolated. The rail is charged in the first ns of the run, while vdd steps on against
-  the uic start and the bench buffers settle; the header's gate starts high (.ic), so it is not
-  the header turned on.
+- Cause: not isolated; where the charge comes from was not traced. The header's gate starts high
+  (.ic), and no run has shown whether the header or the periphery's nodes charge the rail.
 - Fix: the bench's check stands at 350 mV, below the kit's nfet threshold, where no periphery latch
   holds a state; the cause stays open (worth a look when the header is drawn).
 
