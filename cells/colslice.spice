@@ -4,7 +4,7 @@
 * capture flop, the q register and the Q driver, with the q clamp.
 * Everything but the clamp is on the gated rail vddp; every PMOS n-well is on vdd. The nets that
 * must stay high in sleep (pch_b, rsel0_b, rsel1_b) are driven from vdd in the control block, so
-* no PMOS here has its gate on a vddp-driven net that sleep leaves floating.
+* every PMOS that touches a bitline (precharge, equaliser, read mux) stays off in sleep.
 * Kit standard cells serve as the flops and the Q driver (VPWR on vddp, VPB on vdd).
 .subckt colslice bl0 blb0 bl1 blb1 d q cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
 + vdd vddp vss
