@@ -57,7 +57,8 @@ Xwc0 wsel0 slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 Xwc1 wsel1 slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends control
 
-* NAND2 on vdd for pch_b: ~75 fF of precharge, equaliser and latch-precharge gates with wire.
+* NAND2 on vdd for pch_b: ~75 fF of precharge, equaliser and latch-precharge gates with wire
+* (by estimate).
 * In sleep (ready low) its output is high through an on PMOS (no drop across it) and only the
 * two-high off NMOS stack leaks, so minimum L serves.
 .subckt ctl_nand2v a b y vdd vss
@@ -67,7 +68,8 @@ Xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 Xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends ctl_nand2v
 
-* NAND3 on vdd for a read-mux select: 16 mux PMOS gates (~30 fF with wire); leaks as ctl_nand2v
+* NAND3 on vdd for a read-mux select: 16 mux PMOS gates (~30 fF with wire, by estimate); leaks as
+* ctl_nand2v
 .subckt ctl_nand3v a b c y vdd vss
 Xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -35,7 +35,8 @@ Xdr rbl vdd vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 Xdw rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrb rblb vdd vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xdwb rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* skewed sense inverter: PMOS four times the NMOS, so it trips with rbl still high (~0.6 vddp)
+* skewed sense inverter: PMOS four times the NMOS, so it trips above vddp/2 (not measured alone;
+* read_access measures the split it gives, split_mv)
 Xsn rbl_det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsp rbl_det rbl vddp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
 .ends replica
