@@ -31,8 +31,7 @@ vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vbs vbs 0 {vdd}
 
-xcs bl0 blb0 bl1 blb1 d q cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp 0 colslice
+xcs bl0 blb0 bl1 blb1 dq dout pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp 0 colslice
 
 * bitline loads: wire plus the cells' stand-in, both columns
 cbl0 bl0 0 15f
@@ -55,15 +54,11 @@ csae sae 0 50f
 xbrs0 sae 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__buf_1
 crs0 rsel0_b 0 30f
 vrs1 rsel1_b 0 {vdd}
-* held: no write, no clocks, ready high, slp low
-vd d 0 0
-vcclk cclk 0 0
-vqclk qclk 0 0
+* held: no write (write mux off, captured bit 0); dout loaded with the q register's D pin
+vdq dq 0 0
 vws0 wsel0 0 0
 vws1 wsel1 0 0
-vrdy ready 0 {vdd}
-vslp slp 0 0
-cq q 0 10f
+cdout dout 0 2f
 
 .control
 save v(sae) v(bl0) v(blb0) v(xcs.sa) v(xcs.sab) v(vddp)

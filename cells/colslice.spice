@@ -1,13 +1,13 @@
 * erdkeep column slice: one bit of the word, at the pitch of two bitcell columns (c = a0).
 * Precharge and equalise, a 2:1 read mux of PMOS that also isolates the sense amplifier, a 2:1
-* write mux of NMOS with its write driver, a cross-coupled latch sense amplifier, the data-in
-* capture flop, the q register and the Q driver, with the q clamp.
-* Everything but the clamp is on the gated rail vddp; every PMOS n-well is on vdd. The nets that
-* must stay high in sleep (pch_b, rsel0_b, rsel1_b) are driven from vdd in the control block, so
-* every PMOS that touches a bitline (precharge, equaliser, read mux) stays off in sleep.
-* Kit standard cells serve as the flops and the Q driver (VPWR on vddp, VPB on vdd).
-.subckt colslice bl0 blb0 bl1 blb1 d q cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss
+* write mux of NMOS with its write driver, and a cross-coupled latch sense amplifier: the part that
+* is drawn with the array (bit 7's slice is inside cells/array.spice). The slice's data-in capture
+* flop, q register and Q driver are kit cells in their own leaf, cells/colreg.spice.
+* Everything is on the gated rail vddp; every PMOS n-well is on vdd. The nets that must stay high
+* in sleep (pch_b, rsel0_b, rsel1_b) are driven from vdd in the control block, so every PMOS that
+* touches a bitline (precharge, equaliser, read mux) stays off in sleep.
+* dq: the captured data bit (colreg); dout: the sensed bit (= stored bit) into colreg.
+.subckt colslice bl0 blb0 bl1 blb1 dq dout pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss
 * --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
 * measured by the offset bench's probe) within the clock's low half at every corner (function bench)
 Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -38,13 +38,7 @@ Xon1 sa_o sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 Xop1 sa_o sa vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xon2 dout sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xop2 dout sab vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* --- q register: takes dout at the rising edge of qclk (reads only), reset while not ready;
-* Q driver into the pin; clamp (on vdd's slp) holds q at vss while not ready.
-xqr qclk dout ready vss vss vdd vddp qr sky130_fd_sc_hd__dfrtp_1
-xqd qr vss vss vdd vddp q sky130_fd_sc_hd__buf_4
-Xqc q slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* --- data in: capture flop at the rising clock edge; write driver (wd = d, wdb = not d)
-xdr cclk d ready vss vss vdd vddp dq sky130_fd_sc_hd__dfrtp_1
+* --- write driver from the captured bit dq (wd = d, wdb = not d)
 Xwn1 dqb dq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xwp1 dqb dq vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * drivers: twice the mux NMOS, so the series pair pulls a bitline to 0 well inside the write pulse

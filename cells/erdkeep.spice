@@ -10,6 +10,7 @@
 .include replica.spice
 .include decoder.spice
 .include colslice.spice
+.include colreg.spice
 .include control.spice
 .include wake.spice
 .include header.spice
@@ -19,34 +20,36 @@
 * always on
 xwake vdd vss clk sleep ready slp hdr_off wake
 xhdr vdd vddp hdr_off vss header
+* the drawn core block: 16 x 16 cells, the replica column and bit 7's column slice (on vdd and vddp)
 xarr bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
 + bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6
-+ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss array
-xrep rwl rbl rblb rbl_det pch_b vdd vddp vss replica
++ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl rblb rbl_det pch_b rsel0_b rsel1_b wsel0 wsel1
++ sae dq7 dout7 vdd vddp vss array
 * periphery on vddp
 xctl clk ce we a0 a1 a2 a3 a4 cclk a1q a2q a3q a4q wl_en pch_b rsel0_b rsel1_b wsel0 wsel1 sae
 + qclk rwl rbl_det ready slp vdd vddp vss control
 xdec a1q a2q a3q a4q wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl slp vdd vddp vss decoder
-xcs0 bl0 blb0 bl1 blb1 d0 q0 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs1 bl2 blb2 bl3 blb3 d1 q1 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs2 bl4 blb4 bl5 blb5 d2 q2 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs3 bl6 blb6 bl7 blb7 d3 q3 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs4 bl8 blb8 bl9 blb9 d4 q4 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs5 bl10 blb10 bl11 blb11 d5 q5 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs6 bl12 blb12 bl13 blb13 d6 q6 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-xcs7 bl14 blb14 bl15 blb15 d7 q7 cclk pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk ready slp
-+ vdd vddp vss colslice
-* estimated wire loads (schematic only)
-xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3
-+ blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6
-+ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rbl rblb rwl pch_b rsel0_b rsel1_b wsel0 wsel1 sae
-+ qclk cclk wl_en vss wires
+* the column slices of bits 0 to 6 (bit 7's is in the core block)
+xcs0 bl0 blb0 bl1 blb1 dq0 dout0 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+xcs1 bl2 blb2 bl3 blb3 dq1 dout1 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+xcs2 bl4 blb4 bl5 blb5 dq2 dout2 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+xcs3 bl6 blb6 bl7 blb7 dq3 dout3 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+xcs4 bl8 blb8 bl9 blb9 dq4 dout4 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+xcs5 bl10 blb10 bl11 blb11 dq5 dout5 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+xcs6 bl12 blb12 bl13 blb13 dq6 dout6 pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss colslice
+* each bit's registers: data-in capture flop, q register, Q driver, q clamp
+xcr0 d0 q0 dq0 dout0 cclk qclk ready slp vdd vddp vss colreg
+xcr1 d1 q1 dq1 dout1 cclk qclk ready slp vdd vddp vss colreg
+xcr2 d2 q2 dq2 dout2 cclk qclk ready slp vdd vddp vss colreg
+xcr3 d3 q3 dq3 dout3 cclk qclk ready slp vdd vddp vss colreg
+xcr4 d4 q4 dq4 dout4 cclk qclk ready slp vdd vddp vss colreg
+xcr5 d5 q5 dq5 dout5 cclk qclk ready slp vdd vddp vss colreg
+xcr6 d6 q6 dq6 dout6 cclk qclk ready slp vdd vddp vss colreg
+xcr7 d7 q7 dq7 dout7 cclk qclk ready slp vdd vddp vss colreg
+* estimated wire loads (schematic only), split by block
+xwa bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8
++ wl9 wl10 wl11 wl12 wl13 wl14 wl15 rbl rblb rwl vss wires_array
+xwp pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk cclk wl_en vss wires_periph
 .ends erdkeep
