@@ -23,9 +23,10 @@ bench sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; there are: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-## the sizing technique: drawn W/L sweep of nfet_01v8 and pfet_01v8 -> docs/sweep.md, docs/plots/wl_sweep.png
+## the sizing technique: cell-level sweep of the bitcell's W and L, then read SNM and write margin
+## under mismatch on the best few -> docs/sweep.md, docs/plots/cell_sweep.png
 sweep:
-	$(PYTHON) tools/wl_sweep.py benches/wl_sweep.sp
+	$(PYTHON) tools/cell_sweep.py benches/cell_sweep.sp
 	$(PYTHON) tools/sweep_table.py --config $(CONFIG)
 
 ## generated sources (each says so in its first lines)

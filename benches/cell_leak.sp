@@ -41,22 +41,22 @@ vd_0_pd1 d_0_pd1 0 0
 vg_0_pd1 g_0_pd1 0 {vdd}
 vs_0_pd1 s_0_pd1 0 0
 vb_0_pd1 b_0_pd1 0 0
-x0_pd1 d_0_pd1 g_0_pd1 s_0_pd1 b_0_pd1 sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x0_pd1 d_0_pd1 g_0_pd1 s_0_pd1 b_0_pd1 sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29
 vd_0_pd2 d_0_pd2 0 {vdd}
 vg_0_pd2 g_0_pd2 0 0
 vs_0_pd2 s_0_pd2 0 0
 vb_0_pd2 b_0_pd2 0 0
-x0_pd2 d_0_pd2 g_0_pd2 s_0_pd2 b_0_pd2 sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x0_pd2 d_0_pd2 g_0_pd2 s_0_pd2 b_0_pd2 sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29
 vd_0_pg1 d_0_pg1 0 {vdd}
 vg_0_pg1 g_0_pg1 0 0
 vs_0_pg1 s_0_pg1 0 0
 vb_0_pg1 b_0_pg1 0 0
-x0_pg1 d_0_pg1 g_0_pg1 s_0_pg1 b_0_pg1 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.061 as=0.061 pd=0.71 ps=0.71
+x0_pg1 d_0_pg1 g_0_pg1 s_0_pg1 b_0_pg1 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0798 as=0.0798 pd=0.84 ps=0.84
 vd_0_pg2 d_0_pg2 0 {vdd}
 vg_0_pg2 g_0_pg2 0 0
 vs_0_pg2 s_0_pg2 0 {vdd}
 vb_0_pg2 b_0_pg2 0 0
-x0_pg2 d_0_pg2 g_0_pg2 s_0_pg2 b_0_pg2 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.061 as=0.061 pd=0.71 ps=0.71
+x0_pg2 d_0_pg2 g_0_pg2 s_0_pg2 b_0_pg2 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0798 as=0.0798 pd=0.84 ps=0.84
 vd_0_pu1 d_0_pu1 0 0
 vg_0_pu1 g_0_pu1 0 {vdd}
 vs_0_pu1 s_0_pu1 0 {vdd}
@@ -72,22 +72,22 @@ vd_1_pd1 d_1_pd1 0 {vdd}
 vg_1_pd1 g_1_pd1 0 0
 vs_1_pd1 s_1_pd1 0 0
 vb_1_pd1 b_1_pd1 0 0
-x1_pd1 d_1_pd1 g_1_pd1 s_1_pd1 b_1_pd1 sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x1_pd1 d_1_pd1 g_1_pd1 s_1_pd1 b_1_pd1 sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29
 vd_1_pd2 d_1_pd2 0 0
 vg_1_pd2 g_1_pd2 0 {vdd}
 vs_1_pd2 s_1_pd2 0 0
 vb_1_pd2 b_1_pd2 0 0
-x1_pd2 d_1_pd2 g_1_pd2 s_1_pd2 b_1_pd2 sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x1_pd2 d_1_pd2 g_1_pd2 s_1_pd2 b_1_pd2 sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29
 vd_1_pg1 d_1_pg1 0 {vdd}
 vg_1_pg1 g_1_pg1 0 0
 vs_1_pg1 s_1_pg1 0 {vdd}
 vb_1_pg1 b_1_pg1 0 0
-x1_pg1 d_1_pg1 g_1_pg1 s_1_pg1 b_1_pg1 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.061 as=0.061 pd=0.71 ps=0.71
+x1_pg1 d_1_pg1 g_1_pg1 s_1_pg1 b_1_pg1 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0798 as=0.0798 pd=0.84 ps=0.84
 vd_1_pg2 d_1_pg2 0 {vdd}
 vg_1_pg2 g_1_pg2 0 0
 vs_1_pg2 s_1_pg2 0 0
 vb_1_pg2 b_1_pg2 0 0
-x1_pg2 d_1_pg2 g_1_pg2 s_1_pg2 b_1_pg2 sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.061 as=0.061 pd=0.71 ps=0.71
+x1_pg2 d_1_pg2 g_1_pg2 s_1_pg2 b_1_pg2 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0798 as=0.0798 pd=0.84 ps=0.84
 vd_1_pu1 d_1_pu1 0 {vdd}
 vg_1_pu1 g_1_pu1 0 0
 vs_1_pu1 s_1_pu1 0 {vdd}

@@ -44,10 +44,10 @@ Xsp rbl_det rbl vddp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 * replica cell: the bitcell's six devices, the bl-side node held at 0 by its pull-down (gate on
 * vdd) and its pull-up held off (gate on vdd); the blb side holds 1.
 .subckt rcell rbl rblb wl vdd vss
-Xpd1 q vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpd2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg1 rbl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.061 as=0.061 pd=0.71 ps=0.71
-Xpg2 rblb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.061 as=0.061 pd=0.71 ps=0.71
+Xpd1 q vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29
+Xpd2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29
+Xpg1 rbl wl q vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0798 as=0.0798 pd=0.84 ps=0.84
+Xpg2 rblb wl qb vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0798 as=0.0798 pd=0.84 ps=0.84
 Xpu1 q vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
 Xpu2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
 .ends rcell

@@ -59,24 +59,38 @@ The function row takes 22 minutes at tt on one thread (2.6 us of ~3,300 devices)
 
 ## Bitcell and the sizing technique
 
-The cell is sized by a sweep of drawn W and L of nfet_01v8 and pfet_01v8 (`make sweep`, bench
-wl_sweep, table and plot in docs/sweep.md): read current at ss, -40 C, 1.62 V over off-current at
-ff, 85 C, 1.98 V, taken at its best within what read stability (cell ratio ~2), writability (pull-up
-at most half the pass gate's current) and mismatch (L >= 0.5 for pull-down and pass gate) allow.
+The cell is sized by a cell-level sweep (`make sweep`: bench cell_sweep written by
+tools/cell_sweep.py, table, neighbours and plot in docs/sweep.md, schematic): 366 whole 6T cells on
+the kit's characterised W and L, each ranked by its read current (pass gate and pull-down in
+series, wordline and bitline at VDD, ss, -40 C, 1.62 V) over its standby current (its share of a
+16-cell column in the sleep state, bitlines floating, ff, 85 C, 1.98 V). The best four went through
+read_snm and write_margin, 50 mismatch samples at each of the five corners; the best ratio that
+holds both limits at every corner is the cell:
 
-| device | W/L (um) | read current ss (uA) | off-current ff (pA) | ratio |
-|---|---|---|---|---|
-| pull-down nfet_01v8 | 0.84 / 1.0 | 89.9 | 2.45 | 3.7e7 |
-| pass gate nfet_01v8 | 0.42 / 1.0 | 48.1 | 3.98 | 1.2e7 |
-| pull-up pfet_01v8 | 0.42 / 0.5 | 11.5 | 1.24 | 9.2e6 |
+| device | W/L (um) | why |
+|---|---|---|
+| pull-down nfet_01v8 | 1.0 / 0.25 | ratio 2.12e7 against 1.96e7 at L 0.18; L 0.15 leaks 48.5 pA a cell |
+| pass gate nfet_01v8 | 0.55 / 0.15 | read current 120.1 uA at ss against 93.6 at W 0.42, standby unchanged (bitlines float) |
+| pull-up pfet_01v8 | 0.42 / 0.5 | L 0.25 leaks 49.6 pA a cell; L 1.0 costs read SNM (138.3 mV) |
 
-![W/L sweep](plots/wl_sweep.png)
+| figure (schematic) | this cell | first cut (PD 0.84/1.0, PG 0.42/1.0, PU 0.42/0.5) | run |
+|---|---|---|---|
+| read current, ss -40 C 1.62 V | 120.1 uA | 32.2 uA | cell_sweep --corner ss |
+| standby a cell, sleep column, ff 85 C 1.98 V | 5.66 pA | 6.45 pA | cell_sweep --corner ff |
+| ratio | 2.12e7 | 4.99e6 | docs/sweep.md |
+| read SNM, mean - 3 sigma of 50 | 160.9 mV (sf_hot) | 278.5 mV (sf_hot) | read_snm --samples 50, five corners |
+| write margin, mean - 3 sigma of 50 | 518.3 mV (fs_cold) | 503.7 mV nominal (fs_cold) | write_margin --samples 50, five corners |
 
-Projected against whole (bench cell_leak): the sum of the six devices' terminal currents, each
-device alone at its state's ideal terminal voltages, against the whole cell in standby (word line
-low, bitlines high): 7.257 pA at ff against 7.257 pA (-0.0003%), 0.547 against 0.548 pA at tt
-(-0.21%). At ff the pass gate on the 0 side leaks most (3.8 pA, subthreshold), then the off
-pull-down (2.2 pA); at tt the off pull-up's GIDL is 75% of the cell (0.41 pA).
+![cell sweep](plots/cell_sweep.png)
+
+Projected against whole (bench cell_leak, `signoff sim signoff/erdkeep.toml cell_leak --corner tt,ff`,
+schematic): the sum of the six devices' terminal currents, each device alone at its state's ideal
+terminal voltages, against the whole cell with word line low and bitlines high (the idle state,
+not the sleep state): 17.109 pA at ff against 17.109 pA (+0.0002%), 0.5303 against 0.5304 pA at tt
+(-0.005%). At ff the pass gate on the 0 side leaks most (13.0 pA, subthreshold, its drain on the
+high bitline), then the off pull-down (2.8 pA) and the off pull-up (1.05 pA, mostly GIDL); at tt
+the off pull-up's GIDL is 77% of the cell (0.408 pA). In sleep the bitlines float down to the
+cells' level and the pass gates' share falls: 5.66 pA a cell at ff (cell_sweep).
 
 Leakage the kit's models carry, read from the cards and measured by cell_leak: subthreshold;
 junction (given ad/as/pd/ps); GIDL in the pfet_01v8 bins used (effective agidl 6.6e-10), not in the
@@ -85,7 +99,7 @@ igcmod = igbmod = 0.
 
 gmin: an off nfet_01v8 W 1 L 0.5 at tt reads 1.92 pA at ngspice's default gmin (1e-12) and 0.124 pA
 at 1e-18 (bench gmin); the project sets gmin 1e-16 in every simulation (0.15% from 1e-19 at tt),
-1e-18 in the benches that read leakage (cell_leak, wl_sweep, standby), and 1e-15 in the two that
+1e-18 in the benches that read leakage (cell_leak, cell_sweep, standby), and 1e-15 in the two that
 read none and must find a cold operating point (function, read_access: docs/failures.md, F9).
 
 ## Circuit notes
