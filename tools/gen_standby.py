@@ -9,18 +9,10 @@ bench clamp. The bench devices reach the bitlines through bench resistors that t
 section switches between 1 ohm (connected) and 1e15 ohm (apart: ~2 fA a bitline), so the floating
 run sees no off device of the bench on its bitlines.
 
-Breakdown of the macro's vdd current, from the devices' terminal currents (ngspice BSIM4 outputs
-id, igidl, igisl, isub, ibd, ibs, each in the device's own sense: the current into an NMOS drain,
-or out of a PMOS drain, is id + igidl + isub - ibd; out of an NMOS bulk igidl + igisl + isub - ibd
-- ibs):
-- header: the header PMOS's drain current into vddp (its source and n-well are on vdd);
-- array, replica: the pull-ups' drain currents (source and n-well on vdd, the only cell devices
-  on vdd), which carry every leakage path the cells draw from vdd;
-- wake: its current into vss (every NMOS bulk, and the sources on vss), equal to what it draws
-  from vdd, since its other nets carry gate currents only;
-- ctlvdd: the control's three gates on vdd (pch_b, rsel0_b, rsel1_b), their current into vss;
-- rest: the macro's vdd current less these (the n-wells of the periphery's PMOS and kit cells,
-  and the bench keepers in the held-high run).
+The figures come from the macro's vdd current, i(vdd), and the gated rail, v(xdut.vddp), alone:
+no device probes, so the same deck runs on the schematic and on an extracted core, whose devices
+are flat and renumbered (design review DR-16). The per-part breakdown of the standby current is
+the standby model's (model/).
 """
 import sys
 from pathlib import Path
@@ -31,9 +23,6 @@ import stimulus as s  # noqa: E402
 T_END = 300e-9          # the transient; the current is averaged over its second half
 T_AVG = T_END / 2
 R_ON, R_OFF = 1, 1e15   # bench resistor to a bitline: connected, apart
-NFET = "msky130_fd_pr__nfet_01v8"
-PFET = "msky130_fd_pr__pfet_01v8"
-PFET_HVT = "msky130_fd_pr__pfet_01v8_hvt"
 BITLINES = [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
 CELLS = [f"xdut.xarr.x{r}_{c}" for r in range(16) for c in range(16)]
 
@@ -62,56 +51,6 @@ def cells_ok_lines(content):
     return lines
 
 
-def pu_devices():
-    """Pull-ups of the array (512) and of the replica column (32): drain currents from vdd."""
-    array = [f"m.xdut.xarr.x{r}_{c}.xpu{k}.{PFET}" for r in range(16) for c in range(16) for k in (1, 2)]
-    replica = [f"m.xdut.xrep.xr{i}.xpu{k}.{PFET}" for i in range(16) for k in (1, 2)]
-    return array, replica
-
-
-def wake_nfets():
-    """The wake block's NMOS as (flat name, source on vss). Every NMOS bulk is on vss."""
-    inv = ["xis", "xir", "xih", "xic1", "xic2", "xd1", "xd2", "xo1", "xo2", "xo3"]
-    devs = [(f"m.xdut.xwake.{i}.xn.{NFET}", True) for i in inv]
-    for f in ("xf1", "xf2"):
-        p = f"m.xdut.xwake.{f}"
-        devs += [(f"{p}.{i}.xn.{NFET}", True) for i in ("xmfb", "xsfb")]
-        devs += [(f"{p}.{t}.xn.{NFET}", False) for t in ("xtmi", "xtmf", "xtsi", "xtsf")]
-        devs += [(f"{p}.xmna.xn1.{NFET}", False), (f"{p}.xmna.xn2.{NFET}", True)]
-        devs += [(f"{p}.xsno.xn1.{NFET}", True), (f"{p}.xsno.xn2.{NFET}", True)]
-    return devs
-
-
-def control_vdd_nfets():
-    """The NMOS of the control's gates on vdd (pch_b, rsel0_b, rsel1_b), as (flat name, source
-    on vss); every bulk is on vss and the outputs drive gates only."""
-    devs = [(f"m.xdut.xctl.xpb.xn1.{NFET}", False), (f"m.xdut.xctl.xpb.xn2.{NFET}", True)]
-    for g in ("xrs0", "xrs1"):
-        devs += [(f"m.xdut.xctl.{g}.xn1.{NFET}", False), (f"m.xdut.xctl.{g}.xn2.{NFET}", False),
-                 (f"m.xdut.xctl.{g}.xn3.{NFET}", True)]
-    return devs
-
-
-def drain_expr(d):
-    """Current into an NMOS drain, or out of a PMOS drain."""
-    return f"(@{d}[id] + @{d}[igidl] + @{d}[isub] - @{d}[ibd])"
-
-
-def bulk_out_expr(d):
-    """Current out of an NMOS bulk."""
-    return f"(@{d}[igidl] + @{d}[igisl] + @{d}[isub] - @{d}[ibd] - @{d}[ibs])"
-
-
-def sum_lines(name, exprs):
-    lines = [f"let {name} = {exprs[0]}"]
-    lines += [f"let {name} = {name} + {e}" for e in exprs[1:]]
-    return lines
-
-
-def saves(devices_params):
-    return saves_nodes([f"@{d}[{p}]" for d, ps in devices_params for p in ps])
-
-
 def saves_nodes(words):
     lines, line = [], ".save"
     for w in words:
@@ -124,12 +63,6 @@ def saves_nodes(words):
 
 
 def deck():
-    array, replica = pu_devices()
-    wake = wake_nfets()
-    ctlv = control_vdd_nfets()
-    header = f"m.xdut.xhdr.xhdr.{PFET}"
-    drain_ps = ("id", "igidl", "isub", "ibd")
-    wake_ps = ("id", "igidl", "igisl", "isub", "ibd", "ibs")
     content = {w: s.physical_checkerboard(w) for w in range(32)}
     pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
     lines = [
@@ -144,12 +77,9 @@ def deck():
         "* istby = the macro's vdd current (positive, uA), averaged over 150-300 ns. vddp_start_mv,",
         "* vddp_end_mv and vddp_drift_mv = |end - start| of the gated rail (and vddp_high_drift_mv,",
         "* vddp_low_drift_mv); a floating run whose vddp moves over 1 mV is no settled state and prints",
-        "* istby_ua = failed (DR-3). Breakdown of each run (istby_*, istby_high_*, istby_low_*, in uA),",
-        "* from the devices' terminal currents: header (its drain current, vdd -> vddp), wake (its",
-        "* current into vss), array (the 512 pull-ups' drain currents), replica (its 32 pull-ups),",
-        "* ctlvdd (the control's three gates on vdd, into vss), rest (= total less these: the n-wells",
-        "* of the periphery's PMOS and kit cells, and the bench keepers). A measure that finds nothing",
-        "* prints its figures as failed.",
+        "* istby_ua = failed (DR-3). The figures read i(vdd) and v(xdut.vddp) alone, no device probes",
+        "* (DR-16); the per-part breakdown is the standby model's. A measure that finds nothing, or a",
+        "* cell that leaves its stored state, prints the run's figures as failed.",
         "* gmin 1e-18: at tt 27 C an off device leaks ~0.1 pA, against 1.8 pA of gmin x V on a junction at",
         "* ngspice's default 1e-12 (DR-4); at 1e-18 gmin x V is ~2e-18 A. abstol 1e-16 and vntol 1e-9 hold",
         "* the solution's current error below the fA-pA device currents that add up to the figure.",
@@ -179,15 +109,12 @@ def deck():
         ".save i(vdd) v(vdd) v(xdut.vddp) v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15)",
     ]
     lines += saves_nodes([f"v({n})" for cell in CELLS for n in (f"{cell}.q", f"{cell}.qb")])
-    lines += saves([(header, drain_ps)] + [(d, drain_ps) for d in array + replica]
-                   + [(d, wake_ps) for d, _ in wake + ctlv])
     lines += [
         ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
         ".control",
     ]
     runs = [("", None), ("high", "rkh"), ("low", "rkl")]
     for k, (state, on) in enumerate(runs):
-        pre = f"istby_{state}_" if state else "istby_"
         total = f"istby_{state}_ua" if state else "istby_ua"
         vp = f"vddp_{state}_" if state else "vddp_"
         lines.append(f"* ---- run {k + 1}: bitlines {state or 'floating'}")
@@ -212,19 +139,6 @@ def deck():
         ]
         lines += cells_ok_lines(content)
         lines += ["if cells_ok lt 256", "  let bad = 1", "end"]
-        lines += sum_lines("i_hdr", [drain_expr(header)])
-        lines += sum_lines("i_arr", [drain_expr(d) for d in array])
-        lines += sum_lines("i_rep", [drain_expr(d) for d in replica])
-        lines += sum_lines("i_wake", [drain_expr(d) if src else bulk_out_expr(d) for d, src in wake])
-        lines += sum_lines("i_ctlv", [drain_expr(d) if src else bulk_out_expr(d) for d, src in ctlv])
-        parts = [("header", "i_hdr"), ("wake", "i_wake"), ("array", "i_arr"), ("replica", "i_rep"),
-                 ("ctlvdd", "i_ctlv")]
-        for name, vec in parts:
-            lines += [f"let p_{name} = 1",
-                      f"meas tran p_{name} avg {vec} from={T_AVG * 1e9:g}n to={T_END * 1e9:g}n",
-                      f"if p_{name} eq 1", "  let bad = 1", "end"]
-        # ngspice gives each device's currents in its own sense (a conducting PMOS has id > 0), so
-        # a pull-up's or the header's drain expression is the current out of its drain
         cok = f"cells_ok_{state}" if state else "cells_ok"
         lines += [
             f"let {cok} = cells_ok",
@@ -232,22 +146,13 @@ def deck():
             "if bad > 0",
             f"  echo {total} = failed",
         ]
-        for name, _ in parts + [("rest", None)]:
-            lines.append(f"  echo {pre}{name}_ua = failed")
         lines += [
             f"  echo {vp}drift_mv = failed",
             "else",
             f"  let {vp}start_mv = vstart * 1000",
             f"  let {vp}end_mv = vend * 1000",
             f"  let {vp}drift_mv = abs(vend - vstart) * 1000",
-            f"  let {pre}header_ua = p_header * 1e6",
-            f"  let {pre}array_ua = p_array * 1e6",
-            f"  let {pre}replica_ua = p_replica * 1e6",
-            f"  let {pre}wake_ua = p_wake * 1e6",
-            f"  let {pre}ctlvdd_ua = p_ctlvdd * 1e6",
             f"  let total = -iavg * 1e6",
-            f"  let {pre}rest_ua = total - {pre}header_ua - {pre}wake_ua - {pre}array_ua - {pre}replica_ua"
-            f" - {pre}ctlvdd_ua",
         ]
         if not state:
             lines += [
@@ -261,9 +166,7 @@ def deck():
             ]
         else:
             lines += [f"  print {vp}drift_mv", f"  let {total} = total", f"  print {total}"]
-        lines += [f"  print {pre}header_ua {pre}wake_ua {pre}array_ua {pre}replica_ua {pre}ctlvdd_ua"
-                  f" {pre}rest_ua",
-                  "end"]
+        lines += ["end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
