@@ -78,11 +78,21 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 
 ## F11. The gated rail is not at 0 V when the first wake starts
 - Seen: the retention bench starts from 0 V on the rail (uic), yet reads 0.26 V at tt, ss and ff
-  when sleep first falls, 50 ns later. A first bench check at 100 mV failed the run for that.
-- Cause: not isolated; where the charge comes from was not traced. The header's gate starts high
-  (.ic), and no run has shown whether the header or the periphery's nodes charge the rail.
-- Fix: the bench's check stands at 350 mV, below the kit's nfet threshold, where no periphery latch
-  holds a state; the cause stays open (worth a look when the header is drawn).
+  when sleep first falls, 60 ns later. A first bench check at 100 mV failed the run for that.
+- Traced (retention deck at tt cut to its first 62 ns, vddp, i(vdd), i(vbs), hdr_off, pch_b and
+  the pins written every 0.1 ns): the rail is at 0.239 V at the first time point, t = 0, when the
+  supply source draws 1.4 A; it then creeps to 0.267 V by 60 ns. The header's gate, set to VDD by
+  .ic, stands at 2.92-3.09 V in the same first point and falls back to 1.80 V over ~5 ns; the
+  bench buffers' supply (i(vbs)) carries only 4-50 uA and the header stays off throughout.
+- Cause: with uic, ngspice starts every node without an .ic, the supply node included, at 0 V,
+  so VDD steps 0 -> 1.8 V in the first step. The step divides over the capacitance from VDD's
+  nets (every periphery PMOS n-well, the header's source, channel and n-well) to the gated rail's
+  nets (their p+ drains and sources on VDDP, the header's 87 um2 drain) against VDDP's ~5 pF
+  decap: 0.239 / 1.8 = 0.13, about 0.8 pF of coupling. The same coupling lifts the header's gate
+  1.1-1.3 V above its .ic. It is the bench's start, not a path that charges the rail; a supply
+  ramp at power-up meets the same capacitance (no ramped start was simulated).
+- Fix: none needed in the circuit; the bench's check stands at 350 mV, below the kit's nfet
+  threshold, where no periphery latch holds a state.
 
 ## F12. Device currents in cell_leak came out as whole waveforms
 - Cause: a `let` on device currents after a transient takes the whole time vector.
@@ -92,3 +102,18 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Cause: the held-high bitlines back-feed the gated rail to ~1.3 V through the precharge and
   read-mux PMOS; the default 100 Newton iterations then gave way to gmin stepping.
 - Fix: `option itl1=300` for that run only (3.0 min for all three states at ff).
+
+## F14. The cell sweep's deck grew quadratic in its run time
+- Seen: a deck with one subcircuit a candidate (or one flat copy a candidate) took minutes before
+  its first operating point at ~100 candidates, and each added candidate slowed all the others.
+- Cause: not traced inside ngspice; the time grew faster than the number of candidates, in the
+  deck's reading and expansion, not in the operating points.
+- Fix: tools/cell_sweep.py writes one parameterised cell and one column, and a control loop that
+  sets each candidate with `alterparam`, `reset` and an operating point: 366 candidates in 34 s at
+  ss and ff.
+
+## F15. alterparam set one size and silently kept the old one
+- Seen: candidates that differed in two sizes printed the same read current as their neighbour.
+- Cause: an `alterparam` line with two assignments takes the first and drops the second, without
+  a message.
+- Fix: one parameter a line (tools/cell_sweep.py); the sweep's table then moved with each size.
