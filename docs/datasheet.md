@@ -45,8 +45,8 @@ ready rises at the second clock fall after; the first access is at the rising ed
 | retention after collapsed sleep, bits right of 256 / lost over 3 wakes | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | retention |
 | wordline peak while waking (mV), worst of tt..fs_cold | | | 15.3 | | | <= 150 | retention |
 | VDDP when sleep first falls (mV) | 267 | 264 | 261 | | | < 350 | retention |
-| standby current, periphery gated, bitlines floating (uA) | 0.000165 | | 0.00228 | | | <= 2 at ff (stretch 0.5) | standby |
-| VDDP drift over the standby window (mV) | 2.1e-5 | | 2.1e-5 | | | <= 1 at ff | standby |
+| standby current, periphery gated, bitlines floating (uA) | 0.000152 | | 0.00223 | | | <= 2 at ff (stretch 0.5) | standby |
+| VDDP drift over the standby window (mV) | 4.9e-5 | | 4.9e-5 | | | <= 1 at ff | standby |
 | header off-current, VDDP at 0 V (uA) | 5.8e-6 | 1.1e-6 | 2.1e-4 | 1.5e-5 | 9.4e-7 | <= 0.15 at ff | header |
 | wake block current, sleep or active (uA) | 3.6e-6 | 2.3e-6 | 2.1e-4 | 9.8e-5 | 7.2e-7 | <= 0.02 at ff | wake |
 | one bitcell in standby (pA) | 0.548 | | 7.257 | | | <= 1000 at ff | cell_leak |
@@ -128,22 +128,25 @@ read none and must find a cold operating point (function, read_access: docs/fail
 
 The standby bench (settled sleep: an operating point with every cell set by .ic, then 300 ns; the
 current averaged over 150-300 ns) runs the three states, the alternatives made by bench devices on
-the bitlines:
+the bitlines. Its figures come from the macro's supply current i(vdd) and the gated rail
+v(xdut.vddp) alone, with no device probes, so the same deck runs on an extracted core (design
+review DR-16). Schematic, cell PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5:
 
 | bitline state in sleep | ff (uA) | tt (uA) |
 |---|---|---|
-| floating (the product) | 0.00228 | 0.000165 |
-| held high (pfet_01v8 W 0.42 L 1 keeper from vdd on each) | 0.116 | 0.000535 |
-| held low (nfet_01v8 W 0.42 L 1 clamp on each) | 0.00305 | 0.000294 |
+| floating (the product) | 0.00223 | 0.000152 |
+| held high (pfet_01v8 W 0.42 L 1 keeper from vdd on each) | 0.118 | not measured |
+| held low (nfet_01v8 W 0.42 L 1 clamp on each) | 0.00557 | not measured |
 
-Floating is the least and is the product's state: no device holds the bitlines. Held high pushes
-VDDP to 1.32 V at ff through the precharge and read-mux PMOS (gate and source at the same level),
-the back-feed of DR-2; held low makes the pass gate of every cell that stores a 1 see the whole
-supply. Breakdown of the floating state at ff (nA, from the devices' terminal currents): array
-pull-ups 1.13, header 0.19, wake block 0.09, replica 0.05, the control's three gates on vdd 0.04,
-the rest 0.78 (mostly the n-wells of the periphery's PMOS and kit cells, on vdd). The gated rail
-settles at 113 mV at ff and 465 mV at tt. The schematic figure is three orders of magnitude under
-the 2 uA limit; the extracted array's junctions are not in it yet.
+Runs: `signoff sim signoff/erdkeep.toml standby --corner ff` (all three states) and `--corner tt`,
+whose floating state gave 0.000152 uA and whose held-high operating point then ran past signoff's
+40-minute time-out (the standby rows are judged at ff only). Floating is the least and is the
+product's state: no device holds the bitlines. Held high pushes VDDP to 1.32 V at ff through the
+precharge and read-mux PMOS (gate and source at the same level), the back-feed of DR-2; held low
+makes the pass gate of every cell that stores a 1 see the whole supply. The gated rail settles at
+116 mV at ff and 465 mV at tt. The per-part breakdown of the standby current is the standby
+model's, which is not built yet (signoff/pending). The schematic figure is three orders of
+magnitude under the 2 uA limit; the extracted array's junctions are not in it yet.
 
 ## Run time
 
