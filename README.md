@@ -86,5 +86,6 @@ stops with the list), `make sweep` (the W/L sweep, docs/sweep.md and its plot), 
 - `benches/` plain ngspice decks; function, read_access and retention are generated from
   `tools/stimulus.py` by `tools/gen_benches.py`, standby by `tools/gen_standby.py`.
 - `signoff/` the locked limits (an unchanged copy), the configuration, and `pending`.
-- `docs/` datasheet, W/L sweep, design failures, the review table; `doc/design_review.rst`.
+- `docs/` datasheet, W/L sweep, design failures, the review table (review.md) and the cases of
+  the second reading of the plan (design_review.md).
 - `tools/`, `tests/` generators and the tests of the project's own measurement scripts.
