@@ -4,6 +4,7 @@ CONFIG  := signoff/erdkeep.toml
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
+SIGNOFF ?= signoff
 
 # benches and corners that exist, read from the configuration and the locked limits
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
@@ -15,13 +16,13 @@ all: test
 
 ## the main job: the function bench (checkerboard and inverse, 512 bits) at the typical corner
 function:
-	signoff sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 ## one bench at one corner: make bench BENCH=read_access CORNER=ss
 bench sim:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; there are: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; there are: $(CORNERS)" >&2; exit 2;; esac
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 ## the sizing technique: drawn W/L sweep of nfet_01v8 and pfet_01v8 -> docs/sweep.md, docs/plots/wl_sweep.png
 sweep:
@@ -36,9 +37,21 @@ array:
 wires:
 	$(PYTHON) tools/gen_wires.py cells/wires.spice
 
-## the whole sign-off, every configuration in signoff/
+## the whole sign-off: every configuration in signoff/ side by side, each into its own log
+## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing
+## configuration fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGS    := build/logs
 signoff:
-	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p $(LOGS); jobs=""; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c: started, log $(LOGS)/$$n.log"; \
+	  ( s=$$(date +%s); $(SIGNOFF) run $$c; r=$$?; echo "== $$c: exit $$r, $$(( $$(date +%s) - s )) s"; exit $$r ) \
+	    > $(LOGS)/$$n.log 2>&1 & jobs="$$jobs $$!:$$n"; \
+	done; \
+	failed=""; for j in $$jobs; do wait $${j%%:*} || failed="$$failed $${j#*:}"; done; \
+	for j in $$jobs; do echo; echo "==== $(LOGS)/$${j#*:}.log"; cat $(LOGS)/$${j#*:}.log; done; \
+	echo; if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi; echo "== every configuration ended without failure"
 
 ## product code tests (measurements and tools the project writes)
 pytest:
