@@ -71,7 +71,8 @@ The main job, the function bench (checkerboard and its inverse over all 32 words
     make function
 
 The tests (pytest on the project's own scripts, then `signoff run` on every configuration in
-`signoff/`), as CI runs them:
+`signoff/`, side by side, each into its own log in build/logs, printed when all have ended), as CI
+runs them:
 
     make test
 
