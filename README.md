@@ -72,7 +72,7 @@ The main job, the function bench (checkerboard and its inverse over all 32 words
 
 The tests (pytest on the project's own scripts, then `signoff run` on every configuration in
 `signoff/`, side by side, each into its own log in build/logs, printed when all have ended), as CI
-runs them:
+runs them: `.ci/run` calls this command, then prints `signoff/pending` and its own wall time.
 
     make test
 
