@@ -222,7 +222,8 @@ def read_access_deck():
         ".control",
         f"tran 0.1n {t_end * 1e9:.3f}n",
         "let half = v(vdd)[0] / 2",
-        "let worst = 1",
+        "* worst starts above any split a supply of 1.98 V can give, so the lesser split is what prints",
+        "let worst = 10",
         "let bad = 0",
     ]
     for k, edge in ((4, "rise"), (7, "fall")):
