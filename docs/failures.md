@@ -92,3 +92,22 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Cause: the held-high bitlines back-feed the gated rail to ~1.3 V through the precharge and
   read-mux PMOS; the default 100 Newton iterations then gave way to gmin stepping.
 - Fix: `option itl1=300` for that run only (3.0 min for all three states at ff).
+
+## F14. vddp_lag_mv failed its row at 0.354 mV, far under its limit of 50
+- Seen: the retention bench printed vddp_lag_mv = 0.354 at a supply and temperature crossing, and
+  signoff failed the row, taking the figure for one printed without its unit's prefix.
+- Cause: the bench prints the figure in mV on purpose; the gated rail is within a millivolt of vdd
+  when ready rises.
+- Fix: the bench's `as_printed` in signoff/erdkeep.toml lists it, and with it every other figure
+  that can print below 1 in its unit: function's power_mw (0.211 mW at tt), pch_after_wl_ns
+  (0.215 ns at tt), wl_glitch_mv and vddp_droop_mv; retention's wl_wake_mv and vddp_wake_start_mv;
+  standby's vddp_drift_mv; sa_offset's offset_mv; gmin's changes; header's and wake's currents.
+
+## F15. split_mv read 1000 with both splits above 1 V
+- Seen: with the bitcell of the cell-level sweep, read_access at tt printed split_mv = 1000 while
+  one bitline of the pair had fallen to about 0.2-0.3 V and the other stood near 1.79 V when sae
+  rose, in both reads.
+- Cause: the least split started at 1 V, so no larger split could replace it: the figure was a
+  ceiling, not a measure (under its row's minimum it would still have failed, as it should).
+- Fix: the least split starts at 10 V; the same run at tt then reads 1483.8 mV (signoff sim
+  signoff/erdkeep.toml read_access --corner tt, schematic).
