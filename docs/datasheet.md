@@ -55,7 +55,8 @@ Figures are from `signoff run signoff/erdkeep.toml` in a clean clone (.ci/run, 1
 8 cores, SIGNOFF OPEN: every failure is on signoff/pending) or from `signoff sim` of the same benches;
 an empty cell is a corner the run covers whose value the report gives only as the worst. The least
 split over the largest offset sigma (goal sense_ratio) is 50.0, against at least 6.
-The function row takes 22 minutes at tt on one thread (2.6 us of ~3,300 devices); see "Run time".
+The function row takes 32.7 minutes at tt on one thread on a loaded machine (2.6 us of ~3,300
+devices); see "Run time".
 
 ## Bitcell and the sizing technique
 
@@ -147,13 +148,34 @@ the 2 uA limit; the extracted array's junctions are not in it yet.
 
 ## Run time
 
-The tt function run (128 accesses, 2.6 us) takes 21.9 minutes on one thread (signoff sim function
---corner tt), over the plan's 12. What was tried: the step cap of `tran 20p` removed (0.2 ns, the
-truncation-error control sets the step at the edges), KLU, and .nodeset in place of .ic on the
-cells (the operating point from minutes to about one); the rest is ~10 ms a Newton iteration for
-~3,300 BSIM4 devices of the kit, ~4 iterations a time point, ~60,000 time points. Not tried yet:
-looser reltol, fewer saved vectors in the checks, a lighter array model for cells far from the
-accessed ones (which would no longer be the macro).
+Wall times of one bench at tt through `signoff sim signoff/erdkeep.toml BENCH --corner tt`
+(schematic, one thread a run), the old and the new decks run side by side on the same 8-core
+machine with about six other simulations on it, so both are slower than on an idle machine:
+
+| bench | decks with unrolled checks, TMAX = print step | generated loops, TMAX 2 ns | figures, old / new |
+|---|---|---|---|
+| function | 40.9 min | 32.7 min | bits_ok 512 / 512; power_mw 0.21056 / 0.21109; vddp_droop_mv 23.468 / 23.374; wl_glitch_mv 9.6413 / 9.6411; pch_after_wl_ns 0.2149 / 0.215 |
+| retention | 17.0 min | 13.7 min | bits_ok 256 / 256; bits_lost 0 / 0; wl_wake_mv 14.624 / 14.623; vddp_wake_start_mv 267.08 / 267.09; vddp_lag_mv 0.059 / 0.057 (the old run failed its row for want of as_printed: docs/failures.md, F14) |
+| read_access | 6.2 min | 6.5 min, 6.9 min with split_mv fixed | tacc_ns 2.6652, 2.7471 / the same; q_write_changes 0 / 0; split_mv 1000 / 1000, then 1483.8 with the fix of docs/failures.md, F15 (the same transient: its step settings are unchanged) |
+
+What changed: the generated decks write their checks as control-language loops over vectors
+built once (`compose`), with one measure a run of cycles that does not select a wordline in
+place of one a cycle (function.sp from 12,431 lines to 683); they save only the nodes that the
+checks read; and the transient's step cap TMAX is 2 ns. Left unset, TMAX is the print step
+(0.2 ns), which holds the step in the quiet part of every cycle; the truncation-error control at
+ngspice's default reltol and trtol still sets the step at every edge, and the reads are sampled
+from the same 0.2 ns grid. The function figures move by 0.25% (power, an average over fewer points
+in the quiet stretches) and 0.4% (droop) or less; every row keeps its margin.
+
+Where the time goes (function deck cut to its first 16 accesses, ngspice `rusage all`, tt): the
+operating point takes about 3 minutes (the nodeset leaves it to dynamic gmin stepping); the
+transient takes 5.8 time points a ns (15% of them rejected), 5.1 Newton iterations a point and
+14 ms an iteration, 78% of it in the devices' load on 17,224 equations. That rate over the
+whole 2.6 us makes an estimated 27 minutes on an idle core, over the ~20 minutes that fit the CI's 30 with the
+configurations side by side. Tried and not kept: Gear integration (52% more time points, a 41%
+longer transient) and device bypass (5% on read_access, figures moved by 0.2 ps). Not tried: looser reltol
+or trtol (they would loosen every figure), a lighter array model for cells far from the accessed
+ones (no longer the macro).
 
 ## Not built yet
 

@@ -18,6 +18,6 @@ signoff/erdkeep.toml and every landing runs it at the corners named there.
 | DR-9 the word checkerboard is physically stripes | function bench writes the physical checkerboard (words 0x00/0xFF by r + a0), a0 the slow address bit; retention writes a distinct word per address | met at tt: 512 bits |
 | DR-10 tacc could measure nothing or the easy case | read_access bench: word 31 bit 7 read as 1 after 0 and as 0 after 1, each after a write of the opposite value on column 15; a failed measure prints `failed` | met: 2.94 ns tt, 4.31 ns ss, 2.23 ns ff |
 | DR-11 the standby split could not add up | header off-current (row header_off <= 0.15 uA), wake block (row wake_leak <= 0.02 uA), one cell (row cell_leak <= 1000 pA), all at ff, CI; the standby bench's breakdown | met at ff: header 0.19 nA, wake 0.09 nA, cells 1.13 nA (array pull-ups) in the standby breakdown; header_off 2.1e-4 uA, wake_leak 2.1e-4 uA (benches header, wake) |
-| DR-12 CI did not fit 30 minutes | .ci/run prints its wall time; the tt function run is timed | open: tt function 21.9 min on one thread (signoff sim function --corner tt), datasheet 'Run time'; the whole CI run 1,780 s on 8 cores, within 30 minutes |
+| DR-12 CI did not fit 30 minutes | .ci/run prints its wall time; make test runs the configurations side by side; the generated decks check in control-language loops, save only the nodes the checks read, TMAX 2 ns | open: tt function 32.7 min (was 40.9) on one thread on a loaded machine, an estimated 27 min on an idle core (signoff sim function --corner tt, datasheet 'Run time'); over the ~20 min a run that fits 30 minutes |
 | DR-13 the BIST drives the macro on the edge it samples | the bench stimulus launches every input at the clock fall before its edge (tools/stimulus.py); the BIST is not built | BIST pending (signoff/pending) |
 | DR-14 sf and fs cards skewed the other way | read_snm and write_margin run at every locked corner, sf_hot and fs_cold among them | met: rsnm mean-3sigma 278.5 mV worst (sf_hot), wm 503.7 mV worst (fs_cold) |
