@@ -166,6 +166,9 @@ checks read; and the transient's step cap TMAX is 2 ns. Left unset, TMAX is the 
 ngspice's default reltol and trtol still sets the step at every edge, and the reads are sampled
 from the same 0.2 ns grid. The function figures move by 0.25% (power, an average over fewer points
 in the quiet stretches) and 0.4% (droop) or less; every row keeps its margin.
+The new function deck at ss (signoff sim signoff/erdkeep.toml function --corner ss, schematic,
+the machine at a load of about 4) ran 27.4 minutes: 512 bits, 0.149 mW, droop 17.7 mV, wordline
+glitch 6.2 mV, precharge 0.464 ns after the wordlines.
 
 Where the time goes (function deck cut to its first 16 accesses, ngspice `rusage all`, tt): the
 operating point takes about 3 minutes (the nodeset leaves it to dynamic gmin stepping); the
