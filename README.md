@@ -71,7 +71,8 @@ The main job, the function bench (checkerboard and its inverse over all 32 words
     make function
 
 The tests (pytest on the project's own scripts, then `signoff run` on every configuration in
-`signoff/`), as CI runs them:
+`signoff/`, side by side, each into its own log in build/logs, printed when all have ended), as CI
+runs them: `.ci/run` calls this command, then prints `signoff/pending` and its own wall time.
 
     make test
 
@@ -86,5 +87,6 @@ stops with the list), `make sweep` (the W/L sweep, docs/sweep.md and its plot), 
 - `benches/` plain ngspice decks; function, read_access and retention are generated from
   `tools/stimulus.py` by `tools/gen_benches.py`, standby by `tools/gen_standby.py`.
 - `signoff/` the locked limits (an unchanged copy), the configuration, and `pending`.
-- `docs/` datasheet, W/L sweep, design failures, the review table; `doc/design_review.rst`.
+- `docs/` datasheet, W/L sweep, design failures, the review table (review.md) and the cases of
+  the second reading of the plan (design_review.md).
 - `tools/`, `tests/` generators and the tests of the project's own measurement scripts.
