@@ -4,12 +4,14 @@ CONFIG  := signoff/erdkeep.toml
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
+# the layout script needs the klayout module (the environment's PYTHON_EXE has it)
+PYTHON_EXE ?= python3
 
 # benches and corners that exist, read from the configuration and the locked limits
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches array wires layout signoff test pytest pending clean
 
 all: test
 
@@ -37,8 +39,12 @@ array:
 wires:
 	$(PYTHON) tools/gen_wires.py cells/wires.spice
 
+## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
+layout:
+	$(PYTHON_EXE) layout/erdkeep_layout.py build/gds
+
 ## the whole sign-off, every configuration in signoff/
-signoff:
+signoff: layout
 	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do echo "== signoff run $$c"; signoff run $$c; done
 
 ## product code tests (measurements and tools the project writes)
