@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires layout signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches array wires layout layout-plots signoff test pytest pending clean
 
 all: test
 
@@ -42,6 +42,10 @@ wires:
 ## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
 layout:
 	$(PYTHON_EXE) layout/erdkeep_layout.py build/gds
+
+## the layout pictures of the datasheet: docs/plots/bitcell_layout.png, array_layout.png
+layout-plots: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds docs/plots
 
 ## the whole sign-off, every configuration in signoff/
 signoff: layout

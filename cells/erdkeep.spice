@@ -47,9 +47,6 @@ xcr4 d4 q4 dq4 dout4 cclk qclk ready slp vdd vddp vss colreg
 xcr5 d5 q5 dq5 dout5 cclk qclk ready slp vdd vddp vss colreg
 xcr6 d6 q6 dq6 dout6 cclk qclk ready slp vdd vddp vss colreg
 xcr7 d7 q7 dq7 dout7 cclk qclk ready slp vdd vddp vss colreg
-* estimated wire loads (schematic only), split by block
-xwa bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8
-+ wl9 wl10 wl11 wl12 wl13 wl14 wl15 rbl rblb rwl vss wires_array
+* estimated wire loads of the periphery (the array block's come from its extraction)
 xwp pch_b rsel0_b rsel1_b wsel0 wsel1 sae qclk cclk wl_en vss wires_periph
 .ends erdkeep

@@ -15,7 +15,13 @@ so the supply, bitline, wordline and tap contacts on its edges are shared with i
 Wires: bl, blb, vdd and two vss lines run up the cell in met1; the wordline runs across in met2
 (the poly gates reach it at each edge, so no poly carries the wordline); a met2 vss strap on the
 lower edge joins the two vss lines and meshes the array's ground.
-"""
+
+Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells of
+which the lower four have their wordline straps on a met3 rwl line and the other twelve tied to
+the vss strap; a met2 vdd strap over the top joins the columns' vdd lines. Under the cells one
+band holds bit 7's slice and the replica column's own devices: a p row in an n-well and an n
+row, each device on its own diffusion, every terminal in met1 straight up or down to a met2
+track of its net (see Band)."""
 import sys
 from pathlib import Path
 
@@ -109,7 +115,7 @@ def half_cell(kind):
     ]
     if kind == "rcell":
         # replica: the left gate pad (PD1, PU1) goes down to the vdd strap, so q holds 0
-        s += [(LI, W2 - 0.085, 0.0, W2 + 0.085, 0.48)]
+        s += [(LI, W2 - 0.085, 0.0, W2 + 0.085, 0.645)]
     return s
 
 
@@ -161,7 +167,370 @@ def write_bitcell(path):
     d.ly.write(str(path))
 
 
+# ------------------------------------------------------------------------------------------
+# the array block: 16 x 16 cells, the replica column, and below them one periphery band that
+# holds bit 7's column slice (columns 14 and 15) and the replica column's own devices
+# ------------------------------------------------------------------------------------------
+ROWS = COLS = 16
+GAP = 1.2                  # between column 15 and the replica column: their wordlines differ
+X_REP = COLS * W + GAP     # the replica column's left edge
+TOP = ROWS * H             # the array's upper edge
+K_ON = 4                   # replica cells on rwl (cells/replica.spice)
+
+
+def place(r, c, x0=0.0):
+    """Cell (r, c): odd columns mirrored in x, odd rows in y, so neighbours share edges."""
+    mx, my = c % 2, r % 2
+    x = x0 + (c + mx) * W
+    y = (r + my) * H
+    rot = {(0, 0): db.Trans.R0, (1, 0): db.Trans.M90, (0, 1): db.Trans.M0,
+           (1, 1): db.Trans.R180}[(mx, my)]
+    return db.Trans(rot, um(x), um(y))
+
+
+def bitline_x(c, x0=0.0):
+    """Where column c's bl and blb met1 lines run."""
+    if c % 2:
+        return x0 + (c + 1) * W - 1.225, x0 + c * W + 1.225
+    return x0 + c * W + 1.225, x0 + (c + 1) * W - 1.225
+
+
+def wordline_y(r):
+    return r * H + (H - 0.8 if r % 2 else 0.8)
+
+
+# --- Band: the periphery devices. Each is drawn on its own diffusion with the current across x
+# and the gate in poly up the middle: source column | gate | drain column. In the p row
+# (n-well, on top) source and drain reach down and the gate up; in the n row (below) the other
+# way round. Every terminal leaves in met1 straight up or down to a met2 track of its net, and
+# the tracks run across in met2, one a net in each of three channels (over the p row, between
+# the rows, under the n row); a net in two channels has a met1 riser at a free x. Two met1
+# columns of different nets never come within COLUMN of each other where they overlap in y, so
+# met1 and met2 meet only at a via of one net. The rows are filled left to right, each device
+# at the first x where its columns are free.
+TRACK = 0.42               # met2 track pitch (0.28 wide + 0.14)
+TW = 0.28                  # met2 track width (via1 0.15 with 0.065 each side)
+COLUMN = 0.42              # least distance between two met1 columns of different nets
+PAD = 0.13                 # half width of a met1 column (0.26: via1 with 0.055 each side)
+
+
+def device_columns(x, l):
+    """x of the source, gate and drain columns of a device whose diffusion starts at x."""
+    return x + 0.145, x + 0.285 + l / 2, x + 0.425 + l
+
+
+def licon_rows(y0, w):
+    n = max(1, int((w - 0.08 + 0.17 + 1e-9) / 0.34))
+    span = n * 0.17 + (n - 1) * 0.17
+    first = y0 + (w - span) / 2
+    return [first + 0.34 * i for i in range(n)]
+
+
+def draw_mos(d, c, kind, x, yb, w, l):
+    """One transistor, diffusion x .. x+0.57+l, yb .. yb+w. Returns the (x, y) of its source,
+    gate and drain met1 landing (source and drain on the licon nearest the channel)."""
+    up = kind == "p"                       # p: gate pad above, contacts land below
+    dx = 0.57 + l
+    d.box(c, DIFF, x, yb, x + dx, yb + w)
+    xs, xg, xd = device_columns(x, l)
+    rows = licon_rows(yb, w)
+    land = rows[0] if up else rows[-1]
+    for xc in (xs, xd):
+        for y in rows:
+            d.box(c, LICON, xc - 0.085, y, xc + 0.085, y + 0.17)
+        d.box(c, LI, xc - 0.085, rows[0] - 0.09, xc + 0.085, rows[-1] + 0.17 + 0.09)
+        d.box(c, MCON, xc - 0.085, land, xc + 0.085, land + 0.17)
+        d.box(c, MET1, xc - PAD, land - 0.03, xc + PAD, land + 0.2)
+    # gate and its pad, 0.33 past the diffusion so the pad's li clears the contact columns
+    g0, g1 = x + 0.285, x + 0.285 + l
+    half = max(0.135, l / 2)
+    if up:
+        y0 = yb + w + 0.33
+        d.box(c, POLY, g0, yb - 0.13, g1, y0)
+    else:
+        y0 = yb - 0.33 - 0.17
+        d.box(c, POLY, g0, y0 + 0.17, g1, yb + w + 0.13)
+    d.box(c, POLY, xg - half, y0 - 0.08, xg + half, y0 + 0.25)
+    d.box(c, LICON, xg - 0.085, y0, xg + 0.085, y0 + 0.17)
+    d.box(c, NPC, xg - 0.185, y0 - 0.1, xg + 0.185, y0 + 0.27)
+    d.box(c, LI, xg - 0.085, y0 - 0.09, xg + 0.085, y0 + 0.26)
+    d.box(c, MCON, xg - 0.085, y0, xg + 0.085, y0 + 0.17)
+    d.box(c, MET1, xg - PAD, y0 - 0.03, xg + PAD, y0 + 0.2)
+    return (xs, land + 0.085), (xg, y0 + 0.085), (xd, land + 0.085)
+
+
+def draw_tap(d, c, kind, x, yb, h, up):
+    """A tap strip 0.41 wide (p+ in the substrate, n+ in the n-well), landing up or down."""
+    d.box(c, TAP, x, yb, x + 0.41, yb + h)
+    xc = x + 0.205
+    rows = licon_rows(yb, h)
+    for y in rows:
+        d.box(c, LICON, xc - 0.085, y, xc + 0.085, y + 0.17)
+    d.box(c, LI, xc - 0.085, rows[0] - 0.09, xc + 0.085, rows[-1] + 0.26)
+    land = rows[-1] if up else rows[0]
+    d.box(c, MCON, xc - 0.085, land, xc + 0.085, land + 0.17)
+    d.box(c, MET1, xc - PAD, land - 0.03, xc + PAD, land + 0.2)
+    d.box(c, NSDM if kind == "n" else PSDM, x - 0.125, yb - 0.125, x + 0.535, yb + h + 0.125)
+    return xc, land + 0.085
+
+
+# The slice (cells/colslice.spice; bl0 blb0 bl1 blb1 are bl14 blb14 bl15 blb15 here, dq and
+# dout are dq7 and dout7) and the replica column's devices (cells/replica.spice), left to right.
+# (name, w, l, source, gate, drain); a list is a group placed as one. The sense amplifier's
+# latch pairs are such groups: side by side, each pair the mirror image of itself about its
+# middle (drains outside, shared net inside), so both halves see the same orientation and
+# wiring.
+P_ROW = [
+    ("wp1", 0.84, 0.15, "vddp", "dq7", "dqb"), ("wp2", 1.0, 0.15, "vddp", "dqb", "wd"),
+    ("wp3", 1.0, 0.15, "vddp", "dq7", "wdb"),
+    ("op1", 0.84, 0.15, "vddp", "sa", "sa_o"),
+    [("sp1", 1.0, 0.3, "sa", "sab", "vddp"), ("sp2", 1.0, 0.3, "vddp", "sa", "sab")],
+    ("op2", 0.84, 0.15, "vddp", "sab", "dout7"),
+    ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"), ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"),
+    ("sq2", 0.42, 0.15, "sab", "pch_b", "vddp"),
+    ("r0a", 0.84, 0.15, "sa", "rsel0_b", "bl14"), ("r0b", 0.84, 0.15, "sab", "rsel0_b", "blb14"),
+    ("p0a", 0.84, 0.15, "vddp", "pch_b", "bl14"), ("e0", 0.42, 0.15, "bl14", "pch_b", "blb14"),
+    ("p0b", 0.84, 0.15, "blb14", "pch_b", "vddp"),
+    ("p1b", 0.84, 0.15, "vddp", "pch_b", "blb15"), ("e1", 0.42, 0.15, "blb15", "pch_b", "bl15"),
+    ("p1a", 0.84, 0.15, "bl15", "pch_b", "vddp"),
+    ("r1b", 0.84, 0.15, "blb15", "rsel1_b", "sab"), ("r1a", 0.84, 0.15, "bl15", "rsel1_b", "sa"),
+    # replica column
+    ("pc1", 0.84, 0.15, "vddp", "pch_b", "rbl"), ("eq", 0.42, 0.15, "rbl", "pch_b", "rblb"),
+    ("pc2", 0.84, 0.15, "rblb", "pch_b", "vddp"),
+    ("dr", 0.84, 0.15, "rbl", "vdd", "vddp"), ("drb", 0.84, 0.15, "vddp", "vdd", "rblb"),
+    ("sp", 1.68, 0.15, "vddp", "rbl", "rbl_det"),
+]
+N_ROW = [
+    ("wn1", 0.42, 0.15, "vss", "dq7", "dqb"), ("wn2", 2.0, 0.15, "vss", "dqb", "wd"),
+    ("wn3", 2.0, 0.15, "vss", "dq7", "wdb"),
+    ("w0a", 1.0, 0.15, "bl14", "wsel0", "wd"), ("w0b", 1.0, 0.15, "blb14", "wsel0", "wdb"),
+    ("on1", 0.42, 0.15, "vss", "sa", "sa_o"),
+    [("sn1", 2.0, 0.3, "sa", "sab", "foot"), ("sn2", 2.0, 0.3, "foot", "sa", "sab")],
+    ("on2", 0.42, 0.15, "vss", "sab", "dout7"),
+    # the foot, W 3.0 as two fingers of 1.5
+    ("sfa", 1.5, 0.15, "vss", "sae", "foot"), ("sfb", 1.5, 0.15, "foot", "sae", "vss"),
+    ("w1b", 1.0, 0.15, "blb15", "wsel1", "wdb"), ("w1a", 1.0, 0.15, "bl15", "wsel1", "wd"),
+    # replica column
+    ("dw", 1.0, 0.15, "rbl", "vss", "vss"), ("dwb", 1.0, 0.15, "vss", "vss", "rblb"),
+    ("sn", 0.42, 0.15, "vss", "rbl", "rbl_det"),
+]
+# where each row starts: so that the slice's devices lie under columns 12..15 and the replica
+# column's under it, and the wires to them stay short
+ROW_START = {"p": 10 * W + 2.0, "n": 12 * W + 0.5}
+# met1 lines that come down out of the array into the band: (x, net)
+ENTRIES = [(14 * W + 0.645, "vss"), (14 * W + W2, "vdd")] + \
+    [(x, n) for c in (14, 15) for x, n in zip(bitline_x(c), (f"bl{c}", f"blb{c}"))] + \
+    [(X_REP + 1.225, "rbl"), (X_REP + W - 1.225, "rblb")]
+TAP_EVERY = 6              # a tap after every six devices: p diffusion within 15 um of an n-tap
+# met2 tracks of the band, top to bottom: over the p row (its gates), between the rows (the
+# sources and drains; p-only nets high, n-only nets low) and under the n row (its gates)
+TRACKS = {
+    "top": ["vdd", "pch_b", "rsel0_b", "rsel1_b", "sa", "sab", "dq7", "dqb", "rbl"],
+    "mid": ["vddp", "rbl_det", "dout7", "sa_o", "sa", "sab", "bl14", "blb14", "bl15", "blb15",
+            "rbl", "rblb", "dqb", "wd", "wdb", "foot", "vss"],
+    "bot": ["sa", "sab", "sae", "dq7", "dqb", "wsel0", "wsel1", "rbl", "vss"],
+}
+
+
+def devices(row):
+    """The row's devices, groups opened."""
+    return [dev for unit in row for dev in (unit if isinstance(unit, list) else [unit])]
+
+
+def with_taps(devs):
+    out = []
+    for i, dev in enumerate(devs):
+        if i % TAP_EVERY == 0:
+            out.append(("tap",))
+        out.append(dev)
+    return out + [("tap",)]
+
+
+class Column:
+    """A met1 column of one net at x from y0 to y1."""
+
+    def __init__(self, x, ya, yb, net):
+        self.x, self.y0, self.y1, self.net = x, min(ya, yb) - 0.2, max(ya, yb) + 0.2, net
+
+    def clashes(self, other):
+        # columns of one net may lie on one another, but not side by side (their vias)
+        near = abs(self.x - other.x) < COLUMN and not (
+            self.net == other.net and abs(self.x - other.x) < 0.001)
+        return near and self.y0 < other.y1 + 0.14 and other.y0 < self.y1 + 0.14
+
+
+def draw_band(d, c):
+    """The band under the array. Returns the met2 tracks {(net, zone): y} and their x spans."""
+    track, y = {}, -1.0
+    hp = max(w for _, w, *_ in devices(P_ROW))
+    hn = max(w for _, w, *_ in devices(N_ROW))
+    for zone in ("top", "mid", "bot"):
+        if zone == "mid":
+            yp = y - 0.3 - hp - 0.6            # p diffusions stand on yp, gate pads above
+            y = yp - 0.5
+        if zone == "bot":
+            yn = y - 0.3                       # n diffusions hang from yn, gate pads below
+            y = yn - hn - 0.9
+        for net in TRACKS[zone]:
+            track[(net, zone)] = y
+            y -= TRACK
+    bottom = y
+    columns = [Column(x, -0.1, track[(net, "top" if net == "vdd" else "mid")], net)
+               for x, net in ENTRIES]
+    joins = []                                 # (x, y, net, zone): a column down to a track
+
+    def fits(cols):
+        return not any(a.clashes(b) for a in cols for b in columns)
+
+    def wanted(row, dev, x):
+        """The met1 columns that a device or tap at x needs, and its width."""
+        if dev[0] == "tap":
+            yl = (yp + 0.4) if row == "p" else (yn - 0.4)
+            net, zone = ("vdd", "top") if row == "p" else ("vss", "mid")
+            return [(x + 0.205, yl, net, zone)], 0.41
+        name, w, l, s, g, dn = dev
+        yb = yp if row == "p" else yn - w
+        rows_ = licon_rows(yb, w)
+        land = (rows_[0] if row == "p" else rows_[-1]) + 0.085
+        ypad = (yb + w + 0.33 if row == "p" else yb - 0.5) + 0.085
+        xs, xg, xd = device_columns(x, l)
+        zg = "top" if row == "p" else "bot"
+        return [(xs, land, s, "mid"), (xg, ypad, g, zg), (xd, land, dn, "mid")], 0.57 + l
+
+    for row, devs in (("p", P_ROW), ("n", N_ROW)):
+        x, items = ROW_START[row], []
+        for unit in with_taps(devs):
+            group = unit if isinstance(unit, list) else [unit]
+            while True:
+                x = round(x, 2)
+                want, spots, xi = [], [], x
+                for dev in group:
+                    cols_, width = wanted(row, dev, xi)
+                    want += cols_
+                    spots.append((dev, xi, width))
+                    xi += width + 0.35
+                cols = [Column(xw, yw, track[(n, z)], n) for xw, yw, n, z in want]
+                if fits(cols):
+                    break
+                x += 0.01
+            columns += cols
+            joins += want
+            items += spots
+            x = xi
+        # draw the row; each item's implant reaches halfway to its neighbours
+        for i, (dev, xi, wi) in enumerate(items):
+            left = (items[i - 1][1] + items[i - 1][2] + xi) / 2 if i else xi - 0.3
+            right = (xi + wi + items[i + 1][1]) / 2 if i + 1 < len(items) else xi + wi + 0.3
+            left, right = round(left * 200) / 200, round(right * 200) / 200
+            tap = dev[0] == "tap"
+            if row == "p":
+                y0, y1 = yp - 0.13, yp + hp + 0.13
+                d.box(c, NSDM if tap else PSDM, left, y0, right, y1)
+                if tap:
+                    draw_tap(d, c, "n", xi, yp + 0.215, 0.37, up=True)
+                else:
+                    draw_mos(d, c, "p", xi, yp, dev[1], dev[2])
+            else:
+                y0, y1 = yn - hn - 0.13, yn + 0.13
+                d.box(c, PSDM if tap else NSDM, left, y0, right, y1)
+                if tap:
+                    draw_tap(d, c, "p", xi, yn - 0.585, 0.37, up=True)
+                else:
+                    draw_mos(d, c, "n", xi, yn - dev[1], dev[1], dev[2])
+        if row == "p":
+            d.box(c, NWELL, items[0][1] - 0.5, yp - 0.45, items[-1][1] + items[-1][2] + 0.5,
+                  yp + hp + 0.3)
+    # nets on more than one track: a met1 riser at a free x joins them
+    xmax = max(j[0] for j in joins)
+    for net in sorted(set(n for n, _ in track)):
+        zones = [z for (n, z) in track if n == net]
+        if len(zones) < 2:
+            continue
+        ys = [track[(net, z)] for z in zones]
+        mean = sum(j[0] for j in joins if j[2] == net) / max(1, sum(j[2] == net for j in joins))
+        for x in [round(mean + k * 0.01, 2) for k in range(0, 6000)] + \
+                 [round(mean - k * 0.01, 2) for k in range(1, 6000)]:
+            col = Column(x, max(ys), min(ys), net)
+            if fits([col]):
+                break
+        columns.append(col)
+        joins += [(x, max(ys), net, z) for z in zones]
+    # met1 columns with a via on their track, and the tracks
+    spans = {}
+    for x, y0, net, zone in joins + [(x, -0.1, n, "top" if n == "vdd" else "mid")
+                                     for x, n in ENTRIES]:
+        yt = track[(net, zone)]
+        col = Column(x, y0, yt, net)
+        d.box(c, MET1, x - PAD, col.y0, x + PAD, col.y1)
+        d.box(c, VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+        a, b = spans.get((net, zone), (x, x))
+        spans[(net, zone)] = (min(a, x), max(b, x))
+    for (net, zone), (a, b) in spans.items():
+        yt = track[(net, zone)]
+        d.box(c, MET2, a - 0.2, yt - TW / 2, b + 0.2, yt + TW / 2)
+    return track, spans, bottom
+
+
+def draw_array(d, bitcell, rcell_on, rcell_off):
+    c = d.ly.create_cell("array")
+    for r in range(ROWS):
+        for col in range(COLS):
+            c.insert(db.CellInstArray(bitcell.cell_index(), place(r, col)))
+        rep = rcell_on if r < K_ON else rcell_off
+        c.insert(db.CellInstArray(rep.cell_index(), place(r, 0, X_REP)))
+    # vdd: each column's met1 line runs up to one met2 strap over the array
+    ys = TOP + 0.5
+    for x in [col * W + W2 for col in range(COLS)] + [X_REP + W2]:
+        d.box(c, MET1, x - 0.13, TOP, x + 0.13, ys + 0.385)
+        d.box(c, VIA1, x - 0.075, ys + 0.075, x + 0.075, ys + 0.225)
+    d.box(c, MET2, -0.16, ys, X_REP + W + 0.16, ys + 0.3)
+    # vss: the array's met2 straps on every second row edge go on across to the replica column
+    for r in range(0, ROWS + 1, 2):
+        d.box(c, MET2, COLS * W, r * H - 0.16, X_REP, r * H + 0.16)
+    # rwl: met3 up the replica column over its first K_ON wordlines
+    xr = X_REP + W2
+    for r in range(K_ON):
+        yw = wordline_y(r)
+        d.box(c, VIA2, xr - 0.1, yw - 0.1, xr + 0.1, yw + 0.1)
+    d.box(c, MET3, xr - 0.2, wordline_y(0) - 0.25, xr + 0.2, wordline_y(K_ON - 1) + 0.25)
+    track, spans, bottom = draw_band(d, c)
+    # ports
+    for col in range(COLS):
+        xb, xbb = bitline_x(col)
+        d.label(c, MET1, f"bl{col}", xb, TOP - 0.8)
+        d.label(c, MET1, f"blb{col}", xbb, TOP - 0.8)
+    for r in range(ROWS):
+        d.label(c, MET2, f"wl{r}", 0.3, wordline_y(r))
+    d.label(c, MET3, "rwl", xr, wordline_y(0))
+    d.label(c, MET1, "rbl", X_REP + 1.225, TOP - 0.8)
+    d.label(c, MET1, "rblb", X_REP + W - 1.225, TOP - 0.8)
+    d.label(c, MET2, "vdd", 0.3, ys + 0.15)
+    d.label(c, MET2, "vss", 0.3, 0.0)
+    for net in ("rbl_det", "pch_b", "rsel0_b", "rsel1_b", "wsel0", "wsel1", "sae", "dq7",
+                "dout7", "vddp"):
+        zone = next(z for z in ("top", "mid", "bot") if (net, z) in spans)
+        a, _ = spans[(net, zone)]
+        d.label(c, MET2, net, a, track[(net, zone)])
+    return c
+
+
+def rcell_off_tie(d, c):
+    """Replica cells off the replica wordline: their wordline strap tied to the vss strap."""
+    d.box(c, MET2, 1.5, 0.0, 1.8, 0.8)
+
+
+def write_array(path):
+    d = Drawing()
+    bitcell = draw_bitcell(d, "bitcell")
+    rcell_on = draw_bitcell(d, "rcell_on", "rcell")
+    rcell_off = draw_bitcell(d, "rcell_off", "rcell")
+    rcell_off_tie(d, rcell_off)
+    draw_array(d, bitcell, rcell_on, rcell_off)
+    d.ly.write(str(path))
+
+
 if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
     write_bitcell(out / "bitcell.gds")
+    write_array(out / "array.gds")

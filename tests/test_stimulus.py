@@ -63,7 +63,8 @@ def test_sleep_edge_follows_sleep_at():
 def test_initial_content_sets_both_nodes_of_every_cell():
     text = s.initial_content({w: 0xFF for w in range(32)}, ".ic")
     assert text.startswith(".ic ")
-    assert text.count(".q)={vdd}") == 256 and text.count(".qb)=0") == 256
+    assert text.count("_q)={vdd}") == 256 and text.count("_qb)=0") == 256
+    assert "v(xdut.xarr.x15_15_q)" in text
 
 
 def test_names_reads_benches_and_corners():

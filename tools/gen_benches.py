@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes erdkeep's transient benches from their programs: benches/function.sp and
-benches/read_access.sp (make benches). The decks are generated; edit this file, not them."""
+"""Writes erdkeep's transient benches from their programs: benches/function.sp,
+benches/read_access.sp, benches/retention.sp and benches/array_read.sp (make benches). The decks
+are generated; edit this file, not them."""
 import sys
 from pathlib import Path
 
@@ -345,7 +346,111 @@ def retention_deck():
     return "\n".join(lines) + "\n"
 
 
+ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources.
+* Two reads through bit 7's own slice: first the far cell, row 15 column 15 (farthest from the
+* slice and from the wordline drivers on the left), holding 0; then its neighbour on the same
+* wordline, row 15 column 14, holding 1. The sense enable follows the block's own replica
+* column: sae = rbl_det while the read window is open, and sae ends the wordline and closes the
+* read mux, as the control block does (cells/control.spice). The other columns' bitlines are
+* held at vdd, as their precharged slices would hold them.
+* Figures: bits_ok (reads that give the stored bit, of 2), split_mv (least split of the read
+* pair when sae crosses vdd/2), tsense_ns (longest time from the wordline's rise to sae).
+{head}
+.include ../cells/array.spice
+.param vdd=1.8
+vdd vdd 0 {{vdd}}
+vddp vddp 0 {{vdd}}
+vpre vpre 0 {{vdd}}
+* windows, 0 or 1: precharge off (pch_b), wordline, read enable, column select
+vpch pch_b 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 3.6n {{vdd}} 3.7n 0 8n 0 8.1n {{vdd}} 10.1n {{vdd}} 10.2n 0)
+vwin win 0 pwl(0 0 1.7n 0 1.8n 1 3.0n 1 3.1n 0 8.2n 0 8.3n 1 9.5n 1 9.6n 0)
+vrd rd 0 pwl(0 0 1.7n 0 1.8n 1 3.4n 1 3.5n 0 8.2n 0 8.3n 1 9.9n 1 10n 0)
+vs1 s1 0 pwl(0 0 1.7n 0 1.8n 1 3.2n 1 3.3n 0)
+vs0 s0 0 pwl(0 0 8.2n 0 8.3n 1 9.7n 1 9.8n 0)
+* sae = rbl_det and rd; the wordlines and the selected read mux gate close on sae
+bsae sae 0 v = {{vdd}} * v(rd) * 0.5 * (1 + tanh(20 * (v(rbl_det) - {{vdd}} / 2)))
+bwl wl15 0 v = v(win) * ({{vdd}} - v(sae))
+brwl rwl 0 v = v(win) * ({{vdd}} - v(sae))
+brs1 rsel1_b 0 v = {{vdd}} - v(s1) * ({{vdd}} - v(sae))
+brs0 rsel0_b 0 v = {{vdd}} - v(s0) * ({{vdd}} - v(sae))
+xdut vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre
++ vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre bl14 blb14 bl15 blb15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwl rbl rblb rbl_det pch_b rsel0_b rsel1_b 0 0 sae 0 dout7
++ vdd vddp 0 array
+* every cell starts in the physical checkerboard (docs/failures.md, F1): the cells read hold
+* 0 (row 15, column 15) and 1 (row 15, column 14). The run starts from these values (uic),
+* every other node at 0 V: the first 1.5 ns precharge the bitlines and the sense nodes.
+{initial}
+* Gear integration: under the trapezoidal rule the ss run stopped at 10.6 ns with "timestep too
+* small" while nothing switched (docs/failures.md, L3)
+.option klu method=gear
+.save v(vdd) v(sae) v(dout7) v(bl14) v(blb14) v(bl15) v(blb15) v(wl15) v(rbl)
+.control
+tran 0.05n 10.5n uic
+* the supply at the end (with uic the first point may be 0 V)
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let bits_ok = 0
+let worst = 10
+let tsense_ns = 0
+let bad = 0
+* read 1: column 15, stored 0: bl15 falls, dout7 low
+let t1 = -1
+meas tran t1 when v(sae)=$&half rise=1 td=1.6n
+if t1 lt 0
+  let bad = bad + 1
+else
+  meas tran va find v(bl15) at=$&t1
+  meas tran vb find v(blb15) at=$&t1
+  let worst = vb - va
+  let tsense_ns = (t1 - 1.75n) * 1e9
+end
+meas tran d1 find v(dout7) at=3.3n
+if d1 lt half
+  let bits_ok = bits_ok + 1
+end
+* read 2: column 14, stored 1: blb14 falls, dout7 high
+let t2 = -1
+meas tran t2 when v(sae)=$&half rise=1 td=8.1n
+if t2 lt 0
+  let bad = bad + 1
+else
+  meas tran va find v(bl14) at=$&t2
+  meas tran vb find v(blb14) at=$&t2
+  if va - vb lt worst
+    let worst = va - vb
+  end
+  if (t2 - 8.25n) * 1e9 gt tsense_ns
+    let tsense_ns = (t2 - 8.25n) * 1e9
+  end
+end
+meas tran d2 find v(dout7) at=9.8n
+if d2 gt half
+  let bits_ok = bits_ok + 1
+end
+print bits_ok
+if bad gt 0
+  echo split_mv = failed
+  echo tsense_ns = failed
+else
+  let split_mv = worst * 1000
+  print split_mv
+  print tsense_ns
+end
+.endc
+.end
+"""
+
+
+def array_read_deck():
+    """The array block alone: its far cell and its neighbour read through bit 7's slice, every cell
+    set first to the physical checkerboard, which holds 0 at row 15 column 15, 1 at column 14."""
+    content = {w: s.physical_checkerboard(w) for w in range(32)}
+    assert not content[31] >> 7 & 1 and content[30] >> 7 & 1
+    return ARRAY_READ.format(head=HEAD, initial=s.initial_content(content, ".ic", block="xdut"))
+
+
 if __name__ == "__main__":
     Path("benches/function.sp").write_text(function_deck())
     Path("benches/read_access.sp").write_text(read_access_deck())
     Path("benches/retention.sp").write_text(retention_deck())
+    Path("benches/array_read.sp").write_text(array_read_deck())

@@ -117,19 +117,30 @@ def cell_of(word, bit):
     return f"x{word >> 1}_{2 * bit + (word & 1)}"
 
 
-def initial_content(content, card=".nodeset"):
+def cell_node(block, cell, node):
+    """A storage node of the drawn array block as the decks name it. The block is simulated from
+    its extraction, flat, where the schematic's x0_0/q is the net x0_0_q; signoff renames such a
+    path only when the extracted block is the deck's own instance (xdut.x0_0.q), not inside the
+    macro (xdut.xarr.x0_0.q), so the decks use the extracted name. A --schematic run of a
+    macro deck therefore does not find these nodes."""
+    return f"{block}.{cell}_{node}"
+
+
+def initial_content(content, card=".nodeset", block="xdut.xarr"):
     """Lines that start every cell of the array: content maps word -> byte.
 
     ".nodeset" guides the first operating point toward each cell's state and then lets go: fast,
     but not binding (at ff it once settled every cell at 1: docs/failures.md, F8), so it serves
     benches that write before they read. ".ic" with `tran ... uic` binds: the run then starts from
-    these values and 0 V on every node that no source or other .ic sets."""
+    these values and 0 V on every node that no source or other .ic sets. block: the array
+    block's instance path in the deck."""
     lines, words = [], []
     for word in range(32):
         for bit in range(8):
             one = (content[word] >> bit) & 1
-            cell = f"xdut.xarr.{cell_of(word, bit)}"
-            words += [f"v({cell}.q)={'{vdd}' if one else '0'}", f"v({cell}.qb)={'0' if one else '{vdd}'}"]
+            cell = cell_of(word, bit)
+            words += [f"v({cell_node(block, cell, 'q')})={'{vdd}' if one else '0'}",
+                      f"v({cell_node(block, cell, 'qb')})={'0' if one else '{vdd}'}"]
     line = card
     for word in words:
         if len(line) + len(word) > 95:

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Renders the drawn blocks to small PNGs for the datasheet (make layout-plots):
+docs/plots/bitcell_layout.png (one cell) and docs/plots/array_layout.png (the whole block).
+Needs the klayout module ($PYTHON_EXE) and the GDS of `make layout`. Each PNG carries a tEXt
+chunk naming this tool."""
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import klayout.lay as lay
+
+# (layer, datatype) -> fill colour; the rest is hidden
+COLOURS = {(64, 20): 0x9fd89f, (65, 20): 0x00a000, (65, 44): 0x00a0a0, (66, 20): 0xe02020,
+           (66, 44): 0x202020, (67, 20): 0x7070ff, (68, 20): 0x2040ff, (68, 44): 0x602080,
+           (69, 20): 0xe040e0, (70, 20): 0x40c0c0}
+# KLayout's stipple numbers: 1 hollow, 2 dense dots, 5..8 hatches, 9..12 lines
+STIPPLE = {(64, 20): 1, (65, 20): 2, (65, 44): 2, (66, 20): 2, (66, 44): 0, (67, 20): 9,
+           (68, 20): 5, (68, 44): 0, (69, 20): 7, (70, 20): 8}
+
+
+def render(gds, png, width, height):
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in COLOURS
+        if props.visible:
+            props.fill_color = props.frame_color = COLOURS[key]
+            props.dither_pattern = STIPPLE[key]
+        view.set_layer_properties(it, props)
+        it.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
+    tag(png, "Software", "tools/plot_layout.py (erdkeep)")
+
+
+def tag(png, key, text):
+    """Insert a tEXt chunk after the PNG header chunk."""
+    data = Path(png).read_bytes()
+    body = key.encode() + b"\0" + text.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    end = 8 + 4 + 4 + 13 + 4                     # signature, IHDR
+    Path(png).write_bytes(data[:end] + chunk + data[end:])
+
+
+if __name__ == "__main__":
+    gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    out = Path(sys.argv[2] if len(sys.argv) > 2 else "docs/plots")
+    render(gds / "bitcell.gds", out / "bitcell_layout.png", 640, 300)
+    render(gds / "array.gds", out / "array_layout.png", 900, 440)

@@ -92,3 +92,44 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Cause: the held-high bitlines back-feed the gated rail to ~1.3 V through the precharge and
   read-mux PMOS; the default 100 Newton iterations then gave way to gmin stepping.
 - Fix: `option itl1=300` for that run only (3.0 min for all three states at ff).
+
+## L1. The first bitcell drawing had a varactor where the n-tap meets the gate pad (Magic DRC)
+- Seen: `signoff run signoff/bitcell.toml --only drc,lvs` failed both: Magic read var.1, var.2,
+  var.4, varac.7, licon.10 and licon.16 at the n-tap under the vdd line, and LVS found a
+  cap_var_lvt with two nodes; li.3 failed at a 0.09 um notch in node q's li.
+- Cause: the poly from PU1's gate ran on to its contact pad in the middle of the cell through the
+  n-tap at the cell's lower edge; poly over a tap in the n-well is a varactor in Magic's rules.
+  Node q's li was drawn as three overlapping pieces that left a notch.
+- Fix: the gate poly keeps to the pull-up's width (L 0.5) until it clears the tap, then a narrower
+  piece (0.33 tall) runs on to the pad 0.11 um above the tap, which shrank to 0.41 x 0.25; node
+  q's li is one bracket (along PD1, up past PU1's drain, across to the other half's pad).
+
+## L2. The first periphery band kept every met1 column apart in x, and the n row ran off the end
+- Seen: the array block's first DRC: difftap.3, nsdm/psdm overlap and poly.7 where n devices lay
+  on the p row's end tap, LU.3 (p diffusion over 15 um from an n-tap), and via.5a at every via
+  (met1 column ends 0.075 um past the via).
+- Cause: the n row's device columns had to keep clear of every p-row column, so its devices found
+  no room under the p row and ran past it onto its tap; taps stood only at the row ends; the
+  column ends were drawn 0.15 um past the via centre.
+- Fix: a met1 column clashes only with a column of another net that overlaps it in y (the p row's
+  sources and drains go down, its gates up; the n row's the other way), taps after every six
+  devices, with each item's implant reaching halfway to its neighbours, and columns 0.2 um past
+  the via centre.
+
+## L3. The array read bench stopped at ss with "timestep too small" while nothing switched
+- Seen: `signoff sim signoff/array.toml array_read --corner ss` (extracted block): the first read
+  was right, then ngspice stopped at 10.6 ns, between the two reads, with "timestep too small"
+  at the read-mux source; before that, with no state set, its first operating point at ss fell to
+  gmin stepping and did not finish (the cells at their metastable point, as in F1).
+- Cause: the trapezoidal rule on the extracted block's capacitances, during a quiet precharge
+  (not traced further); the metastable operating point of 272 symmetric cells.
+- Fix: every cell starts from the physical checkerboard with `tran ... uic` (1.5 ns of precharge
+  first), and Gear integration.
+
+## L4. The array read bench's second read came out wrong at ss: the sense nodes not restored
+- Seen: with 0.8 ns of precharge between the two reads, the read of column 14 (holding 1, split
+  373 mV the right way at sae) gave dout7 = 0 at ss.
+- Cause: the latch nodes sa and sab, left at 0 and 1.6 V by the first read, were at 1.18 and
+  1.54 V when the second read began: the 0.42 um precharge devices restore them in nanoseconds
+  at ss, not in 0.8 ns. The macro precharges for the clock's low half (10 ns at 50 MHz).
+- Fix: the bench precharges 4.3 ns between its reads (10.5 ns in all).
