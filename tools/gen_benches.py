@@ -347,92 +347,75 @@ def retention_deck():
 
 
 ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources.
-* Two reads through bit 7's own slice: first the far cell, row 15 column 15 (farthest from the
-* slice and from the wordline drivers on the left), holding 0; then its neighbour on the same
-* wordline, row 15 column 14, holding 1. The sense enable follows the block's own replica
-* column: sae = rbl_det while the read window is open, and sae ends the wordline and closes the
-* read mux, as the control block does (cells/control.spice). The other columns' bitlines are
-* held at vdd, as their precharged slices would hold them.
-* Figures: bits_ok (reads that give the stored bit, of 2), split_mv (least split of the read
-* pair when sae crosses vdd/2), tsense_ns (longest time from the wordline's rise to sae).
+* One read through bit 7's own slice of a cell on row 15, the row farthest from the slice, in
+* the column given by the parameter col: 15, the far cell (also farthest from the wordline
+* drivers on the left), holding 0, or 14, its neighbour on the same wordline, holding 1 (the
+* configuration runs both). The sense enable follows the block's own replica column: sae =
+* rbl_det while the read window is open, and sae ends the wordline and closes the read mux, as
+* the control block does (cells/control.spice). The other columns' bitlines are held at vdd, as
+* their precharged slices would hold them.
+* Figures: bits_ok (1 if dout7 gives the stored bit), split_mv (split of the read pair, the
+* right way positive, when sae crosses vdd/2), tsense_ns (from the wordline's rise to sae).
 {head}
 .include ../cells/array.spice
-.param vdd=1.8
+.param vdd=1.8 col=15
+.param sel1={{col - 14}} sel0={{15 - col}}
 vdd vdd 0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vpre vpre 0 {{vdd}}
+* the bit that the cell read holds (column 14: 1, column 15: 0)
+vwant want 0 {{sel0}}
 * windows, 0 or 1: precharge off (pch_b), wordline, read enable, column select
-vpch pch_b 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 3.6n {{vdd}} 3.7n 0 8n 0 8.1n {{vdd}} 10.1n {{vdd}} 10.2n 0)
-vwin win 0 pwl(0 0 1.7n 0 1.8n 1 3.0n 1 3.1n 0 8.2n 0 8.3n 1 9.5n 1 9.6n 0)
-vrd rd 0 pwl(0 0 1.7n 0 1.8n 1 3.4n 1 3.5n 0 8.2n 0 8.3n 1 9.9n 1 10n 0)
-vs1 s1 0 pwl(0 0 1.7n 0 1.8n 1 3.2n 1 3.3n 0)
-vs0 s0 0 pwl(0 0 8.2n 0 8.3n 1 9.7n 1 9.8n 0)
+vpch pch_b 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 3.6n {{vdd}} 3.7n 0)
+vwin win 0 pwl(0 0 1.7n 0 1.8n 1 3.0n 1 3.1n 0)
+vrd rd 0 pwl(0 0 1.7n 0 1.8n 1 3.4n 1 3.5n 0)
+vs1 s1 0 pwl(0 0 1.7n 0 1.8n {{sel1}} 3.2n {{sel1}} 3.3n 0)
+vs0 s0 0 pwl(0 0 1.7n 0 1.8n {{sel0}} 3.2n {{sel0}} 3.3n 0)
 * sae = rbl_det and rd; the wordlines and the selected read mux gate close on sae
 bsae sae 0 v = {{vdd}} * v(rd) * 0.5 * (1 + tanh(20 * (v(rbl_det) - {{vdd}} / 2)))
 bwl wl15 0 v = v(win) * ({{vdd}} - v(sae))
 brwl rwl 0 v = v(win) * ({{vdd}} - v(sae))
 brs1 rsel1_b 0 v = {{vdd}} - v(s1) * ({{vdd}} - v(sae))
 brs0 rsel0_b 0 v = {{vdd}} - v(s0) * ({{vdd}} - v(sae))
+* the selected pair's split, positive when the stored bit pulls the right line down
+bsplit split 0 v = {{sel1}} * (v(blb15) - v(bl15)) + {{sel0}} * (v(bl14) - v(blb14))
 xdut vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre
 + vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre bl14 blb14 bl15 blb15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwl rbl rblb rbl_det pch_b rsel0_b rsel1_b 0 0 sae 0 dout7
 + vdd vddp 0 array
-* every cell starts in the physical checkerboard (docs/failures.md, F1): the cells read hold
-* 0 (row 15, column 15) and 1 (row 15, column 14). The run starts from these values (uic),
-* every other node at 0 V: the first 1.5 ns precharge the bitlines and the sense nodes.
+* every cell starts in the physical checkerboard (docs/failures.md, F1): row 15 holds 0 in
+* column 15 and 1 in column 14. The run starts from these values (uic), every other node at 0 V:
+* the first 1.5 ns precharge the bitlines and the sense nodes.
 {initial}
-* Gear integration: under the trapezoidal rule the ss run stopped at 10.6 ns with "timestep too
-* small" while nothing switched (docs/failures.md, L3)
+* Gear integration: under the trapezoidal rule the ss run stopped with "timestep too small"
+* while nothing switched (docs/failures.md, L3)
 .option klu method=gear
-.save v(vdd) v(sae) v(dout7) v(bl14) v(blb14) v(bl15) v(blb15) v(wl15) v(rbl)
+.save v(vdd) v(want) v(sae) v(dout7) v(split)
 .control
-tran 0.05n 10.5n uic
+tran 0.05n 3.5n uic
 * the supply at the end (with uic the first point may be 0 V)
-let half = v(vdd)[length(v(vdd)) - 1] / 2
+let n = length(v(vdd)) - 1
+let half = v(vdd)[n] / 2
 let bits_ok = 0
-let worst = 10
-let tsense_ns = 0
-let bad = 0
-* read 1: column 15, stored 0: bl15 falls, dout7 low
+meas tran d find v(dout7) at=3.3n
+let got = 0
+if d gt half
+  let got = 1
+end
+let w = v(want)[n]
+if abs(got - w) lt 0.5
+  let bits_ok = 1
+end
+print bits_ok
 let t1 = -1
 meas tran t1 when v(sae)=$&half rise=1 td=1.6n
 if t1 lt 0
-  let bad = bad + 1
-else
-  meas tran va find v(bl15) at=$&t1
-  meas tran vb find v(blb15) at=$&t1
-  let worst = vb - va
-  let tsense_ns = (t1 - 1.75n) * 1e9
-end
-meas tran d1 find v(dout7) at=3.3n
-if d1 lt half
-  let bits_ok = bits_ok + 1
-end
-* read 2: column 14, stored 1: blb14 falls, dout7 high
-let t2 = -1
-meas tran t2 when v(sae)=$&half rise=1 td=8.1n
-if t2 lt 0
-  let bad = bad + 1
-else
-  meas tran va find v(bl14) at=$&t2
-  meas tran vb find v(blb14) at=$&t2
-  if va - vb lt worst
-    let worst = va - vb
-  end
-  if (t2 - 8.25n) * 1e9 gt tsense_ns
-    let tsense_ns = (t2 - 8.25n) * 1e9
-  end
-end
-meas tran d2 find v(dout7) at=9.8n
-if d2 gt half
-  let bits_ok = bits_ok + 1
-end
-print bits_ok
-if bad gt 0
   echo split_mv = failed
   echo tsense_ns = failed
 else
-  let split_mv = worst * 1000
+  meas tran vs find v(split) at=$&t1
+  let split_mv = vs * 1000
+  let tsense_ns = (t1 - 1.75n) * 1e9
   print split_mv
   print tsense_ns
 end
@@ -442,7 +425,7 @@ end
 
 
 def array_read_deck():
-    """The array block alone: its far cell and its neighbour read through bit 7's slice, every cell
+    """The array block alone: its far cell or its neighbour read through bit 7's slice, every cell
     set first to the physical checkerboard, which holds 0 at row 15 column 15, 1 at column 14."""
     content = {w: s.physical_checkerboard(w) for w in range(32)}
     assert not content[31] >> 7 & 1 and content[30] >> 7 & 1

@@ -4,7 +4,8 @@
 1.62 to 1.98 V, -40 to 85 C, 50 MHz. The array holds its data with the periphery's rail switched
 off; its main figure is standby current at ff, 1.98 V, 85 C.
 
-Every figure below comes from a schematic simulation (no block is drawn yet): `signoff sim
+Every figure below but those of the Layout section comes from a schematic simulation, made
+before the bitcell and the array were drawn: `signoff sim
 signoff/erdkeep.toml BENCH --corner C`, or `signoff run` in CI, with the kit's models of that
 corner and the estimated wire loads of cells/wires.spice. Corners: tt (1.8 V, 27 C), ss (1.62 V,
 -40 C), ff (1.98 V, 85 C), sf_hot (kit sf, 1.62 V, 85 C), fs_cold (kit fs, 1.62 V, -40 C).
@@ -145,6 +146,78 @@ the rest 0.78 (mostly the n-wells of the periphery's PMOS and kit cells, on vdd)
 settles at 113 mV at ff and 465 mV at tt. The schematic figure is three orders of magnitude under
 the 2 uA limit; the extracted array's junctions are not in it yet.
 
+## Layout
+
+Drawn with klayout.db by one script, layout/erdkeep_layout.py (`make layout` writes
+build/gds/bitcell.gds and build/gds/array.gds, not committed), under the kit's ordinary logic
+rules (no SRAM rules), and judged by `signoff run signoff/bitcell.toml` and `signoff run
+signoff/array.toml`: Magic's full DRC and the kit's KLayout deck, Magic extraction with netgen
+LVS against the schematic, and Magic's capacitance extraction (C only), which the other benches
+then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layout.png
+(tools/plot_layout.py, `make layout-plots`).
+
+| block | drawn | area (signoff figure) | DRC | LVS | run |
+|---|---|---|---|---|---|
+| bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml |
+| array | 101.1 x 48.2 um: the cells 93.4 x 25.6 um, the replica column, a 21.8 um band under them | 4889.1 um2 (array.area_um2) | 0 errors | match, 1,665 devices | signoff run signoff/array.toml --only lock,drc,lvs,pex |
+
+**Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
+node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
+(pull-down below, pass gate above) at each side, the two pull-ups in one n-well in the middle. In
+the array the cell is mirrored in x and y, so the supply ends, the bitline ends, the wordline
+contacts and the substrate and n-well taps on its edges are shared by two or four cells. bl, blb,
+vdd and two vss lines run up the cell in met1; the wordline runs across in met2 over the cells,
+reached from the pass gates' poly at each edge; a met2 vss strap on every second row edge meshes
+the ground. Drawn junctions (extraction of the cell alone): the supply and bitline ends are each
+0.285 um deep, half of it each cell's in the array, as the schematic has them; each storage node
+is larger than the schematic's (PD and PG 0.236 um2 each against 0.145 and 0.080), because node q
+runs from the pull-down's contacts up a 0.17 um neck to the pass gate.
+
+Read SNM of the extracted cell (mean - 3 sigma of 50 samples, 1.62 V; `signoff run
+signoff/bitcell.toml`, extraction): tt 236.5, ss 275.7, ff 182.0, sf_hot 160.6, fs_cold 304.3 mV
+(limit 60; the schematic gave 160.9 at sf_hot).
+
+**Array block** (cells/array.spice's `array`). The 16 x 16 cells; 1.2 um to their right the
+replica column (its wordlines differ from the array's), the lower four replica cells' wordline
+straps on a met3 rwl line, the other twelve tied to the vss strap; a met2 vdd strap over the top
+joins every column's vdd line. Under the cells one band holds bit 7's column slice and the
+replica column's devices, in a p row (n-well on vdd, n-taps among the devices) and an n row
+(p-taps among them). Each device sits on its own diffusion; its terminals leave in met1 straight
+up or down to a met2 track of their net, one track a net in each of three channels. The
+sense-amplifier latch pairs (PMOS W 1.0 L 0.3, NMOS W 2.0 L 0.3) are each placed as one group:
+side by side, the pair the mirror image of itself, so both halves have the same orientation and
+wiring. The foot device (W 3.0) is drawn as two fingers of 1.5.
+
+Read of the extracted block alone (`signoff run signoff/array.toml`, bench array_read, ideal
+sources; the sense enable from the block's own replica column): row 15, the far cell (column 15,
+holding 0) and its neighbour (column 14, holding 1), through bit 7's slice. Every read gave the
+stored bit at every corner. Split of the read pair when sae crosses vdd/2, and time from the
+wordline's rise to sae:
+
+| corner | split, column 15 / 14 (mV) | wordline to sae (ns) |
+|---|---|---|
+| tt | 415.9 / 442.2 | 0.097 |
+| ss | 460.8 / 481.5 | 0.138 |
+| ff | 412.7 / 442.6 | 0.071 |
+| sf_hot | 402.1 / 426.6 | 0.108 |
+| fs_cold | 367.6 / 388.7 | 0.121 |
+
+The drawn bitline is short (16 cells of 1.60 um), so the replica's four cells fire the sense
+amplifier within 0.14 ns of the wordline with 368 mV or more of split, 6 times the 60 mV that
+sense_split asks.
+
+The planted layout fault tests/faults/replica_wl_open.patch (the twelve off replica cells'
+wordline tie left out) fails the array's LVS, as signoff/array.toml's [[fault]] requires.
+
+Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines) are gone from
+cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead
+(signoff/erdkeep.toml lists `array` with its layout; the periphery's loads stay estimated, now at
+the drawn pitch). The figures of the sections above were measured before, on the schematic array.
+On the extracted array: read_access at tt, 2.75 and 2.83 ns, split 938 mV, no q change in writes
+(`signoff sim signoff/erdkeep.toml read_access --corner tt`; the other blocks schematic).
+
+Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
+
 ## Run time
 
 The tt function run (128 accesses, 2.6 us) takes 21.9 minutes on one thread (signoff sim function
@@ -157,5 +230,5 @@ accessed ones (which would no longer be the macro).
 
 ## Not built yet
 
-The layouts (bitcell, array with one column slice, extraction), the Python standby model, the
-March C- BIST and its flow, and the four planted faults: see signoff/pending.
+The Python standby model, the March C- BIST and its flow, and three of the four planted faults:
+see signoff/pending.

@@ -132,4 +132,6 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Cause: the latch nodes sa and sab, left at 0 and 1.6 V by the first read, were at 1.18 and
   1.54 V when the second read began: the 0.42 um precharge devices restore them in nanoseconds
   at ss, not in 0.8 ns. The macro precharges for the clock's low half (10 ns at 50 MHz).
-- Fix: the bench precharges 4.3 ns between its reads (10.5 ns in all).
+- Fix: one read a run, of the column that the parameter col names (the configuration runs 14
+  and 15); with a 4.3 ns precharge between two reads the run crawled at ss (90 s for 7.5 ns,
+  the step cut again and again in the quiet precharge, not traced further).
