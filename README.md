@@ -35,7 +35,8 @@ of nfet_01v8 and pfet_01v8 at the best ratio of read current (ss, -40 C, 1.62 V)
 
 ## Results
 
-Every figure is from a schematic simulation (no layout is drawn yet) through `signoff sim` or
+The figures below are from schematic simulations made before the bitcell and the array block were
+drawn (layout/, the datasheet's Layout section has the drawn blocks' figures), through `signoff sim` or
 `signoff run`, with the kit's models at the corner named. The datasheet (docs/datasheet.md) gives
 the rest, each with its run.
 
@@ -77,7 +78,8 @@ The tests (pytest on the project's own scripts, then `signoff run` on every conf
 
 Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner; an unknown name
 stops with the list), `make sweep` (the W/L sweep, docs/sweep.md and its plot), `make benches`,
-`make array`, `make wires` (the generated decks and netlists), `make signoff`, `make pending`.
+`make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
+and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending`.
 
 ## Layout of the repository
 
@@ -85,6 +87,8 @@ stops with the list), `make sweep` (the W/L sweep, docs/sweep.md and its plot), 
   wake, header, wires (estimated wire loads, generated), erdkeep (the top).
 - `benches/` plain ngspice decks; function, read_access and retention are generated from
   `tools/stimulus.py` by `tools/gen_benches.py`, standby by `tools/gen_standby.py`.
-- `signoff/` the locked limits (an unchanged copy), the configuration, and `pending`.
+- `layout/` the klayout.db script that draws the bitcell and the array block.
+- `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
+  array for the drawn blocks), and `pending`.
 - `docs/` datasheet, W/L sweep, design failures, the review table; `doc/design_review.rst`.
 - `tools/`, `tests/` generators and the tests of the project's own measurement scripts.
