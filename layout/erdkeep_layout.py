@@ -220,6 +220,8 @@ def device_columns(x, l):
 
 
 def licon_rows(y0, w):
+    """Lower edges of the contacts up a diffusion w tall: as many as fit at 0.17 spacing with
+    0.04 of diffusion past the end ones, centred."""
     n = max(1, int((w - 0.08 + 0.17 + 1e-9) / 0.34))
     span = n * 0.17 + (n - 1) * 0.17
     first = y0 + (w - span) / 2
@@ -275,7 +277,8 @@ def draw_tap(d, c, kind, x, yb, h, up):
 
 
 # The slice (cells/colslice.spice; bl0 blb0 bl1 blb1 are bl14 blb14 bl15 blb15 here, dq and
-# dout are dq7 and dout7) and the replica column's devices (cells/replica.spice), left to right.
+# dout are dq7 and dout7) and the replica column's devices (cells/replica.spice), left to right,
+# at the schematics' sizes (their reasons are given there).
 # (name, w, l, source, gate, drain); a list is a group placed as one. The sense amplifier's
 # latch pairs are such groups: side by side, each pair the mirror image of itself about its
 # middle (drains outside, shared net inside), so both halves see the same orientation and
