@@ -213,8 +213,13 @@ Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines)
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead
 (signoff/erdkeep.toml lists `array` with its layout; the periphery's loads stay estimated, now at
 the drawn pitch). The figures of the sections above were measured before, on the schematic array.
-On the extracted array: read_access at tt, 2.75 and 2.83 ns, split 938 mV, no q change in writes
-(`signoff sim signoff/erdkeep.toml read_access --corner tt`; the other blocks schematic).
+On the extracted array (`signoff sim signoff/erdkeep.toml read_access --corner C`; the other
+blocks schematic), read access of the far cell:
+
+| corner | tacc, read 1 / read 0 (ns) | split at sae (mV) | q changes in writes |
+|---|---|---|---|
+| tt | 2.75 / 2.83 | 938 | 0 |
+| ss | 4.03 / 4.15 (limit 6, stretch 4; the schematic array gave 4.31) | 1000, the bench's ceiling (both splits over 1 V) | 0 |
 
 Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
 
