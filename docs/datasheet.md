@@ -175,7 +175,9 @@ runs from the pull-down's contacts up a 0.17 um neck to the pass gate.
 
 Read SNM of the extracted cell (mean - 3 sigma of 50 samples, 1.62 V; `signoff run
 signoff/bitcell.toml`, extraction): tt 236.5, ss 275.7, ff 182.0, sf_hot 160.6, fs_cold 304.3 mV
-(limit 60; the schematic gave 160.9 at sf_hot).
+(limit 60; the schematic gave 160.9 at sf_hot). Write margin of the extracted cell at fs_cold,
+1.62 V: 623.7 mV, and 505.6 mV mean - 3 sigma of 50 samples (limit 250; the schematic gave
+518.3), `signoff sim signoff/erdkeep.toml write_margin --corner fs_cold`.
 
 **Array block** (cells/array.spice's `array`). The 16 x 16 cells; 1.2 um to their right the
 replica column (its wordlines differ from the array's), the lower four replica cells' wordline
