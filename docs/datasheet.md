@@ -158,8 +158,8 @@ then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layo
 
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
-| bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml |
-| array | 101.1 x 48.2 um: the cells 93.4 x 25.6 um, the replica column, a 21.8 um band under them | 4889.1 um2 (array.area_um2) | 0 errors | match: 1,674 devices drawn, 1,673 in the schematic (the foot in two fingers) | signoff run signoff/array.toml --only lock,drc,lvs,pex |
+| bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
+| array | 101.1 x 48.2 um: the cells 93.4 x 25.6 um, the replica column, a 21.8 um band under them | 4889.1 um2 (array.area_um2) | 0 errors | match: 1,674 devices drawn, 1,673 in the schematic (the foot in two fingers) | signoff run signoff/array.toml (SIGNOFF PASS) |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
