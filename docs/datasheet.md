@@ -223,6 +223,12 @@ blocks schematic), read access of the far cell:
 | tt | 2.75 / 2.83 | 938 | 0 |
 | ss | 4.03 / 4.15 (limit 6, stretch 4; the schematic array gave 4.31) | 1000, the bench's ceiling (both splits over 1 V) | 0 |
 
+The function bench at tt on the extracted array (`signoff sim signoff/erdkeep.toml function
+--corner tt`; the other blocks schematic): 512 of 512 bits, read-write power 0.216 mW, highest
+unselected wordline 18.3 mV, precharge 0.194 ns after the wordlines' fall, deepest vddp dip
+21.1 mV. It took 43.1 minutes on one thread (21.9 on the schematic array, measured on a less
+loaded machine), against the bench's 45-minute limit.
+
 Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
 
 ## Run time
