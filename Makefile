@@ -5,12 +5,14 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# the layout script needs the klayout module (the environment's PYTHON_EXE has it)
+PYTHON_EXE ?= python3
 
 # benches and corners that exist, read from the configuration and the locked limits
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches array wires layout layout-plots signoff test pytest pending clean
 
 all: test
 
@@ -38,12 +40,20 @@ array:
 wires:
 	$(PYTHON) tools/gen_wires.py cells/wires.spice
 
+## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
+layout:
+	$(PYTHON_EXE) layout/erdkeep_layout.py build/gds
+
+## the layout pictures of the datasheet: docs/plots/bitcell_layout.png, array_layout.png
+layout-plots: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds docs/plots
+
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing
 ## configuration fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS    := build/logs
-signoff:
+signoff: layout
 	@mkdir -p $(LOGS); jobs=""; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); echo "== signoff run $$c: started, log $(LOGS)/$$n.log"; \

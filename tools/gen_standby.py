@@ -24,7 +24,7 @@ T_END = 300e-9          # the transient; the current is averaged over its second
 T_AVG = T_END / 2
 R_ON, R_OFF = 1, 1e15   # bench resistor to a bitline: connected, apart
 BITLINES = [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
-CELLS = [f"xdut.xarr.x{r}_{c}" for r in range(16) for c in range(16)]
+CELLS = [f"x{r}_{c}" for r in range(16) for c in range(16)]   # the array block's cells
 
 
 def ic_lines(content):
@@ -43,9 +43,9 @@ def cells_ok_lines(content):
     for word in range(32):
         for bit in range(8):
             one = (content[word] >> bit) & 1
-            c = f"xdut.xarr.{s.cell_of(word, bit)}"
+            c = s.cell_of(word, bit)
             q, qb = ("vsup", "0") if one else ("0", "vsup")
-            checks = [f"(abs(v({c}.{node})[{i}] - {lvl}) lt lim)" for i in ("0", "n")
+            checks = [f"(abs(v({s.cell_node('xdut.xarr', c, node)})[{i}] - {lvl}) lt lim)" for i in ("0", "n")
                       for node, lvl in (("q", q), ("qb", qb))]
             lines.append("let cells_ok = cells_ok + " + " * ".join(checks))
     return lines
@@ -108,7 +108,7 @@ def deck():
         ic_lines(content),
         ".save i(vdd) v(vdd) v(xdut.vddp) v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15)",
     ]
-    lines += saves_nodes([f"v({n})" for cell in CELLS for n in (f"{cell}.q", f"{cell}.qb")])
+    lines += saves_nodes([f"v({s.cell_node('xdut.xarr', cell, n)})" for cell in CELLS for n in ("q", "qb")])
     lines += [
         ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
         ".control",
