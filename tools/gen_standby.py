@@ -62,18 +62,25 @@ def saves_nodes(words):
     return lines
 
 
-def deck():
+def deck(states):
+    """The deck for the given bitline states: [""] (floating, benches/standby.sp) or ["high", "low"]
+    (benches/standby_states.sp)."""
     content = {w: s.physical_checkerboard(w) for w in range(32)}
     pins = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
+    which = ("standby bench: the product's bitline state, floating" if states == [""] else
+             "standby_states bench: the two bitline states set aside, held high and held low")
     lines = [
-        "* erdkeep standby bench: the macro in sleep (sleep high, clk and every other pin low), the",
-        "* physical checkerboard stored (cell(r, c) = (r + c) mod 2), started in the settled sleep state:",
+        f"* erdkeep {which}.",
+        "* The macro in sleep (sleep high, clk and every other pin low), the physical checkerboard",
+        "* stored (cell(r, c) = (r + c) mod 2), started in the settled sleep state:",
         "* a converged operating point with .ic on both storage nodes of all 256 cells, no uic (design",
-        "* review DR-3). Three transients of 300 ns, one for each bitline state in sleep (DR-2):",
-        "*   floating (the product: no device holds the bitlines)           istby_ua",
+        "* review DR-3). A transient of 300 ns for each bitline state in sleep (DR-2); the three states",
+        "* are split over two decks, since the held-high state's operating point (VDDP back-fed to",
+        "* ~1.3 V) runs for tens of minutes at ff on the extracted array and carries no row:",
+        "*   floating (the product: no device holds the bitlines)           istby_ua (standby.sp)",
         "*   held high, a bench pfet_01v8 W 0.42 L 1 keeper from vdd, gate on vss, on each of bl0..15,",
-        "*   blb0..15                                                       istby_high_ua",
-        "*   held low, a bench nfet_01v8 W 0.42 L 1 clamp to vss, gate on vdd, on each  istby_low_ua",
+        "*   blb0..15                                                       istby_high_ua (standby_states.sp)",
+        "*   held low, a bench nfet_01v8 W 0.42 L 1 clamp to vss, gate on vdd, on each  istby_low_ua (same)",
         "* istby = the macro's vdd current (positive, uA), averaged over 150-300 ns. vddp_start_mv,",
         "* vddp_end_mv and vddp_drift_mv = |end - start| of the gated rail (and vddp_high_drift_mv,",
         "* vddp_low_drift_mv); a floating run whose vddp moves over 1 mV is no settled state and prints",
@@ -113,7 +120,7 @@ def deck():
         ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
         ".control",
     ]
-    runs = [("", None), ("high", "rkh"), ("low", "rkl")]
+    runs = [(st, {"": None, "high": "rkh", "low": "rkl"}[st]) for st in states]
     for k, (state, on) in enumerate(runs):
         total = f"istby_{state}_ua" if state else "istby_ua"
         vp = f"vddp_{state}_" if state else "vddp_"
@@ -172,4 +179,5 @@ def deck():
 
 
 if __name__ == "__main__":
-    Path("benches/standby.sp").write_text(deck())
+    Path("benches/standby.sp").write_text(deck([""]))
+    Path("benches/standby_states.sp").write_text(deck(["high", "low"]))

@@ -179,3 +179,27 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: one read a run, of the column that the parameter col names (the configuration runs 14
   and 15); with a 4.3 ns precharge between two reads the run crawled at ss (90 s for 7.5 ns,
   the step cut again and again in the quiet precharge, not traced further).
+
+## F18. The standby bench ran past its time-out on the extracted array
+- Seen: with the array taken from its extraction, the standby bench at ff finished the floating
+  state in ~7 minutes (0.00246 uA, 256 cells held), then the held-high state's operating point
+  went into gmin stepping and ran for over 20 minutes; the bench's 40-minute time-out failed the
+  locked standby row. itl1 = 3000 in place of 300 did not end the stepping within 12 minutes.
+- Cause: in the held-high state the bitlines back-feed VDDP to ~1.3 V through the precharge and
+  read-mux PMOS (F13); Newton from the sleep state does not reach it, and gmin stepping down to
+  1e-18 is slow on the ~9,000 extra nodes and capacitors of the extraction.
+- Fix: the product's state (floating) is the standby row's bench, benches/standby.sp; the two
+  states set aside are a bench of their own, benches/standby_states.sp (tools/gen_standby.py
+  writes both), run outside the rows for the datasheet.
+
+## F19. A faster read timing chain lost bits in the tt function run
+- Tried: capture latches open during precharge (the address decoded before the edge), wl_en from
+  one gate, a replica row leading the wordlines by the sense enable's stages, sae from a skewed
+  detector and a read gate, and a q latch set and reset by the sensed bit with no delay gate.
+  On the schematic, read access at ss fell from 4.13 / 4.31 ns to 2.07 / 2.26 ns (read_access),
+  and the least split at sae over 30 mismatch samples a corner was 63.1 mV (7.2 offset sigma).
+- Failed: the function bench at tt read 488 of 512 bits (472 with three more nets saved, so a node
+  is marginal); the failing words were not found. The chain also changes the drawn array's slice
+  and replica band.
+- Status: not adopted; the macro keeps its chain. Read access at ss stays 4.15 ns (extracted
+  array), over the 4 ns stretch.
