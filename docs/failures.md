@@ -185,9 +185,10 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   state in ~7 minutes (0.00246 uA, 256 cells held), then the held-high state's operating point
   went into gmin stepping and ran for over 20 minutes; the bench's 40-minute time-out failed the
   locked standby row. itl1 = 3000 in place of 300 did not end the stepping within 12 minutes.
-- Cause: in the held-high state the bitlines back-feed VDDP to ~1.3 V through the precharge and
-  read-mux PMOS (F13); Newton from the sleep state does not reach it, and gmin stepping down to
-  1e-18 is slow on the ~9,000 extra nodes and capacitors of the extraction.
+- Cause: not isolated. In the held-high state the bitlines back-feed VDDP to ~1.3 V through the
+  precharge and read-mux PMOS (F13), which Newton from a zero start did not reach on the
+  schematic either within 100 iterations; on the extracted array 300 were not enough, and the
+  gmin stepping that follows, down to 1e-18, did not end within the time-out.
 - Fix: the product's state (floating) is the standby row's bench, benches/standby.sp; the two
   states set aside are a bench of their own, benches/standby_states.sp (tools/gen_standby.py
   writes both), run outside the rows for the datasheet.
