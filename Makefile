@@ -50,14 +50,18 @@ layout-plots: layout
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing
-## configuration fails the target
+## configuration fails the target. Cores: six for erdkeep, one each for the drawn blocks' own
+## configurations. A macro run on the extracted array holds ~2.4 GB, so six at once stay within
+## the machine's 23 GB; eight beside other runs were killed for memory.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS    := build/logs
+CORES_erdkeep := 6
 signoff: layout
 	@mkdir -p $(LOGS); jobs=""; \
 	for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); echo "== signoff run $$c: started, log $(LOGS)/$$n.log"; \
-	  ( s=$$(date +%s); $(SIGNOFF) run $$c; r=$$?; echo "== $$c: exit $$r, $$(( $$(date +%s) - s )) s"; exit $$r ) \
+	  n=$$(basename $$c .toml); j=$$(case $$n in erdkeep) echo $(CORES_erdkeep);; *) echo 1;; esac); \
+	  echo "== signoff run -j $$j $$c: started, log $(LOGS)/$$n.log"; \
+	  ( s=$$(date +%s); $(SIGNOFF) run -j $$j $$c; r=$$?; echo "== $$c: exit $$r, $$(( $$(date +%s) - s )) s"; exit $$r ) \
 	    > $(LOGS)/$$n.log 2>&1 & jobs="$$jobs $$!:$$n"; \
 	done; \
 	failed=""; for j in $$jobs; do wait $${j%%:*} || failed="$$failed $${j#*:}"; done; \
