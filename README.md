@@ -5,9 +5,11 @@ that sleeps with its data held. Its main figure is standby current at the fast c
 85 C. The array, the replica column, the wake block and a PMOS header stay on the supply; the
 periphery (decoder, control, column slices) sits on a gated rail, VDDP, that the `sleep` pin opens.
 All circuits are hand-written SPICE for ngspice on the kit's sky130_fd_pr devices (kit standard
-cells serve as flops and small logic in the periphery). The bitcell is sized by a drawn W/L sweep
-of nfet_01v8 and pfet_01v8 at the best ratio of read current (ss, -40 C, 1.62 V) to off-current
-(ff, 85 C, 1.98 V): docs/sweep.md.
+cells serve as flops and small logic in the periphery). The bitcell is sized by a cell-level
+sweep at the best ratio of the cell's read current (ss, -40 C, 1.62 V) to its standby current in
+the sleep state (ff, 85 C, 1.98 V): docs/sweep.md. The bitcell and the array block (the 16 x 16
+cells, the replica column and bit 7's column slice) are drawn by one klayout.db script (layout/),
+clean in Magic's DRC and netgen's LVS, and the macro's benches simulate the array's extraction.
 
 ```
           a4..a1      clk ce we a0 d7..d0                        VDD (always on)
@@ -78,7 +80,7 @@ runs them: `.ci/run` calls this command, then prints `signoff/pending` and its o
     make test
 
 Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner; an unknown name
-stops with the list), `make sweep` (the W/L sweep, docs/sweep.md and its plot), `make benches`,
+stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make benches`,
 `make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
 and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending`.
 
@@ -86,8 +88,9 @@ and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending
 
 - `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, control,
   wake, header, wires (estimated wire loads, generated), erdkeep (the top).
-- `benches/` plain ngspice decks; function, read_access and retention are generated from
-  `tools/stimulus.py` by `tools/gen_benches.py`, standby by `tools/gen_standby.py`.
+- `benches/` plain ngspice decks; function, read_access, retention and array_read are generated
+  from `tools/stimulus.py` by `tools/gen_benches.py`, standby and standby_states by
+  `tools/gen_standby.py`.
 - `layout/` the klayout.db script that draws the bitcell and the array block.
 - `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
   array for the drawn blocks), and `pending`.

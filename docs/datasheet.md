@@ -235,6 +235,43 @@ loaded machine), against the bench's 45-minute limit.
 
 Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
 
+## Supply and temperature crossings (outside CI)
+
+Each corner's process with the supply and temperature at the other ends of the range (1.62 and
+1.98 V, -40 and 85 C), run once outside CI on commit 3707e95 (the array from its extraction, the
+other blocks schematic; that commit's circuits are this tree's): `signoff sim
+signoff/erdkeep.toml read_access --corner C --at vdd=1.62,1.98 --at temp=-40,85`, and the same
+for function at ss.
+
+Read access, clk to loaded q7 (ns, the later of the two reads) / split at sae (mV); q changes in
+writes were 0 in every run:
+
+| process | -40 C 1.62 V | -40 C 1.98 V | 85 C 1.62 V | 85 C 1.98 V |
+|---|---|---|---|---|
+| ss | 4.149 / 1080.5 | 2.637 / 1165.4 | 3.989 / 871.9 | 2.791 / 975.6 |
+| tt | 3.575 / 1083.0 | 2.338 / 1134.9 | 3.380 / 806.9 | 2.436 / 964.9 |
+| ff | 2.978 / 1009.5 | 1.969 / 1124.0 | 2.868 / 834.2 | 2.111 / 940.7 |
+| sf | 3.890 / 1200.3 | 2.451 / 1344.9 | 3.441 / 999.2 | 2.427 / 1060.2 |
+| fs | not measured | not measured | not measured | not measured |
+
+The fs runs were killed by the kernel for memory (exit code -9) when CI's runs started beside
+them; they were not repeated. The slowest crossing is the ss corner itself (-40 C, 1.62 V); at
+1.62 V every process reads faster hot than cold.
+
+Function at ss (checkerboard and inverse, 512 bits; power at 50 MHz, deepest VDDP dip,
+highest unselected wordline, wordlines low to precharge start):
+
+| ss at | bits right | power (mW) | VDDP dip (mV) | wordline peak (mV) | wl to precharge (ns) |
+|---|---|---|---|---|---|
+| -40 C 1.62 V | 512 | 0.150 | 17.2 | 11.6 | 0.425 |
+| 85 C 1.62 V | 512 | 0.165 | 18.8 | 18.8 | 0.308 |
+| 85 C 1.98 V | 512 | 0.267 | 23.6 | 25.1 | 0.173 |
+| -40 C 1.98 V | not measured | | | | |
+
+The -40 C 1.98 V run ended with exit code -9 at 45 minutes, the function bench's time-out on
+that commit, in the minute when the kernel killed other runs for memory; which of the two ended
+it was not traced, and it was not repeated. Function at the crossings of tt, ff, sf and fs was not run (time).
+
 ## Run time
 
 Wall times of one bench at tt through `signoff sim signoff/erdkeep.toml BENCH --corner tt`

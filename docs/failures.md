@@ -204,3 +204,22 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   and replica band.
 - Status: not adopted; the macro keeps its chain. Read access at ss stays 4.15 ns (extracted
   array), over the 4 ns stretch.
+
+## F20. Runs on the extracted array were killed for memory
+- Seen: with the array taken from its extraction, each macro run (function, retention, standby,
+  read_access) holds ~2.3-2.4 GB from its start. A whole sign-off (eight such runs at once)
+  started beside other macro runs: the kernel killed eight ngspice runs (exit code -9), one of
+  them the sign-off's read_access at ss.
+- Cause: the machine's 23 GB and no swap hold at most about nine such runs; where the 2.4 GB go
+  inside ngspice was not traced.
+- Fix: the Makefile gives erdkeep's sign-off six cores (six runs at once, ~14 GB) and each drawn
+  block's configuration one; nothing else runs beside CI.
+
+## F21. vddp_lag_mv came out negative
+- Seen: in the sign-off run with the array from its extraction, retention at tt printed
+  vddp_lag_mv = -0.006: the gated rail stood 6 uV over vdd when ready rose. signoff fails a
+  figure that meets a lone maximum only by being negative.
+- Cause: the figure was vdd minus the rail; with the header fully on and the rail's decap
+  charged, the rail settles within microvolts of vdd, on either side.
+- Fix: the figure is the rail's distance from vdd, |vdd - vddp| (tools/gen_benches.py), which is
+  what the row's 50 mV bounds.

@@ -2,8 +2,10 @@
 
 Each finding of the design review of the plan (DR-n, "erdkeep — design review of the plan") with
 the test or run that shows it and its status in this tree. Runs are `signoff sim` or
-`signoff run signoff/erdkeep.toml`, schematic (no block is drawn yet). "CI" means the row is in
-signoff/erdkeep.toml and every landing runs it at the corners named there.
+`signoff run signoff/erdkeep.toml`; the rows up to DR-14 were first shown on the schematic, before
+the bitcell and the array block were drawn, and the figures there are of that time unless a row
+says extraction. "CI" means the row is in signoff/erdkeep.toml and every landing runs it at the
+corners named there, now on the array's extraction.
 
 | finding | what shows it | status |
 |---|---|---|
@@ -22,7 +24,7 @@ signoff/erdkeep.toml and every landing runs it at the corners named there.
 | DR-13 the BIST drives the macro on the edge it samples | the bench stimulus launches every input at the clock fall before its edge (tools/stimulus.py); the BIST is not built | BIST pending (signoff/pending) |
 | DR-14 sf and fs cards skewed the other way | read_snm (50 samples) and write_margin, nominal and under mismatch (row write_margin_mc, 50 samples), at every locked corner, sf_hot and fs_cold among them, CI | met: read SNM mean - 3 sigma 160.9 mV worst (sf_hot), write margin mean - 3 sigma 518.3 mV worst (fs_cold) (tools/sweep_table.py's runs, docs/sweep.md) |
 | DR-15 the model misses the periphery's n-well current | the model bench: periphery vdd-pin tables against V_ddp, cell states at the floating bitline voltage, parts printed beside the transistors' | open: the model is not built (signoff/pending) |
-| DR-16 the standby bench cannot run extracted | benches/standby.sp reads i(vdd) and v(xdut.vddp) alone (tools/gen_standby.py); no device probes | met on the schematic at ff: 0.00223 uA floating, 0.118 held high, 0.00557 held low (signoff sim standby --corner ff); the extracted run waits for the drawn array |
-| DR-17 the drawn array has no schematic to match | cells/array.spice (tools/gen_array.py) is the drawn block: 16 x 16 cells, the replica column, bit 7's column slice; colreg a leaf of its own; wire loads split (wires_array, wires_periph) | schematic restructured; LVS of the array waits for its layout |
+| DR-16 the standby bench cannot run extracted | benches/standby.sp reads i(vdd) and v(xdut.vddp) alone (tools/gen_standby.py); no device probes; the two states set aside in benches/standby_states.sp | met: 0.00246 uA floating at ff on the extracted array (signoff sim standby --corner ff, extraction; 0.00223 on the schematic array); row standby in CI |
+| DR-17 the drawn array has no schematic to match | cells/array.spice (tools/gen_array.py) is the drawn block: 16 x 16 cells, the replica column, bit 7's column slice; colreg a leaf of its own; wire loads split (the array's dropped once drawn) | met: LVS of the array matches, 1,673 devices and 63 ports (signoff run signoff/array.toml, SIGNOFF PASS); read_access at ss on the extracted array 4.15 ns |
 | DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile); decks with checks as control loops | open until the CI run with the drawn blocks' configurations |
 | DR-19 the cell is not sized at the technique's best ratio | cell-level sweep, 366 candidates, neighbours one grid step away (make sweep, docs/sweep.md, docs/plots/cell_sweep.png); read_snm and write_margin under mismatch on the four best | met: PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5 adopted at 2.12e7 (read 120.1 uA at ss, 5.66 pA a cell at ff), against 4.99e6 for the former cell (32.2 uA, 6.45 pA) |
