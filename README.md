@@ -37,26 +37,32 @@ clean in Magic's DRC and netgen's LVS, and the macro's benches simulate the arra
 
 ## Results
 
-The figures below are from schematic simulations made before the bitcell and the array block were
-drawn (layout/, the datasheet's Layout section has the drawn blocks' figures), through `signoff sim` or
-`signoff run`, with the kit's models at the corner named. The datasheet (docs/datasheet.md) gives
+Two sources: the schematic (every block from its SPICE netlist, with estimated wire loads), and
+extraction (the bitcell and the array block from their drawings, Magic's capacitance extraction;
+the periphery outside the array stays schematic). The extracted figures are from one CI run of
+commit 23f3489 (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
+bitcell.toml), the schematic ones from the runs named; the datasheet (docs/datasheet.md) gives
 the rest, each with its run.
 
-| figure (schematic) | value | corner | limit | run |
+| figure | schematic | extraction (CI run) | corner | limit |
 |---|---|---|---|---|
-| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 | signoff sim function |
-| standby current, periphery gated, bitlines floating | 0.0023 uA | ff, 1.98 V, 85 C | <= 2 (stretch 0.5) | signoff sim standby --corner ff |
-| read access, clk to loaded q7, far cell | 4.31 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4) | signoff sim read_access --corner ss |
-| read SNM, mean - 3 sigma, 50 samples | 278.5 mV (worst) | sf_hot, 1.62 V | >= 60 | signoff sim read_snm --samples 50 |
-| write margin | 503.7 mV (worst) | fs_cold, 1.62 V | >= 250 | signoff sim write_margin |
-| read-write power at 50 MHz | 0.218 mW | tt | <= 0.5 | signoff sim function --corner tt |
-| model's standby against the transistors | not built | tt, ff | <= 15% | (pending) |
-| retention after collapsed sleep, 3 wakes | 256 bits, 0 lost | every corner | 256 bits, 0 lost | signoff run (CI) |
-| sense amplifier offset sigma, 30 samples | 8.74 mV (worst) | ff | <= 10 | signoff sim sa_offset --samples 30 |
+| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits (first cut, every corner) | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 |
+| standby current, periphery gated, bitlines floating | 0.00223 uA (signoff sim standby --corner ff) | 0.00246 uA | ff, 1.98 V, 85 C | <= 2 (stretch 0.5) |
+| read access, clk to loaded q7, far cell | 4.31 ns (first cut) | 4.149 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4, missed) |
+| read SNM, mean - 3 sigma, 50 samples | 160.9 mV (make sweep) | 160.6 mV | sf_hot, 1.62 V (worst) | >= 60 |
+| write margin, nominal / mean - 3 sigma of 50 | 518.3 mV under mismatch (make sweep) | 623.7 / 505.6 mV | fs_cold, 1.62 V (worst) | >= 250 |
+| read-write power at 50 MHz | 0.218 mW (first cut) | 0.216 mW | tt | <= 0.5 |
+| retention after collapsed sleep, 3 wakes | 256 bits, 0 lost (first cut) | 256 bits, 0 lost | every corner | 256, 0 lost |
+| sense amplifier offset sigma, 30 samples | 8.75 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
+| array block area | | 4889.1 um2 (101.1 x 48.2 um) | | printed |
+| model's standby against the transistors | not built | | tt, ff | <= 15% |
 
-Nothing is extracted yet: every figure is from the schematic with estimated wire loads. The whole
-`signoff run` (CI, clean clone, 8 cores) takes 1,780 s and ends SIGNOFF OPEN: what fails is the
-model's and the BIST's rows, whose parts are not built, all on signoff/pending.
+"First cut" marks a figure of the first-cut bitcell (PD 0.84/1.0, PG 0.42/1.0), before the cell
+sweep; the macro's schematic decks no longer run since they name the extracted array's nets. The
+whole CI run took 3,428 s on 8 cores (aim 30 minutes, DR-18) and ends SIGNOFF OPEN for erdkeep
+(what fails is on signoff/pending: the model's and the BIST's rows, whose parts are not built, and
+the planted fault strong_pullup, which no longer reaches the drawn bitcell) and SIGNOFF PASS for
+the bitcell and the array block.
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 

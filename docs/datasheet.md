@@ -29,35 +29,45 @@ Sleep: raise sleep while clk is low after a cycle with ce = 0; ready falls at on
 header off, control reset). Wake: lower sleep while clk is low; the header turns on at once and
 ready rises at the second clock fall after; the first access is at the rising edge after that.
 
-## Figures (schematic)
+## Figures (extraction)
+
+The bitcell and the array block from their extraction (Magic, capacitance only); the periphery
+outside the array (decoder, control, the other seven column slices, colreg, wake, header) from its
+schematic, with estimated wire loads. One CI run of commit 23f3489: `.ci/run` on a clean clone,
+`signoff run -j 6 signoff/erdkeep.toml` beside the bitcell's and the array's configurations,
+3,428 s wall time on 8 cores, SIGNOFF OPEN for erdkeep (what fails is on signoff/pending) and
+SIGNOFF PASS for bitcell and array. Rows whose bench holds only periphery blocks (sa_offset,
+header, wake, gmin) are schematic.
 
 | figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
 |---|---|---|---|---|---|---|---|
 | function, bits right of 512 | 512 | 512 | 512 | 512 | 512 | 512 | function |
-| read-write power at 50 MHz (mW) | 0.218 | 0.155 | 0.284 | 0.188 | 0.159 | <= 0.5 at tt | function |
-| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 2.87 / 2.94 | 4.13 / 4.31 | 2.23 / 2.21 | | | <= 6 at ss (stretch 4) | read_access |
-| bitline split at sae (mV), worst 437.5 at sf_hot | 496 | 585 | 567 | 437.5 | | >= 60 | read_access |
-| read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 326.7 | 332.3 | 309.6 | 278.5 | 370.3 | >= 60 | read_snm |
-| write margin, 1.62 V (mV) | 552.6 | 590.9 | 519.7 | 612.0 | 503.7 | >= 250 | write_margin |
-| sense amplifier offset sigma, 30 samples (mV) | 8.50 | 8.15 | 8.74 | 8.22 | 8.15 | <= 10 | sa_offset |
-| VDDP droop in the function run (mV) | 21.9 | 18.2 | 26.6 | 19.9 | 21.5 | <= 90 | function |
-| unselected wordline peak (mV) | 7.7 | 5.2 | 10.0 | 6.9 | 6.9 | <= 150 | function |
-| wordlines low to precharge start (ns) | 0.158 | 0.365 | 0.068 | 0.220 | 0.229 | > 0 | function |
+| read-write power at 50 MHz (mW) | 0.216 | 0.150 | 0.286 | 0.186 | 0.156 | <= 0.5 at tt | function |
+| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 2.75 / 2.83 | 4.03 / 4.15 | 2.11 / 2.08 | 3.39 / 3.44 | 3.38 / 3.41 | <= 6 at ss (stretch 4) | read_access |
+| bitline split at sae (mV) | 938 | 1081 | 941 | 999 | 896 | >= 60 | read_access |
+| read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 236.5 | 275.7 | 182.0 | 160.6 | 304.3 | >= 60 | read_snm (bitcell.toml) |
+| write margin, 1.62 V (mV) | 751.2 | 699.9 | 809.4 | 871.9 | 623.7 | >= 250 | write_margin |
+| write margin, mean - 3 sigma of 50, 1.62 V (mV), worst | | | | | 505.6 | >= 250 | write_margin |
+| sense amplifier offset sigma, 30 samples (mV), schematic slice | | | 8.75 (worst) | | | <= 10 | sa_offset |
+| VDDP droop in the function run (mV) | 21.1 | 17.2 | 24.6 | 17.7 | 19.7 | <= 90 | function |
+| unselected wordline peak (mV) | 18.3 | 11.6 | 20.9 | 14.9 | 16.3 | <= 150 | function |
+| wordlines low to precharge start (ns) | 0.194 | 0.425 | 0.109 | 0.271 | 0.265 | > 0 | function |
 | retention after collapsed sleep, bits right of 256 / lost over 3 wakes | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | retention |
-| wordline peak while waking (mV), worst of tt..fs_cold | | | 15.3 | | | <= 150 | retention |
-| VDDP when sleep first falls (mV) | 267 | 264 | 261 | | | < 350 | retention |
-| standby current, periphery gated, bitlines floating (uA) | 0.000152 | | 0.00223 | | | <= 2 at ff (stretch 0.5) | standby |
-| VDDP drift over the standby window (mV) | 4.9e-5 | | 4.9e-5 | | | <= 1 at ff | standby |
-| header off-current, VDDP at 0 V (uA) | 5.8e-6 | 1.1e-6 | 2.1e-4 | 1.5e-5 | 9.4e-7 | <= 0.15 at ff | header |
-| wake block current, sleep or active (uA) | 3.6e-6 | 2.3e-6 | 2.1e-4 | 9.8e-5 | 7.2e-7 | <= 0.02 at ff | wake |
-| one bitcell in standby (pA) | 0.548 | | 7.257 | | | <= 1000 at ff | cell_leak |
+| wordline peak while waking (mV) | 21.5 | 13.7 | 29.0 | 18.6 | 18.0 | <= 150 | retention |
+| VDDP when sleep first falls (mV) | 267.5 | 264.5 | 260.6 | 230.8 | 236.2 | < 350 | retention |
+| standby current, periphery gated, bitlines floating (uA) | | | 0.00246 | | | <= 2 at ff (stretch 0.5) | standby |
+| VDDP drift over the standby window (mV) | | | 1.8e-5 | | | <= 1 at ff | standby |
+| header off-current, VDDP at 0 V (uA), schematic | | | 2.1e-4 | | | <= 0.15 at ff | header |
+| wake block current, sleep or active (uA), schematic | | | 2.1e-4 | | | <= 0.02 at ff | wake |
+| one bitcell in standby (pA) | | | 18.38 | | | <= 1000 at ff | cell_leak |
 
-Figures are from `signoff run signoff/erdkeep.toml` in a clean clone (.ci/run, 1,780 s wall time on
-8 cores, SIGNOFF OPEN: every failure is on signoff/pending) or from `signoff sim` of the same benches;
-an empty cell is a corner the run covers whose value the report gives only as the worst. The least
-split over the largest offset sigma (goal sense_ratio) is 50.0, against at least 6.
-The function row takes 32.7 minutes at tt on one thread on a loaded machine (2.6 us of ~3,300
-devices); see "Run time".
+The read SNM row is from the same CI run's signoff/bitcell.toml (the extracted cell alone); the
+erdkeep configuration's own read_snm gave the same worst, 160.6 mV at sf_hot. The least split
+over the largest offset sigma (goal sense_ratio) is 102.5, against at least 6. VDDP's distance
+from vdd when ready rises was at most 1.9 mV (ff); in this run the figure was still signed, and
+read -0.006 to -0.374 mV at tt, ss and fs_cold, where the rail stood over vdd (docs/failures.md,
+F21). The schematic figures of the first-cut cell are in the git history of this file; the
+bitcell section below compares the swept cell with the first cut on the schematic.
 
 ## Bitcell and the sizing technique
 
@@ -273,6 +283,12 @@ that commit, in the minute when the kernel killed other runs for memory; which o
 it was not traced, and it was not repeated. Function at the crossings of tt, ff, sf and fs was not run (time).
 
 ## Run time
+
+In the CI run of commit 23f3489 (.ci/run on a clean clone, array from its extraction, erdkeep's
+sign-off on six cores beside the drawn blocks' configurations on one each), the whole run took
+3,428 s; the five function runs took 32-39 minutes each and the five retention runs 15-17, and
+each macro run held ~2.4 GB (docs/failures.md, F20). The aim is 30 minutes (signoff/pending,
+ci_time).
 
 Wall times of one bench at tt through `signoff sim signoff/erdkeep.toml BENCH --corner tt`
 (schematic, one thread a run), the old and the new decks run side by side on the same 8-core
