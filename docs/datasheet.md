@@ -324,5 +324,7 @@ ones (no longer the macro).
 
 ## Not built yet
 
-The Python standby model, the March C- BIST and its flow, and three of the four planted faults:
-see signoff/pending.
+The Python standby model, the March C- BIST and its flow, the planted faults in the model and the
+logic, and the split at sae under mismatch as a row; the planted circuit fault strong_pullup is a
+listed miss (it no longer reaches the drawn bitcell). The layout fault replica_wl_open is caught
+by the array's LVS. See signoff/pending.
