@@ -432,38 +432,6 @@ def retention_deck():
     return "\n".join(lines) + "\n"
 
 
-def wake_start_deck(t_stop=65e-9):
-    """The retention deck's collapsed start alone, to the first wake's sleep fall and a little past
-    it: the same pins, cells and .ic, with the nodes of the gated rail, its header and the wake
-    block kept, the rail printed at the clock's edges before the wake, and the charge that the
-    header and the supply deliver. Not a signed-off bench: a look at docs/failures.md, F11
-    (python3 tools/gen_benches.py --wake-start FILE). The header probe needs --schematic."""
-    deck = retention_deck().split("\n* only the nodes that the checks read are kept")[0]
-    hdr = "@m.xdut.xhdr.xhdr.msky130_fd_pr__pfet_01v8[id]"
-    nodes = "v(vdd) v(clk) v(sleep) v(xdut.vddp) v(xdut.hdr_off) v(xdut.ready) v(xdut.slp) v(xdut.cclk)"
-    times = [0.01e-9, 0.1e-9, 1e-9, 5e-9, 9.9e-9] + [t for k in range(-2, 1)
-                                                  for t in (s.rise(k) - 0.1e-9, s.rise(k) + 5e-9,
-                                                            s.rise(k) + s.PERIOD / 2 - 0.1e-9,
-                                                            s.rise(k) + s.PERIOD / 2 + 5e-9)]
-    times = sorted({round(t, 12) for t in times if t < 60.4e-9}) + [60.4e-9, 64e-9]
-    lines = [deck.replace("* erdkeep retention bench", "* erdkeep wake-start look (from the retention bench)", 1),
-             f".save {nodes} i(vdd) {hdr}",
-             ".option klu",
-             ".control",
-             f"tran 0.01n {t_stop * 1e9:.3f}n 0 0.1n uic"]
-    for i, t in enumerate(times):
-        lines.append(f"meas tran vddp_{i} find v(xdut.vddp) at={t * 1e9:.3f}n")
-    lines += ["meas tran vdd_first find v(vdd) at=0.01n",
-              "meas tran hdr_off_min min v(xdut.hdr_off) from=0 to=60.4n",
-              "meas tran ready_max max v(xdut.ready) from=0 to=60.4n",
-              f"meas tran q_hdr integ {hdr} from=0 to=60.4n",
-              "meas tran q_vdd integ i(vdd) from=0 to=60.4n",
-              "meas tran q_vdd_first integ i(vdd) from=0 to=1n",
-              f"wrdata wake_start.txt {nodes}",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources.
 * One read through bit 7's own slice of a cell on row 15, the row farthest from the slice, in
 * the column given by the parameter col: 15, the far cell (also farthest from the wordline
@@ -551,9 +519,6 @@ def array_read_deck():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--wake-start"]:
-        Path(sys.argv[2]).write_text(wake_start_deck())
-        sys.exit(0)
     Path("benches/function.sp").write_text(function_deck())
     Path("benches/read_access.sp").write_text(read_access_deck())
     Path("benches/retention.sp").write_text(retention_deck())

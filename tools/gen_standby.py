@@ -51,17 +51,6 @@ def cells_ok_lines(content):
     return lines
 
 
-def saves_nodes(words):
-    lines, line = [], ".save"
-    for w in words:
-        if len(line) + len(w) > 95:
-            lines.append(line)
-            line = ".save"
-        line += " " + w
-    lines.append(line)
-    return lines
-
-
 def deck(states):
     """The deck for the given bitline states: [""] (floating, benches/standby.sp) or ["high", "low"]
     (benches/standby_states.sp)."""
@@ -115,19 +104,23 @@ def deck(states):
         ic_lines(content),
         ".save i(vdd) v(vdd) v(xdut.vddp) v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15)",
     ]
-    lines += saves_nodes([f"v({s.cell_node('xdut.xarr', cell, n)})" for cell in CELLS for n in ("q", "qb")])
+    lines += s.card_lines(".save", [f"v({s.cell_node('xdut.xarr', cell, n)})" for cell in CELLS
+                                    for n in ("q", "qb")], cont=".save")
     lines += [
         ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
         ".control",
     ]
     runs = [(st, {"": None, "high": "rkh", "low": "rkl"}[st]) for st in states]
+    held = {"rkh": R_OFF, "rkl": R_OFF}   # the bench resistors' values as the deck defines them
     for k, (state, on) in enumerate(runs):
         total = f"istby_{state}_ua" if state else "istby_ua"
         vp = f"vddp_{state}_" if state else "vddp_"
         lines.append(f"* ---- run {k + 1}: bitlines {state or 'floating'}")
-        for bl in BITLINES:
-            for r in ("rkh", "rkl"):
-                lines.append(f"alter {r}_{bl} = {R_ON if r == on else R_OFF:g}")
+        for r in ("rkh", "rkl"):
+            value = R_ON if r == on else R_OFF
+            if value != held[r]:
+                lines += [f"alter {r}_{bl} = {value:g}" for bl in BITLINES]
+                held[r] = value
         # itl1: at ff the held-high operating point (vddp back-fed to ~1.3 V) took 7.6 min of gmin
         # stepping after the default 100 Newton iterations and 0.9 min with 300; the other two took
         # 1 min at 100 and 2 min at 300 (each falls to gmin stepping at either)

@@ -126,6 +126,19 @@ def cell_node(block, cell, node):
     return f"{block}.{cell}_{node}"
 
 
+def card_lines(card, words, cont="+"):
+    """A card's words (.ic, .save, ...) wrapped to lines of about 95 characters; each further line
+    starts with cont ("+" continues the card, ".save" starts another)."""
+    lines, line = [], card
+    for word in words:
+        if len(line) + len(word) > 95:
+            lines.append(line)
+            line = cont
+        line += " " + word
+    lines.append(line)
+    return lines
+
+
 def initial_content(content, card=".nodeset", block="xdut.xarr"):
     """Lines that start every cell of the array: content maps word -> byte.
 
@@ -134,21 +147,14 @@ def initial_content(content, card=".nodeset", block="xdut.xarr"):
     benches that write before they read. ".ic" with `tran ... uic` binds: the run then starts from
     these values and 0 V on every node that no source or other .ic sets. block: the array
     block's instance path in the deck."""
-    lines, words = [], []
+    words = []
     for word in range(32):
         for bit in range(8):
             one = (content[word] >> bit) & 1
             cell = cell_of(word, bit)
             words += [f"v({cell_node(block, cell, 'q')})={'{vdd}' if one else '0'}",
                       f"v({cell_node(block, cell, 'qb')})={'0' if one else '{vdd}'}"]
-    line = card
-    for word in words:
-        if len(line) + len(word) > 95:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
+    return "\n".join(card_lines(card, words))
 
 
 def distinct_word(word):
