@@ -31,7 +31,7 @@ vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vbs vbs 0 {vdd}
 
-xcs bl0 blb0 bl1 blb1 dq dout pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp 0 colslice
+xcs bl0 blb0 bl1 blb1 dq dout doutb pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp 0 colslice
 
 * bitline loads: wire plus the cells' stand-in, both columns
 cbl0 bl0 0 15f
@@ -54,11 +54,12 @@ csae sae 0 50f
 xbrs0 sae 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__buf_1
 crs0 rsel0_b 0 30f
 vrs1 rsel1_b 0 {vdd}
-* held: no write (write mux off, captured bit 0); dout loaded with the q register's D pin
+* held: no write (write mux off, captured bit 0); dout and doutb loaded with the q latch's inputs
 vdq dq 0 0
 vws0 wsel0 0 0
 vws1 wsel1 0 0
 cdout dout 0 2f
+cdoutb doutb 0 2f
 
 .control
 save v(sae) v(bl0) v(blb0) v(xcs.sa) v(xcs.sab) v(vddp)

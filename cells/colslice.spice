@@ -6,8 +6,9 @@
 * Everything is on the gated rail vddp; every PMOS n-well is on vdd. The nets that must stay high
 * in sleep (pch_b, rsel0_b, rsel1_b) are driven from vdd in the control block, so every PMOS that
 * touches a bitline (precharge, equaliser, read mux) stays off in sleep.
-* dq: the captured data bit (colreg); dout: the sensed bit (= stored bit) into colreg.
-.subckt colslice bl0 blb0 bl1 blb1 dq dout pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss
+* dq: the captured data bit (colreg); dout, doutb: the sensed bit (= stored bit) and its complement,
+* both low while the latch is precharged; the one that rises sets or resets colreg's q latch.
+.subckt colslice bl0 blb0 bl1 blb1 dq dout doutb pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss
 * --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
 * measured by the offset bench's probe) within the clock's low half at every corner (function bench)
 Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -34,8 +35,8 @@ Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output inverters, one on each latch node so both carry the same load; dout = stored bit
-Xon1 sa_o sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xop1 sa_o sa vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xon1 doutb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xop1 doutb sa vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xon2 dout sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xop2 dout sab vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * --- write driver from the captured bit dq (wd = d, wdb = not d)

@@ -4,52 +4,52 @@
 * and no vddp-powered PMOS drain touches those nets.
 *
 * The cycle (clk rising starts an access):
-*  - capture flops take ce, we, a0..a4 at the rising edge (reset while not ready);
-*  - dummy capture path: a toggle flop on the rising edge (t1) and a copy of it on the falling
-*    edge (t2); clkd = t1 xor t2 rises one flop delay plus an XOR after clk rises, falls after
-*    clk falls. The XOR is slower than a predecode NAND2, so the row address has settled first;
-*  - pch_en = nor(clkd, rwl, sae); pch_b = nand(ready, pch_en): precharge ends when clkd rises,
-*    and starts again only after clkd, sae and the replica wordline are all low;
-*  - wl_en = clkd and pch_b and not sae and ce: no wordline before the precharge is off;
-*  - read: rbl_det (replica) sets sae = rbl_det and rd and clkd; sae ends wl_en, closes the read
-*    mux (isolation) and fires the latches; qclk, sae after a resolve delay, clocks the q
-*    registers; sae falls after clk falls, after the q registers have closed;
+*  - capture latches take ce, we, a0..a4: transparent while the precharge is on (pch_en high),
+*    closed from pch_en's fall, one gate after the clock's rise, to its rise after the wordlines
+*    are off. The row address is through its latch and the predecode before the clock rises, so
+*    at the rising edge only the enable moves and no flop's clock-to-q is in the wordline's path;
+*    and the latches open again only when rwl, the replica of the slowest wordline, is low, so no
+*    address change reaches the rows while a wordline is open (DR-6, DR-7);
+*  - pch_en = nor(cclk, rwl, sae); pch_b = nand(ready, pch_en): precharge ends at the clock's
+*    rise, and starts again only after cclk, sae and the replica wordline are all low;
+*  - wl_en = cclk and pch_b and not sae and ce: no wordline before the precharge is off; in a read
+*    sae ends it, in a write the clock's fall;
+*  - read: sen_b = nand(cclk, ce, not we) lets the replica fire sae (cells/replica.spice); sae ends
+*    wl_en, closes the read mux (isolation) and fires the latches, whose outputs set or reset each
+*    column register's q latch (cells/colreg.spice); sen_b clears sae at the clock's fall;
+*  - the read mux is open only in reads (rd), so a write's bitlines never reach the sense latches
+*    and q changes in reads alone (DR-8);
 *  - write: wsel<a0> = wl_en and wr, so the write drivers act only while the wordline is open.
 .subckt control clk ce we a0 a1 a2 a3 a4 cclk a1q a2q a3q a4q wl_en pch_b rsel0_b rsel1_b wsel0
-+ wsel1 sae qclk rwl rbl_det ready slp vdd vddp vss
-* clock buffer: 15 flop clock pins here and in the slices (~40 fF with wire)
++ wsel1 sae sen_b rwl ready slp vdd vddp vss
+* clock buffer: 8 data flops in the column registers, the enables below (~40 fF with wire)
 xcb clk vss vss vdd vddp cclk sky130_fd_sc_hd__clkbuf_4
-* capture flops
-xfce cclk ce ready vss vss vdd vddp ceq sky130_fd_sc_hd__dfrtp_1
-xfwe cclk we ready vss vss vdd vddp weq sky130_fd_sc_hd__dfrtp_1
-xfa0 cclk a0 ready vss vss vdd vddp a0q sky130_fd_sc_hd__dfrtp_1
-xfa1 cclk a1 ready vss vss vdd vddp a1q sky130_fd_sc_hd__dfrtp_1
-xfa2 cclk a2 ready vss vss vdd vddp a2q sky130_fd_sc_hd__dfrtp_1
-xfa3 cclk a3 ready vss vss vdd vddp a3q sky130_fd_sc_hd__dfrtp_1
-xfa4 cclk a4 ready vss vss vdd vddp a4q sky130_fd_sc_hd__dfrtp_1
-* dummy capture path
-xt1 cclk t1b ready vss vss vdd vddp t1 sky130_fd_sc_hd__dfrtp_1
-xt1i t1 vss vss vdd vddp t1b sky130_fd_sc_hd__inv_1
-xt2 cclk t1 ready vss vss vdd vddp t2 sky130_fd_sc_hd__dfrtn_1
-xtx t1 t2 vss vss vdd vddp clkd sky130_fd_sc_hd__xor2_1
+* capture latches, open while pch_en is high, reset while not ready
+xfce ce pch_en ready vss vss vdd vddp ceq sky130_fd_sc_hd__dlrtp_1
+xfwe we pch_en ready vss vss vdd vddp weq sky130_fd_sc_hd__dlrtp_1
+xfa0 a0 pch_en ready vss vss vdd vddp a0q sky130_fd_sc_hd__dlrtp_1
+xfa1 a1 pch_en ready vss vss vdd vddp a1q sky130_fd_sc_hd__dlrtp_1
+xfa2 a2 pch_en ready vss vss vdd vddp a2q sky130_fd_sc_hd__dlrtp_1
+xfa3 a3 pch_en ready vss vss vdd vddp a3q sky130_fd_sc_hd__dlrtp_1
+xfa4 a4 pch_en ready vss vss vdd vddp a4q sky130_fd_sc_hd__dlrtp_1
 * access kind
 xwei weq vss vss vdd vddp weqb sky130_fd_sc_hd__inv_1
 xa0i a0q vss vss vdd vddp a0qb sky130_fd_sc_hd__inv_1
-xrd ceq weqb vss vss vdd vddp rd sky130_fd_sc_hd__and2_1
+xrdb ceq weqb vss vss vdd vddp rdb sky130_fd_sc_hd__nand2_1
 xwr ceq weq vss vss vdd vddp wr sky130_fd_sc_hd__and2_1
-* precharge: enable on vddp, the driver on vdd
-xpe clkd rwl sae vss vss vdd vddp pch_en sky130_fd_sc_hd__nor3_1
+* precharge: enable on vddp (x2: seven latch gates and the vdd NAND, ~20 fF), the driver on vdd
+xpe cclk rwl sae vss vss vdd vddp pch_en sky130_fd_sc_hd__nor3_2
 xpb ready pch_en pch_b vdd vss ctl_nand2v
 * wordline enable
 xnse sae vss vss vdd vddp nsae sky130_fd_sc_hd__inv_1
-xwle clkd pch_b nsae ceq vss vss vdd vddp wl_en sky130_fd_sc_hd__and4_2
-* sense enable and the q registers' clock
-xsae rbl_det rd clkd vss vss vdd vddp sae sky130_fd_sc_hd__and3_4
-xqd1 sae vss vss vdd vddp qdl sky130_fd_sc_hd__dlygate4sd3_1
-xqd2 qdl vss vss vdd vddp qclk sky130_fd_sc_hd__buf_4
-* read mux select and isolation, on vdd
-xrs0 ready nsae a0qb rsel0_b vdd vss ctl_nand3v
-xrs1 ready nsae a0q rsel1_b vdd vss ctl_nand3v
+xwle cclk pch_b nsae ceq vss vss vdd vddp wl_en sky130_fd_sc_hd__and4_2
+* sense enable gate for the replica: low in a read while the clock is high (x2: the replica's
+* detector NOR, ~6 fF, and its wire)
+xsen cclk ceq weqb vss vss vdd vddp sen_b sky130_fd_sc_hd__nand3_2
+* read mux select and isolation, on vdd: rdo = rd and not sae
+xrdo sae rdb vss vss vdd vddp rdo sky130_fd_sc_hd__nor2_1
+xrs0 ready rdo a0qb rsel0_b vdd vss ctl_nand3v
+xrs1 ready rdo a0q rsel1_b vdd vss ctl_nand3v
 * write mux select, with clamps to vss while not ready
 xws0 wl_en wr a0qb vss vss vdd vddp wsel0 sky130_fd_sc_hd__and3_4
 xws1 wl_en wr a0q vss vss vdd vddp wsel1 sky130_fd_sc_hd__and3_4

@@ -1,30 +1,38 @@
-* erdkeep replica column: the read timer. 16 replica cells on rbl/rblb, the same devices and
-* junctions as the bitcell with the bl-side node wired to 0; K = 4 of them on the replica
-* wordline rwl, the other 12 with their wordline on vss. With rwl high, rbl falls about K times as
-* fast as a read bitline; a skewed inverter senses it and raises rbl_det, which sets the sense enable.
-* The real bitline split when rbl_det rises is about (vddp - trip) / K.
+* erdkeep replica column: the read timer, and the sense enable it fires.
+* 16 replica cells on rbl/rblb, the same devices and junctions as the bitcell with the bl-side node
+* wired to 0; all 16 on the replica wordline rwl, so rwl carries a row's load (32 pass-gate gates,
+* half of them with a channel from a 0 side, as a row of cells) and rises as a real wordline does.
+* With rwl high, rbl falls about 4 times as fast as a read bitline (ss: ~20 against ~4.5 mV/ps,
+* bench sense_split); its load carries rwl's coupling kick of ~0.05 V, as a bitline's does.
+* sae = buffered and(not rbl, not sen_b): three stages between the replica bitline and the sense
+* amplifiers' feet. Their delay is part of the timer and is longer than the read bitline needs
+* for its split, so rwl rises ahead of the wordlines by about that delay (the decoder's replica
+* row, dec_rrow): the split at sae, not at a detector's output, is what the timer is set for
+* (bench sense_split, row sense_split_mc).
+* sen_b (control) is low only in a read while the access is open; it clears sae at the clock fall.
+* rbl holder: once rbl is low it is held at vss until precharge (hold = nor(rbl, not pch_b)). Without
+* it rbl floats at 0 V when rwl falls, and the replica pass gates' channel charge and overlap
+* pushed it to -0.29 V (docs/failures.md F19). The holder also keeps sae high until sen_b clears it.
 * rbl and rblb carry the same precharge and the same off mux devices as a column, so their load
 * matches a bitline's (their wire loads are in wires.spice, so they are ports). Periphery devices
 * are on vddp with n-wells on vdd.
-.subckt replica rwl rbl rblb rbl_det pch_b vdd vddp vss
-* K = 4 cells on rwl
+.subckt replica rwl rbl rblb sae sen_b pch_b vdd vddp vss
 xr0 rbl rblb rwl vdd vss rcell
 xr1 rbl rblb rwl vdd vss rcell
 xr2 rbl rblb rwl vdd vss rcell
 xr3 rbl rblb rwl vdd vss rcell
-* 12 cells off: their wordline on vss, as the unselected rows of a column
-xr4 rbl rblb vss vdd vss rcell
-xr5 rbl rblb vss vdd vss rcell
-xr6 rbl rblb vss vdd vss rcell
-xr7 rbl rblb vss vdd vss rcell
-xr8 rbl rblb vss vdd vss rcell
-xr9 rbl rblb vss vdd vss rcell
-xr10 rbl rblb vss vdd vss rcell
-xr11 rbl rblb vss vdd vss rcell
-xr12 rbl rblb vss vdd vss rcell
-xr13 rbl rblb vss vdd vss rcell
-xr14 rbl rblb vss vdd vss rcell
-xr15 rbl rblb vss vdd vss rcell
+xr4 rbl rblb rwl vdd vss rcell
+xr5 rbl rblb rwl vdd vss rcell
+xr6 rbl rblb rwl vdd vss rcell
+xr7 rbl rblb rwl vdd vss rcell
+xr8 rbl rblb rwl vdd vss rcell
+xr9 rbl rblb rwl vdd vss rcell
+xr10 rbl rblb rwl vdd vss rcell
+xr11 rbl rblb rwl vdd vss rcell
+xr12 rbl rblb rwl vdd vss rcell
+xr13 rbl rblb rwl vdd vss rcell
+xr14 rbl rblb rwl vdd vss rcell
+xr15 rbl rblb rwl vdd vss rcell
 * precharge and equaliser, as in a column slice
 Xpc1 rbl pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xpc2 rblb pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -35,10 +43,34 @@ Xdr rbl vdd vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 Xdw rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrb rblb vdd vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xdwb rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* skewed sense inverter: PMOS four times the NMOS, so it trips above vddp/2 (not measured alone;
-* read_access measures the split it gives, split_mv)
-Xsn rbl_det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsp rbl_det rbl vddp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
+* sense enable: det = not rbl, skewed high so it trips early in rbl's fall; saeb = nand(det, sen)
+* with sen = not sen_b, the read gate; sae = not saeb drives the 8 latch feet (~65 fF with wire, by estimate).
+* Three stages from rbl, each at a fan-out of about four.
+* det: PMOS 3 against NMOS 0.42, skewed so det rises early in rbl's fall, with no series device on
+* the way: det's midpoint 55 ps after rbl's 1.0 V at ss (sense_split), where a NOR with two series
+* PMOS held det low until rbl was near 0.1 V and rose 120 ps after it (docs/failures.md F14).
+Xd1 det rbl vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xd3 det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* read gate: sen settles at the clock's rise, long before rwl rises, so it is off the timed path
+Xg1 sen sen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xg2 sen sen_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* saeb: its fall is the edge that counts; two series NMOS at twice the width of one
+Xe1 saeb det n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xe5 n1 sen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xe2 saeb det vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xe6 saeb sen vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* sae driver: its PMOS lifts sae
+Xe3 sae saeb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xe4 sae saeb vddp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* rbl holder: npc = not pch_b; hold = nor(rbl, npc) drives the holder NMOS. The holder sinks the
+* channel charge of 16 pass gates (~30 fC over the ~60 ps of rwl's fall) within ~0.1 V: W 3.
+Xhi1 npc pch_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhi2 npc pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhp1 hn npc vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhp2 hold rbl hn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhn1 hold rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhn2 hold npc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhd rbl hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends replica
 
 * replica cell: the bitcell's six devices, the bl-side node held at 0 by its pull-down (gate on

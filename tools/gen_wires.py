@@ -18,7 +18,6 @@ PERIPH_NETS = [
     ("wsel0", 1, 8 * SLICE_W + 20, "across the slices"),
     ("wsel1", 1, 8 * SLICE_W + 20, "across the slices"),
     ("sae", 1, 8 * SLICE_W + 20, "across the slices"),
-    ("qclk", 1, 8 * SLICE_W + 20, "across the slices"),
     ("cclk", 1, 8 * SLICE_W + 40, "across the slices and the control"),
     ("wl_en", 1, 16 * CELL_H + 20, "up the decoder"),
 ]
