@@ -39,9 +39,9 @@ xr12 pa0 pb3 en_b wl12 slp vdd vddp vss dec_row
 xr13 pa1 pb3 en_b wl13 slp vdd vddp vss dec_row
 xr14 pa2 pb3 en_b wl14 slp vdd vddp vss dec_row
 xr15 pa3 pb3 en_b wl15 slp vdd vddp vss dec_row
-* replica row: a row with both predecode inputs held selected (vss), so only the enable moves it,
-* and an early path from wl_en that lifts rwl ahead of the wordlines (dec_rrow)
-xrr  en_b wl_en rwl slp vdd vddp vss dec_rrow
+* replica row: both predecode inputs held selected (vss), so only the enable moves it; it rises
+* and falls with the wordlines (it is a row like theirs), so rwl low means every wordline is low (DR-7)
+xrr  vss vss en_b rwl slp vdd vddp vss dec_row
 .ends decoder
 
 * inverter for the address complements: drives two predecode NAND2 inputs
@@ -84,34 +84,3 @@ Xp5 wl sb vddp vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 
 Xc wl slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends dec_row
 
-* replica row: rwl rises early and falls late. Early: wl_en itself pulls the driver's input low
-* through one NMOS of a NOR2 (wl_en, s) that stands in for the row's first inverter, so rwl rises
-* two stages after wl_en where a wordline rises four stages after it (en_b, the NOR3, the
-* inverter, the driver): the lead is about the replica's three stages from rbl's trip to sae
-* (cells/replica.spice), less the time the read bitline needs for its split, so sae fires at the
-* split the sense amplifier needs (bench sense_split). Late: rwl falls only when the row's own
-* NOR3 output s falls too, i.e. with a wordline, so rwl low still means every wordline is low
-* when the precharge starts (DR-7). The NOR3, the driver and the clamp are a row's (dec_row).
-.subckt dec_rrow en_b wl_en wl slp vdd vddp vss
-Xn1 s vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xn2 s vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xn3 s en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xp1 m1 vss vddp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xp2 m2 vss m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xp3 s en_b m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* NOR2 (s, wl_en) in place of the row's first inverter; s's NMOS as that inverter's
-Xn4 sb s vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-* early path: this NMOS's drive sets the lead, the timer's one knob. L 0.7 puts the least split
-* of six mismatch samples at fs_cold, the corner of the least split, at 91 mV, above 7 sa
-* sigma (61.2 mV); L 0.8 gave 180 mV nominal there, L 0.7 124 mV. W 0.84 at twice the L of
-* W 0.42 keeps the drive and halves its Vt mismatch (split sigma 49 mV at W 0.42 L 0.35, 31 mV
-* at W 0.84 L 0.7, six samples at fs_cold, bench sense_split)
-Xn6 sb wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* series PMOS at four times the inverter's NMOS, as a NOR2's
-Xp4 m4 s vddp vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xp6 sb wl_en m4 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* wordline driver and clamp, as a row's
-Xn5 wl sb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xp5 wl sb vddp vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc wl slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends dec_rrow

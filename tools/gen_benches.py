@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes erdkeep's transient benches from their programs: benches/function.sp,
-benches/read_access.sp, benches/retention.sp and benches/array_read.sp (make benches). The decks
-are generated; edit this file, not them."""
+benches/read_access.sp, benches/retention.sp, benches/array_read.sp and benches/sense_split.sp
+(make benches). The decks are generated; edit this file, not them."""
 import sys
 from pathlib import Path
 
@@ -518,8 +518,139 @@ def array_read_deck():
     return ARRAY_READ.format(head=HEAD, initial=s.initial_content(content, ".ic", block="xdut"))
 
 
+SENSE_SPLIT = """* sense_split: the bitline split at the sense enable, from the replica timer, on a short bench:
+* the drawn array block (cells/array.spice, extracted: the 16 x 16 cells, the replica column and
+* bit 7's column slice) with the decoder, every other signal from an ideal PWL source through a kit
+* buffer on a bench supply apart. Row 15, the row farthest from the slice, is read twice on one
+* wordline through bit 7's own slice: column 15 holding 1 (read 1), then column 14 holding 0
+* (read 0). The other cells of columns 14 and 15 hold the opposite value, so their pass-gate
+* leakage pulls the side that should stay high; the other columns hold the physical checkerboard
+* and their bitlines are held at vdd, as their precharged slices would hold them.
+* wl15 and rwl come from the decoder (cells/decoder.spice: both from rows alike on one wordline
+* enable), the address held on row 15; wl_en from the control's gate (and4_2 on vddp) with its wire
+* (12 fF) and the write-select gates' inputs (5 fF). Loads standing for the rest of the macro: sae
+* carries the seven other slices' latch feet (W 3) and the control's inputs (~45 fF), the read-mux
+* selects the other seven slices' mux gates (~25 fF), dout7 and doutb7 the q latch's inputs.
+* Cycle (ns): precharge until 2.0 (pch_b low); sen_b falls at 2.1; wl_en rises at 2.3; the replica
+* fires sae; wl_en falls at 5, sen_b rises at 6, precharge again from 6.5; the second read repeats
+* it 10 ns later. The read mux follows sae through an inverter and a NAND2, as the control's select.
+* Figures: split_mv, the lesser split of the two reads when sae crosses vddp/2, each taken the
+* right way positive (the row sense_split_mc: all devices with mismatch, 30 samples a corner);
+* split1_mv and split0_mv, the two reads; wl_sae_ps, wl15 at vddp/2 to sae at vddp/2, the later
+* read; reads_ok, the reads whose slice outputs give the stored bit (2). A measure that finds
+* nothing fails the run.
+{head}
+.include ../cells/array.spice
+.include ../cells/decoder.spice
+.param vdd=1.8
+vdd vdd 0 {{vdd}}
+vddp vddp 0 {{vdd}}
+vbs vbs 0 {{vdd}}
+vpre vpre 0 {{vdd}}
+xdut {bitlines} bl14 blb14 bl15 blb15
++ {wordlines} rwl rbl rblb sen_b pch_b rsel0_b rsel1_b 0 0 sae 0 dout7 doutb7 vdd vddp 0 array
+* the decoder with the address on row 15 and its clamps off
+xdec vddp vddp vddp vddp wl_en {wordlines} rwl 0 vdd vddp 0 decoder
+csae sae 0 45f
+cdout dout7 0 2f
+cdoutb doutb7 0 2f
+vwle wle_s 0 pwl(0 0 2.3n 0 2.4n {{vdd}} 5.0n {{vdd}} 5.1n 0 12.3n 0 12.4n {{vdd}} 15.0n {{vdd}} 15.1n 0)
+xbwle wle_s 0 0 vbs vbs wle_b sky130_fd_sc_hd__buf_4
+xwle vddp wle_b vddp vddp 0 0 vdd vddp wl_en sky130_fd_sc_hd__and4_2
+cwle wl_en 0 17f
+vpch pch_s 0 pwl(0 0 2.0n 0 2.1n {{vdd}} 6.5n {{vdd}} 6.6n 0 12.0n 0 12.1n {{vdd}} 16.5n {{vdd}} 16.6n 0)
+xbpch pch_s 0 0 vbs vbs pch_b sky130_fd_sc_hd__buf_4
+cpch pch_b 0 11f
+vsen sen_s 0 pwl(0 {{vdd}} 2.1n {{vdd}} 2.2n 0 6.0n 0 6.1n {{vdd}} 12.1n {{vdd}} 12.2n 0 16.0n 0 16.1n {{vdd}})
+xbsen sen_s 0 0 vbs vbs sen_b sky130_fd_sc_hd__buf_2
+* read mux: column 15 in the first read, column 14 in the second; each select rises with sae
+vs1 s1_s 0 pwl(0 {{vdd}} 9.0n {{vdd}} 9.1n 0)
+vs0 s0_s 0 pwl(0 0 9.0n 0 9.1n {{vdd}})
+xnsae sae 0 0 vbs vbs nsae sky130_fd_sc_hd__inv_1
+xrs1 nsae s1_s 0 0 vbs vbs rsel1_b sky130_fd_sc_hd__nand2_2
+xrs0 nsae s0_s 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__nand2_2
+crs1 rsel1_b 0 25f
+crs0 rsel0_b 0 25f
+* stored states (binding with uic; the first 2 ns precharge the bitlines and the sense nodes)
+{initial}
+.save v(vdd) v(vddp) v(wl15) v(sae) v(bl14) v(blb14) v(bl15) v(blb15) v(dout7) v(doutb7)
+* Gear integration, as the array's own read bench (docs/failures.md, L3)
+.option klu method=gear
+.control
+tran 20p 20n uic
+let n = length(v(vddp)) - 1
+let half = v(vddp)[n] / 2
+let bad = 0
+let reads_ok = 0
+let t_wl = -1
+let t_sae = -1
+meas tran t_wl when v(wl15)=$&half rise=1 td=2n
+meas tran t_sae when v(sae)=$&half rise=1 td=2n
+if t_wl lt 0 or t_sae lt 0
+  let bad = bad + 1
+  let split1_mv = -1000
+else
+  meas tran va find v(bl15) at=$&t_sae
+  meas tran vb find v(blb15) at=$&t_sae
+  let split1_mv = 1000 * (va - vb)
+  print split1_mv
+end
+meas tran d1 find v(dout7) at=5.9n
+meas tran db1 find v(doutb7) at=5.9n
+if d1 gt half and db1 lt half
+  let reads_ok = reads_ok + 1
+end
+let t_wl = -1
+let t_sae = -1
+meas tran t_wl when v(wl15)=$&half rise=1 td=12n
+meas tran t_sae when v(sae)=$&half rise=1 td=12n
+if t_wl lt 0 or t_sae lt 0
+  let bad = bad + 1
+else
+  meas tran va find v(blb14) at=$&t_sae
+  meas tran vb find v(bl14) at=$&t_sae
+  let split0_mv = 1000 * (va - vb)
+  let wl_sae_ps = 1e12 * (t_sae - t_wl)
+  print split0_mv wl_sae_ps
+end
+meas tran d0 find v(dout7) at=15.9n
+meas tran db0 find v(doutb7) at=15.9n
+if d0 lt half and db0 gt half
+  let reads_ok = reads_ok + 1
+end
+print reads_ok
+if bad gt 0
+  echo split_mv = failed
+else
+  let split_mv = split0_mv
+  if split1_mv lt split_mv
+    let split_mv = split1_mv
+  end
+  print split_mv
+end
+.endc
+.end
+"""
+
+
+def sense_split_deck():
+    """The replica timer's split on the drawn block: row 15 read in column 15 (holding 1) and in
+    column 14 (holding 0), the other cells of both columns holding the opposite value."""
+    content = {w: s.physical_checkerboard(w) for w in range(32)}
+    for w in range(32):
+        row, a0 = w >> 1, w & 1
+        one = (row == 15) == (a0 == 1)         # column 15: 1 on row 15; column 14: 0 on row 15
+        content[w] = content[w] & 0x7F | (0x80 if one else 0)
+    assert content[31] >> 7 & 1 and not content[30] >> 7 & 1
+    bitlines = " ".join("vpre vpre" for _ in range(14))
+    wordlines = " ".join(f"wl{r}" for r in range(16))
+    return SENSE_SPLIT.format(head=HEAD, bitlines=bitlines, wordlines=wordlines,
+                              initial=s.initial_content(content, ".ic", block="xdut"))
+
+
 if __name__ == "__main__":
     Path("benches/function.sp").write_text(function_deck())
     Path("benches/read_access.sp").write_text(read_access_deck())
     Path("benches/retention.sp").write_text(retention_deck())
     Path("benches/array_read.sp").write_text(array_read_deck())
+    Path("benches/sense_split.sp").write_text(sense_split_deck())
