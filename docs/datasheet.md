@@ -225,6 +225,32 @@ sense_split asks.
 The planted layout fault tests/faults/replica_wl_open.patch (the twelve off replica cells'
 wordline tie left out) fails the array's LVS, as signoff/array.toml's [[fault]] requires.
 
+The planted circuit fault tests/faults/swapped_pg_pu.patch exchanges the pass gates' and
+pull-ups' sizes (pass gate W 0.42 L 0.5, pull-up W 0.55 L 0.15) in the bitcell's and the replica
+cell's netlists and in the drawing alike, so DRC and LVS of the bitcell and the array block stay
+clean (`signoff run signoff/bitcell.toml --only drc,lvs`, the same for signoff/array.toml, on a
+patched copy) and the extracted cell carries the slip. The pull-up then outdrives the pass gate,
+and write_margin_mc, on the extracted bitcell, fails at four of the five corners (mean - 3 sigma
+of 50 samples, 1.62 V, extraction: `signoff sim signoff/erdkeep.toml write_margin --corner C
+--samples 50 --at vdd=1.62` on a patched copy after `make layout`; the fault's own run in
+`signoff run signoff/erdkeep.toml --only faults` printed the same 94.7 mV at ff):
+
+| corner | with swapped_pg_pu (mV) | without (mV) | limit |
+|---|---|---|---|
+| tt | 189.3 | 633.2 | >= 250 |
+| ss | 317.1 | 581.4 | >= 250 |
+| ff | 94.7 | 692.7 | >= 250 |
+| sf_hot | 227.5 | 754.7 | >= 250 |
+| fs_cold | 175.4 | 505.6 | >= 250 |
+
+The faults check's clean leg reruns every row of signoff/erdkeep.toml (the function runs on the
+extracted array among them), so the fault's verdict as a whole comes from the full run; the
+column without the fault is the same `signoff sim` on this tree. Smaller slips are not caught:
+the pull-up drawn at W 0.58 L 0.15 read 335.9 mV at fs_cold (extraction), and on the schematic
+(the same command with `--schematic`, fs_cold, 50 samples) the pull-up at the pull-down's W 1.0
+L 0.25 read 353.6 mV, the two lengths swapped (pass gate L 0.5, pull-up L 0.15) 331.9 mV, and the
+pass gate at W 0.42 L 0.5 alone 512.1 mV; the full exchange read 175.5 mV there.
+
 Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines) are gone from
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead
 (signoff/erdkeep.toml lists `array` with its layout; the periphery's loads stay estimated, now at
@@ -326,5 +352,6 @@ ones (no longer the macro).
 
 The Python standby model, the March C- BIST and its flow, the planted faults in the model and the
 logic, and the split at sae under mismatch as a row; the planted circuit fault strong_pullup is a
-listed miss (it no longer reaches the drawn bitcell). The layout fault replica_wl_open is caught
-by the array's LVS. See signoff/pending.
+listed miss (it no longer reaches the drawn bitcell). The circuit fault swapped_pg_pu, drawn as
+well, fails write_margin_mc on the extracted bitcell (94.7 mV at ff). The layout fault
+replica_wl_open is caught by the array's LVS. See signoff/pending.
