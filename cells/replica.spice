@@ -2,20 +2,19 @@
 * 16 replica cells on rbl/rblb, the same devices and junctions as the bitcell with the bl-side node
 * wired to 0; all 16 on the replica wordline rwl, so rwl carries a row's load (32 pass-gate gates,
 * half of them with a channel from a 0 side, as a row of cells) and rises as a real wordline does.
-* With rwl high, rbl falls about 4 times as fast as a read bitline (ss: ~20 against ~4.5 mV/ps,
-* bench sense_split); its load carries rwl's coupling kick of ~0.05 V, as a bitline's does.
-* sae = buffered and(not rbl, not sen_b): three stages between the replica bitline and the sense
-* amplifiers' feet. Their delay is part of the timer and is longer than the read bitline needs
-* for its split, so rwl rises ahead of the wordlines by about that delay (the decoder's replica
-* row, dec_rrow): the split at sae, not at a detector's output, is what the timer is set for
-* (bench sense_split, row sense_split_mc).
+* With rwl high, rbl falls 16 cells' current at once, far faster than a read bitline, so the
+* timer's delay is mostly the three stages from rbl to the sense amplifiers' feet: sae = buffered
+* and(not rbl, not sen_b). rwl comes from a decoder row like the others (cells/decoder.spice), so
+* it rises with the selected wordline and the timer starts from the same edge. The split that the
+* read bitline develops in those stages is far over the latch's offset at every corner (bench
+* sense_split, row sense_split_mc); a replica row that led the wordlines to cut it had no margin
+* left against the skew between rows (docs/failures.md F19).
 * sen_b (control) is low only in a read while the access is open; it clears sae at the clock fall.
 * rbl holder: once rbl is low it is held at vss until precharge (hold = nor(rbl, not pch_b)). Without
 * it rbl floats at 0 V when rwl falls, and the replica pass gates' channel charge and overlap
-* pushed it to -0.29 V (docs/failures.md F19). The holder also keeps sae high until sen_b clears it.
+* pushed it to -0.29 V (docs/failures.md F26). The holder also keeps sae high until sen_b clears it.
 * rbl and rblb carry the same precharge and the same off mux devices as a column, so their load
-* matches a bitline's (their wire loads are in wires.spice, so they are ports). Periphery devices
-* are on vddp with n-wells on vdd.
+* matches a bitline's. Periphery devices are on vddp with n-wells on vdd.
 .subckt replica rwl rbl rblb sae sen_b pch_b vdd vddp vss
 xr0 rbl rblb rwl vdd vss rcell
 xr1 rbl rblb rwl vdd vss rcell
@@ -48,7 +47,7 @@ Xdwb rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.
 * Three stages from rbl, each at a fan-out of about four.
 * det: PMOS 3 against NMOS 0.42, skewed so det rises early in rbl's fall, with no series device on
 * the way: det's midpoint 55 ps after rbl's 1.0 V at ss (sense_split), where a NOR with two series
-* PMOS held det low until rbl was near 0.1 V and rose 120 ps after it (docs/failures.md F14).
+* PMOS held det low until rbl was near 0.1 V and rose 120 ps after it (docs/failures.md F22).
 Xd1 det rbl vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xd3 det rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * read gate: sen settles at the clock's rise, long before rwl rises, so it is off the timed path

@@ -223,3 +223,65 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   charged, the rail settles within microvolts of vdd, on either side.
 - Fix: the figure is the rail's distance from vdd, |vdd - vddp| (tools/gen_benches.py), which is
   what the row's 50 mV bounds.
+
+## F22. The replica's NOR detector fired sae 319 ps after the wordline: split 1254 mV at ss
+- Seen: sense_split at ss (schematic; replica with det = nor(rbl, sen_b), two series PMOS of
+  W 2 on top, then two inverters to sae): sae 319 ps after wl15's midpoint, split at sae 1254 mV
+  (1083 mV, 202 ps at tt). rbl passed 1.0 V 62 ps after the wordline's midpoint, but det rose
+  only when rbl was near 0.1 V, 120 ps later.
+- Cause: det's NMOS on rbl (W 0.42) held det low against the two series PMOS until rbl was
+  below that NMOS's threshold; the NOR tripped near vss, not |Vtp| below vddp.
+- Fix: det is a skewed inverter on rbl (PMOS 3, NMOS 0.42), and the read gate moved to the
+  next stage (saeb = nand(det, not sen_b)): sae 224 ps after the wordline, split 788 mV at ss.
+
+## F23. Three stages after the replica's trip are slower than the bitline's split
+- Seen: with F22's fix, split at sae 788 mV at ss (sense_split, schematic), against 7 to 10
+  sigma of the sense amp's offset (61 to 87 mV).
+- Cause: the read bitline (16 cells, the bitcell's 120 uA at ss) falls about 4.5 mV/ps at ss,
+  so it reaches 10 sigma about 55 ps after the wordline's midpoint, while the replica's trip
+  (rbl, 16 cells on rwl, falls about 20 mV/ps after a 0.05 V kick from rwl's coupling) and the
+  three stages to sae take 224 ps. No replica on the same wordline can fire that soon; each
+  stage saved (one stage as wide as sae took 0.24 ns from the trip) leaves the rest slower.
+- Fix: the replica wordline rises ahead of the wordlines by about the three stages' delay: the
+  decoder's replica row (dec_rrow) takes an early path from wl_en (two minimum inverters into a
+  NOR2 with the row's own NOR3) and falls only with a row (DR-7 kept). The replica's trip still
+  times the read; the advance and the three stages, both gate delays, cancel over the corners.
+  First form: two minimum inverters from wl_en into the NOR2. With their second PMOS at W 0.84
+  the split at sae read 71.8 (tt), 63.9 (ss), 96.5 (ff), 62.0 (sf_hot) and 53.7 mV (fs_cold);
+  at W 0.6, 99.7 mV at fs_cold and 159 mV at ss (sense_split, nominal). F24 and F25 follow.
+
+## F24. The short bench read a third of the macro's split at ss
+- Seen: with F23's first form (W 0.6), sense_split at ss read 159 mV while read_access at ss
+  read 530 mV (both schematic). A debug copy of read_access at a 20 ps step (inner nets saved)
+  gave sae 146 ps after wl15 and rwl only 67 ps ahead of wl15, against 155 ps ahead in the bench;
+  wl_en to rwl took 402 ps in both, wl_en to wl15 469 ps in the macro and 558 ps in the bench.
+- Cause: the bench stood for the fifteen other rows' NOR3 inputs on en_b with a 45 fF capacitor.
+  In the macro those rows are unselected: the PMOS on en_b sits under an off series PMOS and
+  carries no channel, so en_b's real load is smaller and the wordline rises sooner.
+- Fix: the bench instantiates the fifteen rows (three sharing row 15's pa, three its pb, nine
+  neither), and drives wl_en from the control's and4_2; it then read 369 mV and sae 140 ps after
+  wl15 at ss, against 397 mV and 146 ps in the macro.
+
+## F25. The lead's one device set the split's spread
+- Seen (sense_split, schematic, after F24): a lead from one NMOS on wl_en into the replica row's
+  driver. W 0.55 L 0.15: sae 13 ps after wl15 at ss, split 3 mV. W 0.42 L 0.35: 141 mV at ss
+  nominal, and 76 to 205 mV over six mismatch samples at fs_cold (split sigma 49 mV, sae-wl sigma
+  11 ps). W 0.84 L 0.8: 180 (fs_cold), 193 (ss), 332 (tt), 402 (sf_hot) and 461 mV (ff) nominal.
+- Cause: the single device's Vt mismatch moves the lead by ~10 ps, ~30 mV of split at fs_cold;
+  and a long-L device's drive falls faster with temperature than the minimum-L chain's, so the
+  hot corners' split grows (sf_hot 2.2 times fs_cold at L 0.8).
+- Fix: W 0.84 L 0.7, four times the area of W 0.42 L 0.35 at the same W/L: split sigma 31 mV over
+  the same six samples (91 to 166 mV), 124 mV nominal at fs_cold, 331 at sf_hot. A wider det
+  NMOS (W 0.84 L 0.3) did not narrow it (sigma 33 mV) and was not kept. Not met: 7 to 10 sigma
+  of the sense amp's offset is a 26 mV window, narrower than the split's own spread under
+  mismatch; the least split stays above 7 sigma, and the rest is margin paid in time (sae
+  70-100 ps after the wordline's midpoint).
+
+## F26. The replica bitline undershot to -0.29 V when rwl fell
+- Seen: in read_access at ss with the earlier chain (schematic), rbl fell to -0.29 V as the
+  replica wordline fell.
+- Cause: rbl floated at 0 V once discharged, and the falling rwl pulled it below vss through the
+  16 replica pass gates' channel charge and overlap.
+- Fix: an rbl holder (cells/replica.spice: hold = nor(rbl, not pch_b) on an NMOS W 3) keeps rbl at
+  vss from its fall to the precharge; rbl's lowest level then reads -16 to -26 mV over the five
+  corners (sense_split, rbl_min_mv, nominal).
