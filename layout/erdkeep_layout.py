@@ -16,12 +16,12 @@ Wires: bl, blb, vdd and two vss lines run up the cell in met1; the wordline runs
 (the poly gates reach it at each edge, so no poly carries the wordline); a met2 vss strap on the
 lower edge joins the two vss lines and meshes the array's ground.
 
-Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells of
-which the lower four have their wordline straps on a met3 rwl line and the other twelve tied to
-the vss strap; a met2 vdd strap over the top joins the columns' vdd lines. Under the cells one
-band holds bit 7's slice and the replica column's own devices: a p row in an n-well and an n
-row, each device on its own diffusion, every terminal in met1 straight up or down to a met2
-track of its net (see Band)."""
+Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells
+whose wordline straps all reach a met3 rwl line up the column, one via2 each; a met2 vdd strap
+over the top joins the columns' vdd lines. Under the cells one band holds bit 7's slice and the
+replica column's own devices with the sense enable they fire: a p row in an n-well and an n
+row, each device (or finger of a wide one) on its own diffusion, every terminal in met1
+straight up or down to a met2 track of its net (see Band)."""
 import sys
 from pathlib import Path
 
@@ -175,7 +175,6 @@ ROWS = COLS = 16
 GAP = 1.2                  # between column 15 and the replica column: their wordlines differ
 X_REP = COLS * W + GAP     # the replica column's left edge
 TOP = ROWS * H             # the array's upper edge
-K_ON = 4                   # replica cells on rwl (cells/replica.spice)
 
 
 def place(r, c, x0=0.0):
@@ -203,8 +202,9 @@ def wordline_y(r):
 # and the gate in poly up the middle: source column | gate | drain column. In the p row
 # (n-well, on top) source and drain reach down and the gate up; in the n row (below) the other
 # way round. Every terminal leaves in met1 straight up or down to a met2 track of its net, and
-# the tracks run across in met2, one a net in each of three channels (over the p row, between
-# the rows, under the n row); a net in two channels has a met1 riser at a free x. Two met1
+# the tracks run across in met2 in three channels (over the p row, between the rows, under the
+# n row), one a net in each channel it needs, and nets whose spans in x do not meet share a
+# track (pack_tracks); a net in two channels has a met1 riser at a free x. Two met1
 # columns of different nets never come within COLUMN of each other where they overlap in y, so
 # met1 and met2 meet only at a via of one net. The rows are filled left to right, each device
 # at the first x where its columns are free.
@@ -276,17 +276,31 @@ def draw_tap(d, c, kind, x, yb, h, up):
     return xc, land + 0.085
 
 
-# The slice (cells/colslice.spice; bl0 blb0 bl1 blb1 are bl14 blb14 bl15 blb15 here, dq and
-# dout are dq7 and dout7) and the replica column's devices (cells/replica.spice), left to right,
-# at the schematics' sizes (their reasons are given there).
+# The slice (cells/colslice.spice; bl0 blb0 bl1 blb1 are bl14 blb14 bl15 blb15 here, dq, dout and
+# doutb are dq7, dout7 and doutb7) and the replica column's devices (cells/replica.spice), left to
+# right, at the schematics' sizes (their reasons are given there).
 # (name, w, l, source, gate, drain); a list is a group placed as one. The sense amplifier's
 # latch pairs are such groups: side by side, each pair the mirror image of itself about its
 # middle (drains outside, shared net inside), so both halves see the same orientation and
-# wiring.
+# wiring. A device wider than its row is drawn as fingers (fingers()), which LVS merges.
+WP_MAX, WN_MAX = 1.5, 2.0  # the rows' heights: the widest finger of each
+
+
+def fingers(name, w, l, s, g, dn, wmax):
+    """A device of width w as n equal parallel fingers no wider than wmax, n the least for which
+    w / n lies on the 5 nm grid; every second finger turned, so like terminals face each other."""
+    n0 = max(1, -(-round(w * 1000) // round(wmax * 1000)))
+    n = next((k for k in range(n0, n0 + 4) if round(w * 1000) % (5 * k) == 0), n0)
+    wf = round(w / n / 0.005) * 0.005
+    return [(f"{name}{chr(97 + i)}" if n > 1 else name, wf, l, *((s, g, dn) if i % 2 == 0 else
+            (dn, g, s))) for i in range(n)]
+
+
 P_ROW = [
+    # the slice
     ("wp1", 0.84, 0.15, "vddp", "dq7", "dqb"), ("wp2", 1.0, 0.15, "vddp", "dqb", "wd"),
     ("wp3", 1.0, 0.15, "vddp", "dq7", "wdb"),
-    ("op1", 0.84, 0.15, "vddp", "sa", "sa_o"),
+    ("op1", 0.84, 0.15, "vddp", "sa", "doutb7"),
     [("sp1", 1.0, 0.3, "sa", "sab", "vddp"), ("sp2", 1.0, 0.3, "vddp", "sa", "sab")],
     ("op2", 0.84, 0.15, "vddp", "sab", "dout7"),
     ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"), ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"),
@@ -297,42 +311,71 @@ P_ROW = [
     ("p1b", 0.84, 0.15, "vddp", "pch_b", "blb15"), ("e1", 0.42, 0.15, "blb15", "pch_b", "bl15"),
     ("p1a", 0.84, 0.15, "bl15", "pch_b", "vddp"),
     ("r1b", 0.84, 0.15, "blb15", "rsel1_b", "sab"), ("r1a", 0.84, 0.15, "bl15", "rsel1_b", "sa"),
-    # replica column
+    # the replica's sense enable, from the sae driver back to the detector: the driver's PMOS,
+    # saeb = nand(det, sen), the read gate sen = not sen_b, det = not rbl
+    *fingers("e4", 12.0, 0.15, "vddp", "saeb", "sae", WP_MAX),
+    ("e2", 1.5, 0.15, "vddp", "det", "saeb"), ("e6", 1.5, 0.15, "saeb", "sen", "vddp"),
+    ("g2", 0.84, 0.15, "vddp", "sen_b", "sen"),
+    *fingers("d1", 3.0, 0.15, "vddp", "rbl", "det", WP_MAX),
+    # the replica column: its precharge, equaliser and dummy mux, the rbl holder's npc and NOR
+    # PMOS
     ("pc1", 0.84, 0.15, "vddp", "pch_b", "rbl"), ("eq", 0.42, 0.15, "rbl", "pch_b", "rblb"),
     ("pc2", 0.84, 0.15, "rblb", "pch_b", "vddp"),
     ("dr", 0.84, 0.15, "rbl", "vdd", "vddp"), ("drb", 0.84, 0.15, "vddp", "vdd", "rblb"),
-    ("sp", 1.68, 0.15, "vddp", "rbl", "rbl_det"),
+    ("hi2", 0.42, 0.15, "vddp", "pch_b", "npc"),
+    ("hp1", 0.84, 0.15, "vddp", "npc", "hn"), ("hp2", 0.84, 0.15, "hn", "rbl", "hold"),
 ]
 N_ROW = [
+    # the slice, its foot last
     ("wn1", 0.42, 0.15, "vss", "dq7", "dqb"), ("wn2", 2.0, 0.15, "vss", "dqb", "wd"),
     ("wn3", 2.0, 0.15, "vss", "dq7", "wdb"),
     ("w0a", 1.0, 0.15, "bl14", "wsel0", "wd"), ("w0b", 1.0, 0.15, "blb14", "wsel0", "wdb"),
-    ("on1", 0.42, 0.15, "vss", "sa", "sa_o"),
+    ("w1b", 1.0, 0.15, "blb15", "wsel1", "wdb"), ("w1a", 1.0, 0.15, "bl15", "wsel1", "wd"),
+    ("on1", 0.42, 0.15, "vss", "sa", "doutb7"),
     [("sn1", 2.0, 0.3, "sa", "sab", "foot"), ("sn2", 2.0, 0.3, "foot", "sa", "sab")],
     ("on2", 0.42, 0.15, "vss", "sab", "dout7"),
-    # the foot, W 3.0 as two fingers of 1.5
-    ("sfa", 1.5, 0.15, "vss", "sae", "foot"), ("sfb", 1.5, 0.15, "foot", "sae", "vss"),
-    ("w1b", 1.0, 0.15, "blb15", "wsel1", "wdb"), ("w1a", 1.0, 0.15, "bl15", "wsel1", "wd"),
-    # replica column
+    *fingers("sf", 3.0, 0.15, "vss", "sae", "foot", 1.5),
+    # the sense enable: the sae driver's NMOS beside the foot, saeb's series pair, the read gate
+    # and the detector
+    *fingers("e3", 5.0, 0.15, "vss", "saeb", "sae", WN_MAX),
+    *fingers("e1", 4.0, 0.15, "saeb", "det", "n1", WN_MAX),
+    *fingers("e5", 4.0, 0.15, "n1", "sen", "vss", WN_MAX),
+    ("g1", 0.42, 0.15, "vss", "sen_b", "sen"),
+    ("d3", 0.42, 0.15, "vss", "rbl", "det"),
+    # the replica column: its dummy write devices, the rbl holder (npc, the NOR's NMOS, the
+    # holder)
     ("dw", 1.0, 0.15, "rbl", "vss", "vss"), ("dwb", 1.0, 0.15, "vss", "vss", "rblb"),
-    ("sn", 0.42, 0.15, "vss", "rbl", "rbl_det"),
+    ("hi1", 0.42, 0.15, "vss", "pch_b", "npc"),
+    ("hn1", 0.42, 0.15, "vss", "rbl", "hold"), ("hn2", 0.42, 0.15, "hold", "npc", "vss"),
+    *fingers("hd", 3.0, 0.15, "vss", "hold", "rbl", WN_MAX),
 ]
-# where each row starts: so that the slice's devices lie under columns 12..15 and the replica
-# column's under it, and the wires to them stay short
-ROW_START = {"p": 10 * W + 2.0, "n": 12 * W + 0.5}
+# where each row starts: so that the rows end under the replica column, with the slice's
+# devices under columns 7..11, the sense enable's under columns 11..13 and the replica column's
+# own devices under columns 13..15
+ROW_START = {"p": 7 * W, "n": 8 * W}
 # met1 lines that come down out of the array into the band: (x, net)
 ENTRIES = [(14 * W + 0.645, "vss"), (14 * W + W2, "vdd")] + \
     [(x, n) for c in (14, 15) for x, n in zip(bitline_x(c), (f"bl{c}", f"blb{c}"))] + \
     [(X_REP + 1.225, "rbl"), (X_REP + W - 1.225, "rblb")]
+# x ranges kept free of devices in both rows, for the met1 risers of the sense enable's nets
+# (det, sen, sen_b, saeb), which join tracks over the p row to tracks under the n row
+RISER_GAPS = [(14 * W + 0.6, 14 * W + 3.4)]
 TAP_EVERY = 6              # a tap after every six devices: p diffusion within 15 um of an n-tap
 # met2 tracks of the band, top to bottom: over the p row (its gates), between the rows (the
-# sources and drains; p-only nets high, n-only nets low) and under the n row (its gates)
+# sources and drains; p-only nets high, n-only nets low) and under the n row (its gates). Nets
+# of one channel whose spans do not meet in x share a track (pack_tracks).
 TRACKS = {
-    "top": ["vdd", "pch_b", "rsel0_b", "rsel1_b", "sa", "sab", "dq7", "dqb", "rbl"],
-    "mid": ["vddp", "rbl_det", "dout7", "sa_o", "sa", "sab", "bl14", "blb14", "bl15", "blb15",
-            "rbl", "rblb", "dqb", "wd", "wdb", "foot", "vss"],
-    "bot": ["sa", "sab", "sae", "dq7", "dqb", "wsel0", "wsel1", "rbl", "vss"],
+    "top": ["vdd", "pch_b", "rsel0_b", "rsel1_b", "sa", "sab", "dq7", "dqb", "rbl", "npc",
+            "sen_b", "det", "sen", "saeb"],
+    "mid": ["vddp", "hn", "dout7", "doutb7", "sa", "sab", "bl14", "blb14", "bl15", "blb15",
+            "rbl", "rblb", "npc", "hold", "det", "sen", "saeb", "sae", "n1", "dqb", "wd", "wdb",
+            "foot", "vss"],
+    "bot": ["sa", "sab", "sae", "dq7", "dqb", "wsel0", "wsel1", "rbl", "pch_b", "npc", "hold",
+            "det", "sen_b", "sen", "saeb", "vss"],
 }
+# least x distance between the end vias of two nets on one track: each track reaches 0.2 past
+# its end via, then met2 spacing 0.14
+TRACK_GAP = 0.6
 
 
 def devices(row):
@@ -362,25 +405,36 @@ class Column:
         return near and self.y0 < other.y1 + 0.14 and other.y0 < self.y1 + 0.14
 
 
-def draw_band(d, c):
-    """The band under the array. Returns the met2 tracks {(net, zone): y} and their x spans."""
-    track, y = {}, -1.0
+def band_geometry(slots):
+    """The y of each (net, zone) track and of the two rows, for the track slots {(net, zone): k}
+    (k: the track's place in its channel, from the top)."""
     hp = max(w for _, w, *_ in devices(P_ROW))
     hn = max(w for _, w, *_ in devices(N_ROW))
+    track, y, rows = {}, -1.0, {}
     for zone in ("top", "mid", "bot"):
         if zone == "mid":
-            yp = y - 0.3 - hp - 0.6            # p diffusions stand on yp, gate pads above
-            y = yp - 0.5
+            rows["p"] = y - 0.3 - hp - 0.6    # p diffusions stand on yp, gate pads above
+            y = rows["p"] - 0.5
         if zone == "bot":
-            yn = y - 0.3                       # n diffusions hang from yn, gate pads below
-            y = yn - hn - 0.9
-        for net in TRACKS[zone]:
-            track[(net, zone)] = y
-            y -= TRACK
-    bottom = y
+            rows["n"] = y - 0.3               # n diffusions hang from yn, gate pads below
+            y = rows["n"] - hn - 0.9
+        n = 1 + max(k for (_, z), k in slots.items() if z == zone)
+        for (net, z), k in slots.items():
+            if z == zone:
+                track[(net, z)] = y - k * TRACK
+        y -= n * TRACK
+    return track, rows, hp, hn, y
+
+
+def place_band(track, rows):
+    """Places the rows' devices and taps left to right, each at the first x where its met1
+    columns are free, then a riser for each net on more than one track. Returns the items of
+    each row [(device, x, width)] and the joins [(x, y, net, zone)]: a met1 column from y down
+    or up to the net's track in zone."""
+    yp, yn = rows["p"], rows["n"]
     columns = [Column(x, -0.1, track[(net, "top" if net == "vdd" else "mid")], net)
                for x, net in ENTRIES]
-    joins = []                                 # (x, y, net, zone): a column down to a track
+    joins = [(x, -0.1, n, "top" if n == "vdd" else "mid") for x, n in ENTRIES]
 
     def fits(cols):
         return not any(a.clashes(b) for a in cols for b in columns)
@@ -400,8 +454,9 @@ def draw_band(d, c):
         zg = "top" if row == "p" else "bot"
         return [(xs, land, s, "mid"), (xg, ypad, g, zg), (xd, land, dn, "mid")], 0.57 + l
 
+    items = {}
     for row, devs in (("p", P_ROW), ("n", N_ROW)):
-        x, items = ROW_START[row], []
+        x, items[row] = ROW_START[row], []
         for unit in with_taps(devs):
             group = unit if isinstance(unit, list) else [unit]
             while True:
@@ -413,17 +468,124 @@ def draw_band(d, c):
                     spots.append((dev, xi, width))
                     xi += width + 0.35
                 cols = [Column(xw, yw, track[(n, z)], n) for xw, yw, n, z in want]
-                if fits(cols):
+                free = not any(xs < b + 0.5 and xs + w_ > a - 0.5
+                               for _, xs, w_ in spots for a, b in RISER_GAPS)
+                if free and fits(cols):
                     break
                 x += 0.01
             columns += cols
             joins += want
-            items += spots
+            items[row] += spots
             x = xi
+    # nets on more than one track: a met1 riser at the free x nearest their joins' mean joins them
+    for net in sorted(set(n for n, _ in track)):
+        zones = [z for (n, z) in track if n == net]
+        if len(zones) < 2:
+            continue
+        ys = [track[(net, z)] for z in zones]
+        mean = sum(j[0] for j in joins if j[2] == net) / max(1, sum(j[2] == net for j in joins))
+        for x in [round(mean + sign * k * 0.01, 2) for k in range(0, 6000) for sign in (1, -1)]:
+            col = Column(x, max(ys), min(ys), net)
+            if fits([col]):
+                break
+        columns.append(col)
+        joins += [(x, max(ys), net, z) for z in zones]
+    return items, joins
+
+
+def spans_of(joins):
+    """Each track's x span: from its leftmost via to its rightmost."""
+    spans = {}
+    for x, _, net, zone in joins:
+        a, b = spans.get((net, zone), (x, x))
+        spans[(net, zone)] = (min(a, x), max(b, x))
+    return spans
+
+
+def conflicts_of(spans):
+    """Pairs of tracks of one channel whose spans come within TRACK_GAP of each other in x."""
+    out = set()
+    for (n, z), (a, b) in spans.items():
+        for (m, y), (c, e) in spans.items():
+            if z == y and n < m and a - e < TRACK_GAP and c - b < TRACK_GAP:
+                out.add((z, n, m))
+    return out
+
+
+def track_groups(zone):
+    """A channel's nets in the groups that keep their order from the top: in the middle channel
+    the nets reached from above only (the p row, the array), then those reached from both sides,
+    then those from the n row only, so the p row's columns down and the n row's up overlap in y
+    as little as they can; the gate channels are one group. Each group in TRACKS order."""
+    nets = TRACKS[zone]
+    if zone != "mid":
+        return [nets]
+    above = {n for _, _, _, s, _, dn in devices(P_ROW) for n in (s, dn)} | \
+        {n for _, n in ENTRIES}
+    below = {n for _, _, _, s, _, dn in devices(N_ROW) for n in (s, dn)}
+    return [[n for n in nets if n in above and n not in below],
+            [n for n in nets if n in above and n in below],
+            [n for n in nets if n in below and n not in above]]
+
+
+def pack_tracks(spans, conflicts):
+    """Each group of a channel onto as few tracks as the conflicts allow, the groups one under
+    the other: the nets in TRACKS order, each to the first track of its group that holds no net
+    it conflicts with."""
+    slots = {}
+    for zone in TRACKS:
+        base = 0
+        for nets in track_groups(zone):
+            held = []
+            for n in nets:
+                if (n, zone) not in spans:
+                    continue
+                k = next((k for k, ms in enumerate(held)
+                          if not any((zone, min(n, m), max(n, m)) in conflicts for m in ms)),
+                         len(held))
+                if k == len(held):
+                    held.append([])
+                held[k].append(n)
+                slots[(n, zone)] = base + k
+            base += len(held)
+    return slots
+
+
+def plan_band():
+    """Track slots, geometry and placement of the band. Placement depends on where the tracks
+    lie and packing on where the devices lie: the spans of each placement add their conflicts to
+    those already seen, and the band is packed again, until a packing holds for the placement it
+    gave (the conflicts only grow, so this ends); failing that, one track a net."""
+    alone = {(n, z): i for z, nets in TRACKS.items() for i, n in enumerate(nets)}
+    slots, conflicts = alone, set()
+    for _ in range(40):
+        geometry = band_geometry(slots)
+        items, joins = place_band(*geometry[:2])
+        spans = spans_of(joins)
+        unused = [key for key in slots if key not in spans]
+        if unused:
+            raise SystemExit(f"tracks with no via: {unused}")
+        seen = conflicts_of(spans)
+        if slots is not alone and all(slots[(n, z)] != slots[(m, z)] for z, n, m in seen):
+            return geometry, items, joins, spans
+        conflicts |= seen
+        slots = pack_tracks(spans, conflicts)
+    geometry = band_geometry(alone)
+    items, joins = place_band(*geometry[:2])
+    return geometry, items, joins, spans_of(joins)
+
+
+def draw_band(d, c):
+    """The band under the array. Returns the met2 tracks {(net, zone): y}, their x spans and the
+    band's lower edge."""
+    (track, rows, hp, hn, bottom), items, joins, spans = plan_band()
+    yp, yn = rows["p"], rows["n"]
+    for row in ("p", "n"):
+        its = items[row]
         # draw the row; each item's implant reaches halfway to its neighbours
-        for i, (dev, xi, wi) in enumerate(items):
-            left = (items[i - 1][1] + items[i - 1][2] + xi) / 2 if i else xi - 0.3
-            right = (xi + wi + items[i + 1][1]) / 2 if i + 1 < len(items) else xi + wi + 0.3
+        for i, (dev, xi, wi) in enumerate(its):
+            left = (its[i - 1][1] + its[i - 1][2] + xi) / 2 if i else xi - 0.3
+            right = (xi + wi + its[i + 1][1]) / 2 if i + 1 < len(its) else xi + wi + 0.3
             left, right = round(left * 200) / 200, round(right * 200) / 200
             tap = dev[0] == "tap"
             if row == "p":
@@ -441,46 +603,26 @@ def draw_band(d, c):
                 else:
                     draw_mos(d, c, "n", xi, yn - dev[1], dev[1], dev[2])
         if row == "p":
-            d.box(c, NWELL, items[0][1] - 0.5, yp - 0.45, items[-1][1] + items[-1][2] + 0.5,
+            d.box(c, NWELL, its[0][1] - 0.5, yp - 0.45, its[-1][1] + its[-1][2] + 0.5,
                   yp + hp + 0.3)
-    # nets on more than one track: a met1 riser at a free x joins them
-    xmax = max(j[0] for j in joins)
-    for net in sorted(set(n for n, _ in track)):
-        zones = [z for (n, z) in track if n == net]
-        if len(zones) < 2:
-            continue
-        ys = [track[(net, z)] for z in zones]
-        mean = sum(j[0] for j in joins if j[2] == net) / max(1, sum(j[2] == net for j in joins))
-        for x in [round(mean + k * 0.01, 2) for k in range(0, 6000)] + \
-                 [round(mean - k * 0.01, 2) for k in range(1, 6000)]:
-            col = Column(x, max(ys), min(ys), net)
-            if fits([col]):
-                break
-        columns.append(col)
-        joins += [(x, max(ys), net, z) for z in zones]
     # met1 columns with a via on their track, and the tracks
-    spans = {}
-    for x, y0, net, zone in joins + [(x, -0.1, n, "top" if n == "vdd" else "mid")
-                                     for x, n in ENTRIES]:
+    for x, y0, net, zone in joins:
         yt = track[(net, zone)]
         col = Column(x, y0, yt, net)
         d.box(c, MET1, x - PAD, col.y0, x + PAD, col.y1)
         d.box(c, VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
-        a, b = spans.get((net, zone), (x, x))
-        spans[(net, zone)] = (min(a, x), max(b, x))
     for (net, zone), (a, b) in spans.items():
         yt = track[(net, zone)]
         d.box(c, MET2, a - 0.2, yt - TW / 2, b + 0.2, yt + TW / 2)
     return track, spans, bottom
 
 
-def draw_array(d, bitcell, rcell_on, rcell_off):
+def draw_array(d, bitcell, rcell):
     c = d.ly.create_cell("array")
     for r in range(ROWS):
         for col in range(COLS):
             c.insert(db.CellInstArray(bitcell.cell_index(), place(r, col)))
-        rep = rcell_on if r < K_ON else rcell_off
-        c.insert(db.CellInstArray(rep.cell_index(), place(r, 0, X_REP)))
+        c.insert(db.CellInstArray(rcell.cell_index(), place(r, 0, X_REP)))
     # vdd: each column's met1 line runs up to one met2 strap over the array
     ys = TOP + 0.5
     for x in [col * W + W2 for col in range(COLS)] + [X_REP + W2]:
@@ -490,12 +632,11 @@ def draw_array(d, bitcell, rcell_on, rcell_off):
     # vss: the array's met2 straps on every second row edge go on across to the replica column
     for r in range(0, ROWS + 1, 2):
         d.box(c, MET2, COLS * W, r * H - 0.16, X_REP, r * H + 0.16)
-    # rwl: met3 up the replica column over its first K_ON wordlines
+    # rwl: a met3 spine up the replica column, with a via to each replica cell's wordline strap
     xr = X_REP + W2
-    for r in range(K_ON):
-        yw = wordline_y(r)
-        d.box(c, VIA2, xr - 0.1, yw - 0.1, xr + 0.1, yw + 0.1)
-    d.box(c, MET3, xr - 0.2, wordline_y(0) - 0.25, xr + 0.2, wordline_y(K_ON - 1) + 0.25)
+    for r in range(ROWS):
+        rwl_via(d, c, xr, wordline_y(r))
+    d.box(c, MET3, xr - 0.2, wordline_y(0) - 0.25, xr + 0.2, wordline_y(ROWS - 1) + 0.25)
     track, spans, bottom = draw_band(d, c)
     # ports
     for col in range(COLS):
@@ -509,26 +650,24 @@ def draw_array(d, bitcell, rcell_on, rcell_off):
     d.label(c, MET1, "rblb", X_REP + W - 1.225, TOP - 0.8)
     d.label(c, MET2, "vdd", 0.3, ys + 0.15)
     d.label(c, MET2, "vss", 0.3, 0.0)
-    for net in ("rbl_det", "pch_b", "rsel0_b", "rsel1_b", "wsel0", "wsel1", "sae", "dq7",
-                "dout7", "vddp"):
+    for net in ("sen_b", "pch_b", "rsel0_b", "rsel1_b", "wsel0", "wsel1", "sae", "dq7",
+                "dout7", "doutb7", "vddp"):
         zone = next(z for z in ("top", "mid", "bot") if (net, z) in spans)
         a, _ = spans[(net, zone)]
         d.label(c, MET2, net, a, track[(net, zone)])
     return c
 
 
-def rcell_off_tie(d, c):
-    """Replica cells off the replica wordline: their wordline strap tied to the vss strap."""
-    d.box(c, MET2, 1.5, 0.0, 1.8, 0.8)
+def rwl_via(d, c, x, y):
+    """A via2 from the met3 rwl spine down to one replica cell's met2 wordline strap."""
+    d.box(c, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
 def write_array(path):
     d = Drawing()
     bitcell = draw_bitcell(d, "bitcell")
-    rcell_on = draw_bitcell(d, "rcell_on", "rcell")
-    rcell_off = draw_bitcell(d, "rcell_off", "rcell")
-    rcell_off_tie(d, rcell_off)
-    draw_array(d, bitcell, rcell_on, rcell_off)
+    rcell = draw_bitcell(d, "rcell", "rcell")
+    draw_array(d, bitcell, rcell)
     d.ly.write(str(path))
 
 
