@@ -432,16 +432,21 @@ def retention_deck():
     return "\n".join(lines) + "\n"
 
 
-ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources.
+ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources
+* through kit gates.
 * One read through bit 7's own slice of a cell on row 15, the row farthest from the slice, in
 * the column given by the parameter col: 15, the far cell (also farthest from the wordline
 * drivers on the left), holding 0, or 14, its neighbour on the same wordline, holding 1 (the
-* configuration runs both). The sense enable follows the block's own replica column: sae =
-* rbl_det while the read window is open, and sae ends the wordline and closes the read mux, as
-* the control block does (cells/control.spice). The other columns' bitlines are held at vdd, as
-* their precharged slices would hold them.
-* Figures: bits_ok (1 if dout7 gives the stored bit), split_mv (split of the read pair, the
-* right way positive, when sae crosses vdd/2), tsense_ns (from the wordline's rise to sae).
+* configuration runs both). The block makes its own sense enable: sen_b, the control's read
+* gate, falls before the wordline rises and rises after the sample; the replica column then fires
+* sae, and sae ends the wordline and closes the read mux, as the control block does
+* (cells/control.spice). Each control net comes from an ideal source through a kit gate on a
+* bench supply apart. rwl rises with the wordline here (in the macro the decoder's replica row
+* lifts it earlier). The other columns' bitlines are held at vdd, as their precharged slices
+* would hold them.
+* Figures: bits_ok (1 if dout7 gives the stored bit and doutb7 its complement), split_mv (split
+* of the read pair, the right way positive, when sae crosses vdd/2), tsense_ns (from wl15 at
+* vdd/2 to sae at vdd/2).
 {head}
 .include ../cells/array.spice
 .param vdd=1.8 col=15
@@ -449,26 +454,33 @@ ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, ex
 vdd vdd 0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vpre vpre 0 {{vdd}}
+vbs vbs 0 {{vdd}}
 * the bit that the cell read holds (column 14: 1, column 15: 0)
 vwant want 0 {{sel0}}
-* windows, 0 or 1: precharge off (pch_b), wordline, read enable, column select
+* precharge off (pch_b high) from 1.6 to 3.6 ns
 vpch pch_b 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 3.6n {{vdd}} 3.7n 0)
-vwin win 0 pwl(0 0 1.7n 0 1.8n 1 3.0n 1 3.1n 0)
-vrd rd 0 pwl(0 0 1.7n 0 1.8n 1 3.4n 1 3.5n 0)
-vs1 s1 0 pwl(0 0 1.7n 0 1.8n {{sel1}} 3.2n {{sel1}} 3.3n 0)
-vs0 s0 0 pwl(0 0 1.7n 0 1.8n {{sel0}} 3.2n {{sel0}} 3.3n 0)
-* sae = rbl_det and rd; the wordlines and the selected read mux gate close on sae
-bsae sae 0 v = {{vdd}} * v(rd) * 0.5 * (1 + tanh(20 * (v(rbl_det) - {{vdd}} / 2)))
-bwl wl15 0 v = v(win) * ({{vdd}} - v(sae))
-brwl rwl 0 v = v(win) * ({{vdd}} - v(sae))
-brs1 rsel1_b 0 v = {{vdd}} - v(s1) * ({{vdd}} - v(sae))
-brs0 rsel0_b 0 v = {{vdd}} - v(s0) * ({{vdd}} - v(sae))
+* read gate: falls with the precharge's end, as the control's does at the clock's rise, and
+* rises after dout7 is sampled (3.3 ns)
+vsen sen_s 0 pwl(0 {{vdd}} 1.5n {{vdd}} 1.6n 0 3.4n 0 3.5n {{vdd}})
+xbsen sen_s 0 0 vbs vbs sen_b sky130_fd_sc_hd__buf_2
+* wordline window (low while open) and column selects (high for the column read)
+vwin win_b 0 pwl(0 {{vdd}} 1.7n {{vdd}} 1.8n 0 3.0n 0 3.1n {{vdd}})
+vs1 s1 0 pwl(0 0 1.7n 0 1.8n {{sel1 * vdd}} 3.2n {{sel1 * vdd}} 3.3n 0)
+vs0 s0 0 pwl(0 0 1.7n 0 1.8n {{sel0 * vdd}} 3.2n {{sel0 * vdd}} 3.3n 0)
+* the wordline, the replica wordline and the selected read mux gate close on the block's sae,
+* as the control's wl_en and read-mux select do: wl15 = rwl = nor(win_b, sae), rsel_b =
+* nand(select, not sae)
+xwl win_b sae 0 0 vbs vbs wl15 sky130_fd_sc_hd__nor2_4
+xrwl win_b sae 0 0 vbs vbs rwl sky130_fd_sc_hd__nor2_4
+xnsae sae 0 0 vbs vbs nsae sky130_fd_sc_hd__inv_1
+xrs1 nsae s1 0 0 vbs vbs rsel1_b sky130_fd_sc_hd__nand2_2
+xrs0 nsae s0 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__nand2_2
 * the selected pair's split, positive when the stored bit pulls the right line down
 bsplit split 0 v = {{sel1}} * (v(blb15) - v(bl15)) + {{sel0}} * (v(bl14) - v(blb14))
 xdut vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre
 + vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre bl14 blb14 bl15 blb15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwl rbl rblb rbl_det pch_b rsel0_b rsel1_b 0 0 sae 0 dout7
-+ vdd vddp 0 array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwl rbl rblb sen_b pch_b rsel0_b rsel1_b 0 0 sae 0 dout7
++ doutb7 vdd vddp 0 array
 * every cell starts in the physical checkerboard (docs/failures.md, F1): row 15 holds 0 in
 * column 15 and 1 in column 14. The run starts from these values (uic), every other node at 0 V:
 * the first 1.5 ns precharge the bitlines and the sense nodes.
@@ -476,7 +488,7 @@ xdut vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre 
 * Gear integration: under the trapezoidal rule the ss run stopped with "timestep too small"
 * while nothing switched (docs/failures.md, L3)
 .option klu method=gear
-.save v(vdd) v(want) v(sae) v(dout7) v(split)
+.save v(vdd) v(want) v(wl15) v(sae) v(dout7) v(doutb7) v(split)
 .control
 tran 0.05n 3.5n uic
 * the supply at the end (with uic the first point may be 0 V)
@@ -484,16 +496,25 @@ let n = length(v(vdd)) - 1
 let half = v(vdd)[n] / 2
 let bits_ok = 0
 meas tran d find v(dout7) at=3.3n
+meas tran db find v(doutb7) at=3.3n
 let got = 0
 if d gt half
   let got = 1
 end
+let gotb = 0
+if db gt half
+  let gotb = 1
+end
 let w = v(want)[n]
 if abs(got - w) lt 0.5
-  let bits_ok = 1
+  if abs(gotb - w) gt 0.5
+    let bits_ok = 1
+  end
 end
 print bits_ok
+let t0 = -1
 let t1 = -1
+meas tran t0 when v(wl15)=$&half rise=1 td=1.6n
 meas tran t1 when v(sae)=$&half rise=1 td=1.6n
 if t1 lt 0
   echo split_mv = failed
@@ -501,7 +522,7 @@ if t1 lt 0
 else
   meas tran vs find v(split) at=$&t1
   let split_mv = vs * 1000
-  let tsense_ns = (t1 - 1.75n) * 1e9
+  let tsense_ns = (t1 - t0) * 1e9
   print split_mv
   print tsense_ns
 end
