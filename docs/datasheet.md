@@ -173,7 +173,7 @@ then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layo
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
-| array | 101.1 x 48.2 um: the cells 93.4 x 25.6 um, the replica column, a 21.8 um band under them | 4889.1 um2 (array.area_um2) | 0 errors | match: 1,674 devices drawn, 1,673 in the schematic (the foot in two fingers) | signoff run signoff/array.toml (SIGNOFF PASS) |
+| array | 101.1 x 44.7 um: the cells 93.4 x 25.6 um, the replica column, an 18.2 um band under them | 4521.5 um2 (array.area_um2) | 0 errors | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers) | signoff run signoff/array.toml (SIGNOFF PASS) |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -194,36 +194,48 @@ signoff/bitcell.toml`, extraction): tt 236.5, ss 275.7, ff 182.0, sf_hot 160.6, 
 518.3), `signoff sim signoff/erdkeep.toml write_margin --corner fs_cold`.
 
 **Array block** (cells/array.spice's `array`). The 16 x 16 cells; 1.2 um to their right the
-replica column (its wordlines differ from the array's), the lower four replica cells' wordline
-straps on a met3 rwl line, the other twelve tied to the vss strap; a met2 vdd strap over the top
-joins every column's vdd line. Under the cells one band holds bit 7's column slice and the
-replica column's devices, in a p row (n-well on vdd, n-taps among the devices) and an n row
-(p-taps among them). Each device sits on its own diffusion; its terminals leave in met1 straight
-up or down to a met2 track of their net, one track a net in each of three channels. The
-sense-amplifier latch pairs (PMOS W 1.0 L 0.3, NMOS W 2.0 L 0.3) are each placed as one group:
-side by side, the pair the mirror image of itself, so both halves have the same orientation and
-wiring. The foot device (W 3.0) is drawn as two fingers of 1.5.
+replica column (its wordlines differ from the array's), all 16 replica cells' wordline straps on
+a met3 rwl line up the column, one via2 each; a met2 vdd strap over the top joins every column's
+vdd line. Under the cells one band holds bit 7's column slice, the replica column's devices and
+the sense enable they fire (cells/replica.spice: det = not rbl, sen = not sen_b, saeb =
+nand(det, sen), the sae driver, the rbl holder), in a p row (n-well on vdd, n-taps among the
+devices) and an n row (p-taps among them). Left to right: the slice under columns 7 to 11, the
+sense enable under columns 11 to 13 with the sae driver's NMOS beside the slice's foot, then the
+replica column's precharge, dummy mux and rbl holder under columns 13 to 15. Each device sits on
+its own diffusion; its terminals leave in met1 straight up or down to a met2 track of their net
+in one of three channels (over the p row, between the rows, under the n row), and nets whose
+spans in x do not meet share a track. A 2.8 um gap in both rows under column 14 carries the met1
+risers of the sense enable's nets between the channels. The sense-amplifier latch pairs (PMOS W
+1.0 L 0.3, NMOS W 2.0 L 0.3) are each placed as one group: side by side, the pair the mirror
+image of itself, so both halves have the same orientation and wiring. Devices wider than their
+row (p 1.5 um, n 2.0 um) are drawn as equal parallel fingers, which LVS merges: the foot (W 3.0)
+and the rbl holder (W 3.0) as two of 1.5, det's PMOS (W 3) as two of 1.5, saeb's series NMOS (W
+4 each) as two of 2.0, the sae driver's PMOS (W 12) as eight of 1.5 and its NMOS (W 5) as four
+of 1.25.
 
-Read of the extracted block alone (`signoff run signoff/array.toml`, bench array_read, ideal
-sources; the sense enable from the block's own replica column): row 15, the far cell (column 15,
-holding 0) and its neighbour (column 14, holding 1), through bit 7's slice. Every read gave the
-stored bit at every corner. Split of the read pair when sae crosses vdd/2, and time from the
-wordline's rise to sae:
+Read of the extracted block alone (`signoff run signoff/array.toml`, bench array_read,
+extraction; ideal sources through kit gates; the sense enable made by the block's own replica
+column, with sen_b low over the read): row 15, the far cell (column 15, holding 0) and its
+neighbour (column 14, holding 1), through bit 7's slice. Every read gave the stored bit on dout7
+and its complement on doutb7 at every corner. Split of the read pair when sae crosses vdd/2, and
+time from wl15 at vdd/2 to sae at vdd/2:
 
-| corner | split, column 15 / 14 (mV) | wordline to sae (ns) |
+| corner | split, column 15 / 14 (mV) | wl15 to sae (ns) |
 |---|---|---|
-| tt | 415.9 / 442.2 | 0.097 |
-| ss | 460.8 / 481.5 | 0.138 |
-| ff | 412.7 / 442.6 | 0.071 |
-| sf_hot | 402.1 / 426.6 | 0.108 |
-| fs_cold | 367.6 / 388.7 | 0.121 |
+| tt | 504.3 / 523.8 | 0.234 |
+| ss | 597.7 / 618.9 | 0.429 |
+| ff | 503.9 / 526.7 | 0.155 |
+| sf_hot | 489.5 / 510.1 | 0.279 |
+| fs_cold | 493.5 / 508.3 | 0.339 |
 
-The drawn bitline is short (16 cells of 1.60 um), so the replica's four cells fire the sense
-amplifier within 0.14 ns of the wordline with 368 mV or more of split, 6 times the 60 mV that
-sense_split asks.
+In this bench rwl rises with the wordline, from a kit NOR2 of its own; in the macro the
+decoder's replica row lifts rwl ahead of the wordlines, so sae comes sooner after the wordline
+there and the split is smaller than here. The drawn bitline is short (16 cells of 1.60 um): the
+read gives 489 mV or more of split at sae, 8 times the 60 mV that sense_split asks.
 
-The planted layout fault tests/faults/replica_wl_open.patch (the twelve off replica cells'
-wordline tie left out) fails the array's LVS, as signoff/array.toml's [[fault]] requires.
+The planted layout fault tests/faults/replica_wl_open.patch (the via from rwl down to the row-9
+replica cell's wordline strap left out, so that cell's wordline floats) fails the array's LVS
+(port rwl lacks two pass-gate gates), as signoff/array.toml's [[fault]] requires.
 
 Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines) are gone from
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead

@@ -223,3 +223,29 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   charged, the rail settles within microvolts of vdd, on either side.
 - Fix: the figure is the rail's distance from vdd, |vdd - vddp| (tools/gen_benches.py), which is
   what the row's 50 mV bounds.
+
+## L5. The redrawn band's sense enable fired 0.5 ns after the wordline: its nets ran to far risers
+- Seen: the first drawing of the band with the replica's sense enable (detector, read gate,
+  saeb NAND, sae driver) passed DRC and LVS, but array_read at tt (`signoff sim
+  signoff/array.toml array_read --corner tt`, extraction) gave sae 0.50 ns after wl15: sen rose
+  about 0.37 ns after sen_b fell, and saeb fell 0.24 ns after det rose. The band had grown from
+  21.8 to 25.8 um deep.
+- Cause: each net on more than one channel got its met1 riser at the first free x scanning
+  right from the mean of its joins, and the rows leave no free x, so sen, saeb and det each ran
+  their tracks in all three channels to a riser beyond the rows' end (sen's spanned 46 to 95 um
+  in x, against a 0.84 um PMOS); det also crossed the whole slice, the detector under the
+  replica column and the NAND left of the slice.
+- Fix: risers at the nearest free x on either side; the sense enable's devices together between
+  the slice and the replica column's devices, the sae driver's NMOS beside the foot; a 2.8 um
+  gap in both rows (RISER_GAPS) for the sense enable's risers; nets whose spans do not meet share
+  a track. sae 0.23 ns after wl15 at tt, the band 18.2 um deep and within the array's width
+  (`signoff run signoff/array.toml`).
+
+## L6. The array read bench stopped at 1.25 ns with "timestep too small" once sae came from the block
+- Seen: `signoff sim signoff/array.toml array_read --corner tt` (extraction), with the
+  behavioural wordline, rwl and read-mux sources of the earlier bench now reading the block's own
+  sae: both runs stopped in the quiet precharge at 1.25 ns, "trouble with node brs0#branch".
+- Cause: not traced further; the same deck ran through with those sources made constant, or
+  without KLU.
+- Fix: the wordline, rwl and the read-mux selects come from kit gates on a bench supply apart
+  (nor2_4, inv_1, nand2_2), as sense_split's do; tsense_ns is measured from wl15's own crossing.
