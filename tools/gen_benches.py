@@ -552,9 +552,9 @@ SENSE_SPLIT = """* sense_split: the bitline split at the sense enable, from the 
 * (12 fF) and the write-select gates' inputs (5 fF). Loads standing for the rest of the macro: sae
 * carries the seven other slices' latch feet (W 3) and the control's inputs (~45 fF), the read-mux
 * selects the other seven slices' mux gates (~25 fF), dout7 and doutb7 the q latch's inputs.
-* Cycle (ns): precharge until 2.0 (pch_b low); sen_b falls at 2.1; wl_en rises at 2.3; the replica
-* fires sae; wl_en falls at 5, sen_b rises at 6, precharge again from 6.5; the second read repeats
-* it 10 ns later. The read mux follows sae through an inverter and a NAND2, as the control's select.
+* Cycle (ns): precharge until 1.5 (pch_b low); sen_b falls at 1.6; wl_en rises at 1.8; the replica
+* fires sae; wl_en falls at 3.5, sen_b rises at 4.0, precharge again from 4.2; the second read
+* repeats it 5.5 ns later. The read mux follows sae through an inverter and a NAND2, as the control's select.
 * Figures: split_mv, the lesser split of the two reads when sae crosses vddp/2, each taken the
 * right way positive (the row sense_split_mc: all devices with mismatch, 30 samples a corner);
 * split1_mv and split0_mv, the two reads; wl_sae_ps, wl15 at vddp/2 to sae at vddp/2, the later
@@ -575,38 +575,38 @@ xdec vddp vddp vddp vddp wl_en {wordlines} rwl 0 vdd vddp 0 decoder
 csae sae 0 45f
 cdout dout7 0 2f
 cdoutb doutb7 0 2f
-vwle wle_s 0 pwl(0 0 2.3n 0 2.4n {{vdd}} 5.0n {{vdd}} 5.1n 0 12.3n 0 12.4n {{vdd}} 15.0n {{vdd}} 15.1n 0)
+vwle wle_s 0 pwl(0 0 1.8n 0 1.9n {{vdd}} 3.5n {{vdd}} 3.6n 0 7.3n 0 7.4n {{vdd}} 9.0n {{vdd}} 9.1n 0)
 xbwle wle_s 0 0 vbs vbs wle_b sky130_fd_sc_hd__buf_4
 xwle vddp wle_b vddp vddp 0 0 vdd vddp wl_en sky130_fd_sc_hd__and4_2
 cwle wl_en 0 17f
-vpch pch_s 0 pwl(0 0 2.0n 0 2.1n {{vdd}} 6.5n {{vdd}} 6.6n 0 12.0n 0 12.1n {{vdd}} 16.5n {{vdd}} 16.6n 0)
+vpch pch_s 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 4.2n {{vdd}} 4.3n 0 7.0n 0 7.1n {{vdd}} 9.7n {{vdd}} 9.8n 0)
 xbpch pch_s 0 0 vbs vbs pch_b sky130_fd_sc_hd__buf_4
 cpch pch_b 0 11f
-vsen sen_s 0 pwl(0 {{vdd}} 2.1n {{vdd}} 2.2n 0 6.0n 0 6.1n {{vdd}} 12.1n {{vdd}} 12.2n 0 16.0n 0 16.1n {{vdd}})
+vsen sen_s 0 pwl(0 {{vdd}} 1.6n {{vdd}} 1.7n 0 4.0n 0 4.1n {{vdd}} 7.1n {{vdd}} 7.2n 0 9.5n 0 9.6n {{vdd}})
 xbsen sen_s 0 0 vbs vbs sen_b sky130_fd_sc_hd__buf_2
 * read mux: column 15 in the first read, column 14 in the second; each select rises with sae
-vs1 s1_s 0 pwl(0 {{vdd}} 9.0n {{vdd}} 9.1n 0)
-vs0 s0_s 0 pwl(0 0 9.0n 0 9.1n {{vdd}})
+vs1 s1_s 0 pwl(0 {{vdd}} 5.5n {{vdd}} 5.6n 0)
+vs0 s0_s 0 pwl(0 0 5.5n 0 5.6n {{vdd}})
 xnsae sae 0 0 vbs vbs nsae sky130_fd_sc_hd__inv_1
 xrs1 nsae s1_s 0 0 vbs vbs rsel1_b sky130_fd_sc_hd__nand2_2
 xrs0 nsae s0_s 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__nand2_2
 crs1 rsel1_b 0 25f
 crs0 rsel0_b 0 25f
-* stored states (binding with uic; the first 2 ns precharge the bitlines and the sense nodes)
+* stored states (binding with uic; the first 1.5 ns precharge the bitlines and the sense nodes)
 {initial}
 .save v(vdd) v(vddp) v(wl15) v(sae) v(bl14) v(blb14) v(bl15) v(blb15) v(dout7) v(doutb7)
 * Gear integration, as the array's own read bench (docs/failures.md, L3)
 .option klu method=gear
 .control
-tran 20p 20n uic
+tran 20p 9.5n uic
 let n = length(v(vddp)) - 1
 let half = v(vddp)[n] / 2
 let bad = 0
 let reads_ok = 0
 let t_wl = -1
 let t_sae = -1
-meas tran t_wl when v(wl15)=$&half rise=1 td=2n
-meas tran t_sae when v(sae)=$&half rise=1 td=2n
+meas tran t_wl when v(wl15)=$&half rise=1 td=1.5n
+meas tran t_sae when v(sae)=$&half rise=1 td=1.5n
 if t_wl lt 0 or t_sae lt 0
   let bad = bad + 1
   let split1_mv = -1000
@@ -616,15 +616,15 @@ else
   let split1_mv = 1000 * (va - vb)
   print split1_mv
 end
-meas tran d1 find v(dout7) at=5.9n
-meas tran db1 find v(doutb7) at=5.9n
+meas tran d1 find v(dout7) at=3.9n
+meas tran db1 find v(doutb7) at=3.9n
 if d1 gt half and db1 lt half
   let reads_ok = reads_ok + 1
 end
 let t_wl = -1
 let t_sae = -1
-meas tran t_wl when v(wl15)=$&half rise=1 td=12n
-meas tran t_sae when v(sae)=$&half rise=1 td=12n
+meas tran t_wl when v(wl15)=$&half rise=1 td=7n
+meas tran t_sae when v(sae)=$&half rise=1 td=7n
 if t_wl lt 0 or t_sae lt 0
   let bad = bad + 1
 else
@@ -634,8 +634,8 @@ else
   let wl_sae_ps = 1e12 * (t_sae - t_wl)
   print split0_mv wl_sae_ps
 end
-meas tran d0 find v(dout7) at=15.9n
-meas tran db0 find v(doutb7) at=15.9n
+meas tran d0 find v(dout7) at=9.4n
+meas tran db0 find v(doutb7) at=9.4n
 if d0 lt half and db0 gt half
   let reads_ok = reads_ok + 1
 end
