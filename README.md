@@ -16,21 +16,22 @@ clean in Magic's DRC and netgen's LVS, and the macro's benches simulate the arra
             |              |                                       |
    +--------v--------+  +--v-----------------------+        +------+------ sleep (pin)
    | row decoder     |  | control: capture flops,  |        | header PMOS  |<-- wake (VDD):
-   | NAND2 predecode |  | clkd from a dummy flop   |        +------+-------+    ready after 2 clk falls
-   | NOR3 with wl_en |  | pair, sae from replica,  |               | VDDP (periphery)
+   | NAND2 predecode |  | capture latches open in  |        +------+-------+    ready after 2 clk falls
+   | NOR3 with wl_en |  | precharge, read gate,    |               | VDDP (periphery)
    | inverter drivers|  | ordered precharge        |
    +--------+--------+  +--+---------------+-------+
-      wl0..wl15|  rwl      |pch_b, wl_en   |sae, qclk, rsel_b, wsel
+      wl0..wl15|  rwl      |pch_b, wl_en   |sen_b, rsel_b, wsel
    +--------v-----------v--+               |
    | 16 x 16 bitcell array | replica col   |   clamps on wl, rwl, q, wsel (slp, VDD);
-   | (VDD)                 | (4 of 16 on)  |   pch_b and rsel_b driven by NAND gates on VDD
+   | (VDD)                 | (16 on rwl)   |   pch_b and rsel_b driven by NAND gates on VDD
    +--------+--------------+------+--------+
-       bl/blb x16                 | rbl -> rbl_det -> sae
+       bl/blb x16                 | rbl -> det -> sae (with sen_b)
    +--------v-----------------------------------------+
    | 8 column slices (2 columns each), on VDDP:       |
    | precharge+equalise, 2:1 PMOS read mux (isolates),|
    | NMOS write mux + driver, latch sense amp,        |
-   | d capture flop, q register, Q driver             |
+   | d capture flop, q latch set/reset by the sense   |
+   | latch's outputs, Q driver                        |
    +--------+-----------------------------------------+
             q7..q0 (clamped low in sleep)
 ```

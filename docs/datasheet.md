@@ -125,16 +125,20 @@ read none and must find a cold operating point (function, read_access: docs/fail
 - The nets held high in sleep (pch_b, rsel0_b, rsel1_b) are driven by NAND gates on vdd with ready
   as enable, so no VDDP driver's PMOS feeds the collapsed rail from them; wordlines, the replica
   wordline, the write-mux selects and q are clamped to vss by NMOS on slp.
-- Timing: clkd, from a toggle flop on the rising edge, its copy on the falling edge and an XOR (the
-  dummy capture path, slower than a predecode NAND2), starts each access; pch_b rises, then wl_en =
-  clkd and pch_b and not sae and ce. Reads: the replica column (4 of 16 cells on rwl) trips a skewed
-  inverter, sae = rbl_det and read and clkd; sae closes the read mux (which is also the latch's
-  isolation), fires the latches and, after a resolve delay, clocks the q registers. Writes: the
-  write-mux select is wl_en and write, so drivers act only while the wordline is open. The precharge
-  returns only when clkd, sae and the replica wordline are all low.
-- Departures from the plan: the plan's sae latch is an AND, since rbl stays low until the
-  precharge returns, which the AND's clkd input orders; the read mux doubles as the isolation
-  device; the write pulse ends at the clock fall.
+- Timing: the capture latches (ce, we, a0..a4) are open while the precharge is on and close at
+  the clock's rise (pch_en = nor(cclk, rwl, sae) falls one gate after it), so the row address is
+  decoded before the edge and only the enable moves at it: pch_b rises, then wl_en = cclk and
+  pch_b and not sae and ce. The latches open again only once rwl, a row like the others, is low,
+  so no address change reaches the rows while a wordline is open. Reads: sen_b = nand(cclk, ce,
+  not we) lets the replica column (all 16 cells on rwl) fire sae = buffered and(not rbl, sen)
+  three stages after rbl falls; sae ends wl_en, closes the read mux (which is also the latch's
+  isolation) and fires the latches, whose two outputs (both low while precharged) set or reset
+  each bit's q latch with no delay gate, so q changes only in reads (DR-8); sen_b clears sae at
+  the clock's fall. Writes: the write-mux select is wl_en and write, so drivers act only while the
+  wordline is open. The precharge returns only when cclk, sae and the replica wordline are low.
+- Departures from the plan: the capture registers are latches open in the precharge, not flops;
+  the read mux doubles as the isolation device; the write pulse ends at the clock fall; q is a
+  set/reset latch on the sense latch's outputs, not a register on a delayed clock.
 
 ## Bitline state in sleep
 

@@ -195,15 +195,28 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 
 ## F19. A faster read timing chain lost bits in the tt function run
 - Tried: capture latches open during precharge (the address decoded before the edge), wl_en from
-  one gate, a replica row leading the wordlines by the sense enable's stages, sae from a skewed
-  detector and a read gate, and a q latch set and reset by the sensed bit with no delay gate.
-  On the schematic, read access at ss fell from 4.13 / 4.31 ns to 2.07 / 2.26 ns (read_access),
-  and the least split at sae over 30 mismatch samples a corner was 63.1 mV (7.2 offset sigma).
-- Failed: the function bench at tt read 488 of 512 bits (472 with three more nets saved, so a node
-  is marginal); the failing words were not found. The chain also changes the drawn array's slice
-  and replica band.
-- Status: not adopted; the macro keeps its chain. Read access at ss stays 4.15 ns (extracted
-  array), over the 4 ns stretch.
+  one gate, a replica row leading the wordlines by the sense enable's stages (F23, F25), sae from
+  a skewed detector and a read gate, and a q latch set and reset by the sensed bit with no delay
+  gate. On the schematic, read access at ss fell from 4.13 / 4.31 ns to 2.07 / 2.26 ns
+  (read_access), and the least split at sae over 30 mismatch samples a corner was 63.1 mV (7.2
+  offset sigma) in the short bench.
+- Failed: the function bench at tt read 488 of 512 bits (472 with three more nets saved).
+- Cause: the replica row's lead. A copy of the function deck on this tree (array from its
+  schematic, the bitcell from its drawing) printed each wrong bit and saved sae, the wordlines
+  and the sense nodes: it read 504 of 512, all eight bits of the first read after the writes
+  (word 0) wrong. There sae rose 13 ps after wl0's midpoint, while both bitlines were still
+  falling together and their split was a few mV, and the latch resolved the wrong way; over the
+  other reads sae rose 8-11 ps *before* the selected wordline's midpoint. The lead was set in the short bench on row
+  15 with the predecode held; in the macro the selected row's wordline trails rwl by 46 to 106 ps
+  with the row and the address change, and at ~2-7 mV/ps of bitline slew that skew is the whole
+  window. The short bench itself, rerun with the bitcell from its drawing, read 0.43 mV at ss and
+  0.47 mV at fs_cold (signoff sim sense_split, nominal).
+- Fix: the replica row is again a row like the others (cells/decoder.spice), so rwl rises with
+  the selected wordline; the rest of the chain is kept. Function reads 512 of 512 at tt and ss
+  (array from its schematic, signoff sim function), read access at ss is 2.90 ns on the drawn
+  array (signoff sim read_access --corner ss), and the least split at sae is 546 mV (fs_cold,
+  bench sense_split on the drawn array, nominal), 62 offset sigma: far over the 10 sigma that
+  the plan aims at (the goal sense_split_sigma stays open, signoff/pending).
 
 ## F20. Runs on the extracted array were killed for memory
 - Seen: with the array taken from its extraction, each macro run (function, retention, standby,
@@ -249,6 +262,7 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   First form: two minimum inverters from wl_en into the NOR2. With their second PMOS at W 0.84
   the split at sae read 71.8 (tt), 63.9 (ss), 96.5 (ff), 62.0 (sf_hot) and 53.7 mV (fs_cold);
   at W 0.6, 99.7 mV at fs_cold and 159 mV at ss (sense_split, nominal). F24 and F25 follow.
+- Later: the lead was taken out again (F19): it left no margin against the skew between rows.
 
 ## F24. The short bench read a third of the macro's split at ss
 - Seen: with F23's first form (W 0.6), sense_split at ss read 159 mV while read_access at ss
@@ -276,6 +290,7 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   of the sense amp's offset is a 26 mV window, narrower than the split's own spread under
   mismatch; the least split stays above 7 sigma, and the rest is margin paid in time (sae
   70-100 ps after the wordline's midpoint).
+- Later: the lead is gone (F19); these figures are of the short bench with the schematic bitcell.
 
 ## F26. The replica bitline undershot to -0.29 V when rwl fell
 - Seen: in read_access at ss with the earlier chain (schematic), rbl fell to -0.29 V as the
