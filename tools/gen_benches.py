@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes erdkeep's transient benches from their programs: benches/function.sp,
-benches/read_access.sp, benches/retention.sp and benches/array_read.sp (make benches). The decks
-are generated; edit this file, not them."""
+benches/read_access.sp, benches/retention.sp, benches/array_read.sp and benches/sense_split.sp
+(make benches). The decks are generated; edit this file, not them."""
 import sys
 from pathlib import Path
 
@@ -432,16 +432,21 @@ def retention_deck():
     return "\n".join(lines) + "\n"
 
 
-ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources.
+ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, extracted), driven by ideal sources
+* through kit gates.
 * One read through bit 7's own slice of a cell on row 15, the row farthest from the slice, in
 * the column given by the parameter col: 15, the far cell (also farthest from the wordline
 * drivers on the left), holding 0, or 14, its neighbour on the same wordline, holding 1 (the
-* configuration runs both). The sense enable follows the block's own replica column: sae =
-* rbl_det while the read window is open, and sae ends the wordline and closes the read mux, as
-* the control block does (cells/control.spice). The other columns' bitlines are held at vdd, as
-* their precharged slices would hold them.
-* Figures: bits_ok (1 if dout7 gives the stored bit), split_mv (split of the read pair, the
-* right way positive, when sae crosses vdd/2), tsense_ns (from the wordline's rise to sae).
+* configuration runs both). The block makes its own sense enable: sen_b, the control's read
+* gate, falls before the wordline rises and rises after the sample; the replica column then fires
+* sae, and sae ends the wordline and closes the read mux, as the control block does
+* (cells/control.spice). Each control net comes from an ideal source through a kit gate on a
+* bench supply apart. rwl rises with the wordline here (in the macro the decoder's replica row
+* lifts it earlier). The other columns' bitlines are held at vdd, as their precharged slices
+* would hold them.
+* Figures: bits_ok (1 if dout7 gives the stored bit and doutb7 its complement), split_mv (split
+* of the read pair, the right way positive, when sae crosses vdd/2), tsense_ns (from wl15 at
+* vdd/2 to sae at vdd/2).
 {head}
 .include ../cells/array.spice
 .param vdd=1.8 col=15
@@ -449,26 +454,33 @@ ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, ex
 vdd vdd 0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vpre vpre 0 {{vdd}}
+vbs vbs 0 {{vdd}}
 * the bit that the cell read holds (column 14: 1, column 15: 0)
 vwant want 0 {{sel0}}
-* windows, 0 or 1: precharge off (pch_b), wordline, read enable, column select
+* precharge off (pch_b high) from 1.6 to 3.6 ns
 vpch pch_b 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 3.6n {{vdd}} 3.7n 0)
-vwin win 0 pwl(0 0 1.7n 0 1.8n 1 3.0n 1 3.1n 0)
-vrd rd 0 pwl(0 0 1.7n 0 1.8n 1 3.4n 1 3.5n 0)
-vs1 s1 0 pwl(0 0 1.7n 0 1.8n {{sel1}} 3.2n {{sel1}} 3.3n 0)
-vs0 s0 0 pwl(0 0 1.7n 0 1.8n {{sel0}} 3.2n {{sel0}} 3.3n 0)
-* sae = rbl_det and rd; the wordlines and the selected read mux gate close on sae
-bsae sae 0 v = {{vdd}} * v(rd) * 0.5 * (1 + tanh(20 * (v(rbl_det) - {{vdd}} / 2)))
-bwl wl15 0 v = v(win) * ({{vdd}} - v(sae))
-brwl rwl 0 v = v(win) * ({{vdd}} - v(sae))
-brs1 rsel1_b 0 v = {{vdd}} - v(s1) * ({{vdd}} - v(sae))
-brs0 rsel0_b 0 v = {{vdd}} - v(s0) * ({{vdd}} - v(sae))
+* read gate: falls with the precharge's end, as the control's does at the clock's rise, and
+* rises after dout7 is sampled (3.3 ns)
+vsen sen_s 0 pwl(0 {{vdd}} 1.5n {{vdd}} 1.6n 0 3.4n 0 3.5n {{vdd}})
+xbsen sen_s 0 0 vbs vbs sen_b sky130_fd_sc_hd__buf_2
+* wordline window (low while open) and column selects (high for the column read)
+vwin win_b 0 pwl(0 {{vdd}} 1.7n {{vdd}} 1.8n 0 3.0n 0 3.1n {{vdd}})
+vs1 s1 0 pwl(0 0 1.7n 0 1.8n {{sel1 * vdd}} 3.2n {{sel1 * vdd}} 3.3n 0)
+vs0 s0 0 pwl(0 0 1.7n 0 1.8n {{sel0 * vdd}} 3.2n {{sel0 * vdd}} 3.3n 0)
+* the wordline, the replica wordline and the selected read mux gate close on the block's sae,
+* as the control's wl_en and read-mux select do: wl15 = rwl = nor(win_b, sae), rsel_b =
+* nand(select, not sae)
+xwl win_b sae 0 0 vbs vbs wl15 sky130_fd_sc_hd__nor2_4
+xrwl win_b sae 0 0 vbs vbs rwl sky130_fd_sc_hd__nor2_4
+xnsae sae 0 0 vbs vbs nsae sky130_fd_sc_hd__inv_1
+xrs1 nsae s1 0 0 vbs vbs rsel1_b sky130_fd_sc_hd__nand2_2
+xrs0 nsae s0 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__nand2_2
 * the selected pair's split, positive when the stored bit pulls the right line down
 bsplit split 0 v = {{sel1}} * (v(blb15) - v(bl15)) + {{sel0}} * (v(bl14) - v(blb14))
 xdut vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre
 + vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre bl14 blb14 bl15 blb15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwl rbl rblb rbl_det pch_b rsel0_b rsel1_b 0 0 sae 0 dout7
-+ vdd vddp 0 array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwl rbl rblb sen_b pch_b rsel0_b rsel1_b 0 0 sae 0 dout7
++ doutb7 vdd vddp 0 array
 * every cell starts in the physical checkerboard (docs/failures.md, F1): row 15 holds 0 in
 * column 15 and 1 in column 14. The run starts from these values (uic), every other node at 0 V:
 * the first 1.5 ns precharge the bitlines and the sense nodes.
@@ -476,7 +488,7 @@ xdut vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre vpre 
 * Gear integration: under the trapezoidal rule the ss run stopped with "timestep too small"
 * while nothing switched (docs/failures.md, L3)
 .option klu method=gear
-.save v(vdd) v(want) v(sae) v(dout7) v(split)
+.save v(vdd) v(want) v(wl15) v(sae) v(dout7) v(doutb7) v(split)
 .control
 tran 0.05n 3.5n uic
 * the supply at the end (with uic the first point may be 0 V)
@@ -484,16 +496,25 @@ let n = length(v(vdd)) - 1
 let half = v(vdd)[n] / 2
 let bits_ok = 0
 meas tran d find v(dout7) at=3.3n
+meas tran db find v(doutb7) at=3.3n
 let got = 0
 if d gt half
   let got = 1
 end
+let gotb = 0
+if db gt half
+  let gotb = 1
+end
 let w = v(want)[n]
 if abs(got - w) lt 0.5
-  let bits_ok = 1
+  if abs(gotb - w) gt 0.5
+    let bits_ok = 1
+  end
 end
 print bits_ok
+let t0 = -1
 let t1 = -1
+meas tran t0 when v(wl15)=$&half rise=1 td=1.6n
 meas tran t1 when v(sae)=$&half rise=1 td=1.6n
 if t1 lt 0
   echo split_mv = failed
@@ -501,7 +522,7 @@ if t1 lt 0
 else
   meas tran vs find v(split) at=$&t1
   let split_mv = vs * 1000
-  let tsense_ns = (t1 - 1.75n) * 1e9
+  let tsense_ns = (t1 - t0) * 1e9
   print split_mv
   print tsense_ns
 end
@@ -518,8 +539,139 @@ def array_read_deck():
     return ARRAY_READ.format(head=HEAD, initial=s.initial_content(content, ".ic", block="xdut"))
 
 
+SENSE_SPLIT = """* sense_split: the bitline split at the sense enable, from the replica timer, on a short bench:
+* the drawn array block (cells/array.spice, extracted: the 16 x 16 cells, the replica column and
+* bit 7's column slice) with the decoder, every other signal from an ideal PWL source through a kit
+* buffer on a bench supply apart. Row 15, the row farthest from the slice, is read twice on one
+* wordline through bit 7's own slice: column 15 holding 1 (read 1), then column 14 holding 0
+* (read 0). The other cells of columns 14 and 15 hold the opposite value, so their pass-gate
+* leakage pulls the side that should stay high; the other columns hold the physical checkerboard
+* and their bitlines are held at vdd, as their precharged slices would hold them.
+* wl15 and rwl come from the decoder (cells/decoder.spice: both from rows alike on one wordline
+* enable), the address held on row 15; wl_en from the control's gate (and4_2 on vddp) with its wire
+* (12 fF) and the write-select gates' inputs (5 fF). Loads standing for the rest of the macro: sae
+* carries the seven other slices' latch feet (W 3) and the control's inputs (~45 fF), the read-mux
+* selects the other seven slices' mux gates (~25 fF), dout7 and doutb7 the q latch's inputs.
+* Cycle (ns): precharge until 1.5 (pch_b low); sen_b falls at 1.6; wl_en rises at 1.8; the replica
+* fires sae; wl_en falls at 3.5, sen_b rises at 4.0, precharge again from 4.2; the second read
+* repeats it 5.5 ns later. The read mux follows sae through an inverter and a NAND2, as the control's select.
+* Figures: split_mv, the lesser split of the two reads when sae crosses vddp/2, each taken the
+* right way positive (the row sense_split_mc: all devices with mismatch, 30 samples a corner);
+* split1_mv and split0_mv, the two reads; wl_sae_ps, wl15 at vddp/2 to sae at vddp/2, the later
+* read; reads_ok, the reads whose slice outputs give the stored bit (2). A measure that finds
+* nothing fails the run.
+{head}
+.include ../cells/array.spice
+.include ../cells/decoder.spice
+.param vdd=1.8
+vdd vdd 0 {{vdd}}
+vddp vddp 0 {{vdd}}
+vbs vbs 0 {{vdd}}
+vpre vpre 0 {{vdd}}
+xdut {bitlines} bl14 blb14 bl15 blb15
++ {wordlines} rwl rbl rblb sen_b pch_b rsel0_b rsel1_b 0 0 sae 0 dout7 doutb7 vdd vddp 0 array
+* the decoder with the address on row 15 and its clamps off
+xdec vddp vddp vddp vddp wl_en {wordlines} rwl 0 vdd vddp 0 decoder
+csae sae 0 45f
+cdout dout7 0 2f
+cdoutb doutb7 0 2f
+vwle wle_s 0 pwl(0 0 1.8n 0 1.9n {{vdd}} 3.5n {{vdd}} 3.6n 0 7.3n 0 7.4n {{vdd}} 9.0n {{vdd}} 9.1n 0)
+xbwle wle_s 0 0 vbs vbs wle_b sky130_fd_sc_hd__buf_4
+xwle vddp wle_b vddp vddp 0 0 vdd vddp wl_en sky130_fd_sc_hd__and4_2
+cwle wl_en 0 17f
+vpch pch_s 0 pwl(0 0 1.5n 0 1.6n {{vdd}} 4.2n {{vdd}} 4.3n 0 7.0n 0 7.1n {{vdd}} 9.7n {{vdd}} 9.8n 0)
+xbpch pch_s 0 0 vbs vbs pch_b sky130_fd_sc_hd__buf_4
+cpch pch_b 0 11f
+vsen sen_s 0 pwl(0 {{vdd}} 1.6n {{vdd}} 1.7n 0 4.0n 0 4.1n {{vdd}} 7.1n {{vdd}} 7.2n 0 9.5n 0 9.6n {{vdd}})
+xbsen sen_s 0 0 vbs vbs sen_b sky130_fd_sc_hd__buf_2
+* read mux: column 15 in the first read, column 14 in the second; each select rises with sae
+vs1 s1_s 0 pwl(0 {{vdd}} 5.5n {{vdd}} 5.6n 0)
+vs0 s0_s 0 pwl(0 0 5.5n 0 5.6n {{vdd}})
+xnsae sae 0 0 vbs vbs nsae sky130_fd_sc_hd__inv_1
+xrs1 nsae s1_s 0 0 vbs vbs rsel1_b sky130_fd_sc_hd__nand2_2
+xrs0 nsae s0_s 0 0 vbs vbs rsel0_b sky130_fd_sc_hd__nand2_2
+crs1 rsel1_b 0 25f
+crs0 rsel0_b 0 25f
+* stored states (binding with uic; the first 1.5 ns precharge the bitlines and the sense nodes)
+{initial}
+.save v(vdd) v(vddp) v(wl15) v(sae) v(bl14) v(blb14) v(bl15) v(blb15) v(dout7) v(doutb7)
+* Gear integration, as the array's own read bench (docs/failures.md, L3)
+.option klu method=gear
+.control
+tran 20p 9.5n uic
+let n = length(v(vddp)) - 1
+let half = v(vddp)[n] / 2
+let bad = 0
+let reads_ok = 0
+let t_wl = -1
+let t_sae = -1
+meas tran t_wl when v(wl15)=$&half rise=1 td=1.5n
+meas tran t_sae when v(sae)=$&half rise=1 td=1.5n
+if t_wl lt 0 or t_sae lt 0
+  let bad = bad + 1
+  let split1_mv = -1000
+else
+  meas tran va find v(bl15) at=$&t_sae
+  meas tran vb find v(blb15) at=$&t_sae
+  let split1_mv = 1000 * (va - vb)
+  print split1_mv
+end
+meas tran d1 find v(dout7) at=3.9n
+meas tran db1 find v(doutb7) at=3.9n
+if d1 gt half and db1 lt half
+  let reads_ok = reads_ok + 1
+end
+let t_wl = -1
+let t_sae = -1
+meas tran t_wl when v(wl15)=$&half rise=1 td=7n
+meas tran t_sae when v(sae)=$&half rise=1 td=7n
+if t_wl lt 0 or t_sae lt 0
+  let bad = bad + 1
+else
+  meas tran va find v(blb14) at=$&t_sae
+  meas tran vb find v(bl14) at=$&t_sae
+  let split0_mv = 1000 * (va - vb)
+  let wl_sae_ps = 1e12 * (t_sae - t_wl)
+  print split0_mv wl_sae_ps
+end
+meas tran d0 find v(dout7) at=9.4n
+meas tran db0 find v(doutb7) at=9.4n
+if d0 lt half and db0 gt half
+  let reads_ok = reads_ok + 1
+end
+print reads_ok
+if bad gt 0
+  echo split_mv = failed
+else
+  let split_mv = split0_mv
+  if split1_mv lt split_mv
+    let split_mv = split1_mv
+  end
+  print split_mv
+end
+.endc
+.end
+"""
+
+
+def sense_split_deck():
+    """The replica timer's split on the drawn block: row 15 read in column 15 (holding 1) and in
+    column 14 (holding 0), the other cells of both columns holding the opposite value."""
+    content = {w: s.physical_checkerboard(w) for w in range(32)}
+    for w in range(32):
+        row, a0 = w >> 1, w & 1
+        one = (row == 15) == (a0 == 1)         # column 15: 1 on row 15; column 14: 0 on row 15
+        content[w] = content[w] & 0x7F | (0x80 if one else 0)
+    assert content[31] >> 7 & 1 and not content[30] >> 7 & 1
+    bitlines = " ".join("vpre vpre" for _ in range(14))
+    wordlines = " ".join(f"wl{r}" for r in range(16))
+    return SENSE_SPLIT.format(head=HEAD, bitlines=bitlines, wordlines=wordlines,
+                              initial=s.initial_content(content, ".ic", block="xdut"))
+
+
 if __name__ == "__main__":
     Path("benches/function.sp").write_text(function_deck())
     Path("benches/read_access.sp").write_text(read_access_deck())
     Path("benches/retention.sp").write_text(retention_deck())
     Path("benches/array_read.sp").write_text(array_read_deck())
+    Path("benches/sense_split.sp").write_text(sense_split_deck())
