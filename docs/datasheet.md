@@ -232,9 +232,9 @@ time from wl15 at vdd/2 to sae at vdd/2:
 | sf_hot | 489.5 / 510.1 | 0.279 |
 | fs_cold | 493.5 / 508.3 | 0.339 |
 
-In this bench rwl rises with the wordline, from a kit NOR2 of its own; in the macro the
-decoder's replica row lifts rwl ahead of the wordlines, so sae comes sooner after the wordline
-there and the split is smaller than here. The drawn bitline is short (16 cells of 1.60 um): the
+In this bench rwl rises with the wordline, from a kit NOR2 of its own, as it does in the macro,
+where the replica row is a decoder row like the others (bench sense_split, with the decoder,
+gives the macro's timing: see Read path below). The drawn bitline is short (16 cells of 1.60 um): the
 read gives 489 mV or more of split at sae, 8 times the 60 mV that sense_split asks.
 
 The planted layout fault tests/faults/replica_wl_open.patch (the via from rwl down to the row-9
@@ -366,8 +366,8 @@ ones (no longer the macro).
 
 ## Not built yet
 
-The Python standby model, the March C- BIST and its flow, the planted faults in the model and the
-logic, and the split at sae under mismatch as a row; the planted circuit fault strong_pullup is a
-listed miss (it no longer reaches the drawn bitcell). The circuit fault swapped_pg_pu, drawn as
-well, fails write_margin_mc on the extracted bitcell (94.7 mV at ff). The layout fault
-replica_wl_open is caught by the array's LVS. See signoff/pending.
+The Python standby model, the March C- BIST and its flow, and the planted faults in the model and
+the logic; the planted circuit fault strong_pullup is a listed miss (it no longer reaches the
+drawn bitcell). The circuit fault swapped_pg_pu, drawn as well, fails write_margin_mc on the
+extracted bitcell (94.7 mV at ff). The layout fault replica_wl_open is caught by the array's LVS.
+See signoff/pending.
