@@ -140,6 +140,30 @@ read none and must find a cold operating point (function, read_access: docs/fail
   the read mux doubles as the isolation device; the write pulse ends at the clock fall; q is a
   set/reset latch on the sense latch's outputs, not a register on a delayed clock.
 
+## Read path: the sense enable and its split
+
+The replica column (16 cells, all on rwl) fires the sense enable three stages after its bitline
+falls; rwl comes from a decoder row like the others, so the timer starts from the selected
+wordline's own edge (cells/replica.spice, cells/decoder.spice). Bench sense_split: the drawn array
+block from its extraction with the decoder, row 15 read in column 15 (holding 1) and column 14
+(holding 0), every other cell of both columns holding the opposite value (`signoff sim
+signoff/erdkeep.toml sense_split --corner C --samples 0`, nominal, extraction):
+
+| corner | split at sae, read 1 / read 0 (mV) | wl15 to sae (ps) |
+|---|---|---|
+| tt | 642.4 / 611.3 | 233 |
+| ss | 752.4 / 717.6 | 367 |
+| ff | 645.1 / 611.5 | 170 |
+| sf_hot | 648.4 / 617.3 | 280 |
+| fs_cold | 575.5 / 546.1 | 299 |
+
+At ss the time from wl15's midpoint to sae splits into the replica bitline's fall (95 ps), det
+(94 ps), saeb (80 ps) and the sae driver with the eight latch feet (99 ps) (a copy of the same
+run with those nets saved). The least split, 546 mV at fs_cold, is 62 sigma of the latch's
+offset (8.75 mV, sa_offset): the row sense_split_mc (at least 7 sigma under mismatch) has a wide
+margin, and the plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis
+and attempts on signoff/pending and in docs/failures.md (F19, F22 to F25).
+
 ## Bitline state in sleep
 
 The standby bench (settled sleep: an operating point with every cell set by .ic, then 300 ns; the
