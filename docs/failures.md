@@ -209,9 +209,27 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Seen: with the array taken from its extraction, each macro run (function, retention, standby,
   read_access) holds ~2.3-2.4 GB from its start. A whole sign-off (eight such runs at once)
   started beside other macro runs: the kernel killed eight ngspice runs (exit code -9), one of
-  them the sign-off's read_access at ss.
-- Cause: the machine's 23 GB and no swap hold at most about nine such runs; where the 2.4 GB go
-  inside ngspice was not traced.
+  them the sign-off's read_access at ss. Later two function runs (tt and ss) were killed the same
+  way when a dozen other simulations of 1.6-2.4 GB shared the machine.
+- Cause (traced): the kit's transistors are subcircuits (sky130_fd_pr__nfet_01v8 and the others)
+  that hold the kit's binned BSIM4 model cards inside them (180 for nfet_01v8, 108 for
+  pfet_01v8, 198 for pfet_01v8_hvt), and ngspice expands a subcircuit's model cards once for each
+  instance. The function deck has 3,231 kit transistors (1,768 nfet_01v8, 825 pfet_01v8, 538
+  pfet_01v8_hvt, 100 special_nfet_01v8), ~530,000 model cards between them; the expanded deck is
+  512,555 lines. A deck of N kit nfets alone (tools/model_memory.py: ngspice-45 in signoff's hsa
+  mode, tt) peaks at 25 MB for N = 1, 32 MB for 10, 99 MB for 100 and 251 MB for 300: 0.75 MB a
+  transistor, 4.2 kB a model card, ~2.2 GB for the macro's cards. The same 300 nfets through a
+  copy of the subcircuit cut to the one bin they use hold 26 MB (a diagnostic by hand, not a
+  model the project may use). The memory is held from the parse to the end of the run (2,341 MB
+  at the end of the function run).
+  ngspice's hs mode, which signoff's init sets, lowers it only a little (100 nfets: 119 MB without
+  it, 97 MB with hs or hsa).
+- Project side: nothing found that lowers it. The extracted array's netlist (written by signoff)
+  and the periphery's schematics call the kit's transistors as they must; the bench's own
+  transistors (the q loads and the pin buffers, 118) are 4% of them; a model card shared by all
+  instances would make the device load only ~5% faster (300 nfets, 3.4 against 3.6 us a device
+  and iteration), so the copies cost memory, not time. The fix would be in the kit (one model
+  card a bin outside the subcircuit) or in ngspice (bins chosen before the copy).
 - Fix: the Makefile gives erdkeep's sign-off six cores (six runs at once, ~14 GB) and each drawn
   block's configuration one; nothing else runs beside CI.
 
