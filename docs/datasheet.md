@@ -314,39 +314,37 @@ Not checked: antenna rules (signoff runs none); density (no fill: a block, not a
 ## Supply and temperature crossings (outside CI)
 
 Each corner's process with the supply and temperature at the other ends of the range (1.62 and
-1.98 V, -40 and 85 C), run once outside CI on commit 3707e95 (the array from its extraction, the
-other blocks schematic; that commit's circuits are this tree's): `signoff sim
-signoff/erdkeep.toml read_access --corner C --at vdd=1.62,1.98 --at temp=-40,85`, and the same
-for function at ss.
+1.98 V, -40 and 85 C), run once outside CI on commit 22d5b6b (the array from its extraction, the
+other blocks schematic; its circuits and drawing are this tree's, whose decks add only
+noopiter to the operating point): `signoff sim signoff/erdkeep.toml read_access --corner C --at
+vdd=1.62,1.98 --at temp=-40,85`, and the same for function at ss.
 
 Read access, clk to loaded q7 (ns, the later of the two reads) / split at sae (mV); q changes in
 writes were 0 in every run:
 
 | process | -40 C 1.62 V | -40 C 1.98 V | 85 C 1.62 V | 85 C 1.98 V |
 |---|---|---|---|---|
-| ss | 4.149 / 1080.5 | 2.637 / 1165.4 | 3.989 / 871.9 | 2.791 / 975.6 |
-| tt | 3.575 / 1083.0 | 2.338 / 1134.9 | 3.380 / 806.9 | 2.436 / 964.9 |
-| ff | 2.978 / 1009.5 | 1.969 / 1124.0 | 2.868 / 834.2 | 2.111 / 940.7 |
-| sf | 3.890 / 1200.3 | 2.451 / 1344.9 | 3.441 / 999.2 | 2.427 / 1060.2 |
-| fs | not measured | not measured | not measured | not measured |
+| ss | 2.896 / 687.9 | 1.839 / 802.2 | 2.679 / 473.4 | 1.894 / 562.5 |
+| tt | 2.375 / 629.5 | 1.520 / 763.2 | 2.242 / 518.4 | 1.590 / 571.9 |
+| ff | 1.952 / 752.5 | 1.334 / 787.1 | 1.899 / 509.8 | 1.398 / 617.8 |
+| sf | 2.547 / 811.9 | 1.572 / 853.0 | 2.198 / 615.9 | 1.581 / 663.8 |
+| fs | 2.360 / 514.0 | 1.528 / 633.5 | 2.301 / 415.8 | 1.593 / 510.1 |
 
-The fs runs were killed by the kernel for memory (exit code -9) when CI's runs started beside
-them; they were not repeated. The slowest crossing is the ss corner itself (-40 C, 1.62 V); at
-1.62 V every process reads faster hot than cold.
+The slowest crossing is the ss corner itself (-40 C, 1.62 V); the least split, 415.8 mV, is fs
+at 85 C and 1.62 V, 48 sigma of the latch's offset.
 
 Function at ss (checkerboard and inverse, 512 bits; power at 50 MHz, deepest VDDP dip,
 highest unselected wordline, wordlines low to precharge start):
 
 | ss at | bits right | power (mW) | VDDP dip (mV) | wordline peak (mV) | wl to precharge (ns) |
 |---|---|---|---|---|---|
-| -40 C 1.62 V | 512 | 0.150 | 17.2 | 11.6 | 0.425 |
-| 85 C 1.62 V | 512 | 0.165 | 18.8 | 18.8 | 0.308 |
-| 85 C 1.98 V | 512 | 0.267 | 23.6 | 25.1 | 0.173 |
-| -40 C 1.98 V | not measured | | | | |
+| -40 C 1.62 V | 512 | 0.156 | 19.2 | 11.0 | 0.530 |
+| -40 C 1.98 V | 512 | 0.238 | 24.4 | 17.8 | 0.271 |
+| 85 C 1.62 V | 512 | 0.163 | 21.0 | 22.4 | 0.391 |
+| 85 C 1.98 V | 512 | 0.250 | 27.2 | 27.1 | 0.236 |
 
-The -40 C 1.98 V run ended with exit code -9 at 45 minutes, the function bench's time-out on
-that commit, in the minute when the kernel killed other runs for memory; which of the two ended
-it was not traced, and it was not repeated. Function at the crossings of tt, ff, sf and fs was not run (time).
+Function at the crossings of tt, ff, sf and fs was not run: twenty runs of 30 to 40 minutes
+each on the extracted array, at most six at once for memory (signoff/pending, crossings).
 
 ## Run time
 
