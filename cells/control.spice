@@ -44,7 +44,7 @@ xpb ready pch_en pch_b vdd vss ctl_nand2v
 xnse sae vss vss vdd vddp nsae sky130_fd_sc_hd__inv_1
 xwle cclk pch_b nsae ceq vss vss vdd vddp wl_en sky130_fd_sc_hd__and4_2
 * sense enable gate for the replica: low in a read while the clock is high (x2: the replica's
-* detector NOR, ~6 fF, and its wire)
+* sen inverter and its wire across the array block)
 xsen cclk ceq weqb vss vss vdd vddp sen_b sky130_fd_sc_hd__nand3_2
 * read mux select and isolation, on vdd: rdo = rd and not sae
 xrdo sae rdb vss vss vdd vddp rdo sky130_fd_sc_hd__nor2_1

@@ -39,8 +39,8 @@ xr12 pa0 pb3 en_b wl12 slp vdd vddp vss dec_row
 xr13 pa1 pb3 en_b wl13 slp vdd vddp vss dec_row
 xr14 pa2 pb3 en_b wl14 slp vdd vddp vss dec_row
 xr15 pa3 pb3 en_b wl15 slp vdd vddp vss dec_row
-* replica row: both predecode inputs held selected (vss), so only the enable moves it; it rises
-* and falls with the wordlines (it is a row like theirs), so rwl low means every wordline is low (DR-7)
+* replica row: both predecode inputs held selected (vss), so only the enable moves it; a row like
+* the others, it rises and falls with the wordlines, so rwl low means every wordline is low (DR-7)
 xrr  vss vss en_b rwl slp vdd vddp vss dec_row
 .ends decoder
 
@@ -83,4 +83,3 @@ Xp5 wl sb vddp vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * clamp: on while not ready (slp high), so the wordline stays at vss while vddp is collapsed or rising
 Xc wl slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends dec_row
-
