@@ -41,29 +41,31 @@ clean in Magic's DRC and netgen's LVS, and the macro's benches simulate the arra
 Two sources: the schematic (every block from its SPICE netlist, with estimated wire loads), and
 extraction (the bitcell and the array block from their drawings, Magic's capacitance extraction;
 the periphery outside the array stays schematic). The extracted figures are from one CI run of
-commit 23f3489 (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
+commit c6d05f2 (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
 bitcell.toml), the schematic ones from the runs named; the datasheet (docs/datasheet.md) gives
 the rest, each with its run.
 
 | figure | schematic | extraction (CI run) | corner | limit |
 |---|---|---|---|---|
-| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits (first cut, every corner) | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 |
-| standby current, periphery gated, bitlines floating | 0.00223 uA (signoff sim standby --corner ff) | 0.00246 uA | ff, 1.98 V, 85 C | <= 2 (stretch 0.5) |
-| read access, clk to loaded q7, far cell | 4.31 ns (first cut) | 4.149 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4, missed) |
+| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits at tt and ss (array from its schematic: signoff sim function on a copy of the configuration without the array's layout key) | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 |
+| standby current, periphery gated, bitlines floating | 0.00223 uA (signoff sim standby --corner ff, first read chain) | 0.00252 uA | ff, 1.98 V, 85 C | <= 2 (stretch 0.5) |
+| read access, clk to loaded q7, far cell | 2.285 ns (array from its schematic, as above) | 2.896 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4) |
+| bitline split at sae, least of 30 mismatch samples a corner | | 425.9 mV, 48.7 offset sigma | fs_cold (least) | >= 7 sigma (aim <= 10, missed) |
 | read SNM, mean - 3 sigma, 50 samples | 160.9 mV (make sweep) | 160.6 mV | sf_hot, 1.62 V (worst) | >= 60 |
 | write margin, nominal / mean - 3 sigma of 50 | 518.3 mV under mismatch (make sweep) | 623.7 / 505.6 mV | fs_cold, 1.62 V (worst) | >= 250 |
-| read-write power at 50 MHz | 0.218 mW (first cut) | 0.216 mW | tt | <= 0.5 |
+| read-write power at 50 MHz | 0.146 mW (array from its schematic, as above) | 0.199 mW | tt | <= 0.5 |
 | retention after collapsed sleep, 3 wakes | 256 bits, 0 lost (first cut) | 256 bits, 0 lost | every corner | 256, 0 lost |
-| sense amplifier offset sigma, 30 samples | 8.75 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
-| array block area | | 4889.1 um2 (101.1 x 48.2 um) | | printed |
+| sense amplifier offset sigma, 30 samples | 8.74 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
+| array block area | | 4521.5 um2 (101.1 x 44.7 um) | | printed |
 | model's standby against the transistors | not built | | tt, ff | <= 15% |
 
-"First cut" marks a figure of the first-cut bitcell (PD 0.84/1.0, PG 0.42/1.0), before the cell
-sweep; the macro's schematic decks no longer run since they name the extracted array's nets. The
-whole CI run took 3,428 s on 8 cores (aim 30 minutes, DR-18) and ends SIGNOFF OPEN for erdkeep
-(what fails is on signoff/pending: the model's and the BIST's rows, whose parts are not built, and
-the planted fault strong_pullup, which no longer reaches the drawn bitcell) and SIGNOFF PASS for
-the bitcell and the array block.
+"First cut" marks a figure of the first-cut bitcell (PD 0.84/1.0, PG 0.42/1.0) and read chain,
+before the cell sweep; the macro's decks name the extracted array's nets, so they run on the
+schematic array only in a copy whose node names are changed. The whole CI run took @CI2_WALL@ s on 8
+cores (aim 30 minutes, DR-18); it ends SIGNOFF OPEN for
+erdkeep (what fails is on signoff/pending: the model's and the BIST's rows, whose parts are not
+built, the split's 10-sigma ceiling, and the planted fault strong_pullup, which no longer reaches
+the drawn bitcell) and SIGNOFF PASS for the bitcell and the array block.
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 
@@ -95,8 +97,8 @@ and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending
 
 - `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, control,
   wake, header, wires (estimated wire loads, generated), erdkeep (the top).
-- `benches/` plain ngspice decks; function, read_access, retention and array_read are generated
-  from `tools/stimulus.py` by `tools/gen_benches.py`, standby and standby_states by
+- `benches/` plain ngspice decks; function, read_access, retention, array_read and sense_split are
+  generated from `tools/stimulus.py` by `tools/gen_benches.py`, standby and standby_states by
   `tools/gen_standby.py`.
 - `layout/` the klayout.db script that draws the bitcell and the array block.
 - `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and

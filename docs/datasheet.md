@@ -4,11 +4,13 @@
 1.62 to 1.98 V, -40 to 85 C, 50 MHz. The array holds its data with the periphery's rail switched
 off; its main figure is standby current at ff, 1.98 V, 85 C.
 
-Every figure below but those of the Layout section comes from a schematic simulation, made
-before the bitcell and the array were drawn: `signoff sim
-signoff/erdkeep.toml BENCH --corner C`, or `signoff run` in CI, with the kit's models of that
-corner and the estimated wire loads of cells/wires.spice. Corners: tt (1.8 V, 27 C), ss (1.62 V,
--40 C), ff (1.98 V, 85 C), sf_hot (kit sf, 1.62 V, 85 C), fs_cold (kit fs, 1.62 V, -40 C).
+Each section names the source of its figures, schematic or extraction, and the run that made
+them: `signoff sim signoff/erdkeep.toml BENCH --corner C`, or `signoff run` in CI, with the kit's
+models of that corner. Figures (extraction), Read path, Layout and the crossings are of the drawn
+bitcell and array block; the bitcell sizing and the bitline states in sleep were measured on the
+schematic, before the blocks were drawn, with the estimated wire loads of that time. Corners: tt
+(1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf_hot (kit sf, 1.62 V, 85 C), fs_cold
+(kit fs, 1.62 V, -40 C).
 
 ## Pins
 
@@ -294,20 +296,7 @@ pass gate at W 0.42 L 0.5 alone 512.1 mV; the full exchange read 175.5 mV there.
 Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines) are gone from
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead
 (signoff/erdkeep.toml lists `array` with its layout; the periphery's loads stay estimated, now at
-the drawn pitch). The figures of the sections above were measured before, on the schematic array.
-On the extracted array (`signoff sim signoff/erdkeep.toml read_access --corner C`; the other
-blocks schematic), read access of the far cell:
-
-| corner | tacc, read 1 / read 0 (ns) | split at sae (mV) | q changes in writes |
-|---|---|---|---|
-| tt | 2.75 / 2.83 | 938 | 0 |
-| ss | 4.03 / 4.15 (limit 6, stretch 4; the schematic array gave 4.31) | 1000, the bench's ceiling (both splits over 1 V) | 0 |
-
-The function bench at tt on the extracted array (`signoff sim signoff/erdkeep.toml function
---corner tt`; the other blocks schematic): 512 of 512 bits, read-write power 0.216 mW, highest
-unselected wordline 18.3 mV, precharge 0.194 ns after the wordlines' fall, deepest vddp dip
-21.1 mV. It took 43.1 minutes on one thread (21.9 on the schematic array, measured on a less
-loaded machine), against the bench's 45-minute limit.
+the drawn pitch). The macro's figures on the extracted array are in Figures (extraction) above.
 
 Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
 
