@@ -61,7 +61,7 @@ the rest, each with its run.
 
 "First cut" marks a figure of the first-cut bitcell (PD 0.84/1.0, PG 0.42/1.0) and read chain,
 before the cell sweep; the macro's decks name the extracted array's nets, so they run on the
-schematic array only in a copy whose node names are changed. The whole CI run took @CI2_WALL@ s on 8
+schematic array only in a copy whose node names are changed. The whole CI run took 3,434 s on 8
 cores (aim 30 minutes, DR-18); it ends SIGNOFF OPEN for
 erdkeep (what fails is on signoff/pending: the model's and the BIST's rows, whose parts are not
 built, the split's 10-sigma ceiling, and the planted fault strong_pullup, which no longer reaches

@@ -35,41 +35,44 @@ ready rises at the second clock fall after; the first access is at the rising ed
 
 The bitcell and the array block from their extraction (Magic, capacitance only); the periphery
 outside the array (decoder, control, the other seven column slices, colreg, wake, header) from its
-schematic, with estimated wire loads. One CI run of commit 23f3489: `.ci/run` on a clean clone,
+schematic, with estimated wire loads. One CI run of commit c6d05f2: `.ci/run` on a clean clone,
 `signoff run -j 6 signoff/erdkeep.toml` beside the bitcell's and the array's configurations,
-3,428 s wall time on 8 cores, SIGNOFF OPEN for erdkeep (what fails is on signoff/pending) and
+3,434 s wall time on 8 cores, SIGNOFF OPEN for erdkeep (what fails is on signoff/pending) and
 SIGNOFF PASS for bitcell and array. Rows whose bench holds only periphery blocks (sa_offset,
 header, wake, gmin) are schematic.
 
 | figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
 |---|---|---|---|---|---|---|---|
 | function, bits right of 512 | 512 | 512 | 512 | 512 | 512 | 512 | function |
-| read-write power at 50 MHz (mW) | 0.216 | 0.150 | 0.286 | 0.186 | 0.156 | <= 0.5 at tt | function |
-| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 2.75 / 2.83 | 4.03 / 4.15 | 2.11 / 2.08 | 3.39 / 3.44 | 3.38 / 3.41 | <= 6 at ss (stretch 4) | read_access |
-| bitline split at sae (mV) | 938 | 1081 | 941 | 999 | 896 | >= 60 | read_access |
+| read-write power at 50 MHz (mW) | 0.199 | 0.156 | 0.264 | 0.160 | 0.160 | <= 0.5 at tt | function |
+| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 1.716 / 1.840 | 2.680 / 2.896 | 1.332 / 1.398 | 2.074 / 2.198 | 2.122 / 2.360 | <= 6 at ss (stretch 4) | read_access |
+| bitline split at sae (mV) | 621.7 | 687.9 | 617.8 | 615.9 | 514.0 | >= 60 | read_access |
+| split at sae, least of 30 mismatch samples (mV) | 510.7 | 555.5 | 533.1 | 507.5 | 425.9 | >= 61.3 (7 sigma) | sense_split |
 | read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 236.5 | 275.7 | 182.0 | 160.6 | 304.3 | >= 60 | read_snm (bitcell.toml) |
 | write margin, 1.62 V (mV) | 751.2 | 699.9 | 809.4 | 871.9 | 623.7 | >= 250 | write_margin |
-| write margin, mean - 3 sigma of 50, 1.62 V (mV), worst | | | | | 505.6 | >= 250 | write_margin |
-| sense amplifier offset sigma, 30 samples (mV), schematic slice | | | 8.75 (worst) | | | <= 10 | sa_offset |
-| VDDP droop in the function run (mV) | 21.1 | 17.2 | 24.6 | 17.7 | 19.7 | <= 90 | function |
-| unselected wordline peak (mV) | 18.3 | 11.6 | 20.9 | 14.9 | 16.3 | <= 150 | function |
-| wordlines low to precharge start (ns) | 0.194 | 0.425 | 0.109 | 0.271 | 0.265 | > 0 | function |
-| retention after collapsed sleep, bits right of 256 / lost over 3 wakes | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | retention |
-| wordline peak while waking (mV) | 21.5 | 13.7 | 29.0 | 18.6 | 18.0 | <= 150 | retention |
-| VDDP when sleep first falls (mV) | 267.5 | 264.5 | 260.6 | 230.8 | 236.2 | < 350 | retention |
-| standby current, periphery gated, bitlines floating (uA) | | | 0.00246 | | | <= 2 at ff (stretch 0.5) | standby |
-| VDDP drift over the standby window (mV) | | | 1.8e-5 | | | <= 1 at ff | standby |
-| header off-current, VDDP at 0 V (uA), schematic | | | 2.1e-4 | | | <= 0.15 at ff | header |
-| wake block current, sleep or active (uA), schematic | | | 2.1e-4 | | | <= 0.02 at ff | wake |
-| one bitcell in standby (pA) | | | 18.38 | | | <= 1000 at ff | cell_leak |
+| write margin, mean - 3 sigma of 50, 1.62 V (mV) | 633.2 | 581.4 | 692.7 | 754.7 | 505.6 | >= 250 | write_margin |
+| sense amplifier offset sigma, 30 samples (mV), schematic slice | 8.47 | 8.13 | 8.74 | 8.22 | 8.14 | <= 10 | sa_offset |
+| VDDP droop in the function run (mV) | 25.6 | 19.2 | 30.8 | 21.3 | 22.4 | <= 90 | function |
+| unselected wordline peak (mV) | 19.9 | 11.0 | 24.2 | 15.0 | 14.9 | <= 150 | function |
+| wordlines low to precharge start (ns) | 0.251 | 0.530 | 0.164 | 0.361 | 0.329 | > 0 | function |
+| retention, bits right of 256 | 256 | 256 | 256 | 256 | 256 | 256 | retention |
+| retention, bits lost over 3 wakes | 0 | 0 | 0 | 0 | 0 | 0 | retention |
+| wordline peak while waking (mV) | 21.2 | 14.2 | 28.1 | 20.5 | 18.0 | <= 150 | retention |
+| VDDP when sleep first falls (mV) | 267.8 | 263.4 | 259.6 | 231.7 | 236.0 | < 350 | retention |
+| VDDP distance from vdd when ready rises (mV) | 0.363 | 1.306 | 2.665 | 0.487 | 14.896 | <= 50 | retention |
+| standby current, periphery gated, bitlines floating (uA) |  |  | 0.00252 |  |  | <= 2 at ff (stretch 0.5) | standby |
+| VDDP drift over the standby window (mV) |  |  | 0.000043 |  |  | <= 1 at ff | standby |
+| header off-current, VDDP at 0 V (uA), schematic |  |  | 0.000210 |  |  | <= 0.15 at ff | header |
+| wake block current, sleep or active (uA), schematic |  |  | 0.000213 |  |  | <= 0.02 at ff | wake |
+| one bitcell in standby (pA) |  |  | 18.38 |  |  | <= 1000 at ff | cell_leak |
 
 The read SNM row is from the same CI run's signoff/bitcell.toml (the extracted cell alone); the
-erdkeep configuration's own read_snm gave the same worst, 160.6 mV at sf_hot. The least split
-over the largest offset sigma (goal sense_ratio) is 102.5, against at least 6. VDDP's distance
-from vdd when ready rises was at most 1.9 mV (ff); in this run the figure was still signed, and
-read -0.006 to -0.374 mV at tt, ss and fs_cold, where the rail stood over vdd (docs/failures.md,
-F21). The schematic figures of the first-cut cell are in the git history of this file; the
-bitcell section below compares the swept cell with the first cut on the schematic.
+erdkeep configuration's own read_snm gave the same worst, 160.6 mV at sf_hot. The least split at
+sae over the largest offset sigma (goal sense_ratio, read_access's split) is 58.8, against at
+least 6; the least split of the mismatch samples (sense_split_mc) over that sigma is 48.7 (goal
+sense_split_sigma: at least 7, met; at most 10, missed: signoff/pending). The schematic figures of
+the first-cut cell and read chain are in the git history of this file; the bitcell section below
+compares the swept cell with the first cut on the schematic.
 
 ## Bitcell and the sizing technique
 
@@ -162,7 +165,7 @@ signoff/erdkeep.toml sense_split --corner C --samples 0`, nominal, extraction):
 At ss the time from wl15's midpoint to sae splits into the replica bitline's fall (95 ps), det
 (94 ps), saeb (80 ps) and the sae driver with the eight latch feet (99 ps) (a copy of the same
 run with those nets saved). The least split, 546 mV at fs_cold, is 62 sigma of the latch's
-offset (8.75 mV, sa_offset): the row sense_split_mc (at least 7 sigma under mismatch) has a wide
+offset (8.74 mV, sa_sigma in the CI run): the row sense_split_mc (at least 7 sigma under mismatch) has a wide
 margin, and the plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis
 and attempts on signoff/pending and in docs/failures.md (F19, F22 to F25).
 
@@ -336,6 +339,12 @@ Function at the crossings of tt, ff, sf and fs was not run: twenty runs of 30 to
 each on the extracted array, at most six at once for memory (signoff/pending, crossings).
 
 ## Run time
+
+In the CI run of commit c6d05f2 (.ci/run on a clean clone, the present read chain, noopiter in the
+access decks) the whole run took 3,434 s: the five function runs on the extracted array 22-26
+minutes each (file times of their run folders), the five retention runs next, then the 150
+sense_split samples at about 47 s each, six at a time. The earlier run below is of the first
+read chain.
 
 In the CI run of commit 23f3489 (.ci/run on a clean clone, array from its extraction, erdkeep's
 sign-off on six cores beside the drawn blocks' configurations on one each), the whole run took

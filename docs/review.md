@@ -26,5 +26,5 @@ corners named there, now on the array's extraction.
 | DR-15 the model misses the periphery's n-well current | the model bench: periphery vdd-pin tables against V_ddp, cell states at the floating bitline voltage, parts printed beside the transistors' | open: the model is not built (signoff/pending) |
 | DR-16 the standby bench cannot run extracted | benches/standby.sp reads i(vdd) and v(xdut.vddp) alone (tools/gen_standby.py); no device probes; the two states set aside in benches/standby_states.sp | met: 0.00246 uA floating at ff on the extracted array (signoff sim standby --corner ff, extraction; 0.00223 on the schematic array); row standby in CI |
 | DR-17 the drawn array has no schematic to match | cells/array.spice (tools/gen_array.py) is the drawn block: 16 x 16 cells, the replica column with the sense enable it fires, bit 7's column slice; colreg a leaf of its own; wire loads split (the array's dropped once drawn) | met: LVS of the array matches, 1,688 devices and 64 ports (signoff run signoff/array.toml, SIGNOFF PASS, CI run of c6d05f2); read_access at ss on the extracted array 2.896 ns |
-| DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: six cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: @CI2_WALL@ s on 8 cores (.ci/run on a clean clone, commit c6d05f2): the function runs on the extracted array take ~25 minutes each and the 150 runs of sense_split ~47 s each; where the time and memory go is in the datasheet's Run time and docs/failures.md, F20 (signoff/pending, ci_time) |
+| DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: six cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: 3,434 s on 8 cores (.ci/run on a clean clone, commit c6d05f2): the function runs on the extracted array take ~25 minutes each and the 150 runs of sense_split ~47 s each; where the time and memory go is in the datasheet's Run time and docs/failures.md, F20 (signoff/pending, ci_time) |
 | DR-19 the cell is not sized at the technique's best ratio | cell-level sweep, 366 candidates, neighbours one grid step away (make sweep, docs/sweep.md, docs/plots/cell_sweep.png); read_snm and write_margin under mismatch on the four best | met: PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5 adopted at 2.12e7 (read 120.1 uA at ss, 5.66 pA a cell at ff), against 4.99e6 for the former cell (32.2 uA, 6.45 pA) |
