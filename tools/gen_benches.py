@@ -454,8 +454,8 @@ ARRAY_READ = """* array_read: the drawn array block alone (cells/array.spice, ex
 * gate, falls before the wordline rises and rises after the sample; the replica column then fires
 * sae, and sae ends the wordline and closes the read mux, as the control block does
 * (cells/control.spice). Each control net comes from an ideal source through a kit gate on a
-* bench supply apart. rwl rises with the wordline here (in the macro the decoder's replica row
-* lifts it earlier). The other columns' bitlines are held at vdd, as their precharged slices
+* bench supply apart. rwl rises with the wordline here, as in the macro, where the decoder's
+* replica row is a row like the others. The other columns' bitlines are held at vdd, as their precharged slices
 * would hold them.
 * Figures: bits_ok (1 if dout7 gives the stored bit and doutb7 its complement), split_mv (split
 * of the read pair, the right way positive, when sae crosses vdd/2), tsense_ns (from wl15 at
