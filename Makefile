@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires layout layout-plots signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots signoff test pytest pending clean
 
 all: test
 
@@ -39,6 +39,26 @@ array:
 	$(PYTHON) tools/gen_array.py cells/array.spice
 wires:
 	$(PYTHON) tools/gen_wires.py cells/wires.spice
+
+## the pin-timing benches (setup and hold of ce, we, a and d; for the datasheet, outside CI)
+pin-benches:
+	$(PYTHON) tools/gen_pins.py
+
+## run them at slow and fast: each bench and corner into its own copy of the sources under
+## build/pins/ (a signoff run empties its own run folder), four at a time
+PIN_RUNS := $(foreach c,ss ff,$(foreach g,a d we ce,$(g)_$(c)))
+pins: layout
+	@mkdir -p build/pins; for r in $(PIN_RUNS); do \
+	  mkdir -p build/pins/$$r && rsync -a --exclude .git --exclude build ./ build/pins/$$r/ && \
+	  mkdir -p build/pins/$$r/build && cp -r build/gds build/pins/$$r/build/; done; \
+	printf '%s\n' $(PIN_RUNS) | xargs -P 4 -I R sh -c 'cd build/pins/R && g=$${0%_*}; c=$${0##*_}; \
+	  $(SIGNOFF) sim $(CONFIG) pins_$$g --corner $$c > ../R.log 2>&1; echo "== R: exit $$?"' R
+
+## the datasheet's curves: docs/plots/butterfly_sf_hot.png (from a read_snm run at sf_hot) and
+## docs/plots/read_access.png (the crossings' figures typed into the script)
+curve-plots:
+	$(SIGNOFF) sim $(CONFIG) read_snm --corner sf_hot --samples 0
+	$(PYTHON) tools/plot_curves.py build/signoff/erdkeep.sim.read_snm/spec/read_snm/sf_hot docs/plots
 
 ## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
 layout:

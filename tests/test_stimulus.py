@@ -77,3 +77,33 @@ def test_names_fails_on_a_missing_file():
     done = subprocess.run([sys.executable, "tools/names.py", "benches", "signoff/nokit.toml"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_launch_moves_only_its_group():
+    # cycle 1's address edge 0.3 ns before its clock edge (setup), its data edge 0.4 ns after
+    # cycle 0's edge (hold of cycle 0); every other pin at the clock fall + 0.5 ns
+    program = [{"ce": 1, "we": 1, "a": 0, "d": 0},
+               {"ce": 0, "we": 0, "a": 1, "d": 1, "launch": {"a": -0.3e-9, "d": 0.4e-9 - s.PERIOD}}]
+    w = s.waveforms(program, s.rise(2))
+    a0_edge = [t for (t, v), (_, v0) in zip(w["a0"][1:], w["a0"][:-1]) if v != v0][0]
+    d0_edge = [t for (t, v), (_, v0) in zip(w["d0"][1:], w["d0"][:-1]) if v != v0][0]
+    ce_edges = [t for (t, v), (_, v0) in zip(w["ce"][1:], w["ce"][:-1]) if v != v0]
+    assert abs(a0_edge - (s.rise(1) - 0.3e-9 + s.EDGE)) < 1e-15
+    assert abs(d0_edge - (s.rise(0) + 0.4e-9 + s.EDGE)) < 1e-15
+    assert w["a1"] == [(0.0, 0)]                  # a1 stays 0 in both cycles
+    assert abs(ce_edges[-1] - (s.rise(1) - s.PERIOD / 2 + 0.5e-9 + s.EDGE)) < 1e-15
+
+
+def test_pin_ladders_toggle_their_pin_and_keep_words_apart():
+    import gen_pins as g
+    for group, bit in (("a", "a"), ("d", "d"), ("we", "we"), ("ce", "ce")):
+        tests = g.tests_for(group)
+        owned = []
+        for kind, offset, (c1, c2), writes, guards, reads in tests:
+            assert (c1[bit] ^ c2[bit]) & 1, (group, kind, offset)   # a0, d0, we or ce moves
+            owned += list(writes) + list(guards)
+        assert len(owned) == len(set(owned))            # no word written or guarded twice
+        kinds = {kind for kind, *_ in tests}
+        for kind in kinds:                              # each ladder runs from the largest offset down
+            offs = [o for k, o, *_ in tests if k == kind]
+            assert offs == sorted(offs, reverse=True) and len(offs) == 6

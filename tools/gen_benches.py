@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes erdkeep's transient benches from their programs: benches/function.sp,
-benches/read_access.sp, benches/retention.sp, benches/array_read.sp and benches/sense_split.sp
-(make benches). The decks are generated; edit this file, not them."""
+benches/read_access.sp, benches/retention.sp, benches/array_read.sp, benches/sense_split.sp and
+benches/power.sp (make benches). The decks are generated; edit this file, not them."""
 import sys
 from pathlib import Path
 
@@ -682,9 +682,89 @@ def sense_split_deck():
                               initial=s.initial_content(content, ".ic", block="xdut"))
 
 
+def power_deck():
+    """Energy per access, read and write apart, and per idle clock cycle, at 50 MHz."""
+    words = s.checkerboard_order()[:8]          # rows 0..7 of column 0 of each pair: 0x00, 0xFF, ..
+    start = {w: s.physical_checkerboard(w) for w in range(32)}
+    idle = {"ce": 0, "we": 0, "a": 0, "d": 0}
+    program = [dict(idle) for _ in range(4)]
+    program += [{"ce": 1, "we": 1, "a": w, "d": start[w] ^ 0xFF} for w in words]
+    program += [{"ce": 1, "we": 0, "a": w} for w in words]
+    program += [dict(idle) for _ in range(8)]
+    t_end = s.rise(len(program)) + 1e-9
+    first = {"write": 4, "read": 12, "idle": 20}
+    q = " ".join(f"v(q{i})" for i in range(8))
+    lines = [
+        "* erdkeep power bench: energy from the macro's supply per access at 50 MHz, writes and reads",
+        HEAD,
+        "* apart, and per clock cycle with ce low. After the wake and four idle cycles: 8 writes (rows",
+        "* 0 to 7, column 0 of each pair, each word's every bit flipped, the physical checkerboard's",
+        "* inverse), the 8 words read back (q flips every read), 8 idle cycles. Each access's energy is",
+        "* vdd times the charge drawn from vdd from its rising edge to the next; printed: e_write_pj,",
+        "* e_read_pj, e_idle_pj (means of 8) and the same per bit (/8); reads_ok of 64 bits read right",
+        "* (the energies print as failed unless all 64 are). The macro's pins are driven from the",
+        "* bench supply, so their input capacitance is not in the figures, as in the function bench.",
+        ".include ../cells/erdkeep.spice",
+        ".param vdd=1.8",
+        s.macro_and_loads(),
+        s.pin_drivers(program, t_end),
+        "* the physical checkerboard in every cell; the gated rail and the periphery start collapsed",
+        s.initial_content(start, ".ic"),
+        ".ic v(xdut.vddp)=0 v(xdut.hdr_off)={vdd} v(xdut.slp)={vdd} v(xdut.ready)=0 v(sleep)={vdd}",
+        "* only the nodes that the checks read are kept",
+        f".save v(vdd) i(vdd) {q}",
+        *GMIN_ACCESS,
+        *knobs(t_end, "uic"),
+        "let vsup = v(vdd)[0]",
+        "let half = vsup / 2",
+        "let bad = 0",
+        f"let period = {s.PERIOD * 1e9:g}n",
+    ]
+    for kind, k0 in first.items():
+        lines += [f"let t0 = {s.rise(k0) * 1e9:.3f}n",
+                  "let t1 = t0 + 8 * period",
+                  "let qc = -1",
+                  "meas tran qc integ i(vdd) from=$&t0 to=$&t1",
+                  "if qc eq -1",
+                  "  let bad = bad + 1",
+                  "end",
+                  f"let e_{kind}_pj = -qc * vsup / 8 * 1e12",
+                  f"let e_{kind}_bit_pj = e_{kind}_pj / 8"]
+    expect = [start[w] ^ 0xFF for w in words]
+    lines += [compose("r_time", [s.rise(k) + s.PERIOD - 1e-9 for k in range(12, 20)]),
+              compose("r_byte", expect),
+              "let reads_ok = 0",
+              "let j = 0",
+              "while j lt 8",
+              "  let tq = r_time[j]",
+              "  let e = r_byte[j]",
+              "  let weight = 1",
+              "  foreach b 0 1 2 3 4 5 6 7",
+              "    let qv = -1",
+              "    meas tran qv find v(q$b) at=$&tq",
+              "    let want = floor(e / weight) - 2 * floor(e / (2 * weight))",
+              "    let reads_ok = reads_ok + ((qv gt half) eq want)",
+              "    let weight = 2 * weight",
+              "  end",
+              "  let j = j + 1",
+              "end",
+              "print reads_ok",
+              "if bad gt 0 or reads_ok lt 64",
+              "  echo e_write_pj = failed",
+              "  echo e_read_pj = failed",
+              "  echo e_idle_pj = failed",
+              "else",
+              "  print e_write_pj e_read_pj e_idle_pj e_write_bit_pj e_read_bit_pj e_idle_bit_pj",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     Path("benches/function.sp").write_text(function_deck())
     Path("benches/read_access.sp").write_text(read_access_deck())
     Path("benches/retention.sp").write_text(retention_deck())
     Path("benches/array_read.sp").write_text(array_read_deck())
     Path("benches/sense_split.sp").write_text(sense_split_deck())
+    Path("benches/power.sp").write_text(power_deck())

@@ -38,7 +38,10 @@ def waveforms(program, t_end, wake_first=True):
     wake_first: the macro starts asleep and sleep falls at T_SLEEP_FALL, N_WAKE clock edges before
     access 0. Otherwise sleep follows the cycles' own 'sleep' values from the start; a cycle's
     'sleep_at' (seconds after the clock fall before its edge, default 0.5 ns) places its sleep edge
-    within the low half of the clock, where sleep may change."""
+    within the low half of the clock, where sleep may change. A cycle's 'launch' maps pin groups
+    (ce, we, a, d) to their edge's time from the cycle's own rising edge, for the pin-timing
+    benches: -0.2e-9 is 0.2 ns of setup; 0.3e-9 - PERIOD launches the value 0.3 ns after the
+    previous cycle's edge (0.3 ns of hold for that cycle)."""
     levels = {pin: [(0.0, 0)] for pin in PINS}
     if wake_first:
         levels["sleep"] = [(0.0, 1), (T_SLEEP_FALL, 1), (T_SLEEP_FALL + EDGE, 0)]
@@ -56,6 +59,9 @@ def waveforms(program, t_end, wake_first=True):
             if pin == "sleep" and (k == 0 or wake_first and "sleep" not in cycle):
                 continue
             t = fall + (cycle.get("sleep_at", 0.5e-9) if pin == "sleep" else 0.5e-9)
+            group = pin.rstrip("01234567")
+            if group in cycle.get("launch", {}):
+                t = rise(k) + cycle["launch"][group]
             last = levels[pin][-1][1]
             if value != last:
                 levels[pin] += [(t, last), (t + EDGE, value)]

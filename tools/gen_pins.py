@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Writes erdkeep's pin-timing benches, benches/pins_a.sp, pins_d.sp, pins_we.sp and pins_ce.sp
+(make pin-benches): the shortest setup and hold of each input pin group to the rising clock edge
+that still writes and reads right. The decks are generated; edit this file, not them.
+
+Each bench runs one pin group through a ladder of tests. A test is two cycles: for a setup test
+the group's edge into the second cycle comes ts before that cycle's clock edge (ts from SETUP,
+down to after the edge); for a hold test the group's edge into the second cycle comes th after
+the first cycle's clock edge (th from HOLD). Every other pin moves at the clock fall, 9.5 ns from
+either edge. A test passes when the words it writes hold the written byte at the end of the run,
+the words it must leave alone hold their own byte, and its reads give the stored byte on q. Each
+kind of test (a write or a read, a rising or falling edge) gives the least offset from which every
+larger one passed; the pin's setup (hold) is the largest of those over its kinds.
+
+The cells start from .ic with a byte of their own in every word (stimulus.distinct_word), the
+periphery collapsed (as the retention bench), and the macro wakes in the first two clock edges.
+Words that a test writes or must leave alone belong to that test alone, so a failing test spoils
+no other; reads of the spare words (never written, or written with their own byte) are shared.
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import stimulus as s  # noqa: E402
+from gen_benches import GMIN_ACCESS, HEAD, compose, knobs  # noqa: E402
+
+HEAD = HEAD.replace("tools/gen_benches.py", "tools/gen_pins.py").replace("make benches", "make pin-benches")
+SETUP = [1.0e-9, 0.5e-9, 0.25e-9, 0.0, -0.25e-9, -0.5e-9]   # edge before the clock's (s)
+HOLD = [1.2e-9, 0.8e-9, 0.6e-9, 0.4e-9, 0.2e-9, 0.0]         # edge after the clock's (s)
+IDLE = {"ce": 0, "we": 0, "a": 0, "d": 0}
+
+
+def content(w):
+    return s.distinct_word(w)
+
+
+def flip(w):
+    return content(w) ^ 0xFF
+
+
+def read(w, **kw):
+    return {"ce": 1, "we": 0, "a": w, "d": 0} | kw
+
+
+def write(w, d, **kw):
+    return {"ce": 1, "we": 1, "a": w, "d": d} | kw
+
+
+class Ladder:
+    """Words handed out once each (written or guarded by one test), and spare words to read."""
+
+    def __init__(self, spare):
+        self.spare = list(spare)
+        self.free = [w for w in range(32) if w not in self.spare]
+
+    def own(self, far_from=None):
+        if far_from is None:
+            return self.free.pop(0)
+        # a word in another row and the other column of its pair: every address bit differs
+        # where it can, so the old row and the new are far apart in the decoder
+        best = max(self.free, key=lambda w: bin(w ^ far_from).count("1"))
+        self.free.remove(best)
+        return best
+
+
+def tests_for(group):
+    """[(kind, offset, [c1, c2], writes {w: byte}, guards {w: byte}, reads [(cycle 0/1, w)])]"""
+    out = []
+    if group == "a":
+        lad = Ladder(spare=[26, 5, 21, 10])     # read pairs 26/5 and 21/10: all five bits differ
+        for ts in SETUP:
+            w = lad.own()
+            p = lad.own(far_from=w)
+            out.append(("write setup", ts, [read(p), write(w, flip(w), launch={"a": -ts})],
+                        {w: flip(w)}, {p: content(p)}, [(0, p)]))
+        for ts in SETUP:
+            out.append(("read setup", ts, [read(26), read(5, launch={"a": -ts})], {}, {}, [(1, 5)]))
+        for th in HOLD:
+            w = lad.own()
+            p = lad.own(far_from=w)
+            out.append(("write hold", th, [write(w, flip(w)), IDLE | {"a": p, "launch": {"a": th - s.PERIOD}}],
+                        {w: flip(w)}, {p: content(p)}, []))
+        for th in HOLD:
+            out.append(("read hold", th, [read(21), IDLE | {"a": 10, "launch": {"a": th - s.PERIOD}}],
+                        {}, {}, [(0, 21)]))
+    elif group == "d":
+        lad = Ladder(spare=[])
+        for ts in SETUP:
+            w = lad.own()
+            out.append(("write setup", ts, [IDLE | {"d": content(w)}, write(w, flip(w), launch={"d": -ts})],
+                        {w: flip(w)}, {}, []))
+        for th in HOLD:
+            w = lad.own()
+            out.append(("write hold", th, [write(w, flip(w)), IDLE | {"d": content(w), "launch": {"d": th - s.PERIOD}}],
+                        {w: flip(w)}, {}, []))
+    elif group == "we":
+        spare = [28, 29, 30, 31]
+        lad = Ladder(spare=spare)
+        for i, ts in enumerate(SETUP):     # read to write: we rises late
+            w = lad.own()
+            out.append(("rising setup", ts, [read(spare[i % 4]), write(w, flip(w), launch={"we": -ts})],
+                        {w: flip(w)}, {}, [(0, spare[i % 4])]))
+        for i, ts in enumerate(SETUP):     # write to read: we falls late; d would corrupt the word
+            w = lad.own()
+            y = spare[i % 4]
+            out.append(("falling setup", ts, [write(y, content(y)), read(w, d=flip(w), launch={"we": -ts})],
+                        {}, {w: content(w)}, [(1, w)]))
+        for i, th in enumerate(HOLD):      # a write, then we falls early
+            w = lad.own()
+            out.append(("falling hold", th, [write(w, flip(w)), read(spare[i % 4], launch={"we": th - s.PERIOD})],
+                        {w: flip(w)}, {}, []))
+        for i, th in enumerate(HOLD):      # a read, then we rises early; d would corrupt the word
+            w = lad.own()
+            y = spare[i % 4]
+            out.append(("rising hold", th, [read(w, d=flip(w)), write(y, content(y), launch={"we": th - s.PERIOD})],
+                        {}, {w: content(w)}, [(0, w)]))
+    elif group == "ce":
+        spare = [28, 29, 30, 31]
+        lad = Ladder(spare=spare)
+        for ts in SETUP:                   # idle to write: ce rises late
+            w = lad.own()
+            out.append(("rising setup", ts, [write(w, flip(w), ce=0), write(w, flip(w), launch={"ce": -ts})],
+                        {w: flip(w)}, {}, []))
+        for i, ts in enumerate(SETUP):     # write to idle: ce falls late; the idle cycle's pins would corrupt
+            w = lad.own()
+            y = spare[i % 4]
+            out.append(("falling setup", ts, [write(y, content(y)), write(w, flip(w), ce=0, launch={"ce": -ts})],
+                        {}, {w: content(w)}, []))
+        for th in HOLD:                    # a write, then ce falls early
+            w = lad.own()
+            out.append(("falling hold", th, [write(w, flip(w)), write(w, flip(w), ce=0, launch={"ce": th - s.PERIOD})],
+                        {w: flip(w)}, {}, []))
+        for i, th in enumerate(HOLD):      # idle with a corrupting write on the pins, then ce rises early
+            w = lad.own()
+            y = spare[i % 4]
+            out.append(("rising hold", th, [write(w, flip(w), ce=0), write(y, content(y), launch={"ce": th - s.PERIOD})],
+                        {}, {w: content(w)}, []))
+    return out
+
+
+def pins_deck(group):
+    tests = tests_for(group)
+    program = [dict(IDLE)]                 # one idle access after the wake
+    for _, _, cycles, _, _, _ in tests:
+        program += cycles
+    t_end = s.rise(len(program)) + 1e-9
+    pin = {"a": "a0", "d": "d0", "we": "we", "ce": "ce"}[group]
+    kinds = list(dict.fromkeys(kind for kind, *_ in tests))
+    # the test's reference edge: the second cycle's for setup, the first cycle's for hold
+    k_first = [1 + 2 * i for i in range(len(tests))]
+    t_ref = [s.rise(k + (1 if "setup" in kind else 0)) for k, (kind, *_) in zip(k_first, tests)]
+    t_launch = [s.rise(k + 1) + cycles[1]["launch"][group] for k, (_, _, cycles, *_) in zip(k_first, tests)]
+    sign = [1 if "setup" in kind else -1 for kind, *_ in tests]
+    checked = sorted({w for *_, writes, guards, _ in tests for w in list(writes) + list(guards)})
+    cells = [s.cell_node("xdut.xarr", s.cell_of(w, b), "q") for w in checked for b in range(8)]
+    q = " ".join(f"v(q{i})" for i in range(8))
+    reads = [(i, k_first[i] + c, w) for i, (*_, rd) in enumerate(tests) for c, w in rd]
+    lines = [
+        f"* erdkeep pin-timing bench, pin group {group}: the least setup and hold to the rising clock edge",
+        HEAD,
+        "* that still write and read right (tools/gen_pins.py says how). Printed: for each test its",
+        f"* offset at the macro's pins (setup: clk's rise less {pin}'s edge, both through kit buffers",
+        "* crossing vdd/2; hold: the reverse) and its wrong bits; for each kind of test the least offset",
+        f"* from which every larger one passed; setup_{group}_ns and hold_{group}_ns, the largest of those",
+        "* over the kinds (the figure is 'failed' where even the largest offset tried failed, and carries",
+        f"* _bound = 1 where even the least offset tried passed). Tests: {len(tests)}, {len(program)} accesses.",
+        ".include ../cells/erdkeep.spice",
+        ".param vdd=1.8",
+        s.macro_and_loads(),
+        s.pin_drivers(program, t_end),
+        "* every cell holds a byte of its own; the gated rail and the periphery start collapsed",
+        s.initial_content({w: content(w) for w in range(32)}, ".ic"),
+        ".ic v(xdut.vddp)=0 v(xdut.hdr_off)={vdd} v(xdut.slp)={vdd} v(xdut.ready)=0 v(sleep)={vdd}",
+        "* only the nodes that the checks read are kept",
+        *s.card_lines(".save", ["v(vdd)", "v(clk)", f"v({pin})", *[f"v({c})" for c in cells], *q.split()], ".save"),
+        *GMIN_ACCESS,
+        *knobs(t_end, "uic"),
+        "let vsup = v(vdd)[0]",
+        "let half = vsup / 2",
+        f"let errs = vector({len(tests)}) * 0",
+        "* the cells that the tests write or guard, at the end of the run",
+        "let nl = length(time) - 1",
+    ]
+    for i, (_, _, _, writes, guards, _) in enumerate(tests):
+        for w, byte in list(writes.items()) + list(guards.items()):
+            for b in range(8):
+                node = s.cell_node("xdut.xarr", s.cell_of(w, b), "q")
+                lines.append(f"let errs[{i}] = errs[{i}] + ((v({node})[nl] gt half) ne {(byte >> b) & 1})")
+    lines += [
+        f"* each test's offset at the pins: the clock's rise at its reference edge and {pin}'s edge",
+        compose("t_ref", t_ref),
+        compose("t_launch", t_launch),
+        compose("sgn", sign),
+        f"let off = vector({len(tests)}) * 0",
+        "let bad = 0",
+        "let i = 0",
+        f"while i lt {len(tests)}",
+        "  let t0 = t_ref[i] - 1n",
+        "  let t1 = t_launch[i] - 0.3n",
+        "  let tc = -1",
+        "  let tp = -1",
+        "  meas tran tc when v(clk)=$&half rise=1 td=$&t0",
+        f"  meas tran tp when v({pin})=$&half cross=1 td=$&t1",
+        "  if tc lt 0 or tp lt 0",
+        "    let bad = bad + 1",
+        "  end",
+        "  let off[i] = sgn[i] * (tc - tp) * 1e9",
+        "  let i = i + 1",
+        "end",
+        "* the reads: each q pin 1 ns before the next edge against the stored byte",
+        compose("r_test", [i for i, _, _ in reads]) if reads else "",
+        compose("r_time", [s.rise(k) + s.PERIOD - 1e-9 for _, k, _ in reads]) if reads else "",
+        compose("r_byte", [content(w) for _, _, w in reads]) if reads else "",
+        "let j = 0",
+        f"while j lt {len(reads)}",
+        "  let tq = r_time[j]",
+        "  let e = r_byte[j]",
+        "  let ti = r_test[j]",
+        "  let weight = 1",
+        "  foreach b 0 1 2 3 4 5 6 7",
+        "    let qv = -1",
+        "    meas tran qv find v(q$b) at=$&tq",
+        "    let want = floor(e / weight) - 2 * floor(e / (2 * weight))",
+        "    let errs[ti] = errs[ti] + ((qv gt half) ne want)",
+        "    let weight = 2 * weight",
+        "  end",
+        "  let j = j + 1",
+        "end",
+        "if bad gt 0",
+        f"  echo setup_{group}_ns = failed",
+        f"  echo hold_{group}_ns = failed",
+        "  quit 1",
+        "end",
+        "let i = 0",
+        f"while i lt {len(tests)}",
+        "  let off_ns = off[i]",
+        "  let wrong = errs[i]",
+        "  echo test $&i: offset $&off_ns ns, wrong bits $&wrong",
+        "  let i = i + 1",
+        "end",
+    ]
+    for which in ("setup", "hold"):
+        lines += [f"let {which}_worst = -99", f"let {which}_failed = 0", f"let {which}_bound = 1"]
+    for kind in kinds:
+        idx = [i for i, (k, *_) in enumerate(tests) if k == kind]   # largest offset first
+        which = "setup" if "setup" in kind else "hold"
+        name = kind.replace(" ", "_")
+        lines += [f"* {kind}: the least offset from which every larger one passed",
+                  compose("ladder", idx),
+                  "let run = 1",
+                  "let least = 99",
+                  "let j = 0",
+                  f"while j lt {len(idx)}",
+                  "  let ti = ladder[j]",
+                  "  if run gt 0 and errs[ti] eq 0",
+                  "    let least = off[ti]",
+                  "  else",
+                  "    let run = 0",
+                  "  end",
+                  "  let j = j + 1",
+                  "end",
+                  "if least gt 98",
+                  f"  let {which}_failed = 1",
+                  f"  echo {name}_ns = failed",
+                  "else",
+                  f"  let {name}_ns = least",
+                  f"  print {name}_ns",
+                  f"  if least gt {which}_worst",
+                  f"    let {which}_worst = least",
+                  "  end",
+                  "end",
+                  "if run eq 0",
+                  f"  let {which}_bound = 0",
+                  "end"]
+    for which in ("setup", "hold"):
+        lines += [f"if {which}_failed gt 0",
+                  f"  echo {which}_{group}_ns = failed",
+                  "else",
+                  f"  let {which}_{group}_ns = {which}_worst",
+                  f"  print {which}_{group}_ns",
+                  "end",
+                  f"let {which}_{group}_bound = {which}_bound",
+                  f"print {which}_{group}_bound"]
+    lines += [".endc", ".end"]
+    return "\n".join(line for line in lines if line != "") + "\n"
+
+
+if __name__ == "__main__":
+    for group in ("a", "d", "we", "ce"):
+        Path(f"benches/pins_{group}.sp").write_text(pins_deck(group))
