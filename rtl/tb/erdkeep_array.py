@@ -34,7 +34,6 @@ class ErdkeepArray:
         self.stuck = {}                      # (row, col) -> 0 or 1
         self.coupling = []                   # (aggressor, edge 'up'/'down', victim, 'set0'/'set1'/'inv')
         self.npsf = []                       # victims (row, col) of the neighbourhood fault
-        self.faulty_reads = 0                # reads that returned a faulted value
         self._settle()
 
     # ---- faults
@@ -67,13 +66,8 @@ class ErdkeepArray:
                           self.cell[r][c - 1], self.cell[r][c + 1]}
                 if around == {1 - v}:
                     v = 1 - v
-                    self.faulty_reads += 1
             data |= v << b
         return data
-
-    def word(self, word):
-        """The stored word, without read faults."""
-        return sum(self.cell[r][c] << b for b in range(BITS) for r, c in [cell_of(word, b)])
 
     # ---- inside
     def _set(self, r, c, v):

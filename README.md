@@ -76,6 +76,8 @@ runs the benches at the specification's corners and holds each figure to its lim
 is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is
 on the pending list. It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, and Python 3.11
 with pytest, numpy and matplotlib (`.ci/run` installs the Python packages).
+The BIST bench (`bist`: rtl/erdkeep_bist.sv in Icarus, its reset test and cocotb cases) needs
+iverilog and cocotb (`python3 -m pip install cocotb`).
 
 The main job, the function bench (checkerboard and its inverse over all 32 words at 50 MHz,
 512 bits) at the typical corner:
@@ -105,4 +107,6 @@ and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending
   array for the drawn blocks), and `pending`.
 - `docs/` datasheet, W/L sweep, design failures, the review table (review.md) and the cases of
   the second reading of the plan (design_review.md).
+- `rtl/` the March C- BIST controller (SystemVerilog); `rtl/tb/` its Icarus reset test, its cocotb
+  cases and the Python array model they run on.
 - `tools/`, `tests/` generators and the tests of the project's own measurement scripts.

@@ -21,7 +21,7 @@ corners named there, now on the array's extraction.
 | DR-10 tacc could measure nothing or the easy case | read_access bench: word 31 bit 7 read as 1 after 0 and as 0 after 1, each after a write of the opposite value on column 15; a failed measure prints `failed` | met: 2.896 ns at ss, extraction (CI run of c6d05f2); every process at the supply and temperature crossings in the datasheet |
 | DR-11 the standby split could not add up | header off-current (row header_off <= 0.15 uA), wake block (row wake_leak <= 0.02 uA), one cell (row cell_leak <= 1000 pA), all at ff, CI; the standby bench's breakdown | met at ff: header 0.19 nA, wake 0.09 nA, cells 1.13 nA (array pull-ups) in the standby breakdown; header_off 2.1e-4 uA, wake_leak 2.1e-4 uA (benches header, wake) |
 | DR-12 CI did not fit 30 minutes | .ci/run prints its wall time; make test runs the configurations side by side; the generated decks check in control-language loops, save only the nodes the checks read, TMAX 2 ns | open: tt function 32.7 min (was 40.9) on one thread on a loaded machine, an estimated 27 min on an idle core (signoff sim function --corner tt, datasheet 'Run time'); over the ~20 min a run that fits 30 minutes |
-| DR-13 the BIST drives the macro on the edge it samples | the bench stimulus launches every input at the clock fall before its edge (tools/stimulus.py); the BIST is not built | BIST pending (signoff/pending) |
+| DR-13 the BIST drives the macro on the edge it samples | the bench stimulus launches every input at the clock fall before its edge (tools/stimulus.py); rtl/erdkeep_bist.sv launches ce, we, a, d from falling-edge flops and compares q at the rising edge after the read's; bench bist's cocotb monitor counts macro-pin changes within half a cycle of a rising edge (macro_edge_violations); the planted fault bist_q_same_edge (q compared at the read's own edge) fails row bist_clean | logic met: 0 edge violations over the bench's runs, the fault caught (clean_pass 0 with the patch; signoff sim signoff/erdkeep.toml bist --corner tt, logic simulation); the flow's slack rows with the macro's setup, hold and tacc pending (signoff/pending) |
 | DR-14 sf and fs cards skewed the other way | read_snm (50 samples) and write_margin, nominal and under mismatch (row write_margin_mc, 50 samples), at every locked corner, sf_hot and fs_cold among them, CI | met: read SNM mean - 3 sigma 160.9 mV worst (sf_hot), write margin mean - 3 sigma 518.3 mV worst (fs_cold) (tools/sweep_table.py's runs, docs/sweep.md) |
 | DR-15 the model misses the periphery's n-well current | the model bench: periphery vdd-pin tables against V_ddp, cell states at the floating bitline voltage, parts printed beside the transistors' | open: the model is not built (signoff/pending) |
 | DR-16 the standby bench cannot run extracted | benches/standby.sp reads i(vdd) and v(xdut.vddp) alone (tools/gen_standby.py); no device probes; the two states set aside in benches/standby_states.sp | met: 0.00246 uA floating at ff on the extracted array (signoff sim standby --corner ff, extraction; 0.00223 on the schematic array); row standby in CI |
