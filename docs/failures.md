@@ -344,3 +344,12 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   without KLU.
 - Fix: the wordline, rwl and the read-mux selects come from kit gates on a bench supply apart
   (nor2_4, inv_1, nand2_2), as sense_split's do; tsense_ns is measured from wl15's own crossing.
+
+## B1. The BIST's reset test counted 15 unknown output bits with every flop reset
+- Seen: the first run of rtl/tb/bist_reset_tb.sv (Icarus, logic simulation) printed
+  reset_unknown = 15: ce, we, a and d were x at the first sample, inside the reset.
+- Cause: the test bench declared `rst_n = 1'b0`; a declaration's initial value makes no event, so
+  the asynchronous reset never fell, and the falling-edge output flops took the reset only at
+  the clock's first fall.
+- Fix: rst_n starts x and the test pulls it low at time 0, a real fall. The count reads 0; with
+  d's reset left out of the RTL in a scratch copy it reads 136, so an unknown is counted.
