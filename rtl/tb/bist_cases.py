@@ -161,7 +161,8 @@ async def coupling_in(dut):
 @cocotb.test()
 async def npsf(dut):
     """Cell (6,6) reads as its four neighbours' value when all four hold its opposite: only the
-    physical checkerboard sets that up, so the case must be flagged in the second background."""
+    physical checkerboard sets that up, so the case must be flagged in the second background.
+    (No stuck bit is found by the checkerboard alone: the solid pass reads every cell as 0 and 1.)"""
     w, b = word_bit_of(6, 6)
     await run_case(dut, "npsf", lambda arr: arr.neighbourhood((6, 6)), (w, 1 << b),
                    checkerboard_only=True)
