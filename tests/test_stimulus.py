@@ -107,3 +107,13 @@ def test_pin_ladders_toggle_their_pin_and_keep_words_apart():
         for kind in kinds:                              # each ladder runs from the largest offset down
             offs = [o for k, o, *_ in tests if k == kind]
             assert offs == sorted(offs, reverse=True) and len(offs) == 6
+
+
+def test_pin_decks_compose_no_negative_number():
+    # ngspice's compose reads "1 -1" as one expression (1 - 1): a vector of offsets or signs
+    # would come out short and wrong
+    import gen_pins as g
+    for group in ("a", "d", "we", "ce"):
+        for line in g.pins_deck(group).splitlines():
+            if line.startswith("compose"):
+                assert not any(w.startswith("-") for w in line.split()[3:]), line

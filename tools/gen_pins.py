@@ -150,7 +150,9 @@ def pins_deck(group):
     k_first = [1 + 2 * i for i in range(len(tests))]
     t_ref = [s.rise(k + (1 if "setup" in kind else 0)) for k, (kind, *_) in zip(k_first, tests)]
     t_launch = [s.rise(k + 1) + cycles[1]["launch"][group] for k, (_, _, cycles, *_) in zip(k_first, tests)]
-    sign = [1 if "setup" in kind else -1 for kind, *_ in tests]
+    # 1 for a hold test (its offset is the pin's edge less the clock's); compose reads "1 -1" as
+    # one expression, so the vector holds no negative number
+    hold = [0 if "setup" in kind else 1 for kind, *_ in tests]
     checked = sorted({w for *_, writes, guards, _ in tests for w in list(writes) + list(guards)})
     cells = [s.cell_node("xdut.xarr", s.cell_of(w, b), "q") for w in checked for b in range(8)]
     q = " ".join(f"v(q{i})" for i in range(8))
@@ -190,7 +192,7 @@ def pins_deck(group):
         f"* each test's offset at the pins: the clock's rise at its reference edge and {pin}'s edge",
         compose("t_ref", t_ref),
         compose("t_launch", t_launch),
-        compose("sgn", sign),
+        compose("is_hold", hold),
         f"let off = vector({len(tests)}) * 0",
         "let bad = 0",
         "let i = 0",
@@ -204,7 +206,7 @@ def pins_deck(group):
         "  if tc lt 0 or tp lt 0",
         "    let bad = bad + 1",
         "  end",
-        "  let off[i] = sgn[i] * (tc - tp) * 1e9",
+        "  let off[i] = (1 - 2 * is_hold[i]) * (tc - tp) * 1e9",
         "  let i = i + 1",
         "end",
         "* the reads: each q pin 1 ns before the next edge against the stored byte",
