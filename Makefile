@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires layout layout-plots signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches array wires layout layout-plots flow signoff test pytest pending clean
 
 all: test
 
@@ -47,6 +47,11 @@ layout:
 ## the layout pictures of the datasheet: docs/plots/bitcell_layout.png, array_layout.png
 layout-plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/gds docs/plots
+
+## the BIST controller through the stock OpenROAD flow (sky130hd) in build/flow, then its slack at
+## the slow and the fast Liberty view (the bench bist_flow runs the same script in its own folder)
+flow:
+	flow/run.sh build/flow
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing

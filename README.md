@@ -76,6 +76,7 @@ runs the benches at the specification's corners and holds each figure to its lim
 is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is
 on the pending list. It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, and Python 3.11
 with pytest, numpy and matplotlib (`.ci/run` installs the Python packages).
+The BIST's flow bench (bist_flow, `flow/run.sh`) uses OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd), with OpenROAD and Yosys.
 
 The main job, the function bench (checkerboard and its inverse over all 32 words at 50 MHz,
 512 bits) at the typical corner:
@@ -101,6 +102,7 @@ and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending
   generated from `tools/stimulus.py` by `tools/gen_benches.py`, standby and standby_states by
   `tools/gen_standby.py`.
 - `layout/` the klayout.db script that draws the bitcell and the array block.
+- `flow/` the BIST controller's OpenROAD flow: config.mk, the SDC, the runner and its slack judge.
 - `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
   array for the drawn blocks), and `pending`.
 - `docs/` datasheet, W/L sweep, design failures, the review table (review.md) and the cases of
