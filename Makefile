@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires layout layout-plots flow signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches array wires layout layout-plots flow flow-plot signoff test pytest pending clean
 
 all: test
 
@@ -52,6 +52,10 @@ layout-plots: layout
 ## the slow and the fast Liberty view (the bench bist_flow runs the same script in its own folder)
 flow:
 	flow/run.sh build/flow
+
+## the routed BIST's picture for the datasheet, from the last `make flow`: docs/plots/bist_layout.png
+flow-plot:
+	$(PYTHON_EXE) tools/plot_bist_layout.py build/flow/flow/results/sky130hd/erdkeep_bist/base/6_final.gds docs/plots/bist_layout.png
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing

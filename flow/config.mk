@@ -15,6 +15,9 @@ export VERILOG_FILES      = $(ERDKEEP_ROOT)/rtl/erdkeep_bist.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/erdkeep_bist.sdc
 
+# ABC's delay target in ps: the flow reads the SDC's number as it stands, which is in ns on sky130hd
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
 # a few hundred cells: 40% utilisation leaves the router room, and the die stays ~100 um a side
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -20,9 +20,25 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # every endpoint must be timed and every register clocked: flow/figures.py refuses the slack when
-# this prints a warning (an unconstrained endpoint would hide a path from it)
+# anything is printed between these two marks (an unconstrained endpoint would hide a path from it)
 puts "JUDGE check_setup begin"
 check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks
+# every driver with a load must carry the extracted parasitics (the flow's unused adder outputs
+# and the tree's dummy loads drive nothing, and have none)
+with_output_to_variable ann { report_parasitic_annotation -report_unannotated }
+foreach line [split $ann "\n"] {
+  set p [string trim $line]
+  if {$p eq "" || [string match Found* $p]} { continue }
+  set loads 0
+  set obj [get_pins -quiet $p]
+  if {$obj eq ""} { set obj [get_ports -quiet $p] }
+  foreach n [get_nets -quiet -of_objects $obj] {
+    if {$n eq "NULL" || $n eq ""} { continue }
+    incr loads [llength [get_pins -quiet -of_objects $n -filter "direction == input"]]
+    incr loads [llength [get_ports -quiet -of_objects $n]]
+  }
+  if {$loads} { puts "Unannotated driver with $loads loads: $p" }
+}
 puts "JUDGE check_setup end"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
