@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Renders the routed BIST controller (the flow's 6_final.gds from `make flow`; make flow-plot) to a small PNG for the
-datasheet: docs/plots/bist_layout.png. Needs the klayout module ($PYTHON_EXE).
+"""Renders the routed BIST controller (the flow's 6_final.gds from `make flow`) to a small PNG for
+the datasheet, docs/plots/bist_layout.png (make flow-plot). Needs the klayout module ($PYTHON_EXE).
 Usage: plot_bist_layout.py [GDS] [PNG]. The PNG carries a tEXt chunk naming this tool."""
 import sys
 from pathlib import Path

@@ -344,3 +344,12 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   without KLU.
 - Fix: the wordline, rwl and the read-mux selects come from kit gates on a bench supply apart
   (nor2_4, inv_1, nand2_2), as sense_split's do; tsense_ns is measured from wl15's own crossing.
+
+## T1. The flow's slack judge read 0.000 ns for every slack, and the rows passed
+- Seen: the first `signoff sim signoff/erdkeep.toml bist_flow --corner tt` printed 0.000 for all
+  four slacks (rows at least 0: met), while the judge's own path reports beside them read 4.515 ns
+  of setup and 0.538 ns of hold at the slow view.
+- Cause: OpenSTA's `sta::worst_slack_cmd` returns seconds; formatted with three decimals in ns,
+  every slack became 0.000.
+- Fix: flow/judge.tcl converts with `sta::time_sta_ui`; it also refuses the slack when a loaded
+  net lacks parasitics or an endpoint is unconstrained (flow/figures.py then exits 1).
