@@ -7,15 +7,19 @@ Each bench runs one pin group through a ladder of tests. A test is two cycles: f
 the group's edge into the second cycle comes ts before that cycle's clock edge (ts from SETUP,
 down to after the edge); for a hold test the group's edge into the second cycle comes th after
 the first cycle's clock edge (th from HOLD). Every other pin moves at the clock fall, 9.5 ns from
-either edge. A test passes when the words it writes hold the written byte at the end of the run,
-the words it must leave alone hold their own byte, and its reads give the stored byte on q. Each
+either edge. A test passes when, read from the cells 1 ns before the clock edges around its two
+cycles (no wordline open), the words it writes hold the written byte after them, the words it
+must leave alone hold after them what they held before, and each of its reads gives on q the
+byte its cells held before the read. Each
 kind of test (a write or a read, a rising or falling edge) gives the least offset from which every
 larger one passed; the pin's setup (hold) is the largest of those over its kinds.
 
 The cells start from .ic with a byte of their own in every word (stimulus.distinct_word), the
 periphery collapsed (as the retention bench), and the macro wakes in the first two clock edges.
-Words that a test writes or must leave alone belong to that test alone, so a failing test spoils
-no other; reads of the spare words (never written, or written with their own byte) are shared.
+Words that a test writes or must leave alone belong to that test alone; reads of the spare words
+(never written, or written with their own byte) are shared. A failing test's write can land in
+any word (a row half decoded), so every check compares with the cells as they were, never with
+the start's bytes: a spoiled word spoils no later test's verdict.
 """
 import sys
 from pathlib import Path
@@ -153,10 +157,9 @@ def pins_deck(group):
     # 1 for a hold test (its offset is the pin's edge less the clock's); compose reads "1 -1" as
     # one expression, so the vector holds no negative number
     hold = [0 if "setup" in kind else 1 for kind, *_ in tests]
-    checked = sorted({w for *_, writes, guards, _ in tests for w in list(writes) + list(guards)})
-    cells = [s.cell_node("xdut.xarr", s.cell_of(w, b), "q") for w in checked for b in range(8)]
+    touched = sorted({w for *_, writes, guards, rd in tests for w in [*writes, *guards, *(w for _, w in rd)]})
+    cells = [s.cell_node("xdut.xarr", s.cell_of(w, b), "q") for w in touched for b in range(8)]
     q = " ".join(f"v(q{i})" for i in range(8))
-    reads = [(i, k_first[i] + c, w) for i, (*_, rd) in enumerate(tests) for c, w in rd]
     lines = [
         f"* erdkeep pin-timing bench, pin group {group}: the least setup and hold to the rising clock edge",
         HEAD,
@@ -180,21 +183,76 @@ def pins_deck(group):
         "let vsup = v(vdd)[0]",
         "let half = vsup / 2",
         f"let errs = vector({len(tests)}) * 0",
-        "* the cells that the tests write or guard, at the end of the run",
-        "let nl = length(time) - 1",
+        "* each test's words, read from the cells 1 ns before the clock edges around it (no wordline is",
+        "* open then): a word it writes must hold the written byte after its two cycles, a word it",
+        "* guards the byte it held before them, and each read's q the byte its cells held before the read",
+        "* (so a word that a failed test elsewhere spoiled spoils no other test's verdict)",
     ]
-    for i, (_, _, _, writes, guards, _) in enumerate(tests):
-        for w, byte in list(writes.items()) + list(guards.items()):
+
+    # the checks, one record a bit: kind 0 a written bit (its byte's bit after the test), 1 a guarded
+    # bit (after as before), 2 a read bit (q against the cell before the read); val is the
+    # written bit or the q pin's index
+    ck = {"test": [], "kind": [], "row": [], "col": [], "t0": [], "t1": [], "val": []}
+
+    def check(i, kind, w, b, t0, t1, val):
+        row, col = w >> 1, 2 * b + (w & 1)
+        assert s.cell_of(w, b) == f"x{row}_{col}"
+        for key, v in zip(ck, (i, kind, row, col, t0, t1, val)):
+            ck[key].append(v)
+
+    for i, (_, _, _, writes, guards, rd) in enumerate(tests):
+        k = k_first[i]
+        before, after = s.rise(k) - 1e-9, s.rise(k + 2) - 1e-9
+        for w, byte in writes.items():
             for b in range(8):
-                node = s.cell_node("xdut.xarr", s.cell_of(w, b), "q")
-                lines.append(f"let errs[{i}] = errs[{i}] + ((v({node})[nl] gt half) ne {(byte >> b) & 1})")
+                check(i, 0, w, b, after, after, (byte >> b) & 1)
+        for w in guards:
+            for b in range(8):
+                check(i, 1, w, b, before, after, 0)
+        for c, w in rd:
+            for b in range(8):
+                check(i, 2, w, b, s.rise(k + c) - 1e-9, s.rise(k + c) + s.PERIOD - 1e-9, b)
+    node = s.cell_node("xdut.xarr", "x{$&r}_{$&c}", "q")
+    lines += [*(compose(f"ck_{key}", values) for key, values in ck.items()),
+              "let bad = 0",
+              "let j = 0",
+              f"while j lt {len(ck['test'])}",
+              "  let r = ck_row[j]",
+              "  let c = ck_col[j]",
+              "  let t0 = ck_t0[j]",
+              "  let t1 = ck_t1[j]",
+              "  let ti = ck_test[j]",
+              "  let kd = ck_kind[j]",
+              "  let c0 = -1",
+              "  let c1 = -1",
+              f"  meas tran c0 find v({node}) at=$&t0",
+              f"  meas tran c1 find v({node}) at=$&t1",
+              "  if c0 lt -0.5 or c1 lt -0.5",
+              "    let bad = bad + 1",
+              "  end",
+              "  if kd eq 0",
+              "    let errs[ti] = errs[ti] + ((c1 gt half) ne ck_val[j])",
+              "  end",
+              "  if kd eq 1",
+              "    let errs[ti] = errs[ti] + ((c1 gt half) ne (c0 gt half))",
+              "  end",
+              "  if kd eq 2",
+              "    let qb = ck_val[j]",
+              "    let qv = -1",
+              "    meas tran qv find v(q{$&qb}) at=$&t1",
+              "    if qv lt -0.5",
+              "      let bad = bad + 1",
+              "    end",
+              "    let errs[ti] = errs[ti] + ((qv gt half) ne (c0 gt half))",
+              "  end",
+              "  let j = j + 1",
+              "end"]
     lines += [
         f"* each test's offset at the pins: the clock's rise at its reference edge and {pin}'s edge",
         compose("t_ref", t_ref),
         compose("t_launch", t_launch),
         compose("is_hold", hold),
         f"let off = vector({len(tests)}) * 0",
-        "let bad = 0",
         "let i = 0",
         f"while i lt {len(tests)}",
         "  let t0 = t_ref[i] - 1n",
@@ -208,25 +266,6 @@ def pins_deck(group):
         "  end",
         "  let off[i] = (1 - 2 * is_hold[i]) * (tc - tp) * 1e9",
         "  let i = i + 1",
-        "end",
-        "* the reads: each q pin 1 ns before the next edge against the stored byte",
-        compose("r_test", [i for i, _, _ in reads]) if reads else "",
-        compose("r_time", [s.rise(k) + s.PERIOD - 1e-9 for _, k, _ in reads]) if reads else "",
-        compose("r_byte", [content(w) for _, _, w in reads]) if reads else "",
-        "let j = 0",
-        f"while j lt {len(reads)}",
-        "  let tq = r_time[j]",
-        "  let e = r_byte[j]",
-        "  let ti = r_test[j]",
-        "  let weight = 1",
-        "  foreach b 0 1 2 3 4 5 6 7",
-        "    let qv = -1",
-        "    meas tran qv find v(q$b) at=$&tq",
-        "    let want = floor(e / weight) - 2 * floor(e / (2 * weight))",
-        "    let errs[ti] = errs[ti] + ((qv gt half) ne want)",
-        "    let weight = 2 * weight",
-        "  end",
-        "  let j = j + 1",
         "end",
         "if bad gt 0",
         f"  echo setup_{group}_ns = failed",
@@ -245,6 +284,7 @@ def pins_deck(group):
         lines += [f"let {which}_worst = -99", f"let {which}_failed = 0", f"let {which}_bound = 1"]
     for kind in kinds:
         idx = [i for i, (k, *_) in enumerate(tests) if k == kind]   # largest offset first
+        assert len(idx) > 1, "compose makes a scalar of one value, which the loop cannot index"
         which = "setup" if "setup" in kind else "hold"
         name = kind.replace(" ", "_")
         lines += [f"* {kind}: the least offset from which every larger one passed",
