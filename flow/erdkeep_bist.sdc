@@ -12,9 +12,12 @@ set_timing_derate -late 1.05
 # ---- the SRAM macro's side. ce, we, a and d are launched on the falling edge (DR-13) and taken by
 # the macro at the next rising edge, so their output delays count against the rising edge: the
 # macro's setup (max) and minus its hold (min) at its pins.
-# ESTIMATES, waiting for the macro's pin-timing bench; the measured figures replace them.
-set macro_setup_ns 1.0
-set macro_hold_ns  0.5
+# Measured by the pin-timing benches (benches/pins_*.sp, tools/gen_pins.py; signoff sim
+# signoff/erdkeep.toml pins_a, pins_d, pins_we, pins_ce at ss and ff, the array from its
+# extraction): every pin wrote and read right with its edge 0.04 ns before the clock's and held
+# 0.44 ns after it (the largest at ss; ff needs 0.02 and 0.20 ns; docs/datasheet.md, Pin timing).
+set macro_setup_ns 0.04
+set macro_hold_ns  0.44
 # q: the macro's read access after the rising edge that starts the read, taken by the BIST at the
 # following rising edge. Latest 3.0 ns (read_access at ss measured 2.9 ns); earliest 0.5 ns.
 set macro_tacc_max_ns 3.0

@@ -25,11 +25,40 @@ schematic, before the blocks were drawn, with the estimated wire loads of that t
 | vdd, vss | supply | vdd feeds the array, the replica, the wake block and the header; VDDP is internal |
 
 Inputs are taken at the rising edge; the benches change them at the clock fall before it (half a
-period of setup and hold). Bit b of word w = 2r + a0 is in row r, column 2b + a0.
+period of setup and hold); the least setup and hold are under Pin timing. Bit b of word w = 2r + a0 is in row r, column 2b + a0.
 
 Sleep: raise sleep while clk is low after a cycle with ce = 0; ready falls at once (clamps on,
 header off, control reset). Wake: lower sleep while clk is low; the header turns on at once and
 ready rises at the second clock fall after; the first access is at the rising edge after that.
+
+## Pin timing
+
+Setup and hold of each input group to the rising clock edge, from the pin-timing benches
+(benches/pins_a.sp, pins_d.sp, pins_we.sp, pins_ce.sp, written by tools/gen_pins.py; `signoff sim
+signoff/erdkeep.toml pins_G --corner C`, or `make pins`; the array from its extraction, the
+periphery schematic; one run each at ss and ff, on commit 40bc30b). Each bench moves
+one group's edge across a ladder of offsets, six for each kind of test (writes and reads; ce and
+we rising and falling), with every other pin at the clock fall; a test passes when its written
+word holds the new byte, the word it must leave alone keeps its own, and its reads give the
+stored byte. Offsets are measured at the macro's pins (the pin's and clk's crossings of vdd/2,
+both driven through kit buffers); each cell gives the least offset that passed, with every larger
+one, and the next offset of the ladder, which failed: the pin's true setup or hold lies between.
+
+| pin group | setup at ss: passed / failed (ns) | setup at ff | hold at ss: passed / failed (ns) | hold at ff |
+|---|---|---|---|---|
+| a0..a4 | 0.035 / -0.221 | 0.023 / -0.229 | 0.432 / 0.231 | 0.198 / -0.002 |
+| d0..d7 | -0.032 / -0.220 | 0.003 / -0.228 | 0.370 / 0.222 | 0.198 / -0.024 |
+| we | 0.035 / -0.221 | 0.023 / -0.229 | 0.433 / 0.221 | 0.199 / -0.002 |
+| ce | 0.035 / -0.221 | 0.023 / -0.229 | 0.433 / 0.221 | 0.198 / -0.002 |
+
+The capture latches of ce, we and a close when pch_en falls, one clock buffer and one NOR3 after
+the clock's rise, so an input needs no setup before the edge and must hold until that gate has
+switched: 0.43 ns at ss, 0.20 ns at ff. d goes to a flop on the buffered clock. The datasheet's
+figures with margin: setup 0.25 ns, hold 0.75 ns. Clock to q: at most 2.896 ns (ss, the read
+access row), at least 1.332 ns (ff, the earliest q edge of read_access; CI run of c6d05f2); q
+changes only in reads (q_hold_in_writes, 0). The BIST's flow holds its outputs to 0.04 ns of setup
+and 0.44 ns of hold at the macro's pins (flow/erdkeep_bist.sdc); launched at the falling edge,
+they meet both with ~9.5 ns to spare.
 
 ## Figures (extraction)
 
@@ -112,7 +141,22 @@ cells' level and the pass gates' share falls: 5.66 pA a cell at ff (cell_sweep).
 Leakage the kit's models carry, read from the cards and measured by cell_leak: subthreshold;
 junction (given ad/as/pd/ps); GIDL in the pfet_01v8 bins used (effective agidl 6.6e-10), not in the
 nfet_01v8 bins used (agidl = 0). They carry no gate leakage: every nfet_01v8 and pfet_01v8 bin sets
-igcmod = igbmod = 0.
+igcmod = igbmod = 0. Each mechanism on one device of the cell at ff, 1.98 V, 85 C, each device
+alone at the terminal levels of state 0 (q = 0, qb = vdd, wordline low, bitlines high), with the
+cell's W/L and junction areas (bench cell_leak in the CI run of c6d05f2, schematic devices;
+channel = the current at the high terminal less the bulk's, bulk = junction plus GIDL; the pull-up's
+junction alone from a pull-up with drain, gate and source at 0 and body at vdd):
+
+| device, state 0 | bias | subthreshold (pA) | junction (pA) | GIDL (pA) | gate (pA) |
+|---|---|---|---|---|---|
+| pass gate PG1, nfet 0.55/0.15 | off, drain on the high bitline, source on q = 0 | 12.85 | 0.120 | none in the card | none in the card |
+| pull-down PD2, nfet 1.0/0.25 | off, drain on qb = vdd | 2.66 | 0.179 | none in the card | none in the card |
+| pull-up PU1, pfet 0.42/0.5 | off, drain on q = 0, source and n-well on vdd | 0.057 | 0.079 | 0.918 | none in the card |
+| pass gate PG2, nfet 0.55/0.15 | off, Vds = 0, both ends at vdd | 0.000 | 0.240 | none in the card | none in the card |
+| pull-down PD1, nfet 1.0/0.25 | on, Vds = 0 | 0.000 | 0.000 | none in the card | none in the card |
+
+In sleep the bitlines float down toward the cells' level, and the pass gates' subthreshold share
+falls with them: the standby model below gives the parts at the sleep state's own biases.
 
 gmin: an off nfet_01v8 W 1 L 0.5 at tt reads 1.92 pA at ngspice's default gmin (1e-12) and 0.124 pA
 at 1e-18 (bench gmin); the project sets gmin 1e-16 in every simulation (0.15% from 1e-19 at tt),
@@ -303,6 +347,80 @@ the drawn pitch). The macro's figures on the extracted array are in Figures (ext
 
 Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
 
+## Power per access
+
+Bench power (`signoff sim signoff/erdkeep.toml power --corner C`, the array from its extraction,
+the periphery schematic; generated by tools/gen_benches.py): after the wake and four idle cycles,
+8 writes that flip every bit of their word, the 8 words read back (q flips at every read), then 8
+cycles with ce low, at 50 MHz. Each figure is vdd times the charge drawn from the macro's vdd from
+an access's rising edge to the next, the mean of 8; the pins are driven from the bench's own
+supply, so their input capacitance is not in it (as in the function bench's rw_power).
+
+| corner | write (pJ) | read (pJ) | idle cycle, ce low (pJ) | write / read / idle a bit (pJ) | at 50 MHz: write / read / idle (mW) |
+|---|---|---|---|---|---|
+| tt | 3.513 | 4.454 | 0.893 | 0.439 / 0.557 / 0.112 | 0.176 / 0.223 / 0.045 |
+| ss | 2.841 | 3.468 | 0.875 | 0.355 / 0.434 / 0.109 | 0.142 / 0.173 / 0.044 |
+| ff | 4.818 | 6.623 | 1.370 | 0.602 / 0.828 / 0.171 | 0.241 / 0.331 / 0.069 |
+
+The function bench's rw_power at tt, 0.199 mW over as many reads as writes (CI run of c6d05f2),
+matches the mean of the write and the read here (0.199 mW); at ff this bench's mean, 0.286 mW,
+is over the function bench's 0.264 mW, as every access here flips all eight bits and q. A read costs more than a write: the
+replica column and the sense latches fire only in reads, and every read swings the eight q
+latches and drivers. The idle cycle is the clock buffer, the capture latches and the precharge
+enables.
+
+## BIST (rtl/) and its flow (flow/)
+
+rtl/erdkeep_bist.sv is a March C- controller for the macro (logic, SystemVerilog):
+{any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over the 32 words, first with
+the solid background (0x00), then with the physical checkerboard (word 0xFF where r + a0 is odd),
+a0 as the slow address bit (DR-9): 640 accesses, done 642 rising edges after the edge that takes
+start (12.84 us at 50 MHz). ce, we, a and d leave falling-edge flops, half a period before the
+macro takes them; q is compared at the rising edge after the read's (DR-13). fail, fail_addr and
+fail_bits hold the first mismatch.
+
+Bench bist (`signoff sim signoff/erdkeep.toml bist --corner tt`, logic simulation in Icarus under
+cocotb, around a Python model of the array with the macro's address map, q driven 3 ns after the
+read's edge):
+
+| case | fault in the array model | result |
+|---|---|---|
+| reset test (rtl/tb/bist_reset_tb.sv) | none | 0 output bits unknown over 24 samples (row bist_reset) |
+| clean | none | completes, flags nothing (row bist_clean) |
+| stuck | word 13 bit 5 stuck at 0 | flagged: 13 / 0x20 (row bist_stuck) |
+| stuck1 | word 22 bit 2 stuck at 1 | flagged: 22 / 0x04 |
+| stuck_far | word 31 bit 7 stuck at 1 | flagged: 31 / 0x80 |
+| coupling_id | cell (5,8) rising forces (5,9) to 0 | flagged: 11 / 0x10 |
+| coupling_in | cell (9,3) falling inverts (8,3) | flagged: 17 / 0x02 |
+| npsf | cell (6,6) misreads under four opposite neighbours | flagged: 12 / 0x08, in the checkerboard pass only |
+| start_level | start held high | one run; a new rise runs again |
+
+The bench's monitor counted no macro-pin change within half a period of a rising edge. The
+planted logic fault tests/faults/bist_q_same_edge.patch (q compared at the read's own edge, DR-13's
+slip) fails bist_clean and bist_stuck (clean_pass 0, stuck_found 0 on a patched copy).
+
+The flow (`flow/run.sh`, bench bist_flow: OpenROAD-flow-scripts on sky130hd, flow/config.mk,
+flow/erdkeep_bist.sdc; the slack judged by flow/judge.tcl on the routed design with the flow's
+extracted parasitics, one Liberty view a session, 5% derate early and late), `signoff sim
+signoff/erdkeep.toml bist_flow --corner tt`, extraction of the routed block:
+
+| figure | value | row |
+|---|---|---|
+| clock period | 20 ns | bist_period <= 20 |
+| setup slack, slow view (ss, 1.60 V, -40 C) | 4.663 ns | >= 0 |
+| setup slack, fast view (ff, 1.95 V, -40 C) | 5.512 ns | >= 0 |
+| hold slack, slow view | 0.475 ns | >= 0 |
+| hold slack, fast view | 0.276 ns | >= 0 |
+| detailed-route violations | 0 | bist_route <= 0 |
+| cells (no taps, fill or decap) / cell area / die area | 240 / 2,660.1 um2 / 5,597.3 um2 | printed |
+
+The kit's Liberty views nearest the macro's corners are ss at 1.60 V and ff at 1.95 V (none at 1.62
+or 1.98 V). The SDC holds the macro's pins to their measured setup and hold (Pin timing, below)
+and q to the read access. The flow's `make lvs` fails as installed, so the BIST has no LVS row;
+the judge uses the flow's one set of extracted parasitics at both views.
+
+![BIST layout](plots/bist_layout.png)
+
 ## Supply and temperature crossings (outside CI)
 
 Each corner's process with the supply and temperature at the other ends of the range (1.62 and
@@ -335,8 +453,34 @@ highest unselected wordline, wordlines low to precharge start):
 | 85 C 1.62 V | 512 | 0.163 | 21.0 | 22.4 | 0.391 |
 | 85 C 1.98 V | 512 | 0.250 | 27.2 | 27.1 | 0.236 |
 
-Function at the crossings of tt, ff, sf and fs was not run: twenty runs of 30 to 40 minutes
-each on the extracted array, at most six at once for memory (signoff/pending, crossings).
+Function at the crossings of the other four corners, run once outside CI on commit a44db73 (the
+circuits, drawing and decks of c6d05f2; the array from its extraction): `signoff sim -j 1
+signoff/erdkeep.toml function --corner C --at vdd=V --at temp=T`, one crossing a run, six runs at
+once, 22-41 minutes each. Every run read all 512 bits right and met every row of the bench:
+
+| corner at | bits right | power (mW) | VDDP dip (mV) | wordline peak (mV) | wl to precharge (ns) |
+|---|---|---|---|---|---|
+| tt -40 C 1.62 V | 512 | 0.155 | 21.6 | 14.8 | 0.410 |
+| tt -40 C 1.98 V | 512 | 0.239 | 25.7 | 19.4 | 0.232 |
+| tt 85 C 1.62 V | 512 | 0.163 | 23.0 | 19.9 | 0.317 |
+| tt 85 C 1.98 V | 512 | 0.254 | 28.5 | 23.5 | 0.198 |
+| ff -40 C 1.62 V | 512 | 0.155 | 22.7 | 14.6 | 0.318 |
+| ff -40 C 1.98 V | 512 | 0.238 | 28.8 | 17.9 | 0.188 |
+| ff 85 C 1.62 V | 512 | 0.167 | 23.7 | 20.4 | 0.259 |
+| ff 85 C 1.98 V | 512 | 0.264 | 30.8 | 24.2 | 0.164 |
+| sf -40 C 1.62 V | 512 | 0.152 | 19.0 | 12.0 | 0.501 |
+| sf -40 C 1.98 V | 512 | 0.234 | 23.9 | 16.5 | 0.271 |
+| sf 85 C 1.62 V | 512 | 0.160 | 21.3 | 15.0 | 0.361 |
+| sf 85 C 1.98 V | 512 | 0.246 | 27.6 | 24.0 | 0.214 |
+| fs -40 C 1.62 V | 512 | 0.160 | 22.4 | 14.9 | 0.329 |
+| fs -40 C 1.98 V | 512 | 0.243 | 27.8 | 21.8 | 0.192 |
+| fs 85 C 1.62 V | 512 | 0.169 | 23.8 | 23.8 | 0.276 |
+| fs 85 C 1.98 V | 512 | 0.261 | 29.8 | 30.2 | 0.167 |
+
+Over the twenty crossings the highest power is 0.264 mW (ff 85 C 1.98 V; the row, 0.5 mW, is at
+tt), the deepest VDDP dip 30.8 mV (limit 90), the highest unselected wordline 30.2 mV (fs 85 C
+1.98 V, limit 150) and the least gap from the wordlines' fall to the precharge 0.164 ns (ff 85 C
+1.98 V, > 0).
 
 ## Run time
 
