@@ -19,7 +19,10 @@ STIPPLE = {(64, 20): 1, (65, 20): 2, (65, 44): 2, (66, 20): 2, (66, 44): 0, (67,
            (68, 20): 5, (68, 44): 0, (69, 20): 7, (70, 20): 8}
 
 
-def render(gds, png, width, height):
+def render(gds, png, width, height, layers=None, tool="tools/plot_layout.py"):
+    """Draws the layers of `layers` ((layer, datatype) -> (fill colour, stipple); by default this
+    file's COLOURS and STIPPLE) and hides the rest; the PNG's tEXt chunk names `tool`."""
+    layers = layers or {key: (COLOURS[key], STIPPLE[key]) for key in COLOURS}
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.max_hier()
@@ -27,17 +30,17 @@ def render(gds, png, width, height):
     while not it.at_end():
         props = it.current()
         key = (props.source_layer, props.source_datatype)
-        props.visible = key in COLOURS
+        props.visible = key in layers
         if props.visible:
-            props.fill_color = props.frame_color = COLOURS[key]
-            props.dither_pattern = STIPPLE[key]
+            props.fill_color = props.frame_color = layers[key][0]
+            props.dither_pattern = layers[key][1]
         view.set_layer_properties(it, props)
         it.next()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     view.save_image(str(png), width, height)
-    tag(png, "Software", "tools/plot_layout.py (erdkeep)")
+    tag(png, "Software", f"{tool} (erdkeep)")
 
 
 def tag(png, key, text):
