@@ -69,13 +69,8 @@ async def _edges(dut, log):
             log["edge_violations"] += 1                   # hold
 
 
-async def run_case(dut, name, setup, expect, checkerboard_only=False):
-    """Run one March C- pass over a model with the faults `setup` sets; record the outcome.
-    expect: None for a clean array, else (word, bits) that the BIST must name."""
-    arr = ErdkeepArray(seed=1)
-    setup(arr)
-    log = {"accesses": 0, "unknown_pins": 0, "edge_violations": 0}
-
+async def _reset_with_macro(dut, arr, log):
+    """Reset with start and q low and the clock running, then the array model on the pins."""
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.q.value = 0
@@ -83,6 +78,16 @@ async def run_case(dut, name, setup, expect, checkerboard_only=False):
     await Timer(2 * PERIOD_NS + 5, unit="ns")
     dut.rst_n.value = 1
     cocotb.start_soon(_macro(dut, arr, log))
+
+
+async def run_case(dut, name, setup, expect, checkerboard_only=False):
+    """Run one March C- pass over a model with the faults `setup` sets; record the outcome.
+    expect: None for a clean array, else (word, bits) that the BIST must name."""
+    arr = ErdkeepArray(seed=1)
+    setup(arr)
+    log = {"accesses": 0, "unknown_pins": 0, "edge_violations": 0}
+
+    await _reset_with_macro(dut, arr, log)
     cocotb.start_soon(_edges(dut, log))
     await FallingEdge(dut.clk)
     dut.start.value = 1                   # a one-cycle pulse
@@ -173,13 +178,7 @@ async def start_level(dut):
     """start held high gives one run, not a loop; after start falls, a rise runs again."""
     arr = ErdkeepArray(seed=2)
     log = {"accesses": 0, "unknown_pins": 0, "edge_violations": 0}
-    dut.rst_n.value = 0
-    dut.start.value = 0
-    dut.q.value = 0
-    Clock(dut.clk, PERIOD_NS, unit="ns").start()
-    await Timer(2 * PERIOD_NS + 5, unit="ns")
-    dut.rst_n.value = 1
-    cocotb.start_soon(_macro(dut, arr, log))
+    await _reset_with_macro(dut, arr, log)
     await FallingEdge(dut.clk)
     dut.start.value = 1                   # held high
 
