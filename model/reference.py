@@ -1,0 +1,125 @@
+"""The transistor reference: the macro in its sleep state, as the standby bench sets it (sleep
+high, every other pin low through kit buffers on a bench supply, each q loaded by a kit inverter
+and 10 fF, the physical checkerboard stored, bitlines floating), built from the top level's own
+instance lines (cells/erdkeep.spice) with each block's vdd and vddp pins on zero-volt ammeters of
+the deck. The ammeters change no node: the deck is the macro, and its total is the sum of the
+blocks' vdd pins (the deck also checks it against its vdd source). The array block comes from
+$SIGNOFF_NETLIST, extracted, so only its pins and labelled nets are read (design review DR-16).
+
+Settled start (DR-3): an operating point with .ic on both storage nodes of every cell, then a
+transient of T_END; each current is the average over its second half. A run whose VDDP moves more
+than 1 mV, or with a cell off its stored state, is no settled sleep state and fails."""
+import sys
+from pathlib import Path
+
+from . import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import stimulus  # noqa: E402
+
+T_END = 300e-9
+PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
+NODES = ["vddp", "rbl", "rblb"] + [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
+
+
+def top_instances(root=ROOT):
+    """The macro's instance lines, from the erdkeep subcircuit of cells/erdkeep.spice."""
+    subs = netlist.subckts((root / "cells" / "erdkeep.spice").read_text())
+    ports, body = subs["erdkeep"]
+    return ports, [line for line in body if line[0] in "xX"]
+
+
+def kit_cells(names, have):
+    """Kit standard cells that the bench needs and the cells file lacks, from the kit's library."""
+    import os
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    subs = netlist.subckts(lib.read_text())
+    return [netlist.subckt_text(n, *subs[n]) for n in names if n not in have]
+
+
+def split_supplies(instances):
+    """Each instance's vdd and vddp nets renamed to its own, and an ammeter from the shared rail:
+    i(vvdd_NAME) > 0 is current from vdd into the block's vdd pin; i(vvddp_NAME) > 0 is current from
+    the rail vddp into the block's vddp pin (the header's is negative: it feeds the rail)."""
+    lines, blocks = [], []
+    for line in instances:
+        words = line.split()
+        name = words[0].lower()
+        supplies = [rail for rail in ("vdd", "vddp") if rail in words[1:-1]]
+        if not supplies:
+            lines.append(line)
+            continue
+        words = [words[0]] + [f"{w}_{name}" if w in ("vdd", "vddp") else w for w in words[1:-1]] + [words[-1]]
+        lines.append(" ".join(words))
+        for rail in supplies:
+            lines.append(f"v{rail}_{name} {rail} {rail}_{name} 0")
+            blocks.append((name, rail))
+    return lines, blocks
+
+
+def deck(header, cells, vdd, root=ROOT):
+    """The reference deck's text and the (block, rail) ammeters it reads."""
+    have = set(netlist.subckts(Path(cells).read_text()))
+    _, instances = top_instances(root)
+    body, blocks = split_supplies(instances)
+    content = {w: stimulus.physical_checkerboard(w) for w in range(32)}
+    lines = [
+        "* erdkeep standby model: the transistor reference (written by model/reference.py)",
+        f".include {header}",
+        f".include {cells}",
+        f".include {root / 'cells' / 'wires.spice'}",
+        *kit_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"], have),
+        f".param vdd={vdd}",
+        "vdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "vbs vbs 0 {vdd}",
+        "* the macro's instances (cells/erdkeep.spice), each supply pin on its own ammeter",
+        *body,
+        "* each q loaded by a kit inverter and 10 fF",
+    ]
+    for i in range(8):
+        lines += [f"xlq{i} q{i} 0 0 vbs vbs ql{i} sky130_fd_sc_hd__inv_1", f"cq{i} q{i} 0 10f"]
+    lines.append("* pins: dc levels through kit buffers on the bench supply vbs: sleep high, the rest low")
+    for pin in PINS:
+        lines.append(f"v{pin}_s {pin}_s 0 {'{vdd}' if pin == 'sleep' else '0'}")
+        lines.append(f"xb{pin} {pin}_s 0 0 vbs vbs {pin} sky130_fd_sc_hd__buf_2")
+    lines.append("* the stored data: the physical checkerboard, both storage nodes of every cell")
+    lines.append(stimulus.initial_content(content, ".ic", block="xarr"))
+    saves = ["i(vdd)", "v(vdd)"] + [f"i(v{rail}_{name})" for name, rail in blocks] + [f"v({n})" for n in NODES]
+    lines += stimulus.card_lines(".save", saves, cont=".save")
+    cells_q = []
+    for word in range(32):
+        for bit in range(8):
+            one = (content[word] >> bit) & 1
+            cell = stimulus.cell_of(word, bit)
+            cells_q.append((stimulus.cell_node("xarr", cell, "q"), one))
+    lines += stimulus.card_lines(".save", [f"v({n})" for n, _ in cells_q], cont=".save")
+    lines += [
+        "* gmin 1e-18, abstol 1e-16 and vntol 1e-9 as the standby bench (DR-4)",
+        ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
+        ".control",
+        f"tran 1n {T_END * 1e9:g}n 0 2n",
+        "let n = length(time) - 1",
+        "let half = length(time) / 2",
+        "let vsup = v(vdd)[0]",
+        "let cells_ok = 0",
+    ]
+    for node, one in cells_q:
+        lvl = "vsup" if one else "0"
+        lines.append(f"let cells_ok = cells_ok + (abs(v({node})[n] - {lvl}) lt 0.1 * vsup)")
+    avg_from, avg_to = T_END / 2 * 1e9, T_END * 1e9
+    lines.append(f"meas tran ref_total avg i(vdd) from={avg_from:g}n to={avg_to:g}n")
+    for name, rail in blocks:
+        lines.append(f"meas tran ref_{name}_{rail} avg i(v{rail}_{name}) from={avg_from:g}n to={avg_to:g}n")
+    for node in NODES:
+        lines.append(f"meas tran ref_v_{node} find v({node}) at={avg_to:g}n")
+    lines += [
+        "let ref_vddp_drift = abs(v(vddp)[n] - v(vddp)[0])",
+        "echo ref_cells_ok = $&cells_ok",
+        "echo ref_vddp_drift = $&ref_vddp_drift",
+        "echo ref_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", blocks

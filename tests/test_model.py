@@ -1,0 +1,124 @@
+"""Tests of the standby model's equations and tables (model/), on hand-built tables in
+tests/cases/model/ (each says so in its first lines)."""
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import readerr, standby, tables
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def load(where=CASES):
+    cells = {s: tables.read_cell(where / f"cell_state{s}.tsv") for s in (0, 1)}
+    return cells, tables.read(where / "header.tsv"), tables.read(where / "periphery.tsv")
+
+
+def test_known_sum():
+    # By hand. Rail: the header feeds 100 pA; the decoder draws 200 pA/V: V_ddp = 0.5 V.
+    # Bitlines all at 0.5 V (periphery table). A cell in state 0 draws from vdd pu2.s + pu2.b +
+    # pg2.d(0.5 V) = 2 + 1 + 2 = 5 pA; state 1 mirrors it: 5 pA; the replica cells (state 0 at
+    # rbl = rblb = 0.5 V) 5 pA. Cells: (128 + 128 + 16) x 5 = 1360 pA.
+    # Header's vdd pin 100 pA. Array block's periphery: one column slice 5 + replica 3 = 8 pA.
+    # n-wells outside the array block: decoder 20 + 7 slices x 5 = 55 pA. Wake 10 pA.
+    # Total 1360 + 8 + 100 + 55 + 10 = 1533 pA.
+    r = standby.standby(*load())
+    assert r.vddp == pytest.approx(0.5, abs=1e-9)
+    assert r.cell[0] == pytest.approx(5e-12, rel=1e-9)
+    assert r.cell[1] == pytest.approx(5e-12, rel=1e-9)
+    assert r.cell["replica"] == pytest.approx(5e-12, rel=1e-9)
+    assert r.parts["cells"] == pytest.approx(1360e-12, rel=1e-9)
+    assert r.parts["array_periphery"] == pytest.approx(8e-12, rel=1e-9)
+    assert r.parts["header"] == pytest.approx(100e-12, rel=1e-9)
+    assert r.parts["nwell"] == pytest.approx(55e-12, rel=1e-9)
+    assert r.parts["always_on"] == pytest.approx(10e-12, rel=1e-9)
+    assert r.parts["rail"] == pytest.approx(100e-12, rel=1e-9)
+    assert r.total == pytest.approx(1533e-12, rel=1e-9)
+
+
+def permuted(src, dst, reverse_rows=True, seed=1):
+    """The table with its columns (after v) in another order and its rows reversed."""
+    lines = [l for l in src.read_text().splitlines() if l and not l.startswith("#")]
+    head, rows = lines[0].split("\t"), [l.split("\t") for l in lines[1:]]
+    order = [0] + list(np.random.default_rng(seed).permutation(range(1, len(head))))
+    rows = rows[::-1] if reverse_rows else rows
+    out = ["# permuted copy of " + src.name] + ["\t".join(r[k] for k in order) for r in [head] + rows]
+    dst.write_text("\n".join(out) + "\n")
+
+
+def test_device_order_does_not_matter(tmp_path):
+    for name in ("cell_state0", "cell_state1", "header", "periphery"):
+        permuted(CASES / f"{name}.tsv", tmp_path / f"{name}.tsv")
+    assert standby.standby(*load(tmp_path)).total == pytest.approx(1533e-12, rel=1e-9)
+
+
+def test_swapped_states_same_total_other_cells(tmp_path):
+    # the two states' tables exchanged: the cells are a mirror, so the sum holds
+    shutil.copy(CASES / "cell_state0.tsv", tmp_path / "cell_state1.tsv")
+    shutil.copy(CASES / "cell_state1.tsv", tmp_path / "cell_state0.tsv")
+    for name in ("header", "periphery"):
+        shutil.copy(CASES / f"{name}.tsv", tmp_path / f"{name}.tsv")
+    assert standby.standby(*load(tmp_path)).total == pytest.approx(1533e-12, rel=1e-9)
+
+
+def test_missing_off_current_table(tmp_path):
+    with pytest.raises(tables.TableError, match="cell_state0 is missing"):
+        tables.read_cell(tmp_path / "cell_state0.tsv")
+
+
+def test_missing_state_in_model():
+    cells, hdr, per = load()
+    del cells[1]
+    with pytest.raises(tables.TableError, match="cell_state1 is missing"):
+        standby.standby(cells, hdr, per)
+
+
+@pytest.mark.parametrize("garble, why", [
+    (lambda t: t.replace("6e-12\t-6e-12", "6e-12\tabc", 1), "not all numbers"),
+    (lambda t: t.replace("6e-12\t-6e-12", "6e-12", 1), "fields"),
+    (lambda t: t.replace("0.5\t", "0.0\t", 1), "repeated"),
+    (lambda t: t.replace("pg1.d@bl", "pg1.d", 1), "DEVICE.TERMINAL@PIN"),
+    (lambda t: t.replace("6e-12\t-6e-12", "6e-12\tnan", 1), "non-finite"),
+])
+def test_garbled_table(tmp_path, garble, why):
+    path = tmp_path / "cell_state0.tsv"
+    path.write_text(garble((CASES / "cell_state0.tsv").read_text()))
+    with pytest.raises(tables.TableError, match=why) as err:
+        tables.read_cell(path)
+    assert "cell_state0" in str(err.value)
+
+
+def test_rail_without_root(tmp_path):
+    # the header feeds 300 pA, more than the periphery draws anywhere on 0..1 V (200 pA at most)
+    for name in ("cell_state0", "cell_state1", "periphery"):
+        shutil.copy(CASES / f"{name}.tsv", tmp_path / f"{name}.tsv")
+    text = (CASES / "header.tsv").read_text().replace("-1e-10", "-3e-10")
+    (tmp_path / "header.tsv").write_text(text)
+    with pytest.raises(standby.ModelError, match="no root"):
+        standby.standby(*load(tmp_path))
+
+
+def test_header_sign():
+    # the header's vddp pin current is negative (it feeds the rail): taken with the wrong sign
+    # the balance would have no root; read right it is +100 pA into the rail
+    _, hdr, _ = load()
+    assert standby.header_current(hdr, 0.3) == pytest.approx(100e-12)
+
+
+def test_read_error_probability():
+    # Q(3) = 1.3499e-3, Q(6) = 9.866e-10 (normal tables); split and sigma in the same unit
+    assert readerr.probability(30e-3, 10e-3) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert readerr.probability(60e-3, 10e-3) == pytest.approx(9.866e-10, rel=1e-3)
+    assert readerr.probability(10e-3, 30e-3) > 0.3
+
+
+def test_pelgrom_sigma():
+    # nfet_01v8 W 2 L 0.3: 3.356e-3 / sqrt(0.6) = 4.3326 mV, times the bin's factor
+    # (0.008*8/0.3 + 0.992)(0.035*7/2 + 0.965)(0.001*56/0.6 + 0.999)
+    # = 1.205333 x 1.0875 x 1.092333 = 1.431808: 6.2035 mV one device
+    assert readerr.nfet_sigma(2.0, 0.3) == pytest.approx(6.2035e-3, rel=1e-4)
+    # pfet_01v8 W 1 L 0.3: 5.856e-3 / sqrt(0.3) = 10.692 mV, no geometry factor
+    assert readerr.pfet_sigma(1.0, 0.3) == pytest.approx(10.692e-3, rel=1e-4)
