@@ -125,6 +125,10 @@ def main():
         mkey = {"bl": "blx", "blb": "blbx"}.get(key, key)
         print(f"v{key}_model_mv = {fmt(res.vbits[mkey] * 1e3)}")
         print(f"v{key}_xtor_mv = {fmt(sum(ref[f'ref_v_{n}'] for n in nets) / len(nets) * 1e3)}")
+    for node in reference.SLICE_NODES:
+        key = node.replace(".", "_")
+        print(f"v_{key}_model_mv = {fmt(per.at(f'v.{key}', res.vddp) * 1e3)}")
+        print(f"v_{key}_xtor_mv = {fmt(ref[f'ref_v_{key}'] * 1e3)}")
     for state in (0, 1, "replica"):
         print(f"cell_state{state}_pa = {fmt(res.cell[state] * 1e12)}" if state != "replica"
               else f"cell_replica_pa = {fmt(res.cell[state] * 1e12)}")

@@ -9,8 +9,8 @@ and writes its tables with wrdata; tables.py turns them into the model's named c
 Every current is read by a zero-volt ammeter in series with one terminal or pin: i(vNAME) > 0 is
 current flowing from the bias into that terminal (into the device, or into the block).
 
-  cells      each device of the bitcell alone, with its own W, L and junction areas from the cell
-             that the macro simulates, all four terminals on ammeters at the state's voltages
+  cells      each device of the cell alone, with its W, L and junction areas as the macro
+             simulates it (the array block's extraction: cell_devices), all four terminals on ammeters at the state's voltages
              (0 or VDD; the bitline terminals on a source swept 0..VDD), for state 0 (q = 0) and
              state 1 (q = VDD), wordline at 0: the full terminal currents, on and off devices alike
              (design review DR-5: on devices' junctions and the pass gate at Vds = 0 included)
@@ -26,12 +26,15 @@ import subprocess
 from pathlib import Path
 
 from . import netlist
-from .reference import ROOT, top_instances
+from .reference import ROOT, SLICE_NODES, top_instances
 
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
-OPTIONS = ".option gmin=1e-18 abstol=1e-17 vntol=1e-9"
-STEPS = 400                 # points of a sweep: 5 mV steps over 0..1.98 V
+# abstol 1e-16 as the standby bench: at 1e-17 the periphery's sweep fell to gmin stepping at
+# nearly every point (101 of 121 at tt) and took 6 minutes
+OPTIONS = ".option gmin=1e-18 abstol=1e-16 vntol=1e-9"
+STEPS = 400                 # points of a bitline sweep: 5 mV steps over 0..1.98 V
+RAIL_STEPS = 200            # the rail's: 10 mV steps at 1.98 V
 VMAX_FRACTION = 0.6         # the rail's sweep: 0..0.6 VDD (it settles at 0.12 V at ff, 0.47 V at tt)
 
 
@@ -96,10 +99,9 @@ def wrdata_lines(path, vectors):
 CELL_PINS = ("bl", "blb", "wl", "vdd", "vss")
 
 
-def cell_devices(cells_text):
-    """The bitcell's devices as the macro simulates them, each named by its role: pd1/pd2
-    (pull-downs of q/qb), pg1/pg2 (pass gates on bl/blb), pu1/pu2 (pull-ups of q/qb); a device
-    drawn as several fingers gets one name each (pd1, pd1_2, ...)."""
+def bitcell_devices(cells_text):
+    """The bitcell subcircuit's devices, each named by its role: pd1/pd2 (pull-downs of q/qb),
+    pg1/pg2 (pass gates on bl/blb), pu1/pu2 (pull-ups of q/qb)."""
     subs = netlist.subckts(cells_text)
     if "bitcell" not in subs:
         raise SimulationError("the cells netlist has no bitcell subcircuit")
@@ -113,15 +115,79 @@ def cell_devices(cells_text):
             role = "pg1" if "bl" in ends else "pg2"
         else:
             role = "pd1" if "q" in ends else "pd2"
-        name, k = role, 1
-        while name in named:
-            k += 1
-            name = f"{role}_{k}"
-        named[name] = dev
+        if role in named:
+            raise SimulationError(f"the bitcell has two devices in the role {role}")
+        named[role] = dev
+    return check_roles(named, "the bitcell")
+
+
+def check_roles(named, where):
     for role in ("pd1", "pd2", "pg1", "pg2", "pu1", "pu2"):
         if role not in named:
-            raise SimulationError(f"the bitcell has no device in the role {role}: {devs}")
+            raise SimulationError(f"{where} has no device in the role {role}")
     return named
+
+
+_CELL_NODE = re.compile(r"^(x\d+_\d+)_(qb|q)$")
+OTHER_END = {"pd": "vss", "pu": "vdd"}
+
+
+def array_cell_devices(cells_text):
+    """The cell's six devices as the array block's extraction draws them, each role's junction
+    areas and perimeters the mean over the 256 cells of the array (a shared diffusion's area is
+    split between the cells that share it there, where the bitcell drawn alone holds it whole;
+    junction currents are linear in area and perimeter, so the mean gives the array's sum).
+    Each device is written with its drain on the storage node. None when the array block is not
+    an extraction (a schematic array holds bitcell instances, no devices of its own)."""
+    subs = netlist.subckts(cells_text)
+    if "array" not in subs:
+        return None
+    seen = {}
+    for dev in netlist.mos_devices(subs["array"][1]):
+        node = [e for e in (dev.d, dev.s) if _CELL_NODE.match(e)]
+        if len(node) != 1:
+            continue
+        cell, side = _CELL_NODE.match(node[0]).groups()
+        other = dev.s if node[0] == dev.d else dev.d
+        k = "1" if side == "q" else "2"
+        if dev.is_p:
+            role, far = "pu" + k, "vdd"
+        elif dev.g.startswith("wl"):
+            role, far = "pg" + k, "bl" if side == "q" else "blb"
+        else:
+            role, far = "pd" + k, "vss"
+        if role in ("pd1", "pd2", "pu1", "pu2") and other != far:
+            raise SimulationError(f"array device {dev.name}: {role} of {cell} ends on {other}")
+        drain_first = node[0] == dev.d
+        a_node = dev.params["ad" if drain_first else "as"]
+        p_node = dev.params["pd" if drain_first else "ps"]
+        a_far = dev.params["as" if drain_first else "ad"]
+        p_far = dev.params["ps" if drain_first else "pd"]
+        gate = "wl" if role.startswith("pg") else ("qb" if side == "q" else "q")
+        seen.setdefault(role, {}).setdefault(cell, []).append(
+            (dev.model, dev.params["w"], dev.params["l"], a_node, p_node, a_far, p_far, side, gate, far, dev.b))
+    if not seen:
+        return None
+    named = {}
+    for role, cells in seen.items():
+        if len(cells) != 256 or any(len(v) != 1 for v in cells.values()):
+            raise SimulationError(f"the array's extraction has {len(cells)} cells with a {role}, "
+                                  f"not 256 with one each")
+        rows = [v[0] for v in cells.values()]
+        model, w, l = rows[0][:3]
+        if any((r[0], r[1], r[2]) != (model, w, l) for r in rows):
+            raise SimulationError(f"the array's {role} devices differ in model, W or L")
+        mean = [sum(r[k] for r in rows) / len(rows) for k in (3, 4, 5, 6)]
+        side, gate, far, bulk = rows[0][7], rows[0][8], rows[0][9], rows[0][10]
+        named[role] = netlist.Mos(role, side, gate, far, "vdd" if bulk == "vdd" else "vss", model,
+                                  {"w": w, "l": l, "ad": mean[0], "pd": mean[1], "as": mean[2], "ps": mean[3]})
+    return check_roles(named, "the array's extraction")
+
+
+def cell_devices(cells_text):
+    """The cell's devices as the macro simulates them: the array block's (mean over its cells)
+    when it is an extraction, else the bitcell's."""
+    return array_cell_devices(cells_text) or bitcell_devices(cells_text)
 
 
 def state_nets(state):
@@ -259,10 +325,11 @@ def periphery_deck(header, cells, vdd, cell_tables, root=ROOT):
             lines.append(f"va{rail}_{name} {bias[rail]} {rail}_{name} 0")
             cols.append((f"i(va{rail}_{name})", f"{name}.{rail}"))
     cols += [(f"v({net})", f"v.{net}") for net in BITLINE_CELLS]
+    cols += [(f"v({n})", f"v.{n.replace('.', '_')}") for n in SLICE_NODES]
     # itl2: Newton iterations a sweep point may take from the last before gmin stepping starts
     # afresh (which may settle the sense latches, bistable in sleep, in the other state)
     lines += [OPTIONS, ".option itl1=500 itl2=500", ".control",
-              f"dc vvddp 0 {vmax:.6g} {vdd / STEPS:.6g}"]
+              f"dc vvddp 0 {vmax:.6g} {vdd / RAIL_STEPS:.6g}"]
     lines += wrdata_lines("periphery.raw.txt", [v for v, _ in cols])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", cols

@@ -83,7 +83,14 @@ def read_error(header, cells, vdd, where):
     sn = math.sqrt(sum(nfet_sigma(d.params["w"], d.params["l"]) ** 2 for d in n))
     sp = math.sqrt(sum(pfet_sigma(d.params["w"], d.params["l"]) ** 2 for d in p))
     return {"read_split_mv": split * 1e3, "sa_sigma_mv": sn * 1e3, "sa_pmos_pair_sigma_mv": sp * 1e3,
-            "read_error_prob": probability(split, sn)}
+            "read_split_sigma": split / sn, "read_error_prob": probability(split, sn),
+            "read_error_log10": log10_probability(split, sn)}
+
+
+def log10_probability(split, sigma):
+    """log10 of the probability, which stays finite where the probability underflows (a split of
+    70 sigma gives 1e-1000)."""
+    return float(norm.logsf(split / sigma) / math.log(10))
 
 
 def probability(split, sigma):

@@ -7,7 +7,8 @@ blocks' vdd pins (the deck also checks it against its vdd source). The array blo
 $SIGNOFF_NETLIST, extracted, so only its pins and labelled nets are read (design review DR-16).
 
 Settled start (DR-3): an operating point with .ic on both storage nodes of every cell, then a
-transient of T_END; each current is the average over its second half. A run whose VDDP moves more
+transient of T_END; each current is the average over its second half (the standby bench runs
+300 ns and averages 150-300 ns). A run whose VDDP moves more
 than 1 mV, or with a cell off its stored state, is no settled sleep state and fails."""
 import sys
 from pathlib import Path
@@ -18,9 +19,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import stimulus  # noqa: E402
 
-T_END = 300e-9
+# the transient only confirms the settled state that the operating point found (its drift is
+# checked): 100 ns, the currents averaged over its second half, at most 5 ns a step
+T_END = 100e-9
 PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
 NODES = ["vddp", "rbl", "rblb"] + [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
+# a column slice's floating inner nodes (xcs0 is a schematic block in the macro, so its nets are
+# reached by name): the write drivers' outputs and the sense latch, which set the slice's
+# bitline current in sleep
+SLICE_NODES = ["xcs0.wd", "xcs0.wdb", "xcs0.sa", "xcs0.sab"]
 
 
 def top_instances(root=ROOT):
@@ -86,7 +93,7 @@ def deck(header, cells, vdd, root=ROOT):
         lines.append(f"xb{pin} {pin}_s 0 0 vbs vbs {pin} sky130_fd_sc_hd__buf_2")
     lines.append("* the stored data: the physical checkerboard, both storage nodes of every cell")
     lines.append(stimulus.initial_content(content, ".ic", block="xarr"))
-    saves = ["i(vdd)", "v(vdd)"] + [f"i(v{rail}_{name})" for name, rail in blocks] + [f"v({n})" for n in NODES]
+    saves = ["i(vdd)", "v(vdd)"] + [f"i(v{rail}_{name})" for name, rail in blocks] + [f"v({n})" for n in NODES + SLICE_NODES]
     lines += stimulus.card_lines(".save", saves, cont=".save")
     cells_q = []
     for word in range(32):
@@ -99,7 +106,7 @@ def deck(header, cells, vdd, root=ROOT):
         "* gmin 1e-18, abstol 1e-16 and vntol 1e-9 as the standby bench (DR-4)",
         ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
         ".control",
-        f"tran 1n {T_END * 1e9:g}n 0 2n",
+        f"tran 1n {T_END * 1e9:g}n 0 5n",
         "let n = length(time) - 1",
         "let half = length(time) / 2",
         "let vsup = v(vdd)[0]",
@@ -112,8 +119,8 @@ def deck(header, cells, vdd, root=ROOT):
     lines.append(f"meas tran ref_total avg i(vdd) from={avg_from:g}n to={avg_to:g}n")
     for name, rail in blocks:
         lines.append(f"meas tran ref_{name}_{rail} avg i(v{rail}_{name}) from={avg_from:g}n to={avg_to:g}n")
-    for node in NODES:
-        lines.append(f"meas tran ref_v_{node} find v({node}) at={avg_to:g}n")
+    for node in NODES + SLICE_NODES:
+        lines.append(f"meas tran ref_v_{node.replace('.', '_')} find v({node}) at={avg_to:g}n")
     lines += [
         "let ref_vddp_drift = abs(v(vddp)[n] - v(vddp)[0])",
         "echo ref_cells_ok = $&cells_ok",

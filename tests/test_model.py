@@ -113,6 +113,12 @@ def test_read_error_probability():
     assert readerr.probability(30e-3, 10e-3) == pytest.approx(1.3499e-3, rel=1e-3)
     assert readerr.probability(60e-3, 10e-3) == pytest.approx(9.866e-10, rel=1e-3)
     assert readerr.probability(10e-3, 30e-3) > 0.3
+    # log10 Q(3) = log10(1.3499e-3) = -2.8697; at 70 sigma the probability underflows, its log
+    # does not: log10 Q(70) = -1066.27 (Q(x) ~ phi(x)/x: -(70^2/2)/ln 10 - log10(70 sqrt(2 pi))
+    # = -1064.03 - 2.244)
+    assert readerr.log10_probability(30e-3, 10e-3) == pytest.approx(-2.8697, abs=1e-3)
+    assert readerr.probability(0.7, 0.01) == 0
+    assert readerr.log10_probability(0.7, 0.01) == pytest.approx(-1066.27, abs=0.05)
 
 
 def test_pelgrom_sigma():
