@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches array wires layout layout-plots signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches array wires layout layout-plots standby-temp signoff test pytest pending clean
 
 all: test
 
@@ -47,6 +47,11 @@ layout:
 ## the layout pictures of the datasheet: docs/plots/bitcell_layout.png, array_layout.png
 layout-plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/gds docs/plots
+
+## the standby model against the transistors over temperature at ff 1.98 V (outside CI: five
+## model runs, one macro at a time) -> docs/plots/standby_temp.png
+standby-temp: layout
+	$(PYTHON) tools/plot_standby.py
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing

@@ -344,3 +344,36 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   without KLU.
 - Fix: the wordline, rwl and the read-mux selects come from kit gates on a bench supply apart
   (nor2_4, inv_1, nand2_2), as sense_split's do; tsense_ns is measured from wl15's own crossing.
+
+## M1. The model's cells from the bitcell drawn alone put the bitlines 12 mV low (ff)
+- Seen: the first model run at ff (model bench, cell devices from the bitcell's own extraction)
+  read 2.602 nA against the reference's 2.523 nA (+3.1%), its bitlines floating at 93.8 and
+  106.2 mV against the macro's 105.8 and 120.5 mV, its array block 1,649 pA against 1,585.
+- Cause: the bitcell drawn alone holds every shared diffusion whole (a pass gate's bitline end
+  0.157 um2), where the array's cells share it with their neighbour (0.077 um2 on average); the
+  bitline's junctions to the substrate are part of its current balance, so the floating level
+  and with it every pass gate's leakage moved.
+- Fix: the model takes the cell's devices from the array block's extraction, each role's junction
+  areas and perimeters the mean over the 256 cells (model/decks.py, array_cell_devices): 2.491
+  against 2.521 nA (-1.2%), bitlines 105.5 and 121.1 mV against 105.8 and 120.6 mV.
+
+## M2. The model's periphery sweep fell to gmin stepping at nearly every point (tt)
+- Seen: the periphery deck's rail sweep (0 to 1.08 V) took 7 minutes at tt, 101 of its 121
+  points solved by gmin stepping.
+- Cause: abstol 1e-17 (the cell_leak bench's) is a tenth of the smallest current that the
+  collapsed periphery's floating nodes settle to within a sweep step; Newton from the last point
+  missed it and each point started afresh.
+- Fix: abstol 1e-16, as the standby bench, and 10 mV steps on the rail: 43 points by gmin
+  stepping, 4.7 minutes at tt, run beside the reference.
+
+## M3. Two floating latches settle in different states in the model and in the macro
+- Seen: at tt the model's replica bitline rbl rests at 0.02 mV, the macro's at 283 mV; at ff the
+  sense latch of a column slice rests at 185 / 5 mV (sa / sab) in the model and at 53 / 53 mV in
+  the macro (model bench, v_xcs0_sa_model_mv and v_xcs0_sa_xtor_mv).
+- Cause: with VDDP collapsed to 0.1-0.4 V the rbl holder (hold = nor(rbl, npc) driving an NMOS on
+  rbl) and the sense latch are each bistable or close to it, and nothing sets their state in
+  sleep: the macro's operating point and the model's sweep along the rail take different
+  branches.
+- Fix: none in the circuit (the state holds no data); the parts of the model beside the macro's
+  show the effect: the periphery's n-wells 638 against 662 pA at ff (-3.6%), the total within
+  3% at tt and ff.
