@@ -375,5 +375,5 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   sleep: the macro's operating point and the model's sweep along the rail take different
   branches.
 - Fix: none in the circuit (the state holds no data); the parts of the model beside the macro's
-  show the effect: the periphery's n-wells 638 against 662 pA at ff (-3.6%), the total within
-  3% at tt and ff.
+  show the effect: the periphery's n-wells 638 against 662 pA at ff (-3.6%); the total is
+  within 1.2% at ff and 3.5% at tt (model bench).
