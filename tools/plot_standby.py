@@ -2,7 +2,8 @@
 """Standby current against temperature at ff, 1.98 V: the standby model beside the transistor
 reference (the model bench's model_standby_ua and xtor_standby_ua) -> docs/plots/standby_temp.png.
 
-    python3 tools/plot_standby.py            runs the model bench once a temperature (signoff sim
+    python3 tools/plot_standby.py            runs the model bench once a temperature, the hot ones
+                                             first (signoff sim
                                              signoff/erdkeep.toml model --corner ff --at temp=T, one
                                              after another: each holds a macro run of ~2.4 GB), keeps
                                              each run's output in build/standby_temp/, then plots
@@ -81,7 +82,7 @@ def main():
     ap.add_argument("--plot", action="store_true", help="plot the kept runs only")
     args = ap.parse_args()
     if not args.plot:
-        for t in TEMPS:
+        for t in sorted(TEMPS, reverse=True):
             run(t)
     plot()
 
