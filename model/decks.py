@@ -10,17 +10,20 @@ Every current is read by a zero-volt ammeter in series with one terminal or pin:
 current flowing from the bias into that terminal (into the device, or into the block).
 
   cells      each device of the cell alone, with its W, L and junction areas as the macro
-             simulates it (the array block's extraction: cell_devices), all four terminals on ammeters at the state's voltages
-             (0 or VDD; the bitline terminals on a source swept 0..VDD), for state 0 (q = 0) and
+             simulates it (the array block's extraction: cell_devices), all four terminals on
+             ammeters at the state's voltages (0 or VDD; the bitline terminals on a source swept
+             0..VDD), for state 0 (q = 0) and
              state 1 (q = VDD), wordline at 0: the full terminal currents, on and off devices alike
              (design review DR-5: on devices' junctions and the pass gate at Vds = 0 included)
   header     the header alone, off (gate at VDD), its vddp pin swept 0..VMAX
   periphery  every block of the macro but the cells and the header, connected as the top level
-             connects them (the column slice of bit 7 and the replica column's own devices, which
-             the drawn array block holds, from their schematics), the pins at their sleep levels;
-             the rail vddp swept 0..VMAX with the bitlines held, then each bitline group swept
-             0..VDD with vddp held: its blocks' vdd, vddp and vss pins and its bitline pins"""
-import os
+             connects them (one column slice and one column register standing for the eight
+             alike; the replica column's own devices, which the drawn array block holds, from
+             its schematic), the pins at their sleep levels, the cells on each bitline as table
+             sources from the cell tables: the rail vddp swept 0..VMAX, each bitline floating
+             where the cells' current and the periphery's balance at every point; its blocks'
+             vdd, vddp and vss pins and the bitlines' voltages
+"""
 import re
 import subprocess
 from pathlib import Path
