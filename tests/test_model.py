@@ -1,6 +1,5 @@
 """Tests of the standby model's equations and tables (model/), on hand-built tables in
 tests/cases/model/ (each says so in its first lines)."""
-import math
 import shutil
 from pathlib import Path
 
