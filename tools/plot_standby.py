@@ -57,6 +57,7 @@ def plot():
                 rows.append((t, v["model_standby_ua"] * 1e3, v["xtor_standby_ua"] * 1e3))
     if not rows:
         sys.exit("no runs in build/standby_temp")
+    missing = [t for t in TEMPS if t not in {r[0] for r in rows}]
     t, m, x = zip(*rows)
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=120)
     ax.semilogy(t, x, "o-", label="transistors (array extracted)")
@@ -69,8 +70,10 @@ def plot():
     ax.set_title("erdkeep standby, ff 1.98 V, bitlines floating", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    fig.text(0.01, 0.01, "signoff sim signoff/erdkeep.toml model --corner ff --at temp=T "
-             "(tools/plot_standby.py)", fontsize=6)
+    note = "signoff sim signoff/erdkeep.toml model --corner ff --at temp=T (tools/plot_standby.py)"
+    if missing:
+        note += "; not run: " + ", ".join(f"{t} C" for t in missing)
+    fig.text(0.01, 0.01, note, fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(OUT)
