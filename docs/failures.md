@@ -365,6 +365,9 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   missed it and each point started afresh.
 - Fix: abstol 1e-16, as the standby bench, and 10 mV steps on the rail: 43 points by gmin
   stepping, 4.7 minutes at tt, run beside the reference.
+- Still open: at ff 1.98 V and -40 C (tools/plot_standby.py, outside the rows' corners) the sweep
+  passed the bench's 20-minute limit for one deck and the run failed, so the temperature plot
+  has no -40 C point.
 
 ## M3. Two floating latches settle in different states in the model and in the macro
 - Seen: at tt the model's replica bitline rbl rests at 0.02 mV, the macro's at 283 mV; at ff the
