@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
 
 all: test
 
@@ -76,6 +76,11 @@ flow:
 ## the routed BIST's picture for the datasheet, from the last `make flow`: docs/plots/bist_layout.png
 flow-plot:
 	$(PYTHON_EXE) tools/plot_bist_layout.py build/flow/flow/results/sky130hd/erdkeep_bist/base/6_final.gds docs/plots/bist_layout.png
+
+## the standby model against the transistors over temperature at ff 1.98 V (outside CI: five
+## model runs, one macro at a time) -> docs/plots/standby_temp.png
+standby-temp: layout
+	$(PYTHON) tools/plot_standby.py
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing
