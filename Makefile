@@ -84,12 +84,14 @@ standby-temp: layout
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing
-## configuration fails the target. Cores: six for erdkeep, one each for the drawn blocks' own
-## configurations. A macro run on the extracted array holds ~2.4 GB, so six at once stay within
-## the machine's 23 GB; eight beside other runs were killed for memory.
+## configuration fails the target. Cores: five for erdkeep, one each for the drawn blocks' own
+## configurations. A macro run on the extracted array holds ~2.4 GB, and the model bench runs its
+## macro reference beside its own tables and a sense_split transient (~1.6 GB), so five jobs stay
+## at about six macro runs at once within the machine's 23 GB; eight beside other runs were
+## killed for memory.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS    := build/logs
-CORES_erdkeep := 6
+CORES_erdkeep := 5
 signoff: layout
 	@mkdir -p $(LOGS); jobs=""; \
 	for c in $(CONFIGS); do \
