@@ -41,7 +41,7 @@ clean in Magic's DRC and netgen's LVS, and the macro's benches simulate the arra
 Two sources: the schematic (every block from its SPICE netlist, with estimated wire loads), and
 extraction (the bitcell and the array block from their drawings, Magic's capacitance extraction;
 the periphery outside the array stays schematic). The extracted figures are from one CI run of
-commit c6d05f2 (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
+commit 2c2af1d (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
 bitcell.toml), the schematic ones from the runs named; the datasheet (docs/datasheet.md) gives
 the rest, each with its run.
 
@@ -57,15 +57,20 @@ the rest, each with its run.
 | retention after collapsed sleep, 3 wakes | 256 bits, 0 lost (first cut) | 256 bits, 0 lost | every corner | 256, 0 lost |
 | sense amplifier offset sigma, 30 samples | 8.74 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
 | array block area | | 4521.5 um2 (101.1 x 44.7 um) | | printed |
-| model's standby against the transistors | not built | | tt, ff | <= 15% |
+| model's standby against the transistors (bench model) | | model 0.00249 against 0.00252 uA at ff (-1.20%), 0.000148 against 0.000143 uA at tt (+3.53%), the macro's array extracted | tt, ff | <= 15% |
+| setup / hold at the pins, worst group | | 0.035 / 0.433 ns passed, -0.22 / 0.22 ns failed (a, we, ce; benches pins_*, outside CI) | ss (worst) | none |
+| energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ (bench power, outside CI) | tt | none |
+| March C- BIST: clean array, stuck-at bit, unknowns after reset (bench bist) | logic (Icarus, cocotb, CI run): passes, flags word 13 bit 5, 0 unknown | | no corner | 1, 1, 0 |
+| BIST flow (bench bist_flow: OpenROAD, sky130hd, 20 ns, 5% derate): setup / hold slack, route violations | | 4.663 / 0.475 ns slow, 5.512 / 0.276 ns fast, 0 violations (routed block, its parasitics) | slow, fast Liberty | >= 0, 0 |
 
 "First cut" marks a figure of the first-cut bitcell (PD 0.84/1.0, PG 0.42/1.0) and read chain,
 before the cell sweep; the macro's decks name the extracted array's nets, so they run on the
-schematic array only in a copy whose node names are changed. The whole CI run took 3,434 s on 8
-cores (aim 30 minutes, DR-18); it ends SIGNOFF OPEN for
-erdkeep (what fails is on signoff/pending: the model's and the BIST's rows, whose parts are not
-built, the split's 10-sigma ceiling, and the planted fault strong_pullup, which no longer reaches
-the drawn bitcell) and SIGNOFF PASS for the bitcell and the array block.
+schematic array only in a copy whose node names are changed. The whole CI run took 4,189 s on 8
+cores (aim 30 minutes, DR-18); it ends SIGNOFF OPEN for erdkeep (every one of its 34 row items
+passes; what stays open is on signoff/pending: the split's 10-sigma ceiling, a goal missed after
+three recorded attempts, and the planted fault strong_pullup, a listed miss that no longer reaches
+the drawn bitcell; the faults swapped_pg_pu, pullup_min_l and bist_q_same_edge are caught) and
+SIGNOFF PASS for the bitcell and the array block.
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 
@@ -75,7 +80,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 runs the benches at the specification's corners and holds each figure to its limit. Its last line
 is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is
 on the pending list. It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, and Python 3.11
-with pytest, numpy and matplotlib (`.ci/run` installs the Python packages).
+with pytest, numpy, scipy, matplotlib and cocotb (`.ci/run` installs the Python packages).
 The BIST bench (`bist`: rtl/erdkeep_bist.sv in Icarus, its reset test and cocotb cases) needs
 iverilog and cocotb (`python3 -m pip install cocotb`).
 The BIST's flow bench (bist_flow, `flow/run.sh`) uses OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd), with OpenROAD and Yosys.
@@ -94,16 +99,22 @@ runs them: `.ci/run` calls this command, then prints `signoff/pending` and its o
 Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner; an unknown name
 stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make benches`,
 `make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
-and array block, build/gds/), `make layout-plots`, `make signoff`, `make pending`.
+and array block, build/gds/), `make layout-plots`, `make pin-benches` and `make pins` (the
+pin-timing benches and their runs at ss and ff), `make curve-plots`, `make standby-temp` (the
+model and the transistors over temperature), `make flow` and `make flow-plot` (the BIST's
+OpenROAD flow), `make signoff`, `make pending`.
 
 ## Layout of the repository
 
 - `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, control,
   wake, header, wires (estimated wire loads, generated), erdkeep (the top).
 - `benches/` plain ngspice decks; function, read_access, retention, array_read and sense_split are
-  generated from `tools/stimulus.py` by `tools/gen_benches.py`, standby and standby_states by
-  `tools/gen_standby.py`.
+  generated from `tools/stimulus.py` by `tools/gen_benches.py` (with power), pins_a, pins_d,
+  pins_we and pins_ce by `tools/gen_pins.py`, standby and standby_states by `tools/gen_standby.py`;
+  bist.py runs the BIST's logic benches.
 - `layout/` the klayout.db script that draws the bitcell and the array block.
+- `model/` the standby model (numpy, scipy): its equations, its tables and the command bench
+  that simulates them at a corner beside the macro's reference.
 - `flow/` the BIST controller's OpenROAD flow: config.mk, the SDC, the runner and its slack judge.
 - `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
   array for the drawn blocks), and `pending`.

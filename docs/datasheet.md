@@ -64,10 +64,12 @@ they meet both with ~9.5 ns to spare.
 
 The bitcell and the array block from their extraction (Magic, capacitance only); the periphery
 outside the array (decoder, control, the other seven column slices, colreg, wake, header) from its
-schematic, with estimated wire loads. One CI run of commit c6d05f2: `.ci/run` on a clean clone,
-`signoff run -j 6 signoff/erdkeep.toml` beside the bitcell's and the array's configurations,
-3,434 s wall time on 8 cores, SIGNOFF OPEN for erdkeep (what fails is on signoff/pending) and
-SIGNOFF PASS for bitcell and array. Rows whose bench holds only periphery blocks (sa_offset,
+schematic, with estimated wire loads. One CI run of commit 2c2af1d: `.ci/run` on a clean clone,
+`signoff run -j 5 signoff/erdkeep.toml` beside the bitcell's and the array's configurations,
+4,189 s wall time on 8 cores, SIGNOFF OPEN for erdkeep (all 34 row items pass; the goal
+sense_split_sigma's ceiling and the listed-miss fault strong_pullup are on signoff/pending) and
+SIGNOFF PASS for bitcell and array. Every figure below is the same, digit for digit, as in the
+CI run of c6d05f2, whose circuits these are. Rows whose bench holds only periphery blocks (sa_offset,
 header, wake, gmin) are schematic.
 
 | figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
@@ -94,6 +96,7 @@ header, wake, gmin) are schematic.
 | header off-current, VDDP at 0 V (uA), schematic |  |  | 0.000210 |  |  | <= 0.15 at ff | header |
 | wake block current, sleep or active (uA), schematic |  |  | 0.000213 |  |  | <= 0.02 at ff | wake |
 | one bitcell in standby (pA) |  |  | 18.38 |  |  | <= 1000 at ff | cell_leak |
+| standby model against the transistors (%) | +3.53 |  | -1.20 |  |  | <= 15 at tt and ff | model |
 
 The read SNM row is from the same CI run's signoff/bitcell.toml (the extracted cell alone); the
 erdkeep configuration's own read_snm gave the same worst, 160.6 mV at sf_hot. The least split at
@@ -234,8 +237,66 @@ product's state: no device holds the bitlines. Held high pushes VDDP to 1.32 V a
 precharge and read-mux PMOS (gate and source at the same level), the back-feed of DR-2; held low
 makes the pass gate of every cell that stores a 1 see the whole supply. The gated rail settles at
 116 mV at ff and 465 mV at tt. The per-part breakdown of the standby current is the standby
-model's, which is not built yet (signoff/pending). The schematic figure is three orders of
+model's (below). The schematic figure is three orders of
 magnitude under the 2 uA limit; the extracted array's junctions are not in it yet.
+
+## Standby model
+
+model/ (Python on numpy and scipy; `python3 -m model.bench`, bench model, row model_standby at tt
+and ff) projects the standby current from tables that it simulates at the run's corner through
+the same kit models and netlists as the benches (model/standby.py has the equations):
+
+    I_standby = 128 I_cell(0) + 128 I_cell(1) + 16 I_replica   (cells at the floating bitlines' voltages)
+              + I_header(V_ddp) + I_nwell(V_ddp) + I_wake
+    V_ddp:      I_header(V) + I_nwell(V) = I_periphery(V)        (scipy brentq on the tables)
+
+The cell tables hold the full terminal currents (drain, source, bulk) of the six devices in each
+state at each bitline voltage, with the junction areas of the array's extraction (the mean over
+its 256 cells, docs/failures.md M1); the periphery deck sweeps the rail with the cells on each
+bitline as table sources, so the floating bitlines' voltages come out of the same balance; the
+header's table is its off current against V_ddp. As its reference the bench runs the macro in
+sleep, the array block extracted, each block's supply pins on an ammeter of the bench's own, and
+prints the parts beside each other (DR-15). Runs: `signoff sim signoff/erdkeep.toml model --corner
+ff` and `--corner tt` on commit 99f91b6, and the same bench in the CI run of commit 2c2af1d, which
+printed the same figures (model against transistors, the array from its extraction; the bench took
+3.0 minutes at ff and 14.7 at tt in CI, most of it the reference's operating point at gmin 1e-18):
+
+| part (pA) | ff model | ff transistors | tt model | tt transistors |
+|---|---|---|---|---|
+| array block: 272 cells, bit 7's slice and the replica's n-wells | 1578.3 | 1582.9 | 127.56 | 122.73 |
+| of it, the cells alone (model) | 1466.0 | | 121.25 | |
+| header, from vdd into VDDP | 186.28 | 188.09 | 0.205 | 0.217 |
+| n-wells of the periphery outside the array block | 638.0 | 662.0 | 18.18 | 17.96 |
+| wake block (always on) | 88.49 | 88.50 | 1.940 | 1.940 |
+| total (nA) | 2.4911 | 2.5214 | 0.14788 | 0.14284 |
+| model against transistors | -1.20% | | +3.53% | |
+| VDDP (mV) | 125.9 | 113.5 | 427.4 | 412.6 |
+| bl / blb floating (mV) | 105.5 / 121.1 | 105.8 / 120.6 | 382.5 / 406.4 | 382.5 / 406.4 |
+
+A cell in the sleep state (model, ff 1.98 V 85 C): 5.294 pA in state 0, 5.536 pA in state 1, a
+replica cell 4.981 pA; at tt 0.446 pA, of it 0.408 pA the off pull-up's n-well current (GIDL and
+junction). The n-wells and the off header carry a third of the total at ff: the periphery's PMOS
+n-wells and kit cells' VPB sit on vdd (DR-2) and feed the collapsed rail's nodes. The remaining
+error is two latches that float in sleep and settle differently in the model's sweep and the
+macro's operating point (docs/failures.md M3).
+
+The read error probability, Q(split / sigma) for one bit read: the split at sae from one nominal
+sense_split transient at the corner (611.5 mV at ff), sigma from the kit's Pelgrom term for the
+latch's NMOS pair (W 2, L 0.3: 8.77 mV at ff, against 8.74 mV measured by sa_offset over 30
+mismatch samples in the CI run of c6d05f2): 69.7 sigma, read_error_prob 0 in double precision
+(read_error_log10 -1057).
+
+Standby against temperature at ff 1.98 V (`make standby-temp`: the model bench at 0, 27, 55 and
+85 C, tools/plot_standby.py): model within 3.5% of the transistors at each; the -40 C run passed the
+bench's time-out in its rail sweep (docs/failures.md M2), so the plot has no -40 C point.
+
+![standby against temperature](plots/standby_temp.png)
+
+The planted circuit fault tests/faults/pullup_min_l.patch (the cell's pull-ups at the kit's least
+L 0.15, in the netlists and the drawing; DRC and LVS clean) moves the model's cell from 5.294 to
+3681.7 pA at ff, and the row cell_leak catches it: 3694.8 pA against its 1000 pA (18.38 pA
+without), `signoff sim signoff/erdkeep.toml cell_leak --corner ff` on a patched copy after `make
+layout`; model and macro then both read 1.0025 uA.
 
 ## Layout
 
@@ -484,6 +545,12 @@ tt), the deepest VDDP dip 30.8 mV (limit 90), the highest unselected wordline 30
 
 ## Run time
 
+In the CI run of commit 2c2af1d (.ci/run on a clean clone, with the model, BIST and flow benches
+and the faults pullup_min_l and bist_q_same_edge added, erdkeep's sign-off on five cores) the
+whole run took 4,189 s: the five function runs 20-26 minutes each, the five retention runs
+10-12, the model bench 14 minutes at tt and 3 at ff (file times of their run folders), bist_flow
+2 minutes and bist under one; the figures of the rows are those of the run below.
+
 In the CI run of commit c6d05f2 (.ci/run on a clean clone, the present read chain, noopiter in the
 access decks) the whole run took 3,434 s: the five function runs on the extracted array 22-26
 minutes each (file times of their run folders), the five retention runs next, then the 150
@@ -586,10 +653,9 @@ It does not reach the 30-minute aim (signoff/pending, ci_time): the transient, ~
 run, is set by the truncation-error control at the edges and by the cost of the BSIM4 load, and
 nothing tried that keeps the figures shortens it.
 
-## Not built yet
+## Open items
 
-The Python standby model, the March C- BIST and its flow, and the planted faults in the model and
-the logic; the planted circuit fault strong_pullup is a listed miss (it no longer reaches the
-drawn bitcell). The circuit fault swapped_pg_pu, drawn as well, fails write_margin_mc on the
-extracted bitcell (94.7 mV at ff). The layout fault replica_wl_open is caught by the array's LVS.
-See signoff/pending.
+Every part of the specification is built. What stays open is on signoff/pending: the planted
+circuit fault strong_pullup, a listed miss (its patch reaches the bitcell's schematic, not its
+drawing, which the benches simulate); the split's 10-sigma ceiling (goal sense_split_sigma, missed
+after three recorded attempts); and two stretch rows, the tt function run's time and CI's time.

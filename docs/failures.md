@@ -398,3 +398,23 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: none in the circuit (the state holds no data); the parts of the model beside the macro's
   show the effect: the periphery's n-wells 638 against 662 pA at ff (-3.6%); the total is
   within 1.2% at ff and 3.5% at tt (model bench).
+
+## P1. The pin-timing benches' hold offsets came out as 2.5 to 6 ns
+- Seen: the first pins_d run at tt (`signoff sim signoff/erdkeep.toml pins_d --corner tt`) printed
+  hold offsets of 6.05, 3.89 and 3.06 ns for tests launched 1.2, 0.8 and 0.6 ns after the edge,
+  with "upper limit 6 should be 5" warnings from ngspice.
+- Cause: the sign of each test's offset was a vector built by `compose ... values 1 1 ... -1 -1`;
+  compose reads "1 -1" as the one expression 1 - 1, so the vector came out short and wrong.
+- Fix: a 0/1 vector (is_hold) and the sign computed from it (tools/gen_pins.py); a pytest
+  (tests/test_stimulus.py) fails if a pin deck composes a negative number.
+
+## P2. A failed address test spoiled the verdict of the first one
+- Seen: pins_a at ss failed its first test (write, address 0.97 ns before the edge: 3 wrong
+  bits) while the tests at 0.54, 0.22 and 0.04 ns passed; the first two tests alone, run apart,
+  passed.
+- Cause: every test's words were read at the end of the run; the tests that failed later (the
+  address after the edge) wrote into a half-decoded row, which can be any word, the first test's
+  among them.
+- Fix: each test is judged from its cells 1 ns before the edges around its own two cycles, a
+  guarded word against what it held before them and a read against the cells it read
+  (tools/gen_pins.py); the same run then passed at 0.97 ns.
