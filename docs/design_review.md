@@ -56,7 +56,7 @@ d or q pin or a row selected twice loses bits.
 Both rows can pass on schematics with estimated junctions and let a release be cut with no
 extracted figure for the product's main figure.
 
-Not built yet: no block is drawn. The rule stands in `signoff/pending` with the layouts: when
-the bitcell is drawn, its configuration of kind analog carries `read_snm` besides its short
-row; when the array is drawn, its configuration carries `standby` at ff with the extracted
-array and the rest of the macro as schematic transistors.
+Now: the bitcell and the array block are drawn. signoff/bitcell.toml runs read_snm on the
+extracted cell alone, and signoff/erdkeep.toml runs read_snm and standby (ff) with the bitcell and
+the array block taken from their extraction and the rest of the macro as schematic transistors
+(CI run of 2c2af1d: read SNM 160.6 mV at sf_hot, standby 0.00252 uA at ff).
