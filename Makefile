@@ -51,8 +51,8 @@ pins: layout
 	@mkdir -p build/pins; for r in $(PIN_RUNS); do \
 	  mkdir -p build/pins/$$r && rsync -a --exclude .git --exclude build ./ build/pins/$$r/ && \
 	  mkdir -p build/pins/$$r/build && cp -r build/gds build/pins/$$r/build/; done; \
-	printf '%s\n' $(PIN_RUNS) | xargs -P 4 -I R sh -c 'cd build/pins/R && g=$${0%_*}; c=$${0##*_}; \
-	  $(SIGNOFF) sim $(CONFIG) pins_$$g --corner $$c > ../R.log 2>&1; echo "== R: exit $$?"' R
+	printf '%s\n' $(PIN_RUNS) | xargs -P 4 -n 1 sh -c 'cd build/pins/$$0 && g=$${0%_*}; c=$${0##*_}; \
+	  $(SIGNOFF) sim $(CONFIG) pins_$$g --corner $$c > ../$$0.log 2>&1; echo "== $$0: exit $$?"'
 
 ## the datasheet's curves: docs/plots/butterfly_sf_hot.png (from a read_snm run at sf_hot) and
 ## docs/plots/read_access.png (the crossings' figures typed into the script)

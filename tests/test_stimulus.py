@@ -117,3 +117,13 @@ def test_pin_decks_compose_no_negative_number():
         for line in g.pins_deck(group).splitlines():
             if line.startswith("compose"):
                 assert not any(w.startswith("-") for w in line.split()[3:]), line
+
+
+def test_launch_before_the_last_edge_fails():
+    # a hold launch earlier than the previous cycle's own edge of that pin would write a PWL
+    # that runs backwards in time
+    program = [{"ce": 1, "we": 1, "a": 0, "d": 0, "launch": {"a": -0.2e-9}},
+               {"ce": 1, "we": 1, "a": 1, "d": 0},
+               {"ce": 1, "we": 1, "a": 0, "d": 0, "launch": {"a": -2 * s.PERIOD}}]
+    with pytest.raises(ValueError, match="a0"):
+        s.waveforms(program, s.rise(3))

@@ -64,6 +64,9 @@ def waveforms(program, t_end, wake_first=True):
                 t = rise(k) + cycle["launch"][group]
             last = levels[pin][-1][1]
             if value != last:
+                if t < levels[pin][-1][0]:
+                    raise ValueError(f"{pin}: cycle {k}'s edge at {t * 1e9:.3f} ns comes before the "
+                                     f"pin's last point ({levels[pin][-1][0] * 1e9:.3f} ns)")
                 levels[pin] += [(t, last), (t + EDGE, value)]
     return levels
 
