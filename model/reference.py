@@ -22,7 +22,6 @@ import stimulus  # noqa: E402
 # the transient only confirms the settled state that the operating point found (its drift is
 # checked): 100 ns, the currents averaged over its second half, at most 5 ns a step
 T_END = 100e-9
-PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
 NODES = ["vddp", "rbl", "rblb"] + [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
 # a column slice's floating inner nodes (xcs0 is a schematic block in the macro, so its nets are
 # reached by name): the write drivers' outputs and the sense latch, which set the slice's
@@ -88,7 +87,7 @@ def deck(header, cells, vdd, root=ROOT):
     for i in range(8):
         lines += [f"xlq{i} q{i} 0 0 vbs vbs ql{i} sky130_fd_sc_hd__inv_1", f"cq{i} q{i} 0 10f"]
     lines.append("* pins: dc levels through kit buffers on the bench supply vbs: sleep high, the rest low")
-    for pin in PINS:
+    for pin in stimulus.PINS:
         lines.append(f"v{pin}_s {pin}_s 0 {'{vdd}' if pin == 'sleep' else '0'}")
         lines.append(f"xb{pin} {pin}_s 0 0 vbs vbs {pin} sky130_fd_sc_hd__buf_2")
     lines.append("* the stored data: the physical checkerboard, both storage nodes of every cell")
