@@ -16,12 +16,13 @@ CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
 all: test
 
-## the main job: the function bench (checkerboard and inverse, 512 bits) at the typical corner
-function:
+## the main job: the function bench (checkerboard and inverse, 512 bits) at the typical corner; the
+## benches simulate the drawn blocks' extraction, so the drawing is made first
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 ## one bench at one corner: make bench BENCH=read_access CORNER=ss
-bench sim:
+bench sim: layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; there are: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; there are: $(CORNERS)" >&2; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -56,7 +57,7 @@ pins: layout
 
 ## the datasheet's curves: docs/plots/butterfly_sf_hot.png (from a read_snm run at sf_hot) and
 ## docs/plots/read_access.png (the crossings' figures typed into the script)
-curve-plots:
+curve-plots: layout
 	$(SIGNOFF) sim $(CONFIG) read_snm --corner sf_hot --samples 0
 	$(PYTHON) tools/plot_curves.py build/signoff/erdkeep.sim.read_snm/spec/read_snm/sf_hot docs/plots
 
@@ -91,7 +92,7 @@ standby-temp: layout
 ## killed for memory.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGS    := build/logs
-CORES_erdkeep := 5
+CORES_erdkeep := $(shell n=$$(nproc); [ $$n -lt 5 ] && echo $$n || echo 5)
 signoff: layout
 	@mkdir -p $(LOGS); jobs=""; \
 	for c in $(CONFIGS); do \

@@ -18,7 +18,7 @@ GMIN_ACCESS = [
 # ngspice's first plain Newton attempt: it fails after its 100 iterations, which cost ~2.3 minutes
 # on the extracted array (each far slower than a transient one), and dynamic gmin stepping then
 # finds the same point in ~20 s. The point, and so every figure, is the same to the last digit
-# (docs/datasheet.md, Run time).
+# (docs/runtime.md).
 OP_START = [
     "* noopiter: the operating point goes straight to gmin stepping (the plain Newton attempt that",
     "* fails first cost ~2.3 minutes on the extracted array; the point found is the same)",
@@ -289,6 +289,8 @@ def read_access_deck():
 
 
 RETENTION_PHASES = (0.5e-9, 5e-9, 9.3e-9)   # sleep falls this long after a clock fall (low half)
+RET_HOLD = 100e-9       # the V_ret sleep: time at V_ret between the ramps
+RET_SETTLE = 20e-9      # from the end of the ramp up to the first clock pulse again
 
 
 def retention_program():
@@ -297,8 +299,13 @@ def retention_program():
     After the first wake every word is read (its own value, set before the run); before the second
     sleep 8 words whose addresses set each row bit alone are written with new values, read back after
     the second wake; after the third wake 8 other words are read, so a write that lands on an
-    aliased row or with swapped data pins shows. Returns (program, wakes, checks); checks are
-    (cycle, word, expected byte, wake)."""
+    aliased row or with swapped data pins shows.
+    The second sleep is the retention supply's: s.T_RET after sleep rises the supply ramps down to
+    s.V_RET in s.T_RAMP, holds RET_HOLD, ramps back up in s.T_RAMP; the clock is stopped and every
+    pin but sleep is low from the third cycle of that sleep until RET_SETTLE after the ramp up, then
+    the pins toggle again until the wake.
+    Returns (program, wakes, checks, ret): checks are (cycle, word, expected byte, wake); ret is
+    {"rise": sleep's rise, "supply": the supply's (time, level) points} of the V_ret sleep."""
     def toggling(k):
         a = (7 * k + 3) % 32
         return {"ce": 1, "we": 1, "a": a, "d": s.distinct_word(a) ^ 0xFF}
@@ -306,7 +313,7 @@ def retention_program():
     content = {w: s.distinct_word(w) for w in range(32)}
     written = [1, 2, 4, 8, 16, 6, 24, 31]
     untouched = [0, 3, 5, 9, 17, 10, 20, 30]
-    program, wakes, checks = [], [], []
+    program, wakes, checks, ret = [], [], [], {}
     for n, phase in enumerate(RETENTION_PHASES):
         if n == 1:
             for w in written:
@@ -314,9 +321,21 @@ def retention_program():
                 program.append({"ce": 1, "we": 1, "a": w, "d": content[w]})
         if n:   # sleep entry from active: an idle cycle, then sleep rises while clk is low
             program.append({"ce": 0})
+            first = len(program)
             program += [toggling(len(program)) | {"sleep": 1} for _ in range(2)]
         else:
             program.append(toggling(0) | {"sleep": 1})
+        if n == 1:
+            rise = s.rise(first) - s.PERIOD / 2 + 0.5e-9 + s.EDGE
+            down = rise + s.T_RET
+            up = down + s.T_RAMP + RET_HOLD
+            back = up + s.T_RAMP
+            ret = {"rise": rise, "down": down, "low": down + s.T_RAMP, "up": up, "back": back,
+                   "supply": [(0.0, "{vdd}"), (down, "{vdd}"), (down + s.T_RAMP, s.V_RET),
+                              (up, s.V_RET), (back, "{vdd}")]}
+            while s.rise(len(program)) < back + RET_SETTLE:
+                program.append({"ce": 0, "sleep": 1, "clk": 0})
+            program += [toggling(len(program)) | {"sleep": 1} for _ in range(2)]
         start = len(program)
         program.append(toggling(start) | {"sleep": 0, "sleep_at": phase})
         program.append(toggling(start + 1))
@@ -325,15 +344,17 @@ def retention_program():
         for w in words:
             checks.append((len(program), w, content[w], n))
             program.append({"ce": 1, "we": 0, "a": w})
-    return program, wakes, checks
+    return program, wakes, checks, ret
 
 
 def retention_deck():
-    program, wakes, checks = retention_program()
+    program, wakes, checks, ret = retention_program()
     t_end = s.rise(len(program)) + 1e-9
     wl = " ".join(f"v(xdut.wl{r})" for r in range(16))
     q = " ".join(f"v(q{i})" for i in range(8))
+    bls = " ".join(f"v(xdut.{b}{c})" for c in range(16) for b in ("bl", "blb"))
     first = [k for k, _, _, n in checks if n == 0]
+    ret_end = s.rise(wakes[1][0]) - s.PERIOD / 2      # the clock fall before the V_ret sleep's wake
     lines = [
         "* erdkeep retention bench (design review DR-1): the macro starts in the collapsed sleep state",
         HEAD,
@@ -349,16 +370,27 @@ def retention_deck():
         "* a state; it read 0.26 V at tt, ss and ff, up from 0 V at the start: docs/failures.md, F11),",
         "* vddp_lag_mv (the gated rail's distance from vdd, |vdd - vddp|, when ready rises, worst of",
         "* the three wakes; the rail can stand a few uV over vdd, docs/failures.md, F21).",
+        f"* The second sleep is the retention supply's: {s.T_RET * 1e9:g} ns after sleep rises, vdd (and the",
+        f"* bench supply, so sleep follows it) ramps to V_ret = {s.V_RET:g} V in {s.T_RAMP * 1e9:g} ns, holds "
+        f"{RET_HOLD * 1e9:g} ns and",
+        f"* ramps back in {s.T_RAMP * 1e9:g} ns; the clock stops and every pin but sleep is low meanwhile. Figures:",
+        "* vddp_at_ramp_mv (the gated rail when the ramp starts: the header's discharge must have",
+        "* collapsed it), vddp_over_vdd_mv (the highest of vddp - vdd from sleep's rise to the ramp",
+        "* up's end: below 0, no diffusion on vddp forward-biases an n-well on vdd), bl_ret_mv (the",
+        "* highest bitline when the supply reaches V_ret, against vdd_ret_mv, the supply then),",
+        "* wl_ret_mv (the highest wordline or replica wordline from sleep's rise to the clock fall",
+        "* before the wake) and q_ret_mv (the highest q pin from the ramp's start to that fall).",
         ".include ../cells/erdkeep.spice",
         ".param vdd=1.8",
-        s.macro_and_loads(),
+        s.macro_and_loads(ret["supply"]),
         s.pin_drivers(program, t_end, wake_first=False),
         "* collapsed sleep: every cell holds a word of its own; the gated rail and every node of the",
         "* periphery start at 0 V; the wake block starts in sleep (header off, ready low, clamps on)",
         s.initial_content({w: s.distinct_word(w) for w in range(32)}, ".ic"),
         ".ic v(xdut.vddp)=0 v(xdut.hdr_off)={vdd} v(xdut.slp)={vdd} v(xdut.ready)=0 v(sleep)={vdd}",
         "* only the nodes that the checks read are kept",
-        f".save v(vdd) v(sleep) v(xdut.ready) v(xdut.vddp) v(xdut.rwl) {wl} {q}",
+        *s.card_lines(".save", f"v(vdd) v(sleep) v(xdut.ready) v(xdut.vddp) v(xdut.rwl) {wl} {q} {bls}".split(),
+                      cont=".save"),
         *knobs(t_end, "uic"),
         "let vsup = v(vdd)[0]",
         "let half = vsup / 2",
@@ -411,14 +443,55 @@ def retention_deck():
         "end",
     ]
     lines += [
+        "* the V_ret sleep: the rail at the ramp's start; vddp - vdd over the ramps; the bitlines and",
+        "* the supply at the ramp's end; the wordlines and q pins from sleep's rise to the wake",
+        f"meas tran vddp_ramp find v(xdut.vddp) at={ret['down'] * 1e9:.3f}n",
+        "let dvp = v(xdut.vddp) - v(vdd)",
+        f"meas tran dvp_max max dvp from={ret['rise'] * 1e9:.3f}n to={ret['back'] * 1e9:.3f}n",
+        f"meas tran vdd_low find v(vdd) at={ret['low'] * 1e9:.3f}n",
+        "let bl_top = -1",
+        "foreach line " + " ".join(f"{b}{c}" for c in range(16) for b in ("bl", "blb")),
+        "  let vb = -1",
+        f"  meas tran vb find v(xdut.$line) at={ret['low'] * 1e9:.3f}n",
+        "  if vb gt bl_top",
+        "    let bl_top = vb",
+        "  end",
+        "end",
+        "let wl_top = -1",
+        "foreach line " + " ".join(f"wl{r}" for r in range(16)) + " rwl",
+        "  let top = -1",
+        f"  meas tran top max v(xdut.$line) from={ret['rise'] * 1e9:.3f}n to={ret_end * 1e9:.3f}n",
+        "  if top gt wl_top",
+        "    let wl_top = top",
+        "  end",
+        "end",
+        "let q_top = -1",
+        "foreach pin " + " ".join(f"q{i}" for i in range(8)),
+        "  let top = -1",
+        f"  meas tran top max v($pin) from={ret['down'] * 1e9:.3f}n to={ret_end * 1e9:.3f}n",
+        "  if top gt q_top",
+        "    let q_top = top",
+        "  end",
+        "end",
+        "if bl_top lt 0 or wl_top lt 0 or q_top lt 0",
+        "  let bad = bad + 1",
+        "end",
         "if bad gt 0",
         "  echo wl_wake_mv = failed",
         "  echo vddp_lag_mv = failed",
+        "  echo vddp_at_ramp_mv = failed",
         "  echo bits_ok = failed",
         "else",
         "  let wl_wake_mv = wl_wake * 1000",
         "  let vddp_lag_mv = lag * 1000",
         "  print wl_wake_mv vddp_lag_mv",
+        "  let vddp_at_ramp_mv = vddp_ramp * 1000",
+        "  let vddp_over_vdd_mv = dvp_max * 1000",
+        "  let vdd_ret_mv = vdd_low * 1000",
+        "  let bl_ret_mv = bl_top * 1000",
+        "  let wl_ret_mv = wl_top * 1000",
+        "  let q_ret_mv = q_top * 1000",
+        "  print vddp_at_ramp_mv vddp_over_vdd_mv vdd_ret_mv bl_ret_mv wl_ret_mv q_ret_mv",
         "end",
         "* the reads, sampled 1 ns before the next edge",
         "linearize v(vdd) " + q,

@@ -70,7 +70,8 @@ def deck(states):
         "*   held high, a bench pfet_01v8 W 0.42 L 1 keeper from vdd, gate on vss, on each of bl0..15,",
         "*   blb0..15                                                       istby_high_ua (standby_states.sp)",
         "*   held low, a bench nfet_01v8 W 0.42 L 1 clamp to vss, gate on vdd, on each  istby_low_ua (same)",
-        "* istby = the macro's vdd current (positive, uA), averaged over 150-300 ns. vddp_start_mv,",
+        "* istby = the macro's vdd current (positive, uA), averaged over 150-300 ns; pstby_nw = vdd x",
+        "* istby_ua, the standby power (nW), for the retention supply's figures. vddp_start_mv,",
         "* vddp_end_mv and vddp_drift_mv = |end - start| of the gated rail (and vddp_high_drift_mv,",
         "* vddp_low_drift_mv); a floating run whose vddp moves over 1 mV is no settled state and prints",
         "* istby_ua = failed (DR-3). The figures read i(vdd) and v(xdut.vddp) alone, no device probes",
@@ -161,7 +162,8 @@ def deck(states):
                 f"    echo {total} = failed",
                 "  else",
                 f"    let {total} = total",
-                f"    print {total}",
+                "    let pstby_nw = total * vsup * 1000",
+                f"    print {total} pstby_nw",
                 "  end",
             ]
         else:

@@ -4,8 +4,9 @@
 A program is a list of cycles; each cycle is a dict with the pins' values for that access
 (ce, we, a = word address 0..31, d = data byte, sleep). Inputs for cycle k change at the clock
 fall before its rising edge (setup and hold of half a period), as the BIST launches them; sleep
-changes only while clk is low. Every pin is a PWL source with 100 ps edges on the bench supply,
-through a kit buffer (sky130_fd_sc_hd__buf_2) into the macro's pin.
+changes only while clk is low. A cycle with "clk": 0 has no clock pulse: the clock stays low through
+it (a stopped clock, as in the retention supply's sleep). Every pin is a PWL source with 100 ps
+edges on the bench supply, through a kit buffer (sky130_fd_sc_hd__buf_2) into the macro's pin.
 
 Timing: clk rises at T_FIRST + k * PERIOD for k = -N_WAKE .. (cycles before the first access
 are the wake: sleep falls at T_SLEEP_FALL, ready rises at the second clk fall after it).
@@ -16,6 +17,15 @@ EDGE = 100e-12          # 100 ps pin edges
 N_WAKE = 2              # clk rises before the first access, during the wake
 T_SLEEP_FALL = 5e-9
 T_FIRST = 10e-9 + N_WAKE * PERIOD   # first access edge
+# The retention supply mode (datasheet, Sleep and wake): while sleep is high, vdd may fall to V_RET,
+# no sooner than T_RET after sleep rises, in ramps of T_RAMP or slower, and must be back within
+# 1.62-1.98 V before sleep falls; sleep follows the supply. V_RET is the least supply on a 50 mV grid
+# at which the extracted cell's hold SNM holds 60 mV (mean - 3 sigma of 50 samples) at every corner
+# and at -40 and 85 C (make vret-grid, docs/vret.md); T_RET covers the rail's discharge at ss -40 C
+# (cells/header.spice).
+V_RET = 0.60
+T_RET = 100e-9
+T_RAMP = 100e-9
 PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
 
 
@@ -47,11 +57,12 @@ def waveforms(program, t_end, wake_first=True):
         levels["sleep"] = [(0.0, 1), (T_SLEEP_FALL, 1), (T_SLEEP_FALL + EDGE, 0)]
     else:
         levels["sleep"] = [(0.0, program[0].get("sleep", 0))]
-    # the clock: low at 0, first rise at rise(-N_WAKE)
+    # the clock: low at 0, first rise at rise(-N_WAKE); none in a cycle with "clk": 0
     k = -N_WAKE
     while rise(k) + PERIOD / 2 < t_end:
         t = rise(k)
-        levels["clk"] += [(t, 0), (t + EDGE, 1), (t + PERIOD / 2, 1), (t + PERIOD / 2 + EDGE, 0)]
+        if not (0 <= k < len(program) and program[k].get("clk", 1) == 0):
+            levels["clk"] += [(t, 0), (t + EDGE, 1), (t + PERIOD / 2, 1), (t + PERIOD / 2 + EDGE, 0)]
         k += 1
     for k, cycle in enumerate(program):
         fall = rise(k) - PERIOD / 2
@@ -95,12 +106,26 @@ def pin_drivers(program, t_end, wake_first=True):
     return "\n".join(lines)
 
 
-def macro_and_loads():
+def supply_pwl(points):
+    """A supply's source value: "{vdd}" when it holds, else a PWL through (time, level) points,
+    the level "{vdd}" or a number of volts."""
+    if not points:
+        return "{vdd}"
+    words = [f"{t * 1e9:.4f}n {v if isinstance(v, str) else f'{v:.4g}'}" for t, v in points]
+    return "pwl(" + " ".join(words) + ")"
+
+
+def macro_and_loads(supply=None):
+    """The macro and its q loads. supply: (time, level) points of the supply (supply_pwl), which
+    the bench supply then follows too, so that the pins' high level is the macro's supply, as on
+    one rail; None holds both at {vdd}."""
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
-    lines = ["* the macro on its own supply vdd; the bench supply vbs is apart",
-             "vdd vdd 0 {vdd}",
-             "vbs vbs 0 {vdd}",
+    head = ("* the macro on its own supply vdd; the bench supply vbs is apart" if supply is None else
+            "* the macro on its own supply vdd; the bench supply vbs apart follows the same ramps")
+    lines = [head,
+             f"vdd vdd 0 {supply_pwl(supply)}",
+             f"vbs vbs 0 {supply_pwl(supply)}",
              f"xdut clk ce we a0 a1 a2 a3 a4 {d} {q} sleep vdd 0 erdkeep",
              "* each q loaded by a kit inverter and 10 fF"]
     for i in range(8):

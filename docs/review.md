@@ -20,11 +20,11 @@ corners named there, now on the array's extraction.
 | DR-9 the word checkerboard is physically stripes | function bench writes the physical checkerboard (words 0x00/0xFF by r + a0), a0 the slow address bit; retention writes a distinct word per address | met at tt: 512 bits |
 | DR-10 tacc could measure nothing or the easy case | read_access bench: word 31 bit 7 read as 1 after 0 and as 0 after 1, each after a write of the opposite value on column 15; a failed measure prints `failed` | met: 2.896 ns at ss, extraction (CI run of c6d05f2); every process at the supply and temperature crossings in the datasheet |
 | DR-11 the standby split could not add up | header off-current (row header_off <= 0.15 uA), wake block (row wake_leak <= 0.02 uA), one cell (row cell_leak <= 1000 pA), all at ff, CI; the standby bench's breakdown | met at ff: header 0.19 nA, wake 0.09 nA, cells 1.13 nA (array pull-ups) in the standby breakdown; header_off 2.1e-4 uA, wake_leak 2.1e-4 uA (benches header, wake) |
-| DR-12 CI did not fit 30 minutes | .ci/run prints its wall time; make test runs the configurations side by side; the generated decks check in control-language loops, save only the nodes the checks read, TMAX 2 ns | open: the tt function run took 21 min in the CI run of 2c2af1d (one thread, four other macro runs beside it), against the 12 planned; the whole CI 4,189 s (signoff/pending, tt_function_time and ci_time; datasheet, Run time) |
+| DR-12 CI did not fit 30 minutes | .ci/run prints its wall time; make test runs the configurations side by side; the generated decks check in control-language loops, save only the nodes the checks read, TMAX 2 ns | open: the tt function run took 21 min in the CI run of 2c2af1d (one thread, four other macro runs beside it), against the 12 planned; the whole CI 4,189 s (signoff/pending, tt_function_time and ci_time; docs/runtime.md) |
 | DR-13 the BIST drives the macro on the edge it samples | rtl/erdkeep_bist.sv launches ce, we, a, d from falling-edge flops and compares q at the rising edge after the read's; bench bist's cocotb monitor counts macro-pin changes within half a cycle of a rising edge; the planted fault bist_q_same_edge (q compared at the read's own edge) fails bist_clean; flow/erdkeep_bist.sdc holds the macro's pins to their measured setup (0.04 ns) and hold (0.44 ns) (pin-timing benches at ss and ff, outside CI) and q to 0.5-3.0 ns | met: 0 edge violations (bench bist, logic), hold slack 0.475 ns slow and 0.276 ns fast, setup 4.663 and 5.512 ns (bench bist_flow, routed block; CI run of 2c2af1d) |
 | DR-14 sf and fs cards skewed the other way | read_snm (50 samples) and write_margin, nominal and under mismatch (row write_margin_mc, 50 samples), at every locked corner, sf_hot and fs_cold among them, CI | met: read SNM mean - 3 sigma 160.9 mV worst (sf_hot), write margin mean - 3 sigma 518.3 mV worst (fs_cold) (tools/sweep_table.py's runs, docs/sweep.md) |
 | DR-15 the model misses the periphery's n-well current | bench model: each periphery block's vdd-pin (n-well, VPB) and vddp-pin currents tabled against V_ddp, the balance I_header + I_nwell = I_periphery solved by brentq, cell states at the floating bitlines' voltages, parts printed beside the macro's own (each block's supply on an ammeter of the bench's reference deck) | met: n-wells 638.0 pA model against 662.0 macro, header 186.3 against 188.1, array block 1578.3 against 1582.9, total -1.20% at ff; +3.53% at tt (CI run of 2c2af1d; docs/datasheet.md, Standby model) |
 | DR-16 the standby bench cannot run extracted | benches/standby.sp reads i(vdd) and v(xdut.vddp) alone (tools/gen_standby.py); no device probes; the two states set aside in benches/standby_states.sp | met: 0.00246 uA floating at ff on the extracted array (signoff sim standby --corner ff, extraction; 0.00223 on the schematic array); row standby in CI |
 | DR-17 the drawn array has no schematic to match | cells/array.spice (tools/gen_array.py) is the drawn block: 16 x 16 cells, the replica column with the sense enable it fires, bit 7's column slice; colreg a leaf of its own; wire loads split (the array's dropped once drawn) | met: LVS of the array matches, 1,688 devices and 64 ports (signoff run signoff/array.toml, SIGNOFF PASS, CI run of c6d05f2); read_access at ss on the extracted array 2.896 ns |
-| DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: five cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: 4,189 s on 8 cores (.ci/run on a clean clone, commit 2c2af1d; 3,434 s at c6d05f2 before the model, BIST and flow benches): the function runs on the extracted array take 20-26 minutes each, the model at tt 14, and the 150 runs of sense_split ~47 s each; where the time and memory go is in the datasheet's Run time and docs/failures.md, F20 (signoff/pending, ci_time) |
+| DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: five cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: 4,189 s on 8 cores (.ci/run on a clean clone, commit 2c2af1d; 3,434 s at c6d05f2 before the model, BIST and flow benches): the function runs on the extracted array take 20-26 minutes each, the model at tt 14, and the 150 runs of sense_split ~47 s each; where the time and memory go is in the docs/runtime.md and docs/failures.md, F20 (signoff/pending, ci_time) |
 | DR-19 the cell is not sized at the technique's best ratio | cell-level sweep, 366 candidates, neighbours one grid step away (make sweep, docs/sweep.md, docs/plots/cell_sweep.png); read_snm and write_margin under mismatch on the four best | met: PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5 adopted at 2.12e7 (read 120.1 uA at ss, 5.66 pA a cell at ff), against 4.99e6 for the former cell (32.2 uA, 6.45 pA) |
