@@ -3,14 +3,20 @@
 * write mux of NMOS with its write driver, and a cross-coupled latch sense amplifier: the part that
 * is drawn with the array (bit 7's slice is inside cells/array.spice). The slice's data-in capture
 * flop, q register and Q driver are kit cells in their own leaf, cells/colreg.spice.
-* Everything is on the gated rail vddp; every PMOS n-well is on vdd. The nets that must stay high
-* in sleep (pch_b, rsel0_b, rsel1_b) are driven from vdd in the control block, so every PMOS that
-* touches a bitline (precharge, equaliser, read mux) stays off in sleep.
+* Everything is on the gated rail vddp, which is held at 0 V in sleep; pch_b, rsel0_b and rsel1_b
+* fall with it, so the precharge, equaliser and read mux have their gates at 0 V in sleep. At sleep
+* entry the bitlines (precharged to vddp) discharge through the precharge PMOS into the collapsing
+* vddp and then float; the open read mux joins sa/sab to them.
+* n-wells: a PMOS keeps its n-well on vdd where one of its diffusions can sit above vddp in sleep,
+* at sleep entry or while vddp rises at wake (a bitline, or sa/sab through the open read mux); a
+* well on vddp there would be forward-biased. Every other PMOS n-well is on vddp (0 V in sleep, no
+* junction current).
 * dq: the captured data bit (colreg); dout, doutb: the sensed bit (= stored bit) and its complement,
 * both low while the latch is precharged; the one that rises sets or resets colreg's q latch.
 .subckt colslice bl0 blb0 bl1 blb1 dq dout doutb pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss
 * --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
-* measured by the offset bench's probe) within the clock's low half at every corner (function bench)
+* measured by the offset bench's probe) within the clock's low half at every corner (function bench).
+* n-well on vdd: a diffusion on a bitline, which holds its precharge at sleep entry and floats after.
 Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -18,14 +24,16 @@ Xp1a bl1 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 Xp1b blb1 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xe1 bl1 pch_b blb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * --- read mux (rsel<c>_b low selects column c; it rises with sae and isolates the latch). PMOS
-* pass the split near vddp with no threshold loss.
+* pass the split near vddp with no threshold loss. n-well on vdd: a diffusion on a bitline.
 Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * --- sense amplifier: latch pair at L 0.3 for matching (offset ~1/sqrt(WL)); a wide foot so
 * it resolves a 100 mV split in 147 ps at tt, 178 ps at ss (bench sa_offset, mean of 30 samples).
-* Its nodes precharge and equalise with the bitlines.
+* Its nodes precharge and equalise with the bitlines. The latch PMOS and the latch precharge keep
+* their n-wells on vdd: diffusions on sa/sab, which the read mux, open in sleep, joins to the
+* bitlines.
 Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,19 +42,22 @@ Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.5
 Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* output inverters, one on each latch node so both carry the same load; dout = stored bit
+* output inverters, one on each latch node so both carry the same load; dout = stored bit.
+* n-well on vddp: the PMOS's diffusions are on vddp and on dout/doutb, driven only from vddp.
 Xon1 doutb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xop1 doutb sa vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xop1 doutb sa vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xon2 dout sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xop2 dout sab vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* --- write driver from the captured bit dq (wd = d, wdb = not d)
+Xop2 dout sab vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* --- write driver from the captured bit dq (wd = d, wdb = not d). n-well on vddp: its PMOS
+* diffusions are on vddp or on dqb, wd, wdb, driven only from vddp; wd and wdb reach a bitline
+* only through the write-mux NMOS, whose gate is clamped to vss in sleep.
 Xwn1 dqb dq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xwp1 dqb dq vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xwp1 dqb dq vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * drivers: twice the mux NMOS, so the series pair pulls a bitline to 0 well inside the write pulse
 Xwn2 wd dqb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp2 wd dqb vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwp2 wd dqb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwn3 wdb dq vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp3 wdb dq vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwp3 wdb dq vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- write mux (wsel<c> high in a write to column c; held at vss in sleep by the control block)
 Xw0a bl0 wsel0 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xw0b blb0 wsel0 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
