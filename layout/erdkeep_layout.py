@@ -19,9 +19,9 @@ lower edge joins the two vss lines and meshes the array's ground.
 Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells
 whose wordline straps all reach a met3 rwl line up the column, one via2 each; a met2 vdd strap
 over the top joins the columns' vdd lines. Under the cells one band holds bit 7's slice and the
-replica column's own devices with the sense enable they fire: a p row in an n-well and an n
-row, each device (or finger of a wide one) on its own diffusion, every terminal in met1
-straight up or down to a met2 track of its net (see Band)."""
+replica column's own devices with the sense enable they fire: a p row in three n-wells (vddp,
+vdd, vddp: P_WELLS) and an n row, each device (or finger of a wide one) on its own diffusion,
+every terminal in met1 straight up or down to a met2 track of its net (see Band)."""
 import sys
 from pathlib import Path
 
@@ -200,8 +200,11 @@ def wordline_y(r):
 
 # --- Band: the periphery devices. Each is drawn on its own diffusion with the current across x
 # and the gate in poly up the middle: source column | gate | drain column. In the p row
-# (n-well, on top) source and drain reach down and the gate up; in the n row (below) the other
-# way round. Every terminal leaves in met1 straight up or down to a met2 track of its net, and
+# (n-wells, on top) source and drain reach down and the gate up; in the n row (below) the other
+# way round. Each well has its own n-taps: a vdd well's reach up to the vdd track over the row, a
+# vddp well's down to the vddp track under it; wells of different nets stand WELL_GAP apart, and
+# every well is more than 1.27 um below the cells' n-wells (the channel over the p row lies
+# between). Every terminal leaves in met1 straight up or down to a met2 track of its net, and
 # the tracks run across in met2 in three channels (over the p row, between the rows, under the
 # n row), one a net in each channel it needs, and nets whose spans in x do not meet share a
 # track (pack_tracks); a net in two channels has a met1 riser at a free x. Two met1
@@ -296,35 +299,51 @@ def fingers(name, w, l, s, g, dn, wmax):
             (dn, g, s))) for i in range(n)]
 
 
-P_ROW = [
-    # the slice
-    ("wp1", 0.84, 0.15, "vddp", "dq7", "dqb"), ("wp2", 1.0, 0.15, "vddp", "dqb", "wd"),
-    ("wp3", 1.0, 0.15, "vddp", "dq7", "wdb"),
-    ("op1", 0.84, 0.15, "vddp", "sa", "doutb7"),
-    [("sp1", 1.0, 0.3, "sa", "sab", "vddp"), ("sp2", 1.0, 0.3, "vddp", "sa", "sab")],
-    ("op2", 0.84, 0.15, "vddp", "sab", "dout7"),
-    ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"), ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"),
-    ("sq2", 0.42, 0.15, "sab", "pch_b", "vddp"),
-    ("r0a", 0.84, 0.15, "sa", "rsel0_b", "bl14"), ("r0b", 0.84, 0.15, "sab", "rsel0_b", "blb14"),
-    ("p0a", 0.84, 0.15, "vddp", "pch_b", "bl14"), ("e0", 0.42, 0.15, "bl14", "pch_b", "blb14"),
-    ("p0b", 0.84, 0.15, "blb14", "pch_b", "vddp"),
-    ("p1b", 0.84, 0.15, "vddp", "pch_b", "blb15"), ("e1", 0.42, 0.15, "blb15", "pch_b", "bl15"),
-    ("p1a", 0.84, 0.15, "bl15", "pch_b", "vddp"),
-    ("r1b", 0.84, 0.15, "blb15", "rsel1_b", "sab"), ("r1a", 0.84, 0.15, "bl15", "rsel1_b", "sa"),
+# The p row stands in n-wells by net, left to right (net of the well and its n-taps, its units).
+# A PMOS's well is on vdd where one of its diffusions can sit above vddp in sleep, at sleep entry or
+# while vddp rises at wake: on a bitline, on rbl/rblb, or on the latch nodes sa/sab, which the read
+# mux, open in sleep, joins to the bitlines (cells/colslice.spice, cells/replica.spice). Every
+# other PMOS's well is on vddp, which is 0 V in sleep. Three wells: vddp, vdd, vddp.
+P_WELLS = [
+    # the slice's write driver and output inverters: diffusions on vddp, dqb, wd, wdb, dout7 and
+    # doutb7, all driven only from vddp
+    ("vddp", [
+        ("wp1", 0.84, 0.15, "vddp", "dq7", "dqb"), ("wp2", 1.0, 0.15, "vddp", "dqb", "wd"),
+        ("wp3", 1.0, 0.15, "vddp", "dq7", "wdb"),
+        ("op1", 0.84, 0.15, "vddp", "sa", "doutb7"), ("op2", 0.84, 0.15, "vddp", "sab", "dout7"),
+    ]),
+    # the slice's latch PMOS pair and the latch precharge (on sa/sab), its read mux, precharge and
+    # equalisers (on the bitlines); then the replica column's precharge, equaliser and dummy read
+    # mux (on rbl/rblb; the dummies' gates on vddp, as a column's read select)
+    ("vdd", [
+        [("sp1", 1.0, 0.3, "sa", "sab", "vddp"), ("sp2", 1.0, 0.3, "vddp", "sa", "sab")],
+        ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"), ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"),
+        ("sq2", 0.42, 0.15, "sab", "pch_b", "vddp"),
+        ("r0a", 0.84, 0.15, "sa", "rsel0_b", "bl14"),
+        ("r0b", 0.84, 0.15, "sab", "rsel0_b", "blb14"),
+        ("p0a", 0.84, 0.15, "vddp", "pch_b", "bl14"), ("e0", 0.42, 0.15, "bl14", "pch_b", "blb14"),
+        ("p0b", 0.84, 0.15, "blb14", "pch_b", "vddp"),
+        ("p1b", 0.84, 0.15, "vddp", "pch_b", "blb15"), ("e1", 0.42, 0.15, "blb15", "pch_b", "bl15"),
+        ("p1a", 0.84, 0.15, "bl15", "pch_b", "vddp"),
+        ("r1b", 0.84, 0.15, "blb15", "rsel1_b", "sab"),
+        ("r1a", 0.84, 0.15, "bl15", "rsel1_b", "sa"),
+        ("pc1", 0.84, 0.15, "vddp", "pch_b", "rbl"), ("eq", 0.42, 0.15, "rbl", "pch_b", "rblb"),
+        ("pc2", 0.84, 0.15, "rblb", "pch_b", "vddp"),
+        ("dr", 0.84, 0.15, "rbl", "vddp", "vddp"), ("drb", 0.84, 0.15, "vddp", "vddp", "rblb"),
+    ]),
     # the replica's sense enable, from the sae driver back to the detector: the driver's PMOS,
-    # saeb = nand(det, sen), the read gate sen = not sen_b, det = not rbl
-    *fingers("e4", 12.0, 0.15, "vddp", "saeb", "sae", WP_MAX),
-    ("e2", 1.5, 0.15, "vddp", "det", "saeb"), ("e6", 1.5, 0.15, "saeb", "sen", "vddp"),
-    ("g2", 0.84, 0.15, "vddp", "sen_b", "sen"),
-    *fingers("d1", 3.0, 0.15, "vddp", "rbl", "det", WP_MAX),
-    # the replica column: its precharge, equaliser and dummy mux, the rbl holder's npc and NOR
-    # PMOS
-    ("pc1", 0.84, 0.15, "vddp", "pch_b", "rbl"), ("eq", 0.42, 0.15, "rbl", "pch_b", "rblb"),
-    ("pc2", 0.84, 0.15, "rblb", "pch_b", "vddp"),
-    ("dr", 0.84, 0.15, "rbl", "vdd", "vddp"), ("drb", 0.84, 0.15, "vddp", "vdd", "rblb"),
-    ("hi2", 0.42, 0.15, "vddp", "pch_b", "npc"),
-    ("hp1", 0.84, 0.15, "vddp", "npc", "hn"), ("hp2", 0.84, 0.15, "hn", "rbl", "hold"),
+    # saeb = nand(det, sen), the read gate sen = not sen_b, det = not rbl; then the rbl holder's
+    # npc and NOR PMOS. Diffusions on vddp, sae, saeb, sen, det, npc, hn and hold
+    ("vddp", [
+        *fingers("e4", 12.0, 0.15, "vddp", "saeb", "sae", WP_MAX),
+        ("e2", 1.5, 0.15, "vddp", "det", "saeb"), ("e6", 1.5, 0.15, "saeb", "sen", "vddp"),
+        ("g2", 0.84, 0.15, "vddp", "sen_b", "sen"),
+        *fingers("d1", 3.0, 0.15, "vddp", "rbl", "det", WP_MAX),
+        ("hi2", 0.42, 0.15, "vddp", "pch_b", "npc"),
+        ("hp1", 0.84, 0.15, "vddp", "npc", "hn"), ("hp2", 0.84, 0.15, "hn", "rbl", "hold"),
+    ]),
 ]
+P_ROW = [unit for _, units in P_WELLS for unit in units]
 N_ROW = [
     # the slice, its foot last
     ("wn1", 0.42, 0.15, "vss", "dq7", "dqb"), ("wn2", 2.0, 0.15, "vss", "dqb", "wd"),
@@ -349,10 +368,13 @@ N_ROW = [
     ("hn1", 0.42, 0.15, "vss", "rbl", "hold"), ("hn2", 0.42, 0.15, "hold", "npc", "vss"),
     *fingers("hd", 3.0, 0.15, "vss", "hold", "rbl", WN_MAX),
 ]
-# where each row starts: so that the rows end under the replica column, with the slice's
-# devices under columns 7..11, the sense enable's under columns 11..13 and the replica column's
-# own devices under columns 13..15
-ROW_START = {"p": 7 * W, "n": 8 * W}
+# where each row starts: so that the rows end under the replica column. The p row: the slice's
+# vddp well under column 6, the vdd well (the slice, then the replica's precharge and dummy mux)
+# under columns 7..11, the vddp well (the sense enable, the rbl holder) from column 12 to the
+# replica column; the n row: the slice under columns 8..11, the sense enable under columns
+# 12..14 with the sae driver's NMOS beside the slice's foot, the replica column's own devices
+# under column 15 and the replica column
+ROW_START = {"p": 6 * W, "n": 8 * W}
 # met1 lines that come down out of the array into the band: (x, net)
 ENTRIES = [(14 * W + 0.645, "vss"), (14 * W + W2, "vdd")] + \
     [(x, n) for c in (14, 15) for x, n in zip(bitline_x(c), (f"bl{c}", f"blb{c}"))] + \
@@ -361,12 +383,14 @@ ENTRIES = [(14 * W + 0.645, "vss"), (14 * W + W2, "vdd")] + \
 # (det, sen, sen_b, saeb), which join tracks over the p row to tracks under the n row
 RISER_GAPS = [(14 * W + 0.6, 14 * W + 3.4)]
 TAP_EVERY = 6              # a tap after every six devices: p diffusion within 15 um of an n-tap
+WELL_END = 0.5             # a well's edge past its end taps
+WELL_GAP = 1.27            # between two wells of the p row (nwell.2a)
 # met2 tracks of the band, top to bottom: over the p row (its gates), between the rows (the
 # sources and drains; p-only nets high, n-only nets low) and under the n row (its gates). Nets
 # of one channel whose spans do not meet in x share a track (pack_tracks).
 TRACKS = {
     "top": ["vdd", "pch_b", "rsel0_b", "rsel1_b", "sa", "sab", "dq7", "dqb", "rbl", "npc",
-            "sen_b", "det", "sen", "saeb"],
+            "sen_b", "det", "sen", "saeb", "vddp"],
     "mid": ["vddp", "hn", "dout7", "doutb7", "sa", "sab", "bl14", "blb14", "bl15", "blb15",
             "rbl", "rblb", "npc", "hold", "det", "sen", "saeb", "sae", "n1", "dqb", "wd", "wdb",
             "foot", "vss"],
@@ -383,13 +407,20 @@ def devices(row):
     return [dev for unit in row for dev in (unit if isinstance(unit, list) else [unit])]
 
 
-def with_taps(devs):
+def with_taps(devs, net):
+    """The units with a tap of the well's (or the substrate's) net first, after every TAP_EVERY
+    devices and last."""
     out = []
     for i, dev in enumerate(devs):
         if i % TAP_EVERY == 0:
-            out.append(("tap",))
+            out.append(("tap", net))
         out.append(dev)
-    return out + [("tap",)]
+    return out + [("tap", net)]
+
+
+def segments(row):
+    """The row in pieces, each (net, units): the p row's wells, the n row one piece on vss."""
+    return P_WELLS if row == "p" else [("vss", N_ROW)]
 
 
 class Column:
@@ -429,8 +460,10 @@ def band_geometry(slots):
 def place_band(track, rows):
     """Places the rows' devices and taps left to right, each at the first x where its met1
     columns are free, then a riser for each net on more than one track. Returns the items of
-    each row [(device, x, width)] and the joins [(x, y, net, zone)]: a met1 column from y down
-    or up to the net's track in zone."""
+    each row [(device, x, width)], the p row's wells [(net, x0, x1)] (their items' span) and the
+    joins [(x, y, net, zone)]: a met1 column from y down or up to the net's track in zone. A tap
+    of a vdd well reaches up to vdd over the p row, one of a vddp well down to vddp between the
+    rows (where the vddp sources land), one of the n row down to vss between the rows."""
     yp, yn = rows["p"], rows["n"]
     columns = [Column(x, -0.1, track[(net, "top" if net == "vdd" else "mid")], net)
                for x, net in ENTRIES]
@@ -443,8 +476,8 @@ def place_band(track, rows):
         """The met1 columns that a device or tap at x needs, and its width."""
         if dev[0] == "tap":
             yl = (yp + 0.4) if row == "p" else (yn - 0.4)
-            net, zone = ("vdd", "top") if row == "p" else ("vss", "mid")
-            return [(x + 0.205, yl, net, zone)], 0.41
+            net = dev[1]
+            return [(x + 0.205, yl, net, "top" if net == "vdd" else "mid")], 0.41
         name, w, l, s, g, dn = dev
         yb = yp if row == "p" else yn - w
         rows_ = licon_rows(yb, w)
@@ -454,29 +487,36 @@ def place_band(track, rows):
         zg = "top" if row == "p" else "bot"
         return [(xs, land, s, "mid"), (xg, ypad, g, zg), (xd, land, dn, "mid")], 0.57 + l
 
-    items = {}
-    for row, devs in (("p", P_ROW), ("n", N_ROW)):
+    items, wells = {}, []
+    for row in ("p", "n"):
         x, items[row] = ROW_START[row], []
-        for unit in with_taps(devs):
-            group = unit if isinstance(unit, list) else [unit]
-            while True:
-                x = round(x, 2)
-                want, spots, xi = [], [], x
-                for dev in group:
-                    cols_, width = wanted(row, dev, xi)
-                    want += cols_
-                    spots.append((dev, xi, width))
-                    xi += width + 0.35
-                cols = [Column(xw, yw, track[(n, z)], n) for xw, yw, n, z in want]
-                free = not any(xs < b + 0.5 and xs + w_ > a - 0.5
-                               for _, xs, w_ in spots for a, b in RISER_GAPS)
-                if free and fits(cols):
-                    break
-                x += 0.01
-            columns += cols
-            joins += want
-            items[row] += spots
-            x = xi
+        for k, (net, devs) in enumerate(segments(row)):
+            if k:                          # the next well: its end taps WELL_GAP from this one's
+                x += 2 * WELL_END + WELL_GAP - 0.35
+            first = len(items[row])
+            for unit in with_taps(devs, net):
+                group = unit if isinstance(unit, list) else [unit]
+                while True:
+                    x = round(x, 2)
+                    want, spots, xi = [], [], x
+                    for dev in group:
+                        cols_, width = wanted(row, dev, xi)
+                        want += cols_
+                        spots.append((dev, xi, width))
+                        xi += width + 0.35
+                    cols = [Column(xw, yw, track[(n, z)], n) for xw, yw, n, z in want]
+                    free = not any(xs < b + 0.5 and xs + w_ > a - 0.5
+                                   for _, xs, w_ in spots for a, b in RISER_GAPS)
+                    if free and fits(cols):
+                        break
+                    x += 0.01
+                columns += cols
+                joins += want
+                items[row] += spots
+                x = xi
+            if row == "p":
+                its = items[row][first:]
+                wells.append((net, its[0][1], its[-1][1] + its[-1][2]))
     # nets on more than one track: a met1 riser at the free x nearest their joins' mean joins them
     for net in sorted(set(n for n, _ in track)):
         zones = [z for (n, z) in track if n == net]
@@ -490,7 +530,7 @@ def place_band(track, rows):
                 break
         columns.append(col)
         joins += [(x, max(ys), net, z) for z in zones]
-    return items, joins
+    return items, wells, joins
 
 
 def spans_of(joins):
@@ -560,32 +600,41 @@ def plan_band():
     slots, conflicts = alone, set()
     for _ in range(40):
         geometry = band_geometry(slots)
-        items, joins = place_band(*geometry[:2])
+        items, wells, joins = place_band(*geometry[:2])
         spans = spans_of(joins)
         unused = [key for key in slots if key not in spans]
         if unused:
             raise SystemExit(f"tracks with no via: {unused}")
         seen = conflicts_of(spans)
         if slots is not alone and all(slots[(n, z)] != slots[(m, z)] for z, n, m in seen):
-            return geometry, items, joins, spans
+            return geometry, items, wells, joins, spans
         conflicts |= seen
         slots = pack_tracks(spans, conflicts)
     geometry = band_geometry(alone)
-    items, joins = place_band(*geometry[:2])
-    return geometry, items, joins, spans_of(joins)
+    items, wells, joins = place_band(*geometry[:2])
+    return geometry, items, wells, joins, spans_of(joins)
 
 
 def draw_band(d, c):
     """The band under the array. Returns the met2 tracks {(net, zone): y}, their x spans and the
     band's lower edge."""
-    (track, rows, hp, hn, bottom), items, joins, spans = plan_band()
+    (track, rows, hp, hn, bottom), items, wells, joins, spans = plan_band()
     yp, yn = rows["p"], rows["n"]
+
+    def well_of(row, xi):
+        return next((k for k, (_, a, b) in enumerate(wells) if a <= xi <= b), None) \
+            if row == "p" else 0
+
     for row in ("p", "n"):
         its = items[row]
-        # draw the row; each item's implant reaches halfway to its neighbours
+        # draw the row; each item's implant reaches halfway to its neighbours in its well, 0.3
+        # past the well's end items
         for i, (dev, xi, wi) in enumerate(its):
-            left = (its[i - 1][1] + its[i - 1][2] + xi) / 2 if i else xi - 0.3
-            right = (xi + wi + its[i + 1][1]) / 2 if i + 1 < len(its) else xi + wi + 0.3
+            k = well_of(row, xi)
+            before = i and well_of(row, its[i - 1][1]) == k
+            after = i + 1 < len(its) and well_of(row, its[i + 1][1]) == k
+            left = (its[i - 1][1] + its[i - 1][2] + xi) / 2 if before else xi - 0.3
+            right = (xi + wi + its[i + 1][1]) / 2 if after else xi + wi + 0.3
             left, right = round(left * 200) / 200, round(right * 200) / 200
             tap = dev[0] == "tap"
             if row == "p":
@@ -602,9 +651,9 @@ def draw_band(d, c):
                     draw_tap(d, c, "p", xi, yn - 0.585, 0.37, up=True)
                 else:
                     draw_mos(d, c, "n", xi, yn - dev[1], dev[1], dev[2])
-        if row == "p":
-            d.box(c, NWELL, its[0][1] - 0.5, yp - 0.45, its[-1][1] + its[-1][2] + 0.5,
-                  yp + hp + 0.3)
+    # the p row's n-wells, each WELL_END past its end taps
+    for _, a, b in wells:
+        d.box(c, NWELL, a - WELL_END, yp - 0.45, b + WELL_END, yp + hp + 0.3)
     # met1 columns with a via on their track, and the tracks
     for x, y0, net, zone in joins:
         yt = track[(net, zone)]
