@@ -42,7 +42,8 @@ Xeq rbl pch_b rblb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * dummy mux devices, held off: a column's read-mux PMOS (far end on vddp, as the precharged
 * sense node) and write-mux NMOS (far end on vss, as a write driver at 0). The PMOS's gate is on
 * vddp, as a column's read select, which falls with vddp in sleep: a gate held at vdd over a drain
-* near 0 V leaks GIDL (~6 pA each at ff 85 C, a probe). n-well on vdd: a diffusion on rbl/rblb.
+* near 0 V leaks GIDL into the well (from vdd 2.5 pA each against 0.7 pA with the gate at 0 V; ff
+* 85 C, drain 0.1 V, source 0 V, an operating-point probe). n-well on vdd: a diffusion on rbl/rblb.
 Xdr rbl vddp vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xdw rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrb rblb vddp vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
