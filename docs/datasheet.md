@@ -177,6 +177,16 @@ read none and must find a cold operating point (function, read_access: docs/fail
 - The nets held high in sleep (pch_b, rsel0_b, rsel1_b) are driven by NAND gates on vdd with ready
   as enable, so no VDDP driver's PMOS feeds the collapsed rail from them; wordlines, the replica
   wordline, the write-mux selects and q are clamped to vss by NMOS on slp.
+- Periphery PMOS n-wells (cells/decoder.spice, colslice.spice, replica.spice and the drawn band):
+  on vdd only where one of the device's diffusions can sit above VDDP in sleep, at sleep entry or
+  while VDDP rises at wake, where a well on VDDP would be forward-biased: the slice's precharge,
+  equalisers and read mux (on a bitline, which holds its precharge at sleep entry and floats
+  after), its latch PMOS and latch precharge (on sa/sab, which the read mux, open in sleep, joins
+  to the bitlines), and the replica column's precharge, equaliser and dummy read mux (on
+  rbl/rblb). Every other n-well of these blocks is on VDDP, 0 V in sleep, so it draws no junction
+  current or GIDL from vdd: the decoder's, the slice's write driver and output inverters, the
+  sense enable and the rbl holder. The replica's dummy read-mux PMOS take their gates on VDDP, as
+  a column's read select does: a gate at vdd over a drain near 0 V leaks GIDL into the well.
 - Timing: the capture latches (ce, we, a0..a4) are open while the precharge is on and close at
   the clock's rise (pch_en = nor(cclk, rwl, sae) falls one gate after it), so the row address is
   decoded before the edge and only the enable moves at it: pch_b rises, then wl_en = cclk and
@@ -275,8 +285,9 @@ printed the same figures (model against transistors, the array from its extracti
 
 A cell in the sleep state (model, ff 1.98 V 85 C): 5.294 pA in state 0, 5.536 pA in state 1, a
 replica cell 4.981 pA; at tt 0.446 pA, of it 0.408 pA the off pull-up's n-well current (GIDL and
-junction). The n-wells and the off header carry a third of the total at ff: the periphery's PMOS
-n-wells and kit cells' VPB sit on vdd (DR-2) and feed the collapsed rail's nodes. The remaining
+junction). The n-wells and the off header carry a third of the total at ff: in that run the
+periphery's PMOS n-wells and kit cells' VPB sat on vdd (DR-2) and fed the collapsed rail's nodes
+(the decoder's, slices' and replica's wells now follow Circuit notes). The remaining
 error is two latches that float in sleep and settle differently in the model's sweep and the
 macro's operating point (docs/failures.md M3).
 
@@ -311,7 +322,7 @@ then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layo
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
-| array | 101.1 x 44.7 um: the cells 93.4 x 25.6 um, the replica column, an 18.2 um band under them | 4521.5 um2 (array.area_um2) | 0 errors | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers) | signoff run signoff/array.toml (SIGNOFF PASS) |
+| array | 101.1 x 43.9 um: the cells 93.4 x 25.6 um, the replica column, a 17.4 um band under them | 4436.5 um2 (array.area_um2; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers) | signoff run signoff/array.toml on commit 0fb63a4 (SIGNOFF PASS, 29 s wall) |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -336,10 +347,17 @@ replica column (its wordlines differ from the array's), all 16 replica cells' wo
 a met3 rwl line up the column, one via2 each; a met2 vdd strap over the top joins every column's
 vdd line. Under the cells one band holds bit 7's column slice, the replica column's devices and
 the sense enable they fire (cells/replica.spice: det = not rbl, sen = not sen_b, saeb =
-nand(det, sen), the sae driver, the rbl holder), in a p row (n-well on vdd, n-taps among the
-devices) and an n row (p-taps among them). Left to right: the slice under columns 7 to 11, the
-sense enable under columns 11 to 13 with the sae driver's NMOS beside the slice's foot, then the
-replica column's precharge, dummy mux and rbl holder under columns 13 to 15. Each device sits on
+nand(det, sen), the sae driver, the rbl holder), in a p row and an n row (p-taps among its
+devices). The p row stands in three n-wells by net, each with its own n-taps among its devices,
+1.27 um apart (nwell.2a) and 3.3 um below the cells' n-wells (the rule is in Circuit notes):
+left to right, a vddp well under column 6 (the slice's write driver and output inverters), a vdd
+well under columns 7 to 11 (the slice's latch PMOS pair and latch precharge, read mux, precharge
+and equalisers, then the replica column's precharge, equaliser and dummy read mux), and a vddp
+well from column 12 to the replica column (the sense enable's PMOS, the rbl holder's PMOS). The
+vdd wells' taps reach up to the vdd track over the p row, the vddp wells' down to the vddp track
+under it. The n row: the slice under columns 8 to 11, the sense enable under columns 12 to 14
+with the sae driver's NMOS beside the slice's foot, then the replica column's dummy write devices
+and rbl holder under column 15 and the replica column. Each device sits on
 its own diffusion; its terminals leave in met1 straight up or down to a met2 track of their net
 in one of three channels (over the p row, between the rows, under the n row), and nets whose
 spans in x do not meet share a track. A 2.8 um gap in both rows under column 14 carries the met1
@@ -351,25 +369,31 @@ and the rbl holder (W 3.0) as two of 1.5, det's PMOS (W 3) as two of 1.5, saeb's
 4 each) as two of 2.0, the sae driver's PMOS (W 12) as eight of 1.5 and its NMOS (W 5) as four
 of 1.25.
 
-Read of the extracted block alone (`signoff run signoff/array.toml`, bench array_read,
-extraction; ideal sources through kit gates; the sense enable made by the block's own replica
-column, with sen_b low over the read): row 15, the far cell (column 15, holding 0) and its
-neighbour (column 14, holding 1), through bit 7's slice. Every read gave the stored bit on dout7
-and its complement on doutb7 at every corner. Split of the read pair when sae crosses vdd/2, and
-time from wl15 at vdd/2 to sae at vdd/2:
+Read of the extracted block alone (`signoff run signoff/array.toml` on commit 0fb63a4, bench
+array_read, extraction; ideal sources through kit gates; the sense enable made by the block's own
+replica column, with sen_b low over the read): row 15, the far cell (column 15, holding 0) and
+its neighbour (column 14, holding 1), through bit 7's slice. Every read gave the stored bit on
+dout7 and its complement on doutb7 at every corner. Split of the read pair when sae crosses
+vdd/2, and time from wl15 at vdd/2 to sae at vdd/2, with the band in three wells and, in
+brackets, in one (the CI run of 2c2af1d; the same figures on commit 50ebced):
 
 | corner | split, column 15 / 14 (mV) | wl15 to sae (ns) |
 |---|---|---|
-| tt | 504.3 / 523.8 | 0.234 |
-| ss | 597.7 / 618.9 | 0.429 |
-| ff | 503.9 / 526.7 | 0.155 |
-| sf_hot | 489.5 / 510.1 | 0.279 |
-| fs_cold | 493.5 / 508.3 | 0.339 |
+| tt | 546.9 / 494.8 (504.3 / 523.8) | 0.243 (0.234) |
+| ss | 643.4 / 596.6 (597.7 / 618.9) | 0.446 (0.429) |
+| ff | 549.5 / 488.6 (503.9 / 526.7) | 0.163 (0.155) |
+| sf_hot | 535.0 / 488.5 (489.5 / 510.1) | 0.295 (0.279) |
+| fs_cold | 532.0 / 486.9 (493.5 / 508.3) | 0.344 (0.339) |
+
+With the wells split, the sense enable sits further right and the replica's precharge further
+left, so sae, rbl and rblb carry longer tracks (extracted wiring 11.8, 26.6 and 18.2 fF against
+8.2, 24.9 and 11.6): sae comes 5 to 17 ps later, and the split moves by up to 46 mV either way
+between the two columns, whose bitline tracks moved by under 1 fF.
 
 In this bench rwl rises with the wordline, from a kit NOR2 of its own, as it does in the macro,
 where the replica row is a decoder row like the others (bench sense_split, with the decoder,
 gives the macro's timing: see Read path below). The drawn bitline is short (16 cells of 1.60 um): the
-read gives 489 mV or more of split at sae, 8 times the 60 mV that sense_split asks.
+read gives 486 mV or more of split at sae, 8 times the 60 mV that sense_split asks.
 
 The planted layout fault tests/faults/replica_wl_open.patch (the via from rwl down to the row-9
 replica cell's wordline strap left out, so that cell's wordline floats) fails the array's LVS

@@ -345,6 +345,20 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: the wordline, rwl and the read-mux selects come from kit gates on a bench supply apart
   (nor2_4, inv_1, nand2_2), as sense_split's do; tsense_ns is measured from wl15's own crossing.
 
+## L7. The band's p row, cut into wells in nearly its old order, ran 5.2 um past the block
+- Seen: the p row in four n-wells along the old order (the slice's write driver and output
+  inverters on vddp, the rest of the slice on vdd, the sense enable and the rbl holder on vddp,
+  the replica's precharge and dummy read mux on vdd) ended at x = 106.0 um in the layout
+  script's placement, 5.2 um past the replica column's right edge; started one column further
+  left, it stayed within 0.7 um of the edge but packed into 29 tracks against 27, and the drawn
+  block came to 4638.8 um2 against 4521.5 (the script's drawing, before sign-off).
+- Cause: every change of well net along the row costs about 3.2 um: an end tap on each side,
+  0.5 um of well past each, and the 1.27 um between wells (nwell.2a).
+- Fix: three wells, vddp, vdd, vddp: the replica's precharge, equaliser and dummy read mux join
+  the slice's vdd well, the rbl holder's PMOS the sense enable's vddp well, and the p row starts
+  under column 6. It ends at 97.6 um, the band packs into 25 tracks, and the block is 4436.5 um2
+  (`signoff run signoff/array.toml`, SIGNOFF PASS).
+
 ## B1. The BIST's reset test counted 15 unknown output bits with every flop reset
 - Seen: the first run of rtl/tb/bist_reset_tb.sv (Icarus, logic simulation) printed
   reset_unknown = 15: ce, we, a and d were x at the first sample, inside the reset.
