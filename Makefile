@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp standby-supply signoff test pytest pending clean
 
 all: test
 
@@ -78,10 +78,13 @@ flow:
 flow-plot:
 	$(PYTHON_EXE) tools/plot_bist_layout.py build/flow/flow/results/sky130hd/erdkeep_bist/base/6_final.gds docs/plots/bist_layout.png
 
-## the standby model against the transistors over temperature at ff 1.98 V (outside CI: five
-## model runs, one macro at a time) -> docs/plots/standby_temp.png
+## the standby model against the transistors over temperature at ff 1.98 V, and over the supply
+## (0.4 to 1.98 V) at ff 85 C and tt 27 C with V_ret and the DRV marked (outside CI: model runs
+## three at a time) -> docs/plots/standby_temp.png, docs/plots/standby_supply.png
 standby-temp: layout
-	$(PYTHON) tools/plot_standby.py
+	$(PYTHON) tools/plot_standby.py temp
+standby-supply: layout
+	$(PYTHON) tools/plot_standby.py supply
 
 ## the whole sign-off: every configuration in signoff/ side by side, each into its own log
 ## (build/logs/NAME.log), the logs printed one after another when all have ended; one failing

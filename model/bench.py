@@ -10,9 +10,12 @@ probability (model/readerr.py), and prints, as "name = number":
     array_block  the drawn array block's vdd pin: the 272 cells and its periphery's n-wells
     cells        the 272 cells alone (model only: the extracted block shows its pin alone)
     header       the header's vdd pin, off
-    rail         the header's current into VDDP (= the periphery's net draw from the rail)
-    nwell        the periphery blocks' vdd pins outside the array block (n-wells, kit cells'
-                 VPB, the control's NAND gates on vdd)
+    rail         the header block's net current into VDDP (its PMOS's feed less its discharge's
+                 sink; = the periphery's net draw from the rail)
+    discharge    what the header block's discharge device sinks from VDDP to vss (its vss pin)
+    nwell        the periphery blocks' vdd pins outside the array block (the n-wells that stay on
+                 vdd), and block by block: well_xdec, well_xctl, well_xcs (the seven column
+                 slices outside the array block), well_xcr (the eight column registers)
     always_on    the wake block
   vddp_model_mv, vddp_xtor_mv; the bitlines' voltages likewise
   cell_state0_pa, cell_state1_pa, cell_replica_pa: the model's current a cell in each state
@@ -105,17 +108,26 @@ def main():
         "array_block": ref["ref_xarr_vdd"],
         "header": ref["ref_xhdr_vdd"],
         "rail": -ref["ref_xhdr_vddp"],
+        "discharge": -ref["ref_xhdr_vss"],
         "nwell": rsum(outside),
         "always_on": ref["ref_xwake_vdd"],
     }
+    # the periphery's wells block by block: the model holds one column slice and one register for
+    # the eight (bit 7's slice is in the array block); the reference has each instance
+    groups = {"xdec": (["xdec"], "xdec", 1), "xctl": (["xctl"], "xctl", 1),
+              "xcs": ([f"xcs{i}" for i in range(7)], "xcs0", 7),
+              "xcr": ([f"xcr{i}" for i in range(8)], "xcr0", 8)}
     xtor_total = -ref["ref_total"]
     err = 100 * abs(res.total - xtor_total) / xtor_total
     print(f"model_standby_ua = {fmt(res.total * 1e6)}")
     print(f"xtor_standby_ua = {fmt(xtor_total * 1e6)}")
     print(f"standby_error_pct = {fmt(err)}")
-    for part in ("array_block", "header", "rail", "nwell", "always_on"):
+    for part in ("array_block", "header", "rail", "discharge", "nwell", "always_on"):
         print(f"part_{part}_model_pa = {fmt(res.parts[part] * 1e12)}")
         print(f"part_{part}_xtor_pa = {fmt(xtor[part] * 1e12)}")
+    for key, (names, block, n) in groups.items():
+        print(f"part_well_{key}_model_pa = {fmt(n * per.at(f'{block}.vdd', res.vddp) * 1e12)}")
+        print(f"part_well_{key}_xtor_pa = {fmt(rsum(names) * 1e12)}")
     print(f"part_cells_model_pa = {fmt(res.parts['cells'] * 1e12)}")
     print(f"part_array_periphery_model_pa = {fmt(res.parts['array_periphery'] * 1e12)}")
     print(f"vddp_model_mv = {fmt(res.vddp * 1e3)}")

@@ -15,12 +15,13 @@ current flowing from the bias into that terminal (into the device, or into the b
              0..VDD), for state 0 (q = 0) and
              state 1 (q = VDD), wordline at 0: the full terminal currents, on and off devices alike
              (design review DR-5: on devices' junctions and the pass gate at Vds = 0 included)
-  header     the header alone, off (gate at VDD), its vddp pin swept 0..VMAX
+  header     the header alone, off (gate at VDD), with its discharge device on, its vddp pin swept
+             0..RAIL_SPAN
   periphery  every block of the macro but the cells and the header, connected as the top level
              connects them (one column slice and one column register standing for the eight
              alike; the replica column's own devices, which the drawn array block holds, from
              its schematic), the pins at their sleep levels, the cells on each bitline as table
-             sources from the cell tables: the rail vddp swept 0..VMAX, each bitline floating
+             sources from the cell tables: the rail vddp swept 0..RAIL_SPAN, each bitline floating
              where the cells' current and the periphery's balance at every point; its blocks'
              vdd, vddp and vss pins and the bitlines' voltages
 """
@@ -37,8 +38,12 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 # nearly every point (101 of 121 at tt) and took 6 minutes
 OPTIONS = ".option gmin=1e-18 abstol=1e-16 vntol=1e-9"
 STEPS = 400                 # points of a bitline sweep: 5 mV steps over 0..1.98 V
-RAIL_STEPS = 200            # the rail's: 10 mV steps at 1.98 V
-VMAX_FRACTION = 0.6         # the rail's sweep: 0..0.6 VDD (it settles at 0.12 V at ff, 0.47 V at tt)
+# The rail's sweep, header and periphery alike: the header's discharge device holds the rail
+# within uV of 0 V in sleep (it settled at 0.12 V at ff and 0.47 V at tt before it, swept then
+# to 0.6 VDD in 10 mV steps, minutes a deck: docs/failures.md, M2), so 0..50 mV in 1 mV steps
+# brackets the balance with room; a root outside it is an error of the model (standby.rail_root).
+RAIL_SPAN = 0.05
+RAIL_STEP = 0.001
 
 
 class SimulationError(RuntimeError):
@@ -231,12 +236,11 @@ def cell_deck(header, cells, vdd, where):
 
 # ---- the header
 def header_deck(header, cells, vdd, where):
-    vmax = VMAX_FRACTION * vdd
     lines = ["* erdkeep standby model: the header alone, off, its vddp pin swept (model/decks.py)",
              f".include {header}", f".include {cells}", f".param vdd={vdd}", "vdd nvdd 0 {vdd}", "vvddp nvddp 0 0",
              "vavdd nvdd hvdd 0", "vavddp nvddp hvddp 0", "vavss 0 hvss 0",
              "xhdr hvdd hvddp nvdd hvss header", OPTIONS,
-             ".control", f"dc vvddp 0 {vmax:.6g} {vdd / STEPS:.6g}"]
+             ".control", f"dc vvddp 0 {RAIL_SPAN:g} {RAIL_STEP:g}"]
     cols = [("i(vavdd)", "header.vdd"), ("i(vavddp)", "header.vddp"), ("i(vavss)", "header.vss")]
     lines += wrdata_lines("header.raw.txt", [v for v, _ in cols]) + [".endc", ".end"]
     return "\n".join(lines) + "\n", cols
@@ -309,7 +313,6 @@ def periphery_deck(header, cells, vdd, cell_tables, root=ROOT):
     """The periphery with the cells' bitline currents as table sources, the rail vddp swept: each
     bitline settles where the cells' current and the periphery's balance (its floating voltage),
     at every point of the rail."""
-    vmax = VMAX_FRACTION * vdd
     bias = {"vdd": "nvdd", "vddp": "nvddp", "vss": "0"}
     lines = ["* erdkeep standby model: the periphery in sleep, the rail swept (model/decks.py)",
              f".include {header}", f".include {cells}",
@@ -332,7 +335,7 @@ def periphery_deck(header, cells, vdd, cell_tables, root=ROOT):
     # itl2: Newton iterations a sweep point may take from the last before gmin stepping starts
     # afresh (which may settle the sense latches, bistable in sleep, in the other state)
     lines += [OPTIONS, ".option itl1=500 itl2=500", ".control",
-              f"dc vvddp 0 {vmax:.6g} {vdd / RAIL_STEPS:.6g}"]
+              f"dc vvddp 0 {RAIL_SPAN:g} {RAIL_STEP:g}"]
     lines += wrdata_lines("periphery.raw.txt", [v for v, _ in cols])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", cols

@@ -4,6 +4,8 @@
               + I_header,vdd(V_ddp)                                    (the off header)
               + I_nwell(V_ddp)                                         (periphery blocks' vdd pins)
               + I_always_on                                            (the wake block)
+    I_discharge(V_ddp) = -I_header,vss(V_ddp): what the header block's discharge device sinks from
+      the rail to vss (the rail's balance puts it there; it adds nothing to the vdd current)
 
   I_cell(state, V_bl, V_blb): the cell's vdd-pin current, the sum over its six devices of the
       current into every terminal on vdd or on the storage node that the on pull-up holds (cell
@@ -16,13 +18,19 @@
       bitline (cell tables) and the periphery's balance; the periphery deck solves this node
       equation at every point of its rail sweep, the cells on each bitline being table sources
       (model/decks.py), and the model reads them at V_ddp.
-  I_nwell(V): each periphery block's vdd-pin current: its PMOS n-wells and kit cells' VPB, all on
-      vdd (DR-2), and the control's NAND gates on vdd that hold pch_b and the read-mux selects.
-  V_ddp solves the rail's balance, I_header(V) + I_nwell(V) = I_periphery(V) (design review
-      DR-15): the off header feeds the rail from vdd, the n-wells feed the periphery's nodes, and
-      the periphery sinks both to vss (with the bitlines' share). By each block's own current
-      balance this is the rail node's: I_header(V) = sum of the blocks' vddp-pin currents, which
-      the model solves with brentq on the tables (linear between the 5 mV points).
+  I_nwell(V): each periphery block's vdd-pin current: the PMOS n-wells that stay on vdd (those
+      with a diffusion on a bitline or on the sense latch, which the open read mux joins to the
+      bitlines), junction leakage from the wells into their diffusions at the rail and the
+      bitlines; printed block by block (wells(): decoder, control, column slices, registers). No
+      gate of the periphery is on vdd: pch_b and the read-mux selects come from gates on vddp.
+  V_ddp solves the rail's balance, I_header(V) = I_periphery(V) (design review DR-15): the off
+      header feeds the rail from vdd, the n-wells' junctions feed it too (through the periphery's
+      vddp pins, whose current is then negative), and the header block's own discharge device
+      (DR-21, gated by hdr_off) sinks all of it to vss, holding the rail within uV of 0 V. By each
+      block's own current balance this is the rail node's: I_header(V) = sum of the blocks'
+      vddp-pin currents, where I_header is the header block's net feed into the rail (its PMOS's
+      current less its discharge's), which the model solves with brentq on the tables (linear
+      between their points, 1 mV apart).
 Signs: every table current is positive into the device terminal or block pin. The header's vddp
 pin current is negative (it feeds the rail), so I_header = -header.vddp; at V = 0 the periphery
 draws nothing from the rail and the header feeds it, so the balance starts positive and falls."""
@@ -48,6 +56,7 @@ class Result:
     vddp: float
     vbits: dict
     parts: dict = field(default_factory=dict)    # A
+    wells: dict = field(default_factory=dict)    # A, each periphery block's vdd pin
     cell: dict = field(default_factory=dict)     # A, per cell by state
     total: float = 0.0
 
@@ -81,8 +90,15 @@ def count(block):
 
 
 def header_current(header, v):
-    """I_header(V): the off header's current into the rail."""
+    """I_header(V): the header block's net current into the rail (its off PMOS's feed less what
+    its discharge device sinks)."""
     return -header.at("header.vddp", v)
+
+
+def wells(periphery, v):
+    """I_nwell(V) block by block: {block: its vdd-pin current times its count in the macro}."""
+    return {b: count(b) * periphery.at(f"{b}.vdd", v)
+            for b, rails in blocks(periphery).items() if "vdd" in rails and b not in ALWAYS_ON}
 
 
 def rail_pins(periphery, v):
@@ -127,7 +143,9 @@ def standby(cells, header, periphery):
         "nwell": 0.0,
         "always_on": sum(periphery.at(f"{b}.vdd", vddp) for b in ALWAYS_ON),
         "rail": header_current(header, vddp),
+        "discharge": -header.at("header.vss", vddp),
     }
+    r.wells = wells(periphery, vddp)
     r.parts["nwell"] = nwell(periphery, vddp) - r.parts["array_periphery"]
     r.parts["array_block"] = r.parts["cells"] + r.parts["array_periphery"]
     r.total = (r.parts["cells"] + r.parts["array_periphery"] + r.parts["header"]

@@ -35,6 +35,26 @@ def test_known_sum():
     assert r.parts["nwell"] == pytest.approx(55e-12, rel=1e-9)
     assert r.parts["always_on"] == pytest.approx(10e-12, rel=1e-9)
     assert r.parts["rail"] == pytest.approx(100e-12, rel=1e-9)
+    assert r.parts["discharge"] == 0
+    assert r.total == pytest.approx(1533e-12, rel=1e-9)
+    # the wells block by block: the decoder 20, the column slice 5 a slice (eight of them), the
+    # replica 3 (a part of the array block's), the wake block apart
+    assert r.wells["xdec"] == pytest.approx(20e-12, rel=1e-9)
+    assert r.wells["xcs0"] == pytest.approx(40e-12, rel=1e-9)
+    assert "xwake" not in r.wells
+
+
+def test_discharge_holds_the_rail():
+    # By hand. The header feeds 100 pA; its discharge sinks 1 mS x V; the decoder draws 200 pA/V:
+    # 100 pA = V (1 mS + 200 pA/V), V = 99.99998 nV; the discharge takes 1 mS x V = 99.99998 pA
+    # and the decoder 20 aA. The vdd current is the same parts as without the discharge: the
+    # header's vdd pin still carries 100 pA, now into vss. The bitlines (0.5 V) and the n-wells
+    # (constant) do not move: total 1533 pA.
+    cells, _, per = load()
+    r = standby.standby(cells, tables.read(CASES / "header_discharge.tsv"), per)
+    assert r.vddp == pytest.approx(1e-10 / (1e-3 + 2e-10), rel=1e-6)
+    assert r.parts["discharge"] == pytest.approx(1e-3 * r.vddp, rel=1e-6)
+    assert r.parts["rail"] == pytest.approx(200e-12 * r.vddp, rel=1e-3)
     assert r.total == pytest.approx(1533e-12, rel=1e-9)
 
 

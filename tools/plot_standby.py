@@ -1,37 +1,53 @@
 #!/usr/bin/env python3
-"""Standby current against temperature at ff, 1.98 V: the standby model beside the transistor
-reference (the model bench's model_standby_ua and xtor_standby_ua) -> docs/plots/standby_temp.png.
+"""Standby current, the standby model beside the transistor reference (the model bench's
+model_standby_ua and xtor_standby_ua), over temperature or over the supply:
 
-    python3 tools/plot_standby.py            runs the model bench once a temperature, the hot ones
-                                             first (signoff sim
-                                             signoff/erdkeep.toml model --corner ff --at temp=T, one
-                                             after another: each holds a macro run of ~2.4 GB), keeps
-                                             each run's output in build/standby_temp/, then plots
-    python3 tools/plot_standby.py --plot     plots from build/standby_temp/ alone
+    python3 tools/plot_standby.py temp      ff 1.98 V at -40, 0, 27, 55 and 85 C
+                                            -> docs/plots/standby_temp.png
+    python3 tools/plot_standby.py supply    ff 85 C and tt 27 C at vdd 0.4 to 1.98 V, the
+                                            retention supply V_ret and the cell's highest
+                                            data-retention voltage marked
+                                            -> docs/plots/standby_supply.png
+    ... --plot                              plots from the kept runs alone
 
-Run outside CI (make standby-temp): five runs of 8-20 minutes each."""
+Each corner is one `signoff sim signoff/erdkeep.toml model --corner C --at NAME=V1,V2,..` (its
+points side by side, -j JOBS; each point holds a macro run of ~2.4 GB), into its own folder
+build/standby_SWEEP/C (signoff's --out); the figures are read from each point's command.log.
+Run outside CI (make standby-temp, make standby-supply)."""
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPS = [-40, 0, 27, 55, 85]
-KEEP = ROOT / "build" / "standby_temp"
-OUT = ROOT / "docs" / "plots" / "standby_temp.png"
+sys.path.insert(0, str(ROOT / "tools"))
+import stimulus  # noqa: E402
+
+SWEEPS = {
+    "temp": {"corners": ["ff"], "name": "temp", "values": [-40, 0, 27, 55, 85],
+             "out": "standby_temp.png"},
+    "supply": {"corners": ["ff", "tt"], "name": "vdd",
+               "values": [0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62, 1.8, 1.98],
+               "out": "standby_supply.png"},
+}
+# the highest data-retention voltage over the corners and temperatures (hold SNM's mean - 3 sigma
+# of 50 samples reaches 0 mV), from the V_ret grid's recorded run (docs/vret.md)
+DRV_MAX = None
 
 
-def run(temp):
-    cmd = ["signoff", "sim", "signoff/erdkeep.toml", "model", "--corner", "ff", "--at", f"temp={temp}"]
-    print(" ".join(cmd), flush=True)
-    subprocess.run(cmd, cwd=ROOT, check=False)
-    logs = sorted((ROOT / "build/signoff/erdkeep.sim.model/spec/model").glob("*/command.log"))
-    if not logs:
-        sys.exit(f"no command.log of the model bench at {temp} C")
-    KEEP.mkdir(parents=True, exist_ok=True)
-    shutil.copy(logs[-1], KEEP / f"ff_1.98V_{temp}C.log")
+def keep(sweep, corner):
+    return ROOT / "build" / f"standby_{sweep}" / corner
+
+
+def run(sweep, jobs):
+    spec = SWEEPS[sweep]
+    for corner in spec["corners"]:
+        values = ",".join(f"{v:g}" for v in spec["values"])
+        cmd = ["signoff", "sim", "-j", str(jobs), "--out", str(keep(sweep, corner)),
+               "signoff/erdkeep.toml", "model", "--corner", corner, "--at", f"{spec['name']}={values}"]
+        print(" ".join(cmd), flush=True)
+        subprocess.run(cmd, cwd=ROOT, check=False)
 
 
 def figures(path):
@@ -44,50 +60,89 @@ def figures(path):
     return vals
 
 
-def plot():
+def point_value(folder, name):
+    """The swept value from a point's folder name, e.g. ff_vdd_0.6 or ff_temp_-40.0."""
+    m = re.search(rf"_{name}_(-?[\d.]+)", folder.name)
+    return float(m.group(1)) if m else None
+
+
+def collect(sweep):
+    """{corner: [(value, model nA, transistors nA)]} from the kept runs."""
+    spec = SWEEPS[sweep]
+    out = {}
+    for corner in spec["corners"]:
+        rows = []
+        for log in sorted(keep(sweep, corner).glob("spec/model/*/command.log")):
+            x = point_value(log.parent, spec["name"])
+            v = figures(log)
+            if x is not None and "model_standby_ua" in v and "xtor_standby_ua" in v:
+                rows.append((x, v["model_standby_ua"] * 1e3, v["xtor_standby_ua"] * 1e3))
+        out[corner] = sorted(rows)
+    return out
+
+
+def plot(sweep):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    rows = []
-    for t in TEMPS:
-        p = KEEP / f"ff_1.98V_{t}C.log"
-        if p.is_file():
-            v = figures(p)
-            if "model_standby_ua" in v and "xtor_standby_ua" in v:
-                rows.append((t, v["model_standby_ua"] * 1e3, v["xtor_standby_ua"] * 1e3))
-    if not rows:
-        sys.exit("no runs in build/standby_temp")
-    missing = [t for t in TEMPS if t not in {r[0] for r in rows}]
-    t, m, x = zip(*rows)
-    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=120)
-    ax.semilogy(t, x, "o-", label="transistors (array extracted)")
-    ax.semilogy(t, m, "s--", label="model")
-    for ti, mi, xi in rows:
-        ax.annotate(f"{100 * (mi - xi) / xi:+.1f}%", (ti, mi), textcoords="offset points",
-                    xytext=(4, 6), fontsize=7)
-    ax.set_xlabel("temperature (C)")
+    spec = SWEEPS[sweep]
+    found = collect(sweep)
+    if not any(found.values()):
+        sys.exit(f"no runs in build/standby_{sweep}")
+    fig, ax = plt.subplots(figsize=(5.8, 3.8), dpi=120)
+    missing = []
+    for corner, rows in found.items():
+        have = {r[0] for r in rows}
+        missing += [f"{corner} {v:g}" for v in spec["values"] if v not in have]
+        if not rows:
+            continue
+        x, m, t = zip(*rows)
+        where = {"ff": "ff 85 C", "tt": "tt 27 C"}[corner] if sweep == "supply" else "ff 1.98 V"
+        line, = ax.semilogy(x, t, "o-", label=f"transistors, {where}")
+        ax.semilogy(x, m, "s--", color=line.get_color(), label=f"model, {where}")
+        for xi, mi, ti in rows:
+            ax.annotate(f"{100 * (mi - ti) / ti:+.1f}%", (xi, mi), textcoords="offset points",
+                        xytext=(3, 5), fontsize=6)
+    if sweep == "supply":
+        ax.axvline(stimulus.V_RET, color="k", lw=0.8, ls=":")
+        ax.text(stimulus.V_RET, ax.get_ylim()[1], f" V_ret {stimulus.V_RET:g} V", fontsize=7, va="top")
+        if DRV_MAX is not None:
+            ax.axvline(DRV_MAX, color="r", lw=0.8, ls=":")
+            ax.text(DRV_MAX, ax.get_ylim()[0], f" DRV {DRV_MAX:.3g} V", fontsize=7, va="bottom", color="r")
+        ax.set_xlabel("supply vdd (V)")
+        title = "erdkeep standby against supply, sleep, bitlines floating"
+    else:
+        ax.set_xlabel("temperature (C)")
+        title = "erdkeep standby, ff 1.98 V, bitlines floating"
     ax.set_ylabel("standby current (nA)")
-    ax.set_title("erdkeep standby, ff 1.98 V, bitlines floating", fontsize=9)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
-    note = "signoff sim signoff/erdkeep.toml model --corner ff --at temp=T (tools/plot_standby.py)"
+    ax.legend(fontsize=7)
+    note = (f"signoff sim signoff/erdkeep.toml model --corner C --at {spec['name']}=... "
+            f"(tools/plot_standby.py {sweep}); array extracted")
     if missing:
-        note += "; not run: " + ", ".join(f"{t} C" for t in missing)
-    fig.text(0.01, 0.01, note, fontsize=6)
+        note += "; not run: " + ", ".join(missing)
+    fig.text(0.01, 0.01, note, fontsize=5.5)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(OUT)
-    print(f"wrote {OUT}")
+    out = ROOT / "docs" / "plots" / spec["out"]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    print(f"wrote {out}")
+    for corner, rows in found.items():
+        for x, m, t in rows:
+            print(f"{corner} {spec['name']}={x:g}: model {m:.5g} nA, transistors {t:.5g} nA, "
+                  f"{100 * (m - t) / t:+.2f}%")
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("sweep", choices=sorted(SWEEPS))
     ap.add_argument("--plot", action="store_true", help="plot the kept runs only")
+    ap.add_argument("-j", "--jobs", type=int, default=3, help="points run side by side (default 3)")
     args = ap.parse_args()
     if not args.plot:
-        for t in sorted(TEMPS, reverse=True):
-            run(t)
-    plot()
+        run(args.sweep, args.jobs)
+    plot(args.sweep)
 
 
 if __name__ == "__main__":
