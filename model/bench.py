@@ -19,7 +19,8 @@ probability (model/readerr.py), and prints, as "name = number":
     always_on    the wake block
   vddp_model_mv, vddp_xtor_mv; the bitlines' voltages likewise
   cell_state0_pa, cell_state1_pa, cell_replica_pa: the model's current a cell in each state
-  read_error_prob, with its split and sigma
+  read_error_prob, with its split and sigma (not at a supply under 1.62 V, such as the retention
+  supply, where the macro holds its data and reads nothing)
 It works in $SIGNOFF_DIR and writes no cache: every table is made again each run. Any failed
 simulation, or a table missing or garbled, exits non-zero."""
 import os
@@ -29,6 +30,9 @@ import time
 from pathlib import Path
 
 from . import decks, readerr, reference, standby, tables
+
+
+V_READ_MIN = 1.62     # the least supply at which the macro reads (datasheet); below it, no read error
 
 
 def env(name):
@@ -85,7 +89,8 @@ def main():
     try:
         cell_tables, hdr, per = make_tables(header, cells, vdd, where)
         res = standby.standby(cell_tables, hdr, per)
-        rerr = readerr.read_error(header, cells, vdd, where)
+        # no read happens below the operating range (the retention supply holds data only)
+        rerr = readerr.read_error(header, cells, vdd, where) if vdd >= V_READ_MIN else {}
     except Exception:
         ref_proc[0].kill()
         raise
@@ -108,7 +113,9 @@ def main():
         "array_block": ref["ref_xarr_vdd"],
         "header": ref["ref_xhdr_vdd"],
         "rail": -ref["ref_xhdr_vddp"],
-        "discharge": -ref["ref_xhdr_vss"],
+        # the header block's vss pin, by its own balance (no ammeter on it: a zero-volt source in
+        # series with the decap's vss side stalled the transient's first step at ff)
+        "discharge": ref["ref_xhdr_vdd"] + ref["ref_xhdr_vddp"],
         "nwell": rsum(outside),
         "always_on": ref["ref_xwake_vdd"],
     }

@@ -44,26 +44,19 @@ def kit_cells(names, have):
     return [netlist.subckt_text(n, *subs[n]) for n in names if n not in have]
 
 
-# blocks whose vss pin is on an ammeter too: the header's carries its discharge device's current
-VSS_METERED = ("xhdr",)
-
-
 def split_supplies(instances):
     """Each instance's vdd and vddp nets renamed to its own, and an ammeter from the shared rail:
     i(vvdd_NAME) > 0 is current from vdd into the block's vdd pin; i(vvddp_NAME) > 0 is current from
-    the rail vddp into the block's vddp pin (the header's is negative: it feeds the rail). The
-    blocks of VSS_METERED have their vss pin on an ammeter as well (i(vvss_NAME) < 0: current out
-    of the block into vss)."""
+    the rail vddp into the block's vddp pin (the header's is negative: it feeds the rail)."""
     lines, blocks = [], []
     for line in instances:
         words = line.split()
         name = words[0].lower()
-        rails = ("vdd", "vddp", "vss") if name in VSS_METERED else ("vdd", "vddp")
-        supplies = [rail for rail in rails if rail in words[1:-1]]
+        supplies = [rail for rail in ("vdd", "vddp") if rail in words[1:-1]]
         if not supplies:
             lines.append(line)
             continue
-        words = [words[0]] + [f"{w}_{name}" if w in supplies else w for w in words[1:-1]] + [words[-1]]
+        words = [words[0]] + [f"{w}_{name}" if w in ("vdd", "vddp") else w for w in words[1:-1]] + [words[-1]]
         lines.append(" ".join(words))
         for rail in supplies:
             lines.append(f"v{rail}_{name} {rail} {rail}_{name} 0")
