@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
+.PHONY: all function bench sim sweep benches pin-benches pins curve-plots header-plot array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
 
 all: test
 
@@ -59,6 +59,11 @@ pins: layout
 curve-plots:
 	$(SIGNOFF) sim $(CONFIG) read_snm --corner sf_hot --samples 0
 	$(PYTHON) tools/plot_curves.py build/signoff/erdkeep.sim.read_snm/spec/read_snm/sf_hot docs/plots
+
+## the header's on/off sweep at ss and ff and its plot: docs/plots/header_sweep.png
+header-plot:
+	$(SIGNOFF) sim $(CONFIG) header_sweep --corner ss,ff
+	$(PYTHON) tools/plot_header_sweep.py build/signoff/erdkeep.sim.header_sweep/spec/header_sweep docs/plots/header_sweep.png
 
 ## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
 layout:

@@ -1,5 +1,6 @@
 * header bench: off-current with VDDP collapsed, VDDP droop under the periphery's cycle current,
-* VDDP settle time after hdr_off falls from VDDP at 0 V with the decap discharged.
+* VDDP settle time after hdr_off falls from VDDP at 0 V with the decap discharged. The header
+* holds the VDDP discharge device (gate hdr_off): its current is read apart where it flows.
 * Four instances, each on its own VDD source; hdr_off driven by sky130_fd_sc_hd__buf_2 on a
 * bench supply apart, fed from PWL with 100 ps edges.
 * Figures: ihdr_off_ua (x1), vddp_droop_mv (x2), vddp_settle_ns and the in-rush peak
@@ -11,7 +12,8 @@ vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
 
 * x1: header off (hdr_off high), VDDP held at 0 V; its current from vdd1 is the off-current
-* (channel and the VDDP-to-n-well junction).
+* (channel and the VDDP-to-n-well junction). The discharge device (on, drain and source at 0 V)
+* draws nothing, and none of its current reaches the header's vdd pin.
 vin1 in1 0 pwl(0 {vdd})
 xb1 in1 0 0 vb vb off1 sky130_fd_sc_hd__buf_2
 vp1 vddp1 0 0
@@ -32,7 +34,8 @@ x3 vdd3 vddp3 off3 0 header
 vref3 ref3 0 {vdd-0.05}
 vhalf half 0 {vdd/2}
 
-* x4: header off, VDDP ramped from 0 V to VDD by a source: the charge it takes over VDD.
+* x4: header off, VDDP ramped from 0 V to VDD by a source: the charge it takes over VDD. The
+* discharge device is on: its drain current (device probe) is taken from the source's.
 vin4 in4 0 pwl(0 {vdd})
 xb4 in4 0 0 vb vb off4 sky130_fd_sc_hd__buf_2
 vp4 vddp4 0 pwl(0 0 150n 0 152n {vdd})
@@ -50,6 +53,8 @@ vdd4 vdd4 0 {vdd}
 .meas tran vddp_settle_ns param='(ton3-toff3)*1e9'
 .meas tran i3 min i(vdd3) from=20n to=40n
 .meas tran ihdr_inrush_ma param='-i3*1e3'
+.save v(vddp2) v(off3) v(vddp3) v(ref3) v(half) i(vdd1) i(vdd3) i(vp4) @m.x4.xdis.msky130_fd_pr__nfet_01v8[id]
 .meas tran q4 integ i(vp4) from=140n to=170n
-.meas tran vddp_cap_pf param='-q4/vdd*1e12'
+.meas tran q4dis integ @m.x4.xdis.msky130_fd_pr__nfet_01v8[id] from=140n to=170n
+.meas tran vddp_cap_pf param='-(q4+q4dis)/vdd*1e12'
 .end
