@@ -99,8 +99,9 @@ runs them: `.ci/run` calls this command, then prints `signoff/pending` and its o
 Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner; an unknown name
 stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make benches`,
 `make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
-and array block, build/gds/), `make layout-plots`, `make pin-benches` and `make pins` (the
-pin-timing benches and their runs at ss and ff), `make curve-plots`, `make standby-temp` (the
+and array block, build/gds/), `make layout-plots`, `make header-plot` (the header's on/off
+sweep at ss and ff, its plot), `make pin-benches` and `make pins` (the pin-timing benches and
+their runs at ss and ff), `make curve-plots`, `make standby-temp` (the
 model and the transistors over temperature), `make flow` and `make flow-plot` (the BIST's
 OpenROAD flow), `make signoff`, `make pending`.
 

@@ -106,6 +106,10 @@ sense_split_sigma: at least 7, met; at most 10, missed: signoff/pending). The sc
 the first-cut cell and read chain are in the git history of this file; the bitcell section below
 compares the swept cell with the first cut on the schematic.
 
+The header rows of this table (header_off, and the VDDP rows of function and retention) are of
+the pfet_01v8 header that the CI run simulated; the present header (pfet_01v8_hvt, with the VDDP
+discharge device) has its figures under Header and VDDP discharge.
+
 ## Bitcell and the sizing technique
 
 The cell is sized by a cell-level sweep (`make sweep`: bench cell_sweep written by
@@ -168,10 +172,11 @@ read none and must find a cold operating point (function, read_access: docs/fail
 
 ## Circuit notes
 
-- Array and replica on vdd; decoder, control and column slices on VDDP behind a pfet_01v8 header
-  W 600 L 0.25 (60 fingers), sized by its own on/off sweep (bench header_sweep): L 0.25 gives the
-  least gate area for its on-resistance among lengths that do not leak (0.39 pA/um at ff); VDDP
-  decap 30 nfet_01v8 W 5 L 5 gates, 4.7-5.2 pF.
+- Array and replica on vdd; decoder, control and column slices on VDDP behind a pfet_01v8_hvt
+  header W 600 L 0.25 (60 fingers of 10 um), sized by its own on/off sweep (bench header_sweep):
+  the least on-resistance x off-current of both PMOS flavours and every L (0.101 pA/um at ff);
+  VDDP decap 30 nfet_01v8 W 5 L 5 gates, 4.7-5.2 pF; an nfet_01v8 W 4 L 0.25 from VDDP to vss,
+  gated by hdr_off, collapses VDDP in sleep (DR-21). Figures: Header and VDDP discharge.
 - The wake block (always on, pfet_01v8_hvt and nfet_01v8 at L 0.25, no kit standard cells) clears
   ready when sleep rises and sets it at the second clock fall after sleep falls.
 - The nets held high in sleep (pch_b, rsel0_b, rsel1_b) are driven by NAND gates on vdd with ready
@@ -191,6 +196,109 @@ read none and must find a cold operating point (function, read_access: docs/fail
 - Departures from the plan: the capture registers are latches open in the precharge, not flops;
   the read mux doubles as the isolation device; the write pulse ends at the clock fall; q is a
   set/reset latch on the sense latch's outputs, not a register on a delayed clock.
+
+## Header and VDDP discharge
+
+cells/header.spice: the header pfet_01v8_hvt W 600 L 0.25 (60 fingers of 10 um, n-well on vdd), the
+VDDP discharge nfet_01v8 W 4 L 0.25 (gate hdr_off, from VDDP to vss) and the decap; ports vdd vddp
+hdr_off vss. All figures here are schematic (the header is not drawn yet).
+
+The header's sweep (bench header_sweep, `signoff sim signoff/erdkeep.toml header_sweep --corner
+ss,ff`, or `make header-plot`; W 100 um in the header's 10 um fingers): on-resistance at ss (-40 C,
+1.62 V, |Vgs| = VDD, |Vds| = 90 mV) against off-current at ff (85 C, 1.98 V, Vgs = 0, drain at 0 V,
+as the discharge holds VDDP in sleep), and the part of that off-current that comes from the n-well
+(drain junction and GIDL):
+
+| device | L (um) | on-resistance, ss (ohm*um) | off-current, ff (pA/um) | of it from the n-well (pA/um) | product (ohm*pA) |
+|---|---|---|---|---|---|
+| pfet_01v8 | 0.15 | 4408 | 43485 | 1.71 | 1.9e8 |
+| pfet_01v8 | 0.18 | 5229 | 150.7 | 1.02 | 7.9e5 |
+| pfet_01v8 | 0.25 | 7135 | 0.360 | 0.050 | 2568 |
+| pfet_01v8 | 0.3 | 8423 | 0.111 | 0.067 | 939 |
+| pfet_01v8 | 0.35 | 9682 | 0.126 | 0.112 | 1220 |
+| pfet_01v8 | 0.4 | 10907 | 0.185 | 0.179 | 2014 |
+| pfet_01v8 | 0.5 | 13283 | 0.444 | 0.443 | 5901 |
+| pfet_01v8_hvt | 0.15 | 5430 | 5.67 | 0.245 | 30765 |
+| pfet_01v8_hvt | 0.18 | 6062 | 0.513 | 0.010 | 3111 |
+| pfet_01v8_hvt | **0.25** | **8294** | **0.101** | **0.091** | **840** |
+| pfet_01v8_hvt | 0.3 | 9860 | 0.110 | 0.107 | 1085 |
+| pfet_01v8_hvt | 0.35 | 11383 | 0.122 | 0.120 | 1384 |
+| pfet_01v8_hvt | 0.4 | 12858 | 0.132 | 0.131 | 1696 |
+| pfet_01v8_hvt | 0.5 | 15770 | 0.149 | 0.148 | 2345 |
+
+From L 0.25 up the n-well's current is most of the off-current, and it grows with L in the cards,
+so longer devices lose. The kit's cards are binned on the finger's width; the three best lengths
+again at 5, 7, 10 and 20 um fingers (off-current at ff, pA/um): pfet_01v8 L 0.3 0.098 / 0.118 /
+0.111 / 0.100, pfet_01v8 L 0.35 0.065 / 0.132 / 0.126 / 0.116, pfet_01v8_hvt L 0.25 0.139 / 0.105 /
+0.101 / 0.091, on-resistance within 3% across the widths. hvt L 0.25 keeps its figure over 7-20 um;
+pfet_01v8 L 0.35's least figure rests on one bin (docs/failures.md, H1). At W 600 the header leaks
+60.8 pA at ff (the standby budget's ~70 pA share) with 13.8 ohm at ss, and has the gate area of
+the pfet_01v8 L 0.25 header before it (0.36 pA/um, 11.9 ohm), so the wake block's driver sees the
+same ~1 pF.
+
+![header sweep](plots/header_sweep.png)
+
+The header bench (benches/header.sp, `signoff sim signoff/erdkeep.toml header --corner C`), before
+(pfet_01v8 W 600 L 0.25, no discharge device) and now:
+
+| figure | ss before / now | tt before / now | ff before / now |
+|---|---|---|---|
+| off-current, VDDP at 0 V, at the header's vdd pin (pA; row header_off <= 150000 at ff) | 1.07 / 3.30 | 5.82 / 14.4 | 210.4 / 60.8 |
+| VDDP droop under 6 mA peaks, 0.5 ns wide, twice a 20 ns cycle (mV) | 66.9 / 76.9 | 52.0 / 56.9 | 44.8 / 47.9 |
+| VDDP settle, hdr_off's fall to VDDP within 50 mV of vdd (ns) | 1.91 / 2.19 | 1.26 / 1.44 | 0.82 / 0.97 |
+| in-rush peak (mA) | 9.24 / 8.11 | 13.5 / 12.8 | 17.5 / 17.1 |
+| VDDP's capacitance over a 0-to-VDD swing (pF) | 4.68 / 4.70 | 4.96 / 4.98 | 5.17 / 5.19 |
+
+The VDDP discharge (DR-21): without it the rail decays in sleep by leakage alone, and a fall of
+vdd to the retention supply soon after sleep rises would leave it above vdd. The bench vddp_discharge
+(benches/vddp_discharge.sp) drives the header from the wake block itself, as the macro does, with
+1.3 pF beside the decap (the bitlines' ~0.9 pF and the periphery's nets: ~6 pF in all). Sleep entry,
+the retention ramp and the wake run at the corner's vdd; the settled sleep at vdd, so that `--at
+vdd=0.6` puts it at the retention supply. The device was sized at ss: VDDP under 50 mV 38.4 / 20.7 /
+12.9 ns after sleep's rise at W 1 / 2 / 4 L 0.15, 25.7 / 15.1 ns at W 2 / 4 L 0.25; L 0.25, as the
+wake block's NMOS, for its off-current from VDDP while active. `signoff sim signoff/erdkeep.toml
+vddp_discharge --corner C`, and the same with `--at vdd=0.6`:
+
+| figure | tt | ss | ff | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| sleep's rise to VDDP under 50 mV (ns; row vddp_discharge <= 50) | 13.4 | 15.1 | 13.1 | 17.1 | 13.5 |
+| VDDP t_ret = 100 ns after sleep's rise (mV) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| VDDP's highest while vdd ramps to 0.6 V in 100 ns and back (mV; row vddp_retention <= 50) | 5.4 | 4.1 | 5.7 | 5.1 | 3.3 |
+| hdr_off below vdd, largest over the ramps (mV) | 5.9 | 4.3 | 8.4 | 6.4 | 4.7 |
+| header's peak current at sleep entry, through the turning-on discharge (mA) | 0.048 | 0.041 | 0.056 | 0.035 | 0.042 |
+| header's in-rush at wake, peak (mA) / charge in 40 ns (pC) | 22.8 / 12.5 | 13.8 / 10.8 | 28.3 / 14.4 | 14.8 / 11.2 | 17.2 / 11.1 |
+| discharge device at wake, peak (uA) / charge (fC) | 20.3 / 7.9 | 14.1 / 4.7 | 55.8 / 19.4 | 13.7 / 6.2 | 13.5 / 4.5 |
+| through charge over the in-rush's (%; row vddp_through <= 1) | 0.063 | 0.044 | 0.134 | 0.056 | 0.040 |
+| sleep's fall to VDDP within 50 mV of vdd (ns) | 1.69 | 2.25 | 1.41 | 2.21 | 1.84 |
+| settled sleep at vdd: VDDP (mV) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| settled sleep at vdd: the header's vdd-pin current (pA) | 14.4 | 3.31 | 60.8 | 9.39 | 3.14 |
+| settled sleep at 0.6 V: VDDP (mV) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| settled sleep at 0.6 V: the header's vdd-pin current (pA) | 0.013 | < 0.001 | 9.15 | 6.11 | < 0.001 |
+
+At wake the discharge device's gate falls while VDDP is still near 0 V, so it carries little
+of the header's current. At 0.6 V the cold corners' header current is under the bench's 0.001 pA
+resolution (abstol 1e-15 A). The wake block's bench (`signoff sim signoff/erdkeep.toml wake --corner
+C`) with the new header as its load: hdr_off's load 0.97 to 1.00 pF at ff (0.78 to 0.80 at ss),
+sleep's fall to hdr_off's 0.70 to 0.64 ns at ff (0.94 both at ss), the block's own current (row
+wake_leak) 0.2133 to 0.2122 nA at ff.
+
+The retention bench, the array from its extraction (`signoff sim signoff/erdkeep.toml retention
+--corner C`, 8.5-9 minutes a run), before and now: at fs_cold, VDDP's distance from vdd when ready
+rises (row vddp_at_ready <= 50 mV) 14.9 to 15.9 mV, VDDP when sleep first falls 236 mV to 0.009 mV,
+wordline peak while waking 18.0 to 18.2 mV, 256 bits and 0 lost both; at ss 1.31 to 1.48 mV, 263 mV
+to 0.03 mV, 14.2 to 14.0 mV, 256 and 0. The rail's lag at ready grew 6.5% at fs_cold for the
+header's 16% more on-resistance at ss.
+
+Standby with this header, the array from its extraction, at ff 1.98 V 85 C: 0.002479 uA (`signoff
+sim signoff/erdkeep.toml standby --corner ff`, 83 s), against 0.00252 uA in the CI run of 2c2af1d.
+The standby model (`signoff sim signoff/erdkeep.toml model --corner ff`, 76 s) gives 2.465 against
+the transistors' 2.478 nA (-0.53%): the header 60.77 pA in both (188.1 pA before), the array block
+1611.4 / 1614.7 pA (1582.9), the periphery's n-wells 704.4 / 714.0 pA (662.0), the wake block
+88.5 pA. The rail now stands at 0.13 uV, not 113.5 mV: the current that the periphery's n-wells on
+vdd feed into the rail's nodes, 363 pA (the model's rail part), no longer lifts the rail against
+the off header but flows to vss through the discharge device, and the floating bitlines settle at
+110.1 / 108.3 mV (105.8 / 120.6 before). So the header's 127 pA saving shows as 43 pA in the total
+while those n-wells stay on vdd; the plan moves them to VDDP.
 
 ## Read path: the sense enable and its split
 

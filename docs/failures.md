@@ -92,7 +92,9 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   1.1-1.3 V above its .ic. It is the bench's start, not a path that charges the rail; a supply
   ramp at power-up meets the same capacitance (no ramped start was simulated).
 - Fix: none needed in the circuit; the bench's check stands at 350 mV, below the kit's nfet
-  threshold, where no periphery latch holds a state.
+  threshold, where no periphery latch holds a state. Since the VDDP discharge device
+  (cells/header.spice, on while hdr_off is high) the rail reads 0.009 mV at fs_cold and 0.03 mV at
+  ss when sleep first falls (`signoff sim signoff/erdkeep.toml retention --corner fs_cold`, ss).
 
 ## F12. Device currents in cell_leak came out as whole waveforms
 - Cause: a `let` on device currents after a transient takes the whole time vector.
@@ -418,3 +420,34 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: each test is judged from its cells 1 ns before the edges around its own two cycles, a
   guarded word against what it held before them and a read against the cells it read
   (tools/gen_pins.py); the same run then passed at 0.97 ns.
+
+## H1. The header sweep's per-um leakage was not the header's
+- Seen: the sweep (W 100 in 20 fingers of 5 um) gave pfet_01v8 L 0.35 0.048 pA/um at ff; the same
+  device in 10 um fingers, the header's own, reads 0.126 pA/um, and at 7 um 0.132 (`signoff sim
+  signoff/erdkeep.toml header_sweep --corner ss,ff`, schematic).
+- Cause: the kit's cards are binned on the finger's width (5-7 um and 7-100 um at these L), and
+  the bins' GIDL and junction terms, 90% of the off-current at L 0.25 and up, differ; the first
+  sweep also gave pd and ps without the gate edges, which the cards' permod = 1 expects.
+- Fix: the sweep runs the header's own 10 um fingers with full perimeters, and repeats the three
+  best lengths at 5, 7 and 20 um; the header takes pfet_01v8_hvt L 0.25, whose figure holds over
+  7-20 um fingers (0.091-0.105 pA/um), not pfet_01v8 L 0.35, whose least figure is one bin's.
+
+## H2. The VDDP discharge bench failed at the retention supply
+- Seen: `signoff sim signoff/erdkeep.toml vddp_discharge --corner ff --at vdd=0.6` found no
+  discharge and no settle: VDDP stayed at 0.6 V after sleep rose. hdr_off rose 8.5 mV in 130 ns:
+  at 0.6 V the wake block's pfet_01v8_hvt driver (W 6) passes ~70 nA into the header's ~1 pF.
+  header.sp at --at vdd=0.6 failed the same way (the hvt header does not turn on at 0.6 V).
+- Cause: the bench entered and left sleep at the lowered vdd, which the retention mode never
+  does (sleep changes only within 1.62-1.98 V; vdd falls t_ret after sleep rises).
+- Fix: sleep entry, the ramp and the wake run at max(vdd, 1.62 V); only the settled-sleep copy
+  runs at vdd, so `--at vdd=0.6` reads VDDP and the header's current at the retention supply.
+  The wake block only holds hdr_off at V_ret (static), which it does.
+
+## H3. The VDDP discharge bench's first time step failed at tt, 0.6 V
+- Seen: "Timestep too small; initial timepoint: trouble with node sleep1" at tt --at vdd=0.6,
+  after dynamic gmin stepping failed and true gmin stepping completed; the same deck ran when
+  ngspice was called without the run's compatibility mode (hsa).
+- Cause: at abstol 1e-16 A the operating point that true gmin stepping found did not pass the
+  first transient step (with abstol 1e-15 A, or with gmin 1e-16, the same deck runs).
+- Fix: abstol 1e-15 A (the header's current is 3.1 pA at the cold corners, so 0.001 pA of
+  resolution); all ten runs (five corners, and each at 0.6 V) then complete.
