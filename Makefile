@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
+.PHONY: all function bench sim sweep vret-grid benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
 
 all: test
 
@@ -31,6 +31,12 @@ bench sim:
 sweep:
 	$(PYTHON) tools/cell_sweep.py benches/cell_sweep.sp
 	$(PYTHON) tools/sweep_table.py --config $(CONFIG)
+
+## the retention supply V_ret and the data-retention voltages: hold SNM of the extracted bitcell,
+## 50 mismatch samples at each corner's process at -40 and 85 C, 0.10 to 0.70 V in 50 mV steps
+## (one signoff sim on three cores, build/vret) -> docs/vret.md
+vret-grid: layout
+	$(PYTHON) tools/vret_grid.py --run build/vret docs/vret.md
 
 ## generated sources (each says so in its first lines)
 benches:

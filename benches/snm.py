@@ -1,17 +1,25 @@
 #!/usr/bin/env python3
-"""Read static noise margin from the butterfly that benches/read_snm.sp writes (Seevinck's method).
+"""Static noise margin from the butterfly that benches/read_snm.sp or hold_snm.sp writes
+(Seevinck's method).
 
-Inputs, in $SIGNOFF_DIR (or the folder given as the one argument), written by ngspice's wrdata
-with wr_vecnames and wr_singlescale, three columns each (sweep, forced node, read node):
+    python3 benches/snm.py [PREFIX] [FOLDER]
+
+PREFIX names the figures: rsnm (read SNM, the default) or hsnm (hold SNM). FOLDER defaults to
+$SIGNOFF_DIR. Inputs, written there by ngspice's wrdata with wr_vecnames and wr_singlescale, three
+columns each (sweep, forced node, read node):
     butterfly_fq.txt    q forced, qb read:  curve qb = f(q)
     butterfly_fqb.txt   qb forced, q read:  curve q = g(qb)
 Both curves are placed in the (q, qb) plane and cut by lines of slope +1 (qb - q = c). Along such a
 line the two crossings are the ends of a diagonal of an axis-aligned square inside a lobe; the
 largest square of a lobe has side max |s_f - s_g| / sqrt(2), s being the position along the line.
 The lobe with q low (c > 0) has the f crossing above g; the lobe with q high (c < 0) the reverse.
-A lobe that is missing gives a negative side. SNM is the side of the smaller lobe's square.
-Prints rsnm_mv, rsnm_q0_mv (lobe holding q = 0) and rsnm_q1_mv. Exits non-zero on a missing or
-garbled input.
+A lobe that is missing (a cell that can no longer hold that state, as at a low hold supply) has
+s_f - s_g on the wrong side of zero (the curves the wrong way round) all along its side of the
+diagonal, so its largest square has a side of zero or below; it is printed as the number it is,
+so that the statistics of many samples see the margin fall through zero. SNM is the side of the
+smaller lobe's square.
+Prints PREFIX_mv, PREFIX_q0_mv (lobe holding q = 0) and PREFIX_q1_mv. Exits non-zero on a missing
+or garbled input, or an unknown prefix.
 """
 import os
 import sys
@@ -21,6 +29,7 @@ import numpy as np
 
 ROOT2 = np.sqrt(2.0)
 MIN_POINTS = 20
+PREFIXES = ("rsnm", "hsnm")      # read SNM (benches/read_snm.sp), hold SNM (benches/hold_snm.sp)
 
 
 def read_half(path, forced):
@@ -63,14 +72,25 @@ def snm(q_forced, qb_read, qb_forced, q_read):
     return min(lobes(q_forced, qb_read, qb_forced, q_read))
 
 
+def arguments(argv):
+    """(prefix, folder) from [PREFIX] [FOLDER]."""
+    args = list(argv[1:])
+    prefix = args.pop(0) if args and args[0] in PREFIXES else "rsnm"
+    if len(args) > 1:
+        raise ValueError(f"usage: snm.py [{'|'.join(PREFIXES)}] [FOLDER]; got {argv[1:]}")
+    return prefix, Path(args[0] if args else os.environ["SIGNOFF_DIR"])
+
+
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"])
+    prefix, folder = arguments(argv)
+    if not folder.is_dir():
+        raise ValueError(f"{folder}: not a folder (prefixes: {', '.join(PREFIXES)})")
     q_f, qb_r = read_half(folder / "butterfly_fq.txt", "q")
     qb_f, q_r = read_half(folder / "butterfly_fqb.txt", "qb")
     side_q0, side_q1 = lobes(q_f, qb_r, qb_f, q_r)
-    print(f"rsnm_q0_mv = {side_q0 * 1e3:.3f}")
-    print(f"rsnm_q1_mv = {side_q1 * 1e3:.3f}")
-    print(f"rsnm_mv = {min(side_q0, side_q1) * 1e3:.3f}")
+    print(f"{prefix}_q0_mv = {side_q0 * 1e3:.3f}")
+    print(f"{prefix}_q1_mv = {side_q1 * 1e3:.3f}")
+    print(f"{prefix}_mv = {min(side_q0, side_q1) * 1e3:.3f}")
     return 0
 
 

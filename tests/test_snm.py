@@ -1,4 +1,4 @@
-"""Tests of benches/snm.py, the read SNM post script (Seevinck's largest square)."""
+"""Tests of benches/snm.py, the read and hold SNM post script (Seevinck's largest square)."""
 import subprocess
 import sys
 from pathlib import Path
@@ -31,8 +31,9 @@ def write(folder, q_f, qb_r, qb_f, q_r):
         (folder / name).write_text(f" v-sweep {cols}\n{rows}\n")
 
 
-def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+def run(folder, *prefix):
+    return subprocess.run([sys.executable, str(SCRIPT), *prefix, str(folder)], capture_output=True,
+                          text=True)
 
 
 def figures(out):
@@ -103,3 +104,72 @@ def test_truncated_or_swapped_columns_fail(tmp_path):
     write(tmp_path, *halves(0.7, 0.6))
     path.write_text(path.read_text().replace("v(xc.q) v(xc.qb)", "v(xc.qb) v(xc.q)"))
     assert run(tmp_path).returncode != 0
+
+
+def test_hold_prefix_names_the_figures_hsnm(tmp_path):
+    write(tmp_path, *halves(0.7, 0.6))
+    done = run(tmp_path, "hsnm")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert set(got) == {"hsnm_mv", "hsnm_q0_mv", "hsnm_q1_mv"}
+    assert got["hsnm_mv"] == pytest.approx(600.0, abs=3.0)
+    assert got["hsnm_q0_mv"] == pytest.approx(700.0, abs=3.0)
+    assert got["hsnm_q1_mv"] == pytest.approx(600.0, abs=3.0)
+
+
+def test_read_prefix_is_the_default_and_can_be_named(tmp_path):
+    write(tmp_path, *halves(0.7, 0.6))
+    named = run(tmp_path, "rsnm")
+    assert named.returncode == 0, named.stderr
+    assert figures(named.stdout) == figures(run(tmp_path).stdout)
+    assert set(figures(named.stdout)) == {"rsnm_mv", "rsnm_q0_mv", "rsnm_q1_mv"}
+
+
+def test_unknown_prefix_or_extra_argument_fails(tmp_path):
+    write(tmp_path, *halves(0.7, 0.6))
+    for args in (["wsnm", str(tmp_path)], ["hsnm", str(tmp_path), str(tmp_path)]):
+        done = subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True)
+        assert done.returncode != 0 and "snm_mv" not in done.stdout
+
+
+def stuck(level, n=1601):
+    """A half whose read node does not respond: q stays at `level` whatever qb is forced to."""
+    sweep = np.linspace(0.0, VDD, n)
+    return sweep, np.full(n, level)
+
+
+def test_a_vanished_lobe_prints_its_negative_side(tmp_path):
+    # f trips at q = 0.7; with qb forced, q stays at 0.9 (the q = 0 state can't hold). In the
+    # q = 0 lobe f lies 0.2 V left of g: a square of side 0.2 V the wrong way round, -200 mV;
+    # the q = 1 lobe is the 0.2 V wide strip between them, +200 mV.
+    q_f, qb_r = halves(0.7, 0.6)[:2]
+    qb_f, q_r = stuck(0.9)
+    write(tmp_path, q_f, qb_r, qb_f, q_r)
+    done = run(tmp_path, "hsnm")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["hsnm_q0_mv"] == pytest.approx(-200.0, abs=3.0)
+    assert got["hsnm_q1_mv"] == pytest.approx(200.0, abs=3.0)
+    assert got["hsnm_mv"] == pytest.approx(-200.0, abs=3.0)
+
+
+def test_a_lobe_just_closed_prints_zero(tmp_path):
+    # q stuck at f's trip point: the q = 0 lobe has closed to a line
+    q_f, qb_r = halves(0.7, 0.6)[:2]
+    qb_f, q_r = stuck(0.7)
+    write(tmp_path, q_f, qb_r, qb_f, q_r)
+    done = run(tmp_path, "hsnm")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["hsnm_mv"] == pytest.approx(0.0, abs=3.0)
+
+
+def test_hold_missing_or_garbled_input_fails(tmp_path):
+    write(tmp_path, *halves(0.7, 0.6))
+    (tmp_path / "butterfly_fq.txt").unlink()
+    done = run(tmp_path, "hsnm")
+    assert done.returncode != 0 and "hsnm_mv" not in done.stdout
+    write(tmp_path, *halves(0.7, 0.6))
+    path = tmp_path / "butterfly_fqb.txt"
+    path.write_text(path.read_text().replace("e-01", "nan", 2))
+    done = run(tmp_path, "hsnm")
+    assert done.returncode != 0 and "hsnm_mv" not in done.stdout
