@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell $(PYTHON) tools/names.py benches $(CONFIG))
 CORNERS := $(shell $(PYTHON) tools/names.py corners $(CONFIG))
 
-.PHONY: all function bench sim sweep vret-grid benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
+.PHONY: all function bench sim sweep vret-grid hold-plot benches pin-benches pins curve-plots array wires layout layout-plots flow flow-plot standby-temp signoff test pytest pending clean
 
 all: test
 
@@ -37,6 +37,16 @@ sweep:
 ## (one signoff sim on three cores, build/vret) -> docs/vret.md
 vret-grid: layout
 	$(PYTHON) tools/vret_grid.py --run build/vret docs/vret.md
+
+## the hold butterfly at V_ret at the corner and temperature of the least margin in docs/vret.md
+## (kit sf, -40 C), nominal cell, extracted -> docs/plots/hold_butterfly_vret.png
+VRET       := 0.55
+VRET_WORST := sf_hot
+VRET_TEMP  := -40
+hold-plot: layout
+	$(SIGNOFF) sim -j 1 signoff/bitcell.toml hold_snm --corner $(VRET_WORST) --samples 0 --at vdd=$(VRET) --at temp=$(VRET_TEMP) --out build/hold_plot
+	$(PYTHON) tools/plot_curves.py --hold build/hold_plot/spec/hold_snm/$(VRET_WORST)_temp_$(VRET_TEMP).0_vdd_$(VRET) \
+	  docs/plots/hold_butterfly_vret.png "kit sf, $(VRET_TEMP) C, V_ret $(VRET) V"
 
 ## generated sources (each says so in its first lines)
 benches:

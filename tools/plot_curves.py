@@ -10,7 +10,15 @@
                                     docs/datasheet.md's crossings table (read_access runs named
                                     there, extraction), typed in below
 
+  docs/plots/hold_butterfly_vret.png
+                                    the hold butterfly of the extracted bitcell at the retention
+                                    supply V_ret, at the corner and temperature of its least
+                                    margin (docs/vret.md), from a hold_snm run folder of
+                                    `signoff sim signoff/bitcell.toml hold_snm --samples 0`
+                                    (make hold-plot)
+
 Usage: python3 tools/plot_curves.py RUN_FOLDER_OF_READ_SNM docs/plots
+       python3 tools/plot_curves.py --hold RUN_FOLDER_OF_HOLD_SNM PNG "CONDITION"
 """
 import sys
 from pathlib import Path
@@ -36,7 +44,8 @@ ACCESS_NS = {
 }
 
 
-def butterfly(run, png):
+def butterfly(run, png, what="read butterfly, sf_hot, extracted cell",
+              source="read_snm --corner sf_hot --samples 0"):
     q_f, qb_r = snm.read_half(Path(run) / "butterfly_fq.txt", "q")
     qb_f, q_r = snm.read_half(Path(run) / "butterfly_fqb.txt", "qb")
     side = snm.snm(q_f, qb_r, qb_f, q_r)
@@ -45,12 +54,12 @@ def butterfly(run, png):
     ax.plot(q_r, qb_f, label="q read, qb forced")
     ax.set_xlabel("q (V)")
     ax.set_ylabel("qb (V)")
-    title = f"read butterfly, sf_hot, extracted cell\nSNM {side * 1000:.1f} mV (nominal, no mismatch)"
+    title = f"{what}\nSNM {side * 1000:.1f} mV (nominal, no mismatch)"
     ax.set_title(title, fontsize=9)
     ax.set_aspect("equal")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="upper right")
-    fig.text(0.01, 0.01, "tools/plot_curves.py; read_snm --corner sf_hot --samples 0", fontsize=6)
+    fig.text(0.01, 0.01, f"tools/plot_curves.py; {source}", fontsize=6)
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
@@ -77,6 +86,13 @@ def access(png):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 5 and sys.argv[1] == "--hold":
+        # the hold butterfly: wordline and bitlines at 0 V; CONDITION names process, temperature
+        # and supply, e.g. "kit sf, -40 C, V_ret 0.55 V"
+        Path(sys.argv[3]).parent.mkdir(parents=True, exist_ok=True)
+        butterfly(sys.argv[2], sys.argv[3], f"hold butterfly, extracted cell\n{sys.argv[4]}",
+                  f"hold_snm --samples 0, {sys.argv[4]}")
+        sys.exit(0)
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     out = Path(sys.argv[2])
