@@ -53,6 +53,7 @@ the rest, each with its run.
 | bitline split at sae, least of 30 mismatch samples a corner | | 425.9 mV, 48.7 offset sigma | fs_cold (least) | >= 7 sigma (aim <= 10, missed) |
 | read SNM, mean - 3 sigma, 50 samples | 160.9 mV (make sweep) | 160.6 mV | sf_hot, 1.62 V (worst) | >= 60 |
 | write margin, nominal / mean - 3 sigma of 50 | 518.3 mV under mismatch (make sweep) | 623.7 / 505.6 mV | fs_cold, 1.62 V (worst) | >= 250 |
+| hold SNM at the retention supply V_ret = 0.55 V (wordline and bitlines at 0 V), mean - 3 sigma of 50 | | 70.9 mV (signoff run signoff/bitcell.toml at 8aee29d; the grid in docs/vret.md) | kit sf, -40 C (worst of five processes at -40 and 85 C) | >= 60 |
 | read-write power at 50 MHz | 0.146 mW (array from its schematic, as above) | 0.199 mW | tt | <= 0.5 |
 | retention after collapsed sleep, 3 wakes | 256 bits, 0 lost (first cut) | 256 bits, 0 lost | every corner | 256, 0 lost |
 | sense amplifier offset sigma, 30 samples | 8.74 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
@@ -97,7 +98,9 @@ runs them: `.ci/run` calls this command, then prints `signoff/pending` and its o
     make test
 
 Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner; an unknown name
-stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make benches`,
+stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make vret-grid`
+(the hold SNM grid that sets V_ret and the data-retention voltages, docs/vret.md; ~22 minutes on
+three cores), `make hold-plot` (the hold butterfly at V_ret), `make benches`,
 `make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
 and array block, build/gds/), `make layout-plots`, `make pin-benches` and `make pins` (the
 pin-timing benches and their runs at ss and ff), `make curve-plots`, `make standby-temp` (the

@@ -2,7 +2,8 @@
 
 256-bit (32 words x 8 bits) single-port 6T SRAM macro, SKY130 (sky130_fd_pr nfet_01v8, pfet_01v8),
 1.62 to 1.98 V, -40 to 85 C, 50 MHz. The array holds its data with the periphery's rail switched
-off; its main figure is standby current at ff, 1.98 V, 85 C.
+off; its main figure is standby current at ff, 1.98 V, 85 C. The bitcell holds its data down to the
+retention supply V_ret = 0.55 V (hold SNM, extraction; Retention supply below).
 
 Each section names the source of its figures, schematic or extraction, and the run that made
 them: `signoff sim signoff/erdkeep.toml BENCH --corner C`, or `signoff run` in CI, with the kit's
@@ -165,6 +166,74 @@ gmin: an off nfet_01v8 W 1 L 0.5 at tt reads 1.92 pA at ngspice's default gmin (
 at 1e-18 (bench gmin); the project sets gmin 1e-16 in every simulation (0.15% from 1e-19 at tt),
 1e-18 in the benches that read leakage (cell_leak, cell_sweep, standby), and 1e-15 in the two that
 read none and must find a cold operating point (function, read_access: docs/failures.md, F9).
+
+## Retention supply (V_ret)
+
+While sleep is high the supply may be lowered to the retention supply V_ret; below 1.62 V only
+retention is promised. V_ret is set by the drawn bitcell's hold static noise margin (DR-20): bench
+hold_snm (benches/hold_snm.sp), one extracted cell with the wordline and both bitlines at 0 V (a
+bitline at 0 is the worst case for the node holding 1: its off pass gate leaks it down against the
+pull-up alone), both halves of the butterfly under one mismatch draw, Seevinck's square of the
+smaller lobe (benches/snm.py hsnm). A lobe that has vanished at a low supply prints a side of
+zero or below, so the statistics see the margin fall through zero.
+
+**V_ret = 0.55 V** (extraction): the least supply on a 50 mV grid at and above which the hold SNM's
+mean - 3 sigma of 50 mismatch samples is at least 60 mV at every corner's process (tt, ss, ff,
+kit sf, kit fs) at both -40 and 85 C. The least is 70.9 mV, at kit sf and -40 C (the slow pull-up
+at its coldest); at 0.50 V it is 35.6 mV there. The grid: `make vret-grid` (tools/vret_grid.py:
+one `signoff sim -j 3 signoff/bitcell.toml hold_snm --corner tt,ss,ff,sf_hot,fs_cold --samples 50
+--at vdd=0.1,...,0.7 --at temp=-40,85`), commit 54b6629, 6,630 runs in 1,297 s on three cores;
+every figure in docs/vret.md.
+
+Data-retention voltage DRV, the supply at which mean - 3 sigma of the hold SNM reaches 0
+(interpolated linearly between the two grid supplies around the highest crossing; extraction,
+docs/vret.md):
+
+| process | DRV at -40 C (V) | DRV at 85 C (V) |
+|---|---|---|
+| tt | 0.312 | 0.230 |
+| ss | 0.316 | 0.221 |
+| ff | 0.325 | 0.248 |
+| kit sf (sf_hot) | 0.455 | 0.383 |
+| kit fs (fs_cold) | 0.232 | 0.135 |
+
+At kit sf and -40 C both inverters of the nominal cell trip near 0.11 V at V_ret (a fifth of the
+supply): in subthreshold the pull-down (W/L 4, fast n) far outdrives the pull-up (W/L 0.84, slow
+p), so the lobes are narrow in the low node's direction. Cold is worse than hot at every process.
+
+![hold butterfly at V_ret](plots/hold_butterfly_vret.png)
+
+(`make hold-plot`: the nominal extracted cell at kit sf, -40 C, 0.55 V; hold SNM 107.7 mV.)
+
+Rows (signoff/bitcell.toml, at = {vdd = 0.55, temp = [-40, 85]} at the five corners):
+hold_snm_ret, mean - 3 sigma of 50 samples, least 70.9 mV (sf_hot process, -40 C; limit 60) and
+hold_snm_ret_nominal, the nominal cell, least 107.7 mV (same place; limit 60). `signoff run -j 3
+signoff/bitcell.toml` at commit 8aee29d: SIGNOFF PASS in 156 s (read_snm 160.6 mV at sf_hot, the
+hold rows as above, the fault below caught); the two hold rows' CI budget is 6 core-minutes (510
+runs at the grid's ~0.6 core-s a run). The macro's own sleep at V_ret (the retention bench's
+second sleep, with VDDP collapsed first, DR-21) is not shown yet.
+
+The planted circuit fault tests/faults/pullup_hvt.patch makes the cell's pull-ups
+sky130_fd_pr__pfet_01v8_hvt, a slip made to cut leakage, in both cell netlists and in the drawing
+(hvtp over the n-well; DRC and LVS of the bitcell and the array block stay clean, `signoff run
+signoff/bitcell.toml --only drc,lvs` and the same for signoff/array.toml on a patched copy; the
+array's extraction holds 544 pfet_01v8_hvt). Only the hold at V_ret sees it. Figures on a patched
+copy after `make layout` against this tree, extraction:
+
+| row (run) | with pullup_hvt | without | limit |
+|---|---|---|---|
+| hold_snm_ret_nominal, kit sf -40 C, 0.55 V (signoff sim signoff/bitcell.toml hold_snm --corner tt,ss,ff,sf_hot,fs_cold --samples 50 --at vdd=0.55 --at temp=-40,85) | 56.6 mV | 107.7 mV | >= 60 |
+| hold_snm_ret, mean - 3 sigma of 50, kit sf -40 C, 0.55 V (same run) | 2.5 mV | 70.9 mV | >= 60 |
+| hold_snm_ret, kit sf 85 C, 0.55 V (same run) | 39.1 mV | 110.1 mV | >= 60 |
+| read_snm, mean - 3 sigma of 50, 1.62 V, least of five corners (signoff sim signoff/bitcell.toml read_snm --corner tt,ss,ff,sf_hot,fs_cold --samples 50 --at vdd=1.62) | 149.1 mV (sf_hot) | 160.6 mV (sf_hot) | >= 60 |
+| write_margin_mc, mean - 3 sigma of 50, 1.62 V, least of five corners (signoff sim signoff/erdkeep.toml write_margin, same options) | 510.3 mV (ss) | 505.6 mV (fs_cold) | >= 250 |
+| cell_leak at ff, 1.98 V, 85 C (signoff sim signoff/erdkeep.toml cell_leak --corner ff) | 19.19 pA | 18.38 pA | <= 1000 |
+
+The hvt pull-ups do not even cut the cell's standby at ff: its current from vdd rose from 4.85 to
+5.67 pA, since the off pfet_01v8 pull-up leaked mostly by GIDL (0.92 of 1.05 pA, table above) and
+its subthreshold part, which a higher threshold cuts, was 0.057 pA. signoff's faults check of
+signoff/bitcell.toml reran hold_snm_ret_nominal on the patched copy: caught, 56.558 mV at sf_hot,
+-40 C, 0.55 V.
 
 ## Circuit notes
 

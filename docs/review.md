@@ -28,3 +28,4 @@ corners named there, now on the array's extraction.
 | DR-17 the drawn array has no schematic to match | cells/array.spice (tools/gen_array.py) is the drawn block: 16 x 16 cells, the replica column with the sense enable it fires, bit 7's column slice; colreg a leaf of its own; wire loads split (the array's dropped once drawn) | met: LVS of the array matches, 1,688 devices and 64 ports (signoff run signoff/array.toml, SIGNOFF PASS, CI run of c6d05f2); read_access at ss on the extracted array 2.896 ns |
 | DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: five cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: 4,189 s on 8 cores (.ci/run on a clean clone, commit 2c2af1d; 3,434 s at c6d05f2 before the model, BIST and flow benches): the function runs on the extracted array take 20-26 minutes each, the model at tt 14, and the 150 runs of sense_split ~47 s each; where the time and memory go is in the datasheet's Run time and docs/failures.md, F20 (signoff/pending, ci_time) |
 | DR-19 the cell is not sized at the technique's best ratio | cell-level sweep, 366 candidates, neighbours one grid step away (make sweep, docs/sweep.md, docs/plots/cell_sweep.png); read_snm and write_margin under mismatch on the four best | met: PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5 adopted at 2.12e7 (read 120.1 uA at ss, 5.66 pA a cell at ff), against 4.99e6 for the former cell (32.2 uA, 6.45 pA) |
+| DR-20 V_ret is set over the wrong corners | bench hold_snm (wordline and bitlines at 0 V) on the extracted bitcell, 50 samples, every corner's process at -40 and 85 C, 0.10 to 0.70 V (make vret-grid, docs/vret.md); rows hold_snm_ret and hold_snm_ret_nominal at V_ret at both temperatures (signoff/bitcell.toml, CI); planted fault pullup_hvt caught by the nominal row | met: V_ret = 0.55 V, least mean - 3 sigma 70.9 mV at kit sf -40 C (35.6 mV at 0.50 V); DRV 0.135 to 0.455 V (kit sf -40 C the highest); signoff run signoff/bitcell.toml SIGNOFF PASS at 8aee29d |
