@@ -102,8 +102,9 @@ def deck(header, cells, vdd, root=ROOT):
             cells_q.append((stimulus.cell_node("xarr", cell, "q"), one))
     lines += stimulus.card_lines(".save", [f"v({n})" for n, _ in cells_q], cont=".save")
     lines += [
-        "* gmin 1e-18, abstol 1e-16 and vntol 1e-9 as the standby bench (DR-4)",
-        ".option klu gmin=1e-18 abstol=1e-16 vntol=1e-9",
+        "* gmin 1e-18 and vntol 1e-9 as the standby bench (DR-4); abstol 1e-15 (the standby bench's",
+        "* 1e-16 stalled this deck's first time step at 0.6 V, ff: 1 fA against pA a block)",
+        ".option klu gmin=1e-18 abstol=1e-15 vntol=1e-9",
         ".control",
         f"tran 1n {T_END * 1e9:g}n 0 5n",
         "let n = length(time) - 1",
