@@ -7,9 +7,9 @@
 * sleep, and the periphery's own nets: ~6 pF in all.
 * Supplies: sleep changes only with vdd within 1.62-1.98 V, so entry, ramp and wake run at
 * vop = max(vdd, 1.62 V): the corner's vdd; the settled sleep runs at vdd itself, so that
-* `--at vdd=0.6` puts it at the retention supply.
+* `--at vdd=0.55` puts it at the retention supply.
 *   d1 (vd1 = vop): active, then sleep rises at 20 ns and falls at 160 ns.
-*   d2 (vr): sleep rises at 20 ns; vr ramps from vop to vret = 0.6 V from 121 ns (t_ret = 100 ns
+*   d2 (vr): sleep rises at 20 ns; vr ramps from vop to vret = 0.55 V from 121 ns (t_ret = 100 ns
 *       after sleep's rise) in 100 ns (the fastest ramp allowed), stays to 300 ns, is back at vop
 *       by 400 ns; sleep falls at 420 ns.
 *   d3 (vd3 = vdd): sleep held high, settled: VDDP, and the header's own current from vdd.
@@ -29,9 +29,9 @@
 *   vddp_sleep_mv, ihdr_sleep_pa  VDDP's highest and the header's mean vdd-pin current over
 *                      300-520 ns of the settled sleep (d3): the header's standby share with the
 *                      discharge in place
-* `signoff sim signoff/erdkeep.toml vddp_discharge --corner ss`, and `--at vdd=0.6` (d3 at the
+* `signoff sim signoff/erdkeep.toml vddp_discharge --corner ss`, and `--at vdd=0.55` (d3 at the
 * retention supply, the rest as at the corner's 1.62 V).
-.param vret=0.6
+.param vret=0.55
 .param vop={max(vdd, 1.62)}
 
 vd1 vd1 0 {vop}

@@ -23,7 +23,7 @@ T_FIRST = 10e-9 + N_WAKE * PERIOD   # first access edge
 # at which the extracted cell's hold SNM holds 60 mV (mean - 3 sigma of 50 samples) at every corner
 # and at -40 and 85 C (make vret-grid, docs/vret.md); T_RET covers the rail's discharge at ss -40 C
 # (cells/header.spice).
-V_RET = 0.60
+V_RET = 0.55
 T_RET = 100e-9
 T_RAMP = 100e-9
 PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["sleep"]
