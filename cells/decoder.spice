@@ -69,7 +69,9 @@ Xp2 y b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 .ends dec_nand2
 
 * one row: NOR3 (high when both predecode lines and the enable are low), then two inverters; the
-* driver charges 32 pass-gate gates (0.42/1.0) and the wire, ~150 fF by estimate.
+* driver charges 32 pass-gate gates (0.55/0.15, ~1 fF each) and the drawn wordline's wire
+* (25.8 fF in the array block's extraction): ~60 fF. Its sizes come from the first-cut estimate
+* of ~150 fF (longer pass gates and an estimated wire), so the drawn row is driven with margin.
 .subckt dec_row pa pb en_b wl slp vddp vss
 * NOR3: three series PMOS at three times the unit width, so its rise matches its fall
 Xn1 s pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,9 +1,9 @@
 """The transistor reference: the macro in its sleep state, as the standby bench sets it (sleep
 high, every other pin low through kit buffers on a bench supply, each q loaded by a kit inverter
 and 10 fF, the physical checkerboard stored, bitlines floating), built from the top level's own
-instance lines (cells/erdkeep.spice) with each block's vdd and vddp pins on zero-volt ammeters of
-the deck. The ammeters change no node: the deck is the macro, and its total is the sum of the
-blocks' vdd pins (the deck also checks it against its vdd source). The array block comes from
+instance lines (cells/erdkeep.spice) with each block's vdd pin on a supply source of its own and
+its vddp pin on a zero-volt ammeter. These change no node: the deck is the macro, and its total is
+the sum of the blocks' vdd pins. The array block comes from
 $SIGNOFF_NETLIST, extracted, so only its pins and labelled nets are read (design review DR-16).
 
 Settled start (DR-3): an operating point with .ic on both storage nodes of every cell, then a
@@ -45,9 +45,12 @@ def kit_cells(names, have):
 
 
 def split_supplies(instances):
-    """Each instance's vdd and vddp nets renamed to its own, and an ammeter from the shared rail:
-    i(vvdd_NAME) > 0 is current from vdd into the block's vdd pin; i(vvddp_NAME) > 0 is current from
-    the rail vddp into the block's vddp pin (the header's is negative: it feeds the rail)."""
+    """Each instance's vdd and vddp nets renamed to its own. The vdd pin gets a supply source of its
+    own, vvdd_NAME from 0 V at {vdd}: the current into the block's vdd pin is -i(vvdd_NAME), and the
+    macro's vdd current is their sum. (Zero-volt ammeters in series from one vdd source, the
+    first form, stalled the transient's first step at tt 0.55 V: docs/failures.md, M4.) The vddp
+    pin gets a zero-volt ammeter from the shared rail: i(vvddp_NAME) > 0 is current from the rail
+    into the block's vddp pin (the header's is negative: it feeds the rail)."""
     lines, blocks = [], []
     for line in instances:
         words = line.split()
@@ -59,7 +62,8 @@ def split_supplies(instances):
         words = [words[0]] + [f"{w}_{name}" if w in ("vdd", "vddp") else w for w in words[1:-1]] + [words[-1]]
         lines.append(" ".join(words))
         for rail in supplies:
-            lines.append(f"v{rail}_{name} {rail} {rail}_{name} 0")
+            lines.append(f"vvdd_{name} vdd_{name} 0 {{vdd}}" if rail == "vdd" else
+                         f"vvddp_{name} vddp vddp_{name} 0")
             blocks.append((name, rail))
     return lines, blocks
 
@@ -77,6 +81,7 @@ def deck(header, cells, vdd, root=ROOT):
         f".include {root / 'cells' / 'wires.spice'}",
         *kit_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"], have),
         f".param vdd={vdd}",
+        "* the supply's node, for the cell checks' level (every block's vdd pin has its own source)",
         "vdd vdd 0 {vdd}",
         "vvss vss 0 0",
         "vbs vbs 0 {vdd}",
@@ -92,7 +97,7 @@ def deck(header, cells, vdd, root=ROOT):
         lines.append(f"xb{pin} {pin}_s 0 0 vbs vbs {pin} sky130_fd_sc_hd__buf_2")
     lines.append("* the stored data: the physical checkerboard, both storage nodes of every cell")
     lines.append(stimulus.initial_content(content, ".ic", block="xarr"))
-    saves = ["i(vdd)", "v(vdd)"] + [f"i(v{rail}_{name})" for name, rail in blocks] + [f"v({n})" for n in NODES + SLICE_NODES]
+    saves = ["v(vdd)"] + [f"i(v{rail}_{name})" for name, rail in blocks] + [f"v({n})" for n in NODES + SLICE_NODES]
     lines += stimulus.card_lines(".save", saves, cont=".save")
     cells_q = []
     for word in range(32):
@@ -116,9 +121,16 @@ def deck(header, cells, vdd, root=ROOT):
         lvl = "vsup" if one else "0"
         lines.append(f"let cells_ok = cells_ok + (abs(v({node})[n] - {lvl}) lt 0.1 * vsup)")
     avg_from, avg_to = T_END / 2 * 1e9, T_END * 1e9
-    lines.append(f"meas tran ref_total avg i(vdd) from={avg_from:g}n to={avg_to:g}n")
+    vdd_blocks = [name for name, rail in blocks if rail == "vdd"]
+    # the macro's vdd current, negative as a source's (the sum of the blocks' own supplies)
+    lines.append("let itotal = " + " + ".join(f"i(vvdd_{name})" for name in vdd_blocks))
+    lines.append(f"meas tran ref_total avg itotal from={avg_from:g}n to={avg_to:g}n")
     for name, rail in blocks:
-        lines.append(f"meas tran ref_{name}_{rail} avg i(v{rail}_{name}) from={avg_from:g}n to={avg_to:g}n")
+        if rail == "vdd":
+            lines.append(f"let i_{name}_vdd = -i(vvdd_{name})")
+            lines.append(f"meas tran ref_{name}_vdd avg i_{name}_vdd from={avg_from:g}n to={avg_to:g}n")
+        else:
+            lines.append(f"meas tran ref_{name}_{rail} avg i(v{rail}_{name}) from={avg_from:g}n to={avg_to:g}n")
     for node in NODES + SLICE_NODES:
         lines.append(f"meas tran ref_v_{node.replace('.', '_')} find v({node}) at={avg_to:g}n")
     lines += [

@@ -465,3 +465,15 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   first transient step (with abstol 1e-15 A, or with gmin 1e-16, the same deck runs).
 - Fix: abstol 1e-15 A (the header's current is 3.1 pA at the cold corners, so 0.001 pA of
   resolution); all ten runs (five corners, and each at 0.6 V) then complete.
+
+## M4. The model's reference stalled on its first time step at the retention supply
+- Seen: the model bench at tt 0.55 V (and ff 0.6 V with abstol 1e-16) failed: "Timestep too
+  small; initial timepoint: trouble with node vsleep_s#branch", every figure void. The standby
+  bench, the same macro in the same state, ran at both.
+- Cause: the reference put every block's vdd pin on a zero-volt ammeter in series from one vdd
+  source; with the periphery collapsed and fA flowing in most of those branches, Newton at the
+  first, tiny time step did not settle the branch currents. Removing the vdd ammeters (and only
+  those) let the same deck run; no single one of them was the culprit. abstol 1e-14 to 1e-15,
+  itl4 40, Gear integration, a shorter first step and bitline ties of 1e15 ohm did not help.
+- Fix: each block's vdd pin on a supply source of its own to ground at vdd (model/reference.py),
+  the total their sum; abstol 1e-15 in the reference (1e-16 failed at ff 0.6 V).
