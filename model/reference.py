@@ -7,8 +7,8 @@ the sum of the blocks' vdd pins. The array block comes from
 $SIGNOFF_NETLIST, extracted, so only its pins and labelled nets are read (design review DR-16).
 
 Settled start (DR-3): an operating point with .ic on both storage nodes of every cell, then a
-transient of T_END; each current is the average over its second half (the standby bench runs
-300 ns and averages 150-300 ns). A run whose VDDP moves more
+transient of T_END; each current is the average over T_AVG..T_END, as the standby bench averages
+its current. A run whose VDDP moves more
 than 1 mV, or with a cell off its stored state, is no settled sleep state and fails."""
 import sys
 from pathlib import Path
@@ -20,8 +20,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import stimulus  # noqa: E402
 
 # the transient only confirms the settled state that the operating point found (its drift is
-# checked): 100 ns, the currents averaged over its second half, at most 5 ns a step
-T_END = 100e-9
+# checked) and settles what the operating point left off by fA: 3 us, the currents averaged over
+# its last third, at most 20 ns a step (at tt 0.55 V the macro's current was still rising from 5.0
+# to 9.9 pA between 100 ns and 2 us: docs/failures.md, M5)
+T_END = 3e-6
+T_AVG = 2e-6
 NODES = ["vddp", "rbl", "rblb"] + [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
 # a column slice's floating inner nodes (xcs0 is a schematic block in the macro, so its nets are
 # reached by name): the write drivers' outputs and the sense latch, which set the slice's
@@ -111,7 +114,7 @@ def deck(header, cells, vdd, root=ROOT):
         "* 1e-16 stalled this deck's first time step at 0.6 V, ff: 1 fA against pA a block)",
         ".option klu gmin=1e-18 abstol=1e-15 vntol=1e-9",
         ".control",
-        f"tran 1n {T_END * 1e9:g}n 0 5n",
+        f"tran 1n {T_END * 1e9:g}n 0 20n",
         "let n = length(time) - 1",
         "let half = length(time) / 2",
         "let vsup = v(vdd)[0]",
@@ -120,7 +123,7 @@ def deck(header, cells, vdd, root=ROOT):
     for node, one in cells_q:
         lvl = "vsup" if one else "0"
         lines.append(f"let cells_ok = cells_ok + (abs(v({node})[n] - {lvl}) lt 0.1 * vsup)")
-    avg_from, avg_to = T_END / 2 * 1e9, T_END * 1e9
+    avg_from, avg_to = T_AVG * 1e9, T_END * 1e9
     vdd_blocks = [name for name, rail in blocks if rail == "vdd"]
     # the macro's vdd current, negative as a source's (the sum of the blocks' own supplies)
     lines.append("let itotal = " + " + ".join(f"i(vvdd_{name})" for name in vdd_blocks))

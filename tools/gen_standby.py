@@ -20,8 +20,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 import stimulus as s  # noqa: E402
 
-T_END = 300e-9          # the transient; the current is averaged over its second half
-T_AVG = T_END / 2
+# The transient and the window its current is averaged over: at tt 0.55 V the macro's current
+# still rose from 6.8 pA (150-300 ns) to 9.7 pA (1-2 us) and 9.8 pA (2-3 us) after the settled
+# start, while the bitlines and storage nodes held to uV (docs/failures.md, M5); at ff it settles
+# within 100 ns. The step is capped at 20 ns: nothing switches in sleep.
+T_END = 3e-6
+T_AVG = 2e-6
+T_MAX = 20e-9
 R_ON, R_OFF = 1, 1e15   # bench resistor to a bitline: connected, apart
 BITLINES = [f"bl{c}" for c in range(16)] + [f"blb{c}" for c in range(16)]
 CELLS = [f"x{r}_{c}" for r in range(16) for c in range(16)]   # the array block's cells
@@ -63,14 +68,15 @@ def deck(states):
         "* The macro in sleep (sleep high, clk and every other pin low), the physical checkerboard",
         "* stored (cell(r, c) = (r + c) mod 2), started in the settled sleep state:",
         "* a converged operating point with .ic on both storage nodes of all 256 cells, no uic (design",
-        "* review DR-3). A transient of 300 ns for each bitline state in sleep (DR-2); the three states",
+        "* review DR-3). A transient of 3 us for each bitline state in sleep (DR-2); the three states",
         "* are split over two decks, since the held-high state's operating point (VDDP back-fed to",
         "* ~1.3 V) runs for tens of minutes at ff on the extracted array and carries no row:",
         "*   floating (the product: no device holds the bitlines)           istby_ua (standby.sp)",
         "*   held high, a bench pfet_01v8 W 0.42 L 1 keeper from vdd, gate on vss, on each of bl0..15,",
         "*   blb0..15                                                       istby_high_ua (standby_states.sp)",
         "*   held low, a bench nfet_01v8 W 0.42 L 1 clamp to vss, gate on vdd, on each  istby_low_ua (same)",
-        "* istby = the macro's vdd current (positive, uA), averaged over 150-300 ns; pstby_nw = vdd x",
+        "* istby = the macro's vdd current (positive, uA), averaged over 2-3 us (at tt 0.55 V it is still",
+        "* rising at 300 ns: docs/failures.md, M5); pstby_nw = vdd x",
         "* istby_ua, the standby power (nW), for the retention supply's figures. vddp_start_mv,",
         "* vddp_end_mv and vddp_drift_mv = |end - start| of the gated rail (and vddp_high_drift_mv,",
         "* vddp_low_drift_mv); a floating run whose vddp moves over 1 mV is no settled state and prints",
@@ -127,7 +133,7 @@ def deck(states):
         # 1 min at 100 and 2 min at 300 (each falls to gmin stepping at either)
         lines.append(f"option itl1={300 if state == 'high' else 100}")
         lines += [
-            f"tran 1n {T_END * 1e9:g}n 0 2n",
+            f"tran 1n {T_END * 1e9:g}n 0 {T_MAX * 1e9:g}n",
             "let bad = 0",
             "let iavg = 1",
             f"meas tran iavg avg i(vdd) from={T_AVG * 1e9:g}n to={T_END * 1e9:g}n",

@@ -477,3 +477,16 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   itl4 40, Gear integration, a shorter first step and bitline ties of 1e15 ohm did not help.
 - Fix: each block's vdd pin on a supply source of its own to ground at vdd (model/reference.py),
   the total their sum; abstol 1e-15 in the reference (1e-16 failed at ff 0.6 V).
+
+## M5. At tt 0.55 V the macro's standby current was still rising when the benches read it
+- Seen: the model's reference (100 ns, averaged over 50-100 ns) read 4.5 pA at tt 0.55 V against
+  the model's 9.7 pA (116% apart); the standby bench (300 ns, 150-300 ns) read 7.0 pA.
+- Cause: from the settled start the macro's current rose for about a microsecond: 4.96 pA over
+  50-100 ns, 7.35 over 150-300 ns, 9.61 over 0.5-1 us, 9.85 over 1-2 us, 9.87 over 2-3 us (the
+  reference run 3 us long), while the bitlines held to 0.1 uV and the storage nodes to a few nV:
+  the operating point had left some node off its leakage balance by a few fA, and at tt 0.55 V the
+  whole macro draws only pA, so that node's relaxation is a third of the current. At ff the
+  currents are nA and the same start settles within 100 ns.
+- Fix: the standby bench and the model's reference run 3 us (the step capped at 20 ns: nothing
+  switches in sleep) and average over 2-3 us; model and reference then agree within 1.4% at tt
+  0.55 V (9.73 against 9.87 pA).
