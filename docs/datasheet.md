@@ -22,15 +22,30 @@ schematic, before the blocks were drawn, with the estimated wire loads of that t
 | a0..a4 | in | word address: a4..a1 row, a0 the column of each pair |
 | d0..d7 | in | write data, taken at the rising edge |
 | q0..q7 | out | read data, valid tacc after the rising edge of a read; held otherwise; 0 in sleep |
-| sleep | in | 1: periphery off, data held, q = 0; changes only while clk is low |
-| vdd, vss | supply | vdd feeds the array, the replica, the wake block and the header; VDDP is internal |
+| sleep | in | 1: periphery off, data held, q = 0; changes only while clk is low; driven from vdd's rail |
+| vdd, vss | supply | vdd feeds the array, the replica, the wake block and the header; VDDP is internal; 1.62-1.98 V, or down to V_ret = 0.55 V while sleep is high |
 
 Inputs are taken at the rising edge; the benches change them at the clock fall before it (half a
 period of setup and hold); the least setup and hold are under Pin timing. Bit b of word w = 2r + a0 is in row r, column 2b + a0.
 
+## Sleep and wake
+
 Sleep: raise sleep while clk is low after a cycle with ce = 0; ready falls at once (clamps on,
-header off, control reset). Wake: lower sleep while clk is low; the header turns on at once and
-ready rises at the second clock fall after; the first access is at the rising edge after that.
+header off and VDDP discharged, control reset). Wake: lower sleep while clk is low; the header
+turns on at once and ready rises at the second clock fall after; the first access is at the rising
+edge after that.
+
+Retention supply: while sleep is high, vdd may be lowered to the retention supply V_ret = 0.55 V
+(or any level between V_ret and 1.98 V), no sooner than t_ret = 100 ns after sleep rises, in
+ramps of 100 ns or slower, and must be back within 1.62-1.98 V before sleep falls. sleep follows
+the supply (it is driven from the same rail, at most vdd). Below 1.62 V only retention is
+promised: no access is made or taken. The macro holds itself through the mode: the wake block's
+flops are cleared by sleep, the header's gate hdr_off and the clamps' gate slp are vdd itself (off
+and on at any vdd), and VDDP is held at 0 V by the header's discharge device, which brings it
+under 50 mV within 13-17 ns of sleep's rise at every corner (bench vddp_discharge). The
+retention bench drives it so: its second sleep ramps vdd and the pins' supply to V_ret 100 ns
+after sleep rises, with clk stopped low and every pin but sleep at 0 V until the supply is back
+(figures under Retention supply).
 
 ## Pin timing
 
