@@ -17,31 +17,43 @@
 * --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
 * measured by the offset bench's probe) within the clock's low half at every corner (function bench).
 * n-well on vdd: a diffusion on a bitline, which holds its precharge at sleep entry and floats after.
-Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xp1a bl1 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xp1b blb1 pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xe1 bl1 pch_b blb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pfet_01v8_hvt (so are the read mux and the latch precharge): in sleep the bitlines float where
+* the cells' pass-gate leakage balances, and every sink on a bitline lowers that level, which
+* raises exponentially the current of each cell on its 1 side (its pass gate sees Vgs = -Vbl). A
+* pfet_01v8 W 0.84 L 0.15 here, gate 0 V and its end on vddp = 0 V, sinks 8.6 pA from a bitline
+* at 56 mV; the hvt one sinks none and its drain junction feeds 0.42 pA (ff 85 C, 1.98 V, an
+* operating-point probe on the benches' models). On-resistance 5430 against 4408 ohm*um at ss
+* -40 C (header_sweep, L 0.15): 23% more, inside the precharge's time (function, read_access).
+Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xp1a bl1 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xp1b blb1 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xe1 bl1 pch_b blb1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * --- read mux (rsel<c>_b low selects column c; it rises with sae and isolates the latch). PMOS
 * pass the split near vddp with no threshold loss. n-well on vdd: a diffusion on a bitline.
-Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* pfet_01v8_hvt: its gate is at 0 V in sleep, so it joins each bitline to sa/sab and to the sinks
+* there; hvt cuts its own leakage as the precharge's.
+Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * --- sense amplifier: latch pair at L 0.3 for matching (offset ~1/sqrt(WL)); a wide foot so
 * it resolves a 100 mV split in 147 ps at tt, 178 ps at ss (bench sa_offset, mean of 30 samples).
 * Its nodes precharge and equalise with the bitlines. The latch PMOS and the latch precharge keep
 * their n-wells on vdd: diffusions on sa/sab, which the read mux, open in sleep, joins to the
-* bitlines.
+* bitlines. The latch precharge (Xsq1-3) is pfet_01v8_hvt: its gate is at 0 V in sleep and its
+* end on vddp, a sink on the bitlines through the open read mux, as the precharge. The latch
+* PMOS pair stays pfet_01v8 (L 0.3, gates near the bitlines' level, so no sink) for its matching
+* and speed.
 Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsp2 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output inverters, one on each latch node so both carry the same load; dout = stored bit.
 * n-well on vddp: the PMOS's diffusions are on vddp and on dout/doutb, driven only from vddp.
 Xon1 doutb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -59,8 +71,10 @@ Xwp2 wd dqb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.
 Xwn3 wdb dq vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xwp3 wdb dq vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- write mux (wsel<c> high in a write to column c; held at vss in sleep by the control block)
-Xw0a bl0 wsel0 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xw0b blb0 wsel0 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xw1a bl1 wsel1 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xw1b blb1 wsel1 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 0.25: off with its other end on wd/wdb (~0 V) in sleep, it sinks a bitline at 56 mV by
+* 3.4 pA at L 0.15 and 1.2 pA at L 0.25 (the same probe); W 1.0 kept (the write is in function).
+Xw0a bl0 wsel0 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw0b blb0 wsel0 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw1a bl1 wsel1 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw1b blb1 wsel1 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends colslice

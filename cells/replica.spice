@@ -35,19 +35,23 @@ xr12 rbl rblb rwl vdd vss rcell
 xr13 rbl rblb rwl vdd vss rcell
 xr14 rbl rblb rwl vdd vss rcell
 xr15 rbl rblb rwl vdd vss rcell
-* precharge and equaliser, as in a column slice; n-well on vdd: diffusions on rbl/rblb
-Xpc1 rbl pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xpc2 rblb pch_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xeq rbl pch_b rblb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* precharge and equaliser, as in a column slice: pfet_01v8_hvt, so rbl/rblb float in sleep as a
+* column's bitlines do, with no sink to the collapsed vddp (cells/colslice.spice has the figures),
+* and rbl keeps a column's load; n-well on vdd: diffusions on rbl/rblb
+Xpc1 rbl pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpc2 rblb pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xeq rbl pch_b rblb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * dummy mux devices, held off: a column's read-mux PMOS (far end on vddp, as the precharged
 * sense node) and write-mux NMOS (far end on vss, as a write driver at 0). The PMOS's gate is on
 * vddp, as a column's read select, which falls with vddp in sleep: a gate held at vdd over a drain
-* near 0 V leaks GIDL into the well (from vdd 2.5 pA each against 0.7 pA with the gate at 0 V; ff
-* 85 C, drain 0.1 V, source 0 V, an operating-point probe). n-well on vdd: a diffusion on rbl/rblb.
-Xdr rbl vddp vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdw rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdrb rblb vddp vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xdwb rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* near 0 V leaks GIDL into the well (pfet_01v8: from vdd 2.5 pA each against 0.7 pA with the gate
+* at 0 V; ff 85 C, drain 0.1 V, source 0 V, an operating-point probe). n-well on vdd: a diffusion
+* on rbl/rblb. A column's flavours and lengths: the read-mux PMOS pfet_01v8_hvt, the write-mux
+* NMOS L 0.25.
+Xdr rbl vddp vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xdw rbl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrb rblb vddp vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xdwb rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sense enable: det = not rbl, skewed high so it trips early in rbl's fall; saeb = nand(det, sen)
 * with sen = not sen_b, the read gate; sae = not saeb drives the 8 latch feet (~65 fF with wire, by estimate).
 * Three stages from rbl, each at a fan-out of about four. Their PMOS n-wells are on vddp: every

@@ -20,8 +20,9 @@ Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 rep
 whose wordline straps all reach a met3 rwl line up the column, one via2 each; a met2 vdd strap
 over the top joins the columns' vdd lines. Under the cells one band holds bit 7's slice and the
 replica column's own devices with the sense enable they fire: a p row in three n-wells (vddp,
-vdd, vddp: P_WELLS) and an n row, each device (or finger of a wide one) on its own diffusion,
-every terminal in met1 straight up or down to a met2 track of its net (see Band)."""
+vdd, vddp: P_WELLS), its pfet_01v8_hvt (HVT) under one hvtp region, and an n row, each device (or
+finger of a wide one) on its own diffusion, every terminal in met1 straight up or down to a met2
+track of its net (see Band)."""
 import sys
 from pathlib import Path
 
@@ -31,7 +32,7 @@ import klayout.db as db
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
+NSDM, PSDM, NPC, HVTP = (93, 44), (94, 20), (95, 20), (78, 44)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
@@ -303,7 +304,9 @@ def fingers(name, w, l, s, g, dn, wmax):
 # A PMOS's well is on vdd where one of its diffusions can sit above vddp in sleep, at sleep entry or
 # while vddp rises at wake: on a bitline, on rbl/rblb, or on the latch nodes sa/sab, which the read
 # mux, open in sleep, joins to the bitlines (cells/colslice.spice, cells/replica.spice). Every
-# other PMOS's well is on vddp, which is 0 V in sleep. Three wells: vddp, vdd, vddp.
+# other PMOS's well is on vddp, which is 0 V in sleep. Three wells: vddp, vdd, vddp. In the vdd
+# well the latch pair sp1/sp2 (pfet_01v8) stands at the left end, so the pfet_01v8_hvt after it
+# (HVT) lie side by side under one hvtp region.
 P_WELLS = [
     # the slice's write driver and output inverters: diffusions on vddp, dqb, wd, wdb, dout7 and
     # doutb7, all driven only from vddp
@@ -312,9 +315,9 @@ P_WELLS = [
         ("wp3", 1.0, 0.15, "vddp", "dq7", "wdb"),
         ("op1", 0.84, 0.15, "vddp", "sa", "doutb7"), ("op2", 0.84, 0.15, "vddp", "sab", "dout7"),
     ]),
-    # the slice's latch PMOS pair and the latch precharge (on sa/sab), its read mux, precharge and
-    # equalisers (on the bitlines); then the replica column's precharge, equaliser and dummy read
-    # mux (on rbl/rblb; the dummies' gates on vddp, as a column's read select)
+    # the slice's latch PMOS pair (pfet_01v8) and the latch precharge (on sa/sab), its read mux,
+    # precharge and equalisers (on the bitlines); then the replica column's precharge, equaliser
+    # and dummy read mux (on rbl/rblb; the dummies' gates on vddp, as a column's read select)
     ("vdd", [
         [("sp1", 1.0, 0.3, "sa", "sab", "vddp"), ("sp2", 1.0, 0.3, "vddp", "sa", "sab")],
         ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"), ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"),
@@ -344,12 +347,19 @@ P_WELLS = [
     ]),
 ]
 P_ROW = [unit for _, units in P_WELLS for unit in units]
+# the pfet_01v8_hvt of the p row (cells/colslice.spice, cells/replica.spice: no sink on a floating
+# bitline in sleep): under hvtp (78/44), which Magic extracts as pfet_01v8_hvt. Neighbours share
+# one region that encloses their diffusions by HVTP_ENC (hvtp.3 asks 0.18 around the gate), with
+# the taps between them; a pfet_01v8 gate stays HVTP_ENC or more outside it (hvtp.4).
+HVT = {"sq1", "sq2", "sq3", "r0a", "r0b", "r1a", "r1b", "p0a", "p0b", "p1a", "p1b", "e0", "e1",
+       "pc1", "pc2", "eq", "dr", "drb"}
+HVTP_ENC = 0.18
 N_ROW = [
     # the slice, its foot last
     ("wn1", 0.42, 0.15, "vss", "dq7", "dqb"), ("wn2", 2.0, 0.15, "vss", "dqb", "wd"),
     ("wn3", 2.0, 0.15, "vss", "dq7", "wdb"),
-    ("w0a", 1.0, 0.15, "bl14", "wsel0", "wd"), ("w0b", 1.0, 0.15, "blb14", "wsel0", "wdb"),
-    ("w1b", 1.0, 0.15, "blb15", "wsel1", "wdb"), ("w1a", 1.0, 0.15, "bl15", "wsel1", "wd"),
+    ("w0a", 1.0, 0.25, "bl14", "wsel0", "wd"), ("w0b", 1.0, 0.25, "blb14", "wsel0", "wdb"),
+    ("w1b", 1.0, 0.25, "blb15", "wsel1", "wdb"), ("w1a", 1.0, 0.25, "bl15", "wsel1", "wd"),
     ("on1", 0.42, 0.15, "vss", "sa", "doutb7"),
     [("sn1", 2.0, 0.3, "sa", "sab", "foot"), ("sn2", 2.0, 0.3, "foot", "sa", "sab")],
     ("on2", 0.42, 0.15, "vss", "sab", "dout7"),
@@ -363,7 +373,7 @@ N_ROW = [
     ("d3", 0.42, 0.15, "vss", "rbl", "det"),
     # the replica column: its dummy write devices, the rbl holder (npc, the NOR's NMOS, the
     # holder)
-    ("dw", 1.0, 0.15, "rbl", "vss", "vss"), ("dwb", 1.0, 0.15, "vss", "vss", "rblb"),
+    ("dw", 1.0, 0.25, "rbl", "vss", "vss"), ("dwb", 1.0, 0.25, "vss", "vss", "rblb"),
     ("hi1", 0.42, 0.15, "vss", "pch_b", "npc"),
     ("hn1", 0.42, 0.15, "vss", "rbl", "hold"), ("hn2", 0.42, 0.15, "hold", "npc", "vss"),
     *fingers("hd", 3.0, 0.15, "vss", "hold", "rbl", WN_MAX),
@@ -373,8 +383,11 @@ N_ROW = [
 # under columns 7..11, the vddp well (the sense enable, the rbl holder) from column 12 to the
 # replica column; the n row: the slice under columns 8..11, the sense enable under columns
 # 12..14 with the sae driver's NMOS beside the slice's foot, the replica column's own devices
-# under column 15 and the replica column
-ROW_START = {"p": 6 * W, "n": 8 * W}
+# under column 15 and the replica column. The n row starts 0.7 um left of column 8: with the
+# write mux at L 0.25, starts 0.1 to 0.7 um left pack the band's tracks the tightest (at column
+# 8's edge the placement took three tracks more, 1.26 um of height), and of those 0.7 keeps the
+# wiring of the latch nodes sa and sab within 0.8 fF of each other (2.3 fF at 0.1 to 0.6)
+ROW_START = {"p": 6 * W, "n": 8 * W - 0.7}
 # met1 lines that come down out of the array into the band: (x, net)
 ENTRIES = [(14 * W + 0.645, "vss"), (14 * W + W2, "vdd")] + \
     [(x, n) for c in (14, 15) for x, n in zip(bitline_x(c), (f"bl{c}", f"blb{c}"))] + \
@@ -615,6 +628,31 @@ def plan_band():
     return geometry, items, wells, joins, spans_of(joins)
 
 
+def hvt_regions(its):
+    """The x spans of hvtp over the p row's items [(device, x, width)]: each run of HVT devices,
+    with the taps between them, HVTP_ENC past its end diffusions. A pfet_01v8 gate must stay
+    HVTP_ENC outside a region (hvtp.4) and two regions 0.38 apart (hvtp.2)."""
+    runs, run = [], None
+    for dev, x, w in its:
+        if dev[0] in HVT:
+            run = [x, x + w] if run is None else [run[0], x + w]
+        elif dev[0] != "tap" and run is not None:
+            runs.append(run)
+            run = None
+    if run is not None:
+        runs.append(run)
+    spans = [(round(a - HVTP_ENC, 3), round(b + HVTP_ENC, 3)) for a, b in runs]
+    for (_, b), (a, _) in zip(spans, spans[1:]):
+        if a - b < 0.38:
+            raise SystemExit(f"hvtp regions {b} and {a} closer than 0.38 (hvtp.2)")
+    for dev, x, w in its:
+        if dev[0] != "tap" and dev[0] not in HVT:
+            g0, g1 = x + 0.285, x + 0.285 + dev[2]
+            if any(g0 < b + HVTP_ENC and g1 > a - HVTP_ENC for a, b in spans):
+                raise SystemExit(f"{dev[0]}: pfet_01v8 gate within {HVTP_ENC} of hvtp (hvtp.4)")
+    return spans
+
+
 def draw_band(d, c):
     """The band under the array. Returns the met2 tracks {(net, zone): y}, their x spans and the
     band's lower edge."""
@@ -654,6 +692,9 @@ def draw_band(d, c):
     # the p row's n-wells, each WELL_END past its end taps
     for _, a, b in wells:
         d.box(c, NWELL, a - WELL_END, yp - 0.45, b + WELL_END, yp + hp + 0.3)
+    # hvtp over the hvt PMOS: one region for each run of them (taps do not end a run)
+    for a, b in hvt_regions(items["p"]):
+        d.box(c, HVTP, a, yp - HVTP_ENC, b, yp + hp + HVTP_ENC)
     # met1 columns with a via on their track, and the tracks
     for x, y0, net, zone in joins:
         yt = track[(net, zone)]

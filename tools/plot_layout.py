@@ -13,10 +13,10 @@ import klayout.lay as lay
 # (layer, datatype) -> fill colour; the rest is hidden
 COLOURS = {(64, 20): 0x9fd89f, (65, 20): 0x00a000, (65, 44): 0x00a0a0, (66, 20): 0xe02020,
            (66, 44): 0x202020, (67, 20): 0x7070ff, (68, 20): 0x2040ff, (68, 44): 0x602080,
-           (69, 20): 0xe040e0, (70, 20): 0x40c0c0}
+           (69, 20): 0xe040e0, (70, 20): 0x40c0c0, (78, 44): 0xff8000}
 # KLayout's stipple numbers: 1 hollow, 2 dense dots, 5..8 hatches, 9..12 lines
 STIPPLE = {(64, 20): 1, (65, 20): 2, (65, 44): 2, (66, 20): 2, (66, 44): 0, (67, 20): 9,
-           (68, 20): 5, (68, 44): 0, (69, 20): 7, (70, 20): 8}
+           (68, 20): 5, (68, 44): 0, (69, 20): 7, (70, 20): 8, (78, 44): 1}
 
 
 def render(gds, png, width, height, layers=None, tool="tools/plot_layout.py"):
