@@ -56,7 +56,7 @@ the rest, each with its run.
 | read-write power at 50 MHz | 0.146 mW (array from its schematic, as above) | 0.199 mW | tt | <= 0.5 |
 | retention after collapsed sleep, 3 wakes | 256 bits, 0 lost (first cut) | 256 bits, 0 lost | every corner | 256, 0 lost |
 | sense amplifier offset sigma, 30 samples | 8.74 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
-| array block area | | 4436.5 um2 (101.1 x 43.9 um: signoff run signoff/array.toml on commit 0fb63a4, the band's p row in three n-wells by net); 4521.5 um2 in the CI run, one well | | printed |
+| array block area | | 4394.0 um2 (101.1 x 43.4 um: signoff run signoff/array.toml on commit d3a160d, the bitline devices hvt and L 0.25; 4436.5 on commit 0fb63a4, the band's p row in three n-wells by net); 4521.5 um2 in the CI run, one well | | printed |
 | model's standby against the transistors (bench model) | | model 0.00249 against 0.00252 uA at ff (-1.20%), 0.000148 against 0.000143 uA at tt (+3.53%), the macro's array extracted | tt, ff | <= 15% |
 | setup / hold at the pins, worst group | | 0.035 / 0.433 ns passed, -0.22 / 0.22 ns failed (a, we, ce; benches pins_*, outside CI) | ss (worst) | none |
 | energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ (bench power, outside CI) | tt | none |

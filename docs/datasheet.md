@@ -1,6 +1,7 @@
 # erdkeep datasheet
 
-256-bit (32 words x 8 bits) single-port 6T SRAM macro, SKY130 (sky130_fd_pr nfet_01v8, pfet_01v8),
+256-bit (32 words x 8 bits) single-port 6T SRAM macro, SKY130 (sky130_fd_pr nfet_01v8, pfet_01v8,
+pfet_01v8_hvt),
 1.62 to 1.98 V, -40 to 85 C, 50 MHz. The array holds its data with the periphery's rail switched
 off; its main figure is standby current at ff, 1.98 V, 85 C.
 
@@ -192,6 +193,14 @@ read none and must find a cold operating point (function, read_access: docs/fail
   current or GIDL from vdd: the decoder's, the slice's write driver and output inverters, the
   sense enable and the rbl holder. The replica's dummy read-mux PMOS take their gates on VDDP, as
   a column's read select does: a gate at vdd over a drain near 0 V leaks GIDL into the well.
+- The devices on a bitline (cells/colslice.spice, cells/replica.spice, the drawn band): each
+  slice's precharge, equalisers, read mux and latch precharge (Xsq1-3), and the replica column's
+  precharge, equaliser and dummy read mux, are pfet_01v8_hvt at the W and L they had; the write
+  mux and the replica's dummy write devices are nfet_01v8 W 1.0 at L 0.25; the sense latch's
+  PMOS pair stays pfet_01v8 L 0.3 for its matching and speed. In sleep the bitlines float where
+  the cells' pass-gate leakage balances, and every other sink on them lowers that level and
+  raises the cells' current; the hvt PMOS sink nothing and the L 0.25 NMOS 1.2 pA against 3.4 at
+  56 mV. Standby at ff 1.98 V: 1.846 nA against 2.279 (Bitline devices in sleep).
 - Timing: the capture latches (ce, we, a0..a4) are open while the precharge is on and close at
   the clock's rise (pch_en = nor(cclk, rwl, sae) falls one gate after it), so the row address is
   decoded before the edge and only the enable moves at it: pch_b rises, then wl_en = cclk and
@@ -317,22 +326,27 @@ falls; rwl comes from a decoder row like the others, so the timer starts from th
 wordline's own edge (cells/replica.spice, cells/decoder.spice). Bench sense_split: the drawn array
 block from its extraction with the decoder, row 15 read in column 15 (holding 1) and column 14
 (holding 0), every other cell of both columns holding the opposite value (`signoff sim
-signoff/erdkeep.toml sense_split --corner C --samples 0`, nominal, extraction):
+signoff/erdkeep.toml sense_split --corner tt,ss,ff,sf_hot,fs_cold --samples 0 -j 1` on commit
+d3a160d, the bitline devices hvt and L 0.25; nominal, extraction; in brackets the figures this
+table gave before, of an earlier commit's run):
 
 | corner | split at sae, read 1 / read 0 (mV) | wl15 to sae (ps) |
 |---|---|---|
-| tt | 642.4 / 611.3 | 233 |
-| ss | 752.4 / 717.6 | 367 |
-| ff | 645.1 / 611.5 | 170 |
-| sf_hot | 648.4 / 617.3 | 280 |
-| fs_cold | 575.5 / 546.1 | 299 |
+| tt | 722.0 / 772.9 (642.4 / 611.3) | 243 (233) |
+| ss | 853.3 / 895.8 (752.4 / 717.6) | 382 (367) |
+| ff | 725.1 / 783.4 (645.1 / 611.5) | 179 (170) |
+| sf_hot | 734.6 / 781.1 (648.4 / 617.3) | 292 (280) |
+| fs_cold | 646.6 / 684.7 (575.5 / 546.1) | 311 (299) |
 
-At ss the time from wl15's midpoint to sae splits into the replica bitline's fall (95 ps), det
-(94 ps), saeb (80 ps) and the sae driver with the eight latch feet (99 ps) (a copy of the same
-run with those nets saved). The least split, 546 mV at fs_cold, is 62 sigma of the latch's
-offset (8.74 mV, sa_sigma in the CI run): the row sense_split_mc (at least 7 sigma under mismatch) has a wide
-margin, and the plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis
-and attempts on signoff/pending and in docs/failures.md (F19, F22 to F25).
+On commit 9dabe1f, before the bitline devices changed, fs_cold gave 589.1 / 630.5 mV and 308 ps.
+In the earlier run, at ss, the time from wl15's midpoint to sae split into the replica bitline's
+fall (95 ps), det (94 ps), saeb (80 ps) and the sae driver with the eight latch feet (99 ps) (a
+copy of the same run with those nets saved). The least split now, 646.6 mV at fs_cold, is 79
+sigma of the latch's offset (8.19 mV, sa_sigma at ff on commit d3a160d; 74 sigma of the CI run's
+8.74 mV): the row sense_split_mc (at least 7 sigma under mismatch) has a wide margin, and the
+plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis and attempts on
+signoff/pending and in docs/failures.md (F19, F22 to F25); its mismatch samples were not rerun
+with the new devices.
 
 ## Bitline state in sleep
 
@@ -357,6 +371,64 @@ makes the pass gate of every cell that stores a 1 see the whole supply. The gate
 116 mV at ff and 465 mV at tt. The per-part breakdown of the standby current is the standby
 model's (below). The schematic figure is three orders of
 magnitude under the 2 uA limit; the extracted array's junctions are not in it yet.
+
+## Bitline devices in sleep
+
+In sleep pch_b and the read-mux selects are at 0 V and the discharge device holds VDDP at 0 V, so
+the precharge, equalisers, read mux and latch precharge have gate and far end at 0 V, and the
+write mux's NMOS has its gate clamped to vss with its far end on a write driver at 0 V. The
+bitlines float where the cells' pass-gate leakage balances: the cells on the 1 side feed a bitline
+from vdd, those on the 0 side sink it. Every other path on the bitline moves that level: a sink
+lowers it, and the current of each cell on the 1 side then rises exponentially (its pass gate
+sees Vgs = -Vbl). cells/colslice.spice and cells/replica.spice now take pfet_01v8_hvt for those
+PMOS, at the same W and L (the sense latch's PMOS pair stays pfet_01v8 L 0.3), and L 0.25 for the
+write mux (W 1.0); the drawn band follows (Layout).
+
+One device at the sleep bias, current into the bitline (pA; negative: it sinks the bitline), ff,
+1.98 V, 85 C; far end and gate at 0 V, n-well on vdd; an operating-point probe on the kit's models
+as the benches include them (signoff's header of the standby run, its .spiceinit, ngspice -b):
+
+| device | bitline at 20 mV | 56 mV | 110 mV |
+|---|---|---|---|
+| precharge pfet_01v8 W 0.84 L 0.15 | -1.24 | -8.63 | -45.7 |
+| precharge pfet_01v8_hvt W 0.84 L 0.15 | +0.42 | +0.42 | +0.40 |
+| write mux nfet_01v8 W 1.0 L 0.15 | -1.77 | -3.39 | -4.40 |
+| write mux nfet_01v8 W 1.0 L 0.25 | -0.66 | -1.20 | -1.43 |
+
+The hvt PMOS's channel current is under its drain junction's, which feeds the bitline from the
+vdd well (an equaliser, both ends on the pair: +0.54 pA pfet_01v8, +0.59 pA hvt). The hvt
+on-resistance is 23% over pfet_01v8's at L 0.15 (5430 against 4408 ohm*um at ss -40 C, bench
+header_sweep), and the precharge's restore after a write stays inside the clock's low half: the
+read after a write at ss below, and the function run at ss.
+
+The macro before (commit 9dabe1f) and now (commit d3a160d), the array block from its extraction,
+the rest schematic:
+
+| figure | before | now | run |
+|---|---|---|---|
+| standby current, ff 1.98 V 85 C (uA; row standby <= 2, stretch 0.5) | 0.002279 | 0.001846 | `signoff sim signoff/erdkeep.toml standby --corner ff` |
+| standby power there (nW) | 4.512 | 3.655 | the same |
+| standby current, ff 85 C at V_ret 0.6 V (uA; row standby_ret <= 0.0008, missed) | 0.001484 | 0.001090 | the same |
+| standby power there (nW) | 0.891 | 0.654 | the same |
+| floating bitlines, bl0 / blb0 at ff 1.98 V (mV) | 56.4 / 56.2 | 89.6 / 88.2 | a copy of that run's ff deck with v(xdut.bl0) and v(xdut.blb0) measured at 300 ns |
+| standby model / transistors, ff 1.98 V (nA) | 2.2800 / 2.2345 (+2.04%) | 1.8446 / 1.8397 (+0.27%) | `signoff sim signoff/erdkeep.toml model --corner ff -j 1` (before with `--at vdd=1.98`) |
+| of it: the 272 cells, model (pA) | 2042.7 | 1600.0 | the same |
+| of it: the discharge device's current from VDDP, model / transistors (pA) | 565.0 / 548.7 | 162.2 / 116.1 | the same |
+| read access at ss, 1 after 0 / 0 after 1 (ns; row <= 6, stretch 4) | 2.733 / 2.929 | 2.725 / 2.856 | `signoff sim signoff/erdkeep.toml read_access --corner ss` |
+| bitline split at sae there (mV; row sense_split >= 60) | 697.3 | 768.9 | the same |
+| split at sae, fs_cold, read 1 / read 0 (mV) | 589.1 / 630.5 | 646.6 / 684.7 | `signoff sim signoff/erdkeep.toml sense_split --corner fs_cold --samples 0` |
+| wl15 to sae there (ps) | 308.0 | 310.8 | the same |
+| sense latch offset sigma at ff, 30 samples (mV; row sa_sigma <= 10), schematic slice | 8.74 | 8.19 | `signoff sim signoff/erdkeep.toml sa_offset --corner ff -j 2 --samples 30` (now with -j 1: the same draw) |
+| the latch's decision time there, least to most (ps) | 130.3 to 142.7 | 128.4 to 139.5 | the same |
+| function at ss, bits right of 512 | 512 | 512 | `signoff sim signoff/erdkeep.toml function --corner ss` (16 and 18 minutes) |
+| read-write power there (mW) / VDDP droop (mV) | 0.1554 / 21.5 | 0.1543 / 18.4 | the same |
+| wordlines low to precharge start there (ns) / unselected wordline peak (mV) | 0.532 / 14.8 | 0.575 / 15.5 | the same |
+
+The bitlines float 33 mV higher, the cells draw 443 pA less (model), and the current that the
+periphery drew from the bitlines into VDDP, which the discharge device carries to vss, falls from
+565 to 162 pA. At 0.6 V the cut is 27%; the row standby_ret (0.8 nA) is still missed. The model's
+own reference at ff 0.6 V stops at its first time step before and after the change ("Timestep too
+small; initial timepoint", node vsleep_s), so model_standby_ret has no figure at ff.
 
 ## Standby model
 
@@ -430,7 +502,7 @@ then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layo
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
-| array | 101.1 x 43.9 um: the cells 93.4 x 25.6 um, the replica column, a 17.4 um band under them | 4436.5 um2 (array.area_um2; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers) | signoff run signoff/array.toml on commit 0fb63a4 (SIGNOFF PASS, 29 s wall) |
+| array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -459,13 +531,18 @@ nand(det, sen), the sae driver, the rbl holder), in a p row and an n row (p-taps
 devices). The p row stands in three n-wells by net, each with its own n-taps among its devices,
 1.27 um apart (nwell.2a) and 3.3 um below the cells' n-wells (the rule is in Circuit notes):
 left to right, a vddp well under column 6 (the slice's write driver and output inverters), a vdd
-well under columns 7 to 11 (the slice's latch PMOS pair and latch precharge, read mux, precharge
-and equalisers, then the replica column's precharge, equaliser and dummy read mux), and a vddp
-well from column 12 to the replica column (the sense enable's PMOS, the rbl holder's PMOS). The
-vdd wells' taps reach up to the vdd track over the p row, the vddp wells' down to the vddp track
-under it. The n row: the slice under columns 8 to 11, the sense enable under columns 12 to 14
+well under columns 7 to 11 (the slice's latch PMOS pair, pfet_01v8, at its left end; then the
+pfet_01v8_hvt: the slice's latch precharge, read mux, precharge and equalisers, and the replica
+column's precharge, equaliser and dummy read mux), and a vddp well from column 12 to the replica
+column (the sense enable's PMOS, the rbl holder's PMOS). The 18 hvt PMOS stand side by side under
+one hvtp region (78/44, 21.6 x 1.86 um, over the three n-taps among them), which reaches 0.18 um
+past their diffusions (hvtp.3 asks 0.18 around the gate) and is far over hvtp's 0.38 um width;
+the latch pair's gates stand 0.46 um outside it (hvtp.4 asks 0.18), and Magic extracts the
+devices under it as pfet_01v8_hvt. The vdd wells' taps reach up to the vdd track over the p row,
+the vddp wells' down to the vddp track under it. The n row, from 0.7 um left of column 8: the
+slice under columns 8 to 11, its write mux at L 0.25, the sense enable under columns 12 to 14
 with the sae driver's NMOS beside the slice's foot, then the replica column's dummy write devices
-and rbl holder under column 15 and the replica column. Each device sits on
+(L 0.25) and rbl holder under column 15 and the replica column. Each device sits on
 its own diffusion; its terminals leave in met1 straight up or down to a met2 track of their net
 in one of three channels (over the p row, between the rows, under the n row), and nets whose
 spans in x do not meet share a track. A 2.8 um gap in both rows under column 14 carries the met1
@@ -477,31 +554,41 @@ and the rbl holder (W 3.0) as two of 1.5, det's PMOS (W 3) as two of 1.5, saeb's
 4 each) as two of 2.0, the sae driver's PMOS (W 12) as eight of 1.5 and its NMOS (W 5) as four
 of 1.25.
 
-Read of the extracted block alone (`signoff run signoff/array.toml` on commit 0fb63a4, bench
+Read of the extracted block alone (`signoff run signoff/array.toml` on commit d3a160d, bench
 array_read, extraction; ideal sources through kit gates; the sense enable made by the block's own
 replica column, with sen_b low over the read): row 15, the far cell (column 15, holding 0) and
 its neighbour (column 14, holding 1), through bit 7's slice. Every read gave the stored bit on
 dout7 and its complement on doutb7 at every corner. Split of the read pair when sae crosses
-vdd/2, and time from wl15 at vdd/2 to sae at vdd/2, with the band in three wells and, in
-brackets, in one (the CI run of 2c2af1d; the same figures on commit 50ebced):
+vdd/2, and time from wl15 at vdd/2 to sae at vdd/2, now and, in brackets, before the bitline
+devices went hvt and L 0.25 (commit 9dabe1f, the band in three wells; the same figures on
+commit 0fb63a4):
 
 | corner | split, column 15 / 14 (mV) | wl15 to sae (ns) |
 |---|---|---|
-| tt | 546.9 / 494.8 (504.3 / 523.8) | 0.243 (0.234) |
-| ss | 643.4 / 596.6 (597.7 / 618.9) | 0.446 (0.429) |
-| ff | 549.5 / 488.6 (503.9 / 526.7) | 0.163 (0.155) |
-| sf_hot | 535.0 / 488.5 (489.5 / 510.1) | 0.295 (0.279) |
-| fs_cold | 532.0 / 486.9 (493.5 / 508.3) | 0.344 (0.339) |
+| tt | 529.5 / 503.7 (546.9 / 494.8) | 0.246 (0.243) |
+| ss | 655.3 / 636.0 (643.4 / 596.6) | 0.452 (0.446) |
+| ff | 530.7 / 490.9 (549.5 / 488.6) | 0.167 (0.163) |
+| sf_hot | 533.6 / 509.5 (535.0 / 488.5) | 0.299 (0.295) |
+| fs_cold | 510.0 / 488.5 (532.0 / 486.9) | 0.350 (0.344) |
 
-With the wells split, the sense enable sits further right and the replica's precharge further
-left, so sae, rbl and rblb carry longer tracks (extracted wiring 11.8, 26.6 and 18.2 fF against
-8.2, 24.9 and 11.6): sae comes 5 to 17 ps later, and the split moves by up to 46 mV either way
-between the two columns, whose bitline tracks moved by under 1 fF.
+sae now comes 3 to 7 ps later, and the least split, 488.5 mV at fs_cold, is 1.6 mV over the
+least before. The band's tracks moved with the n row (extracted wiring, the sum of the
+capacitors on each net in `signoff extract signoff/array.toml array`, now against 9dabe1f, fF):
+sa 20.6 against 21.4, sab 21.4 against 21.6, bl15 19.5 against 19.0, blb15 20.0 against 19.3,
+rblb 19.7 against 18.2, sae 11.5 against 11.8. The n row starts 0.7 um left of column 8: starts
+0.1 to 0.6 um left pack the same 24 tracks but leave sab 2.3 fF over sa (failures L8).
+
+When the band was split into three wells (commit 0fb63a4, against the one-well band of the CI
+run of 2c2af1d: 504.3 / 523.8 mV and 0.234 ns at tt, 493.5 / 508.3 mV and 0.339 ns at fs_cold),
+the sense enable moved further right and the replica's precharge further left, so sae, rbl and
+rblb carried longer tracks (extracted wiring 11.8, 26.6 and 18.2 fF against 8.2, 24.9 and 11.6):
+sae came 5 to 17 ps later, and the split moved by up to 46 mV either way between the two
+columns, whose bitline tracks moved by under 1 fF.
 
 In this bench rwl rises with the wordline, from a kit NOR2 of its own, as it does in the macro,
 where the replica row is a decoder row like the others (bench sense_split, with the decoder,
 gives the macro's timing: see Read path below). The drawn bitline is short (16 cells of 1.60 um): the
-read gives 486 mV or more of split at sae, 8 times the 60 mV that sense_split asks.
+read gives 488 mV or more of split at sae, 8 times the 60 mV that sense_split asks.
 
 The planted layout fault tests/faults/replica_wl_open.patch (the via from rwl down to the row-9
 replica cell's wordline strap left out, so that cell's wordline floats) fails the array's LVS

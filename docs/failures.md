@@ -465,3 +465,28 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   first transient step (with abstol 1e-15 A, or with gmin 1e-16, the same deck runs).
 - Fix: abstol 1e-15 A (the header's current is 3.1 pA at the cold corners, so 0.001 pA of
   resolution); all ten runs (five corners, and each at 0.6 V) then complete.
+
+## L8. The write mux at L 0.25 took the band three tracks taller
+- Seen: with the write mux and the replica's dummy write devices drawn at L 0.25 (0.1 um longer
+  each), the layout script's placement packed the band into 28 tracks against 25, and the block
+  came to 4563.9 um2 against 4436.5 (`signoff run signoff/array.toml`, SIGNOFF PASS).
+- Cause: the n row's later devices found their places elsewhere (the latch's NMOS group 2.8 um
+  further left, the sae driver's NMOS with it), so under the n row saeb's track overlapped sae's,
+  and over the p row det's riser came within a track's end gap (0.6 um) of vdd's; those nets no
+  longer shared tracks. Placement and packing feed each other, so a small shift in x can change
+  the count.
+- Fix: the n row starts 0.7 um left of column 8. Starts 0.1 to 0.7 um left all pack into 24
+  tracks (block 4394.0 um2); 0.1 to 0.6 left sab's wiring 2.3 fF over sa (22.9 against 20.6 fF,
+  `signoff extract signoff/array.toml array`), against 0.2 fF before, and the two array_read
+  columns' splits 130 mV apart at ff (577.5 / 447.1 mV, 61 mV apart before); at 0.7 sa and sab
+  are 20.6 and 21.4 fF, and the splits 530.7 / 490.9 mV.
+
+## S1. A device probe put the pfet_01v8 precharge's sink at 139 pA a bitline
+- Seen: an operating-point probe of one precharge PMOS (gate and far end at 0 V, bitline at
+  56 mV, ff 85 C) through the kit's sky130.lib.spice gave 139 pA from the bitline: the 32
+  bitlines' precharge alone would then draw 4.4 nA, twice the macro's whole standby (2.28 nA).
+- Cause: the .lib call loads the kit's binned cards; the benches include its continuous models
+  (libs.tech/combined) in signoff's run header.
+- Fix: the probe takes the standby run's header and its .spiceinit: 8.63 pA (8.64 without the
+  .spiceinit), and the hvt PMOS and the L 0.25 NMOS likewise (datasheet, Bitline devices in
+  sleep).
