@@ -28,12 +28,13 @@ SWEEPS = {
     "temp": {"corners": ["ff"], "name": "temp", "values": [-40, 0, 27, 55, 85],
              "out": "standby_temp.png"},
     "supply": {"corners": ["ff", "tt"], "name": "vdd",
-               "values": [0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62, 1.8, 1.98],
+               "values": [0.4, 0.55, 0.7, 0.9, 1.2, 1.5, 1.8, 1.98],
                "out": "standby_supply.png"},
 }
 # the highest data-retention voltage over the corners and temperatures (hold SNM's mean - 3 sigma
-# of 50 samples reaches 0 mV), from the V_ret grid's recorded run (docs/vret.md)
-DRV_MAX = None
+# of 50 samples reaches 0 mV): kit sf at -40 C, from the V_ret grid's recorded run (docs/vret.md,
+# make vret-grid at commit 54b6629)
+DRV_MAX = 0.455
 
 
 def keep(sweep, corner):
