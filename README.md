@@ -3,35 +3,37 @@
 erdkeep is a 256-bit (32 words x 8 bits) low-leakage 6T SRAM macro on SKY130 for a microcontroller
 that sleeps with its data held. Its main figure is standby current at the fast corner, 1.98 V and
 85 C. The array, the replica column, the wake block and a PMOS header stay on the supply; the
-periphery (decoder, control, column slices) sits on a gated rail, VDDP, that the `sleep` pin opens.
-All circuits are hand-written SPICE for ngspice on the kit's sky130_fd_pr devices (kit standard
-cells serve as flops and small logic in the periphery). The bitcell is sized by a cell-level
-sweep at the best ratio of the cell's read current (ss, -40 C, 1.62 V) to its standby current in
-the sleep state (ff, 85 C, 1.98 V): docs/sweep.md. The bitcell and the array block (the 16 x 16
-cells, the replica column and bit 7's column slice) are drawn by one klayout.db script (layout/),
-clean in Magic's DRC and netgen's LVS, and the macro's benches simulate the array's extraction.
+periphery (decoder, control, column slices) sits on a gated rail, VDDP, that the `sleep` pin opens
+and that a discharge device holds at 0 V in sleep. While asleep the macro may also take a lowered
+retention supply, V_ret = 0.55 V (datasheet, Sleep and wake). All circuits are hand-written SPICE
+for ngspice on the kit's sky130_fd_pr devices (kit standard cells serve as flops and small logic
+in the periphery). The bitcell is sized by a cell-level sweep at the best ratio of the cell's read
+current (ss, -40 C, 1.62 V) to its standby current in the sleep state (ff, 85 C, 1.98 V):
+docs/sweep.md. The bitcell and the array block (the 16 x 16 cells, the replica column and bit 7's
+column slice) are drawn by one klayout.db script (layout/), clean in Magic's DRC and netgen's LVS,
+and the macro's benches simulate the array's extraction.
 
 ```
-          a4..a1      clk ce we a0 d7..d0                        VDD (always on)
+          a4..a1      clk ce we a0 d7..d0                        VDD (always on; V_ret in sleep)
             |              |                                       |
    +--------v--------+  +--v-----------------------+        +------+------ sleep (pin)
-   | row decoder     |  | control: capture flops,  |        | header PMOS  |<-- wake (VDD):
-   | NAND2 predecode |  | capture latches open in  |        +------+-------+    ready after 2 clk falls
-   | NOR3 with wl_en |  | precharge, read gate,    |               | VDDP (periphery)
-   | inverter drivers|  | ordered precharge        |
+   | row decoder     |  | control: capture latches |        | header PMOS  |<-- wake (VDD):
+   | NAND2 predecode |  | open in precharge, read  |        | VDDP dischg. |    ready after 2 clk falls
+   | NOR3 with wl_en |  | gate, ordered precharge, |        +------+-------+
+   | inverter drivers|  | pch_b = nor(slp, pch_en) |               | VDDP (periphery, 0 V in sleep)
    +--------+--------+  +--+---------------+-------+
       wl0..wl15|  rwl      |pch_b, wl_en   |sen_b, rsel_b, wsel
    +--------v-----------v--+               |
    | 16 x 16 bitcell array | replica col   |   clamps on wl, rwl, q, wsel (slp, VDD);
-   | (VDD)                 | (16 on rwl)   |   pch_b and rsel_b driven by NAND gates on VDD
+   | (VDD)                 | (16 on rwl)   |   pch_b and rsel_b at 0 V in sleep
    +--------+--------------+------+--------+
-       bl/blb x16                 | rbl -> det -> sae (with sen_b)
+       bl/blb x16 (floating in sleep)  | rbl -> det -> sae (with sen_b)
    +--------v-----------------------------------------+
    | 8 column slices (2 columns each), on VDDP:       |
-   | precharge+equalise, 2:1 PMOS read mux (isolates),|
-   | NMOS write mux + driver, latch sense amp,        |
-   | d capture flop, q latch set/reset by the sense   |
-   | latch's outputs, Q driver                        |
+   | hvt precharge+equalise, 2:1 hvt PMOS read mux,   |
+   | NMOS write mux (L 0.25) + driver, latch sense    |
+   | amp, d capture flop, q latch set/reset by the    |
+   | sense latch's outputs, Q driver                  |
    +--------+-----------------------------------------+
             q7..q0 (clamped low in sleep)
 ```

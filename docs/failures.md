@@ -514,3 +514,17 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: the probe takes the standby run's header and its .spiceinit: 8.63 pA (8.64 without the
   .spiceinit), and the hvt PMOS and the L 0.25 NMOS likewise (datasheet, Bitline devices in
   sleep).
+
+## S2. The periphery's n-well current, taken off vdd, reappeared in the cells
+- Seen: with pch_b and the read-mux selects at 0 V in sleep and the periphery's n-wells on VDDP,
+  the periphery's vdd pins fell from 774 to 88 pA at ff 1.98 V (bench model), but the 272 cells
+  rose from 1466 to 2038 pA and the macro only from 2.521 to 2.424 nA (bench standby): the
+  floating bitlines had fallen from 106-121 mV to 57 mV.
+- Cause: the gates held at vdd had fed every bitline by GIDL from their n-wells (~60 pA a slice),
+  which held the bitlines up and the cells' 1-side pass gates further off (Vgs = -Vbl); that feed
+  was drawn from vdd either way. Without it, the pfet_01v8 precharge (43 nA/um off at ff) and the
+  write mux's NMOS sank each bitline by ~15 pA toward VDDP and vss, and the cells' flow from vdd
+  through the bitlines rose by what the wells no longer drew.
+- Fix: the devices on a bitline sink nothing in sleep: the precharge, equalisers, read mux and
+  latch precharge pfet_01v8_hvt, the write mux at L 0.25; the bitlines float at 89 mV and the
+  cells draw 1600 pA; the macro 1.846 nA (docs/standby_notes.md).
