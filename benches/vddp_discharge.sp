@@ -63,7 +63,7 @@ vsh3 vd3 h3 0
 xh3 h3 p3 off3 0 header
 cl3 p3 0 1.3p
 
-* the header's current is ~3 pA at the cold corners (under 0.001 pA there at 0.6 V): gmin under
+* the header's current is ~3 pA at the cold corners (under 0.001 pA there at 0.6 V, a run before V_ret was set at 0.55 V): gmin under
 * it (DR-4), vntol as the wake bench (docs/failures.md F6), abstol 1e-15 (H3)
 .option gmin=1e-18 abstol=1e-15 vntol=1e-9
 .control
