@@ -71,7 +71,7 @@ def rail_root(f, lo, hi, what="the VDDP balance"):
     if (flo > 0) == (fhi > 0):
         raise ModelError(f"{what} has no root in {lo:.4g}..{hi:.4g} V "
                          f"(f = {flo:.4g} and {fhi:.4g}: the same sign)")
-    return brentq(f, lo, hi, xtol=1e-7, rtol=1e-10, maxiter=200)
+    return brentq(f, lo, hi, xtol=1e-15, rtol=1e-12, maxiter=400)
 
 
 def blocks(periphery):
