@@ -81,51 +81,53 @@ they meet both with ~9.5 ns to spare.
 
 The bitcell and the array block from their extraction (Magic, capacitance only); the periphery
 outside the array (decoder, control, the other seven column slices, colreg, wake, header) from its
-schematic, with estimated wire loads. One CI run of commit 2c2af1d: `.ci/run` on a clean clone,
-`signoff run -j 5 signoff/erdkeep.toml` beside the bitcell's and the array's configurations,
-4,189 s wall time on 8 cores, SIGNOFF OPEN for erdkeep (all 34 row items pass; the goal
-sense_split_sigma's ceiling and the listed-miss fault strong_pullup are on signoff/pending) and
-SIGNOFF PASS for bitcell and array. Every figure below is the same, digit for digit, as in the
-CI run of c6d05f2, whose circuits these are. Rows whose bench holds only periphery blocks (sa_offset,
-header, wake, gmin) are schematic.
+schematic, with estimated wire loads. One CI run of commit d5c1cec: `.ci/run` on a clean clone
+(bound to six cores), `signoff run -j 5 signoff/erdkeep.toml` beside the bitcell's and the array's
+configurations, 3,501 s wall time, SIGNOFF OPEN for erdkeep (40 of 41 row items pass; the row
+standby_ret, the goal sense_split_sigma's ceiling and the listed-miss fault strong_pullup are on
+signoff/pending) and SIGNOFF PASS for bitcell and array. The circuits, drawing and decks are
+those of this tree (the commits after it aim two faults at another row, run the bitcell's read
+SNM once, and resolve the model's rail balance finer: docs/runtime.md). Rows whose bench holds
+only periphery blocks (sa_offset, header, vddp_discharge, wake, gmin) are schematic.
 
 | figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
 |---|---|---|---|---|---|---|---|
 | function, bits right of 512 | 512 | 512 | 512 | 512 | 512 | 512 | function |
-| read-write power at 50 MHz (mW) | 0.199 | 0.156 | 0.264 | 0.160 | 0.160 | <= 0.5 at tt | function |
-| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 1.716 / 1.840 | 2.680 / 2.896 | 1.332 / 1.398 | 2.074 / 2.198 | 2.122 / 2.360 | <= 6 at ss (stretch 4) | read_access |
-| bitline split at sae (mV) | 621.7 | 687.9 | 617.8 | 615.9 | 514.0 | >= 60 | read_access |
-| split at sae, least of 30 mismatch samples (mV) | 510.7 | 555.5 | 533.1 | 507.5 | 425.9 | >= 61.3 (7 sigma) | sense_split |
-| read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 236.5 | 275.7 | 182.0 | 160.6 | 304.3 | >= 60 | read_snm (bitcell.toml) |
+| read-write power at 50 MHz (mW) | 0.198 | 0.154 | 0.263 | 0.159 | 0.158 | <= 0.5 at tt | function |
+| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 1.731 / 1.849 | 2.725 / 2.856 | 1.320 / 1.369 | 2.102 / 2.235 | 2.189 / 2.295 | <= 6 at ss (stretch 4) | read_access |
+| bitline split at sae (mV) | 800.2 | 768.9 | 684.2 | 801.9 | 600.2 | >= 60 | read_access |
+| split at sae, least of 30 mismatch samples (mV) | 606.3 | 666.6 | 629.9 | 605.0 | 509.0 | >= 61.3 (7 sigma) | sense_split |
+| sense amplifier offset sigma, 30 samples (mV), schematic slice | 7.86 | 7.49 | 8.19 | 7.58 | 7.71 | <= 10 | sa_offset |
+| read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 236.5 | 275.7 | 182.0 | 160.6 | 304.3 | >= 60 | read_snm |
 | write margin, 1.62 V (mV) | 751.2 | 699.9 | 809.4 | 871.9 | 623.7 | >= 250 | write_margin |
 | write margin, mean - 3 sigma of 50, 1.62 V (mV) | 633.2 | 581.4 | 692.7 | 754.7 | 505.6 | >= 250 | write_margin |
-| sense amplifier offset sigma, 30 samples (mV), schematic slice | 8.47 | 8.13 | 8.74 | 8.22 | 8.14 | <= 10 | sa_offset |
-| VDDP droop in the function run (mV) | 25.6 | 19.2 | 30.8 | 21.3 | 22.4 | <= 90 | function |
-| unselected wordline peak (mV) | 19.9 | 11.0 | 24.2 | 15.0 | 14.9 | <= 150 | function |
-| wordlines low to precharge start (ns) | 0.251 | 0.530 | 0.164 | 0.361 | 0.329 | > 0 | function |
+| VDDP droop in the function run (mV) | 23.9 | 18.4 | 27.7 | 19.9 | 20.7 | <= 90 | function |
+| unselected wordline peak (mV) | 19.4 | 15.5 | 22.7 | 18.8 | 18.8 | <= 150 | function |
+| wordlines low to precharge start (ns) | 0.292 | 0.575 | 0.194 | 0.398 | 0.364 | > 0 | function |
 | retention, bits right of 256 | 256 | 256 | 256 | 256 | 256 | 256 | retention |
-| retention, bits lost over 3 wakes | 0 | 0 | 0 | 0 | 0 | 0 | retention |
-| wordline peak while waking (mV) | 21.2 | 14.2 | 28.1 | 20.5 | 18.0 | <= 150 | retention |
-| VDDP when sleep first falls (mV) | 267.8 | 263.4 | 259.6 | 231.7 | 236.0 | < 350 | retention |
-| VDDP distance from vdd when ready rises (mV) | 0.363 | 1.306 | 2.665 | 0.487 | 14.896 | <= 50 | retention |
-| standby current, periphery gated, bitlines floating (uA) |  |  | 0.00252 |  |  | <= 2 at ff (stretch 0.5) | standby |
-| VDDP drift over the standby window (mV) |  |  | 0.000043 |  |  | <= 1 at ff | standby |
-| header off-current, VDDP at 0 V (uA), schematic |  |  | 0.000210 |  |  | <= 0.15 at ff | header |
-| wake block current, sleep or active (uA), schematic |  |  | 0.000213 |  |  | <= 0.02 at ff | wake |
-| one bitcell in standby (pA) |  |  | 18.38 |  |  | <= 1000 at ff | cell_leak |
-| standby model against the transistors (%) | +3.53 |  | -1.20 |  |  | <= 15 at tt and ff | model |
+| retention, bits lost over 3 wakes, one of them from the V_ret sleep | 0 | 0 | 0 | 0 | 0 | 0 | retention |
+| wordline peak while waking (mV) | 14.4 | 10.1 | 21.2 | 10.4 | 12.4 | <= 150 | retention |
+| VDDP distance from vdd when ready rises (mV) | 0.300 | 0.411 | 1.650 | 0.182 | 0.632 | <= 50 | retention |
+| VDDP when the supply starts down to V_ret, 100 ns after sleep rises (mV) | 0.183 | 0.057 | 0.116 | 0.157 | 0.068 | <= 50 | retention |
+| wordline peak through the V_ret sleep and its wake (mV) | 4.2 | 5.2 | 8.7 | 2.0 | 11.5 | <= 150 | retention |
+| sleep's rise to VDDP under 50 mV, schematic (ns) | 13.4 | 15.1 | 13.1 | 17.1 | 13.5 | <= 50 | vddp_discharge |
+| VDDP's highest while vdd ramps to V_ret and back, schematic (mV) | 5.1 | 3.6 | 6.0 | 5.9 | 3.0 | <= 50 | vddp_discharge |
+| through charge at wake over the header's in-rush, schematic (%) | 0.063 | 0.044 | 0.134 | 0.056 | 0.040 | <= 1 | vddp_discharge |
+| standby current, periphery gated, bitlines floating (uA) |  |  | 0.001847 |  |  | <= 2 at ff (stretch 0.5) | standby |
+| standby current at V_ret = 0.55 V (uA) |  |  | 0.001072 |  |  | <= 0.0008 at ff (missed: signoff/pending) | standby |
+| VDDP drift over the standby window (mV) |  |  | 2.8e-11 |  |  | <= 1 at ff | standby |
+| header off-current, VDDP at 0 V (uA), schematic |  |  | 0.0000608 |  |  | <= 0.15 at ff | header |
+| wake block current, sleep or active (uA), schematic |  |  | 0.000212 |  |  | <= 0.02 at ff | wake |
+| one bitcell in standby, bitlines high (pA) |  |  | 18.38 |  |  | <= 1000 at ff | cell_leak |
+| standby model against the transistors, 1.8 / 1.98 V (%) | 0.17 |  | 0.04 |  |  | <= 15 at tt and ff | model |
+| standby model against the transistors at V_ret (%) | 3.10 |  | 0.001 |  |  | <= 15 (aim 5) at tt and ff | model |
 
-The read SNM row is from the same CI run's signoff/bitcell.toml (the extracted cell alone); the
-erdkeep configuration's own read_snm gave the same worst, 160.6 mV at sf_hot. The least split at
-sae over the largest offset sigma (goal sense_ratio, read_access's split) is 58.8, against at
-least 6; the least split of the mismatch samples (sense_split_mc) over that sigma is 48.7 (goal
-sense_split_sigma: at least 7, met; at most 10, missed: signoff/pending). The schematic figures of
-the first-cut cell and read chain are in the git history of this file; the bitcell section below
-compares the swept cell with the first cut on the schematic.
-
-The header rows of this table (header_off, and the VDDP rows of function and retention) are of
-the pfet_01v8 header that the CI run simulated; the present header (pfet_01v8_hvt, with the VDDP
-discharge device) has its figures under Header and VDDP discharge.
+The read SNM and write-margin rows are of the bitcell, unchanged since the CI run of 2c2af1d;
+this run gave the same worst figures (160.58 mV at sf_hot, 505.58 mV at fs_cold). The hold SNM at
+V_ret is signoff/bitcell.toml's (Retention supply). The least split at sae over the largest offset
+sigma (goal sense_ratio, read_access's split) is 73.3, against at least 6; the least split of the
+mismatch samples (sense_split_mc) over that sigma is 62.1 (goal sense_split_sigma: at least 7,
+met; at most 10, missed: signoff/pending).
 
 ## Bitcell and the sizing technique
 
@@ -230,8 +232,40 @@ hold_snm_ret, mean - 3 sigma of 50 samples, least 70.9 mV (sf_hot process, -40 C
 hold_snm_ret_nominal, the nominal cell, least 107.7 mV (same place; limit 60). `signoff run -j 3
 signoff/bitcell.toml` at commit 8aee29d: SIGNOFF PASS in 156 s (read_snm 160.6 mV at sf_hot, the
 hold rows as above, the fault below caught); the two hold rows' CI budget is 6 core-minutes (510
-runs at the grid's ~0.6 core-s a run). The macro's own sleep at V_ret (the retention bench's
-second sleep, with VDDP collapsed first, DR-21) is not shown yet.
+runs at the grid's ~0.6 core-s a run; 11.5 core-minutes in the CI run of d5c1cec, beside the
+macro's runs: docs/runtime.md).
+
+The macro through a sleep at V_ret (bench retention, its second sleep: 100 ns after sleep rises
+vdd and the pins' supply ramp to 0.55 V in 100 ns, hold 100 ns and ramp back in 100 ns, clk
+stopped and every pin but sleep at 0 V, then the wake at a clock phase of its own; the 8 words
+written before that sleep and 8 others are read after its wake and after the next; the array
+from its extraction; CI run of d5c1cec):
+
+| figure | tt | ss | ff | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| VDDP when the supply starts down (mV; row vddp_at_ramp <= 50) | 0.183 | 0.057 | 0.116 | 0.157 | 0.068 |
+| highest VDDP - vdd over the ramps (mV) | -554.2 | -563.0 | -552.0 | -549.7 | -565.4 |
+| highest bitline when vdd reaches 0.55 V (mV) | 512.7 | 743.4 | 298.2 | 483.7 | 572.3 |
+| highest wordline, V_ret sleep and its wake (mV; row wl_ret <= 150) | 4.2 | 5.2 | 8.7 | 2.0 | 11.5 |
+| highest q pin from the ramp's start to the wake (mV) | 1.0 | 0.2 | 2.6 | 0.4 | 3.1 |
+| bits lost over the run's 48 reads (row retention_lost) | 0 | 0 | 0 | 0 | 0 |
+
+VDDP stays at least 550 mV under vdd over the ramps, so no diffusion on VDDP forward-biases an
+n-well on vdd. The bitlines discharge through the precharge into the collapsing rail at sleep
+entry only to about a threshold of the hvt precharge over it, and then drift down by leakage: at
+ss -40 C they still stand 193 mV over the lowered supply when it reaches V_ret (at fs_cold 22 mV),
+which forward-biases the drains of the precharge, equaliser and read-mux PMOS (n-wells on vdd) by
+that much; at -40 C a junction carries nothing measurable at 0.19 V, and the same PMOS, their
+gates at 0 V, keep draining the bitlines into VDDP. Every bit read after the V_ret sleep is right
+at every corner.
+
+Standby at V_ret (bench standby at `--at vdd=0.55`, the array from its extraction; power =
+vdd x current): at ff 85 C 1.072 nA, 0.590 nW (CI run of d5c1cec; row standby_ret asks at most
+0.8 nA and is missed: signoff/pending), against 1.847 nA and 3.657 nW at 1.98 V (the standby row)
+and 2.52 nA and 5.0 nW before the retention work (CI run of 2c2af1d): the power is 8.5 times lower
+at V_ret than then. At tt 27 C: see Standby in sleep. The 272 cells are 915 of the 1,072 pA
+(standby model): at V_ret the bitlines float at 41 mV at ff and the pass gates' flow through them
+is the cells' largest term (docs/standby_notes.md).
 
 The planted circuit fault tests/faults/pullup_hvt.patch makes the cell's pull-ups
 sky130_fd_pr__pfet_01v8_hvt, a slip made to cut leakage, in both cell netlists and in the drawing
@@ -328,88 +362,101 @@ plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis an
 signoff/pending and in docs/failures.md (F19, F22 to F25); its mismatch samples were not rerun
 with the new devices.
 
-## Bitline state in sleep
+## Standby in sleep
 
-The standby bench (settled sleep: an operating point with every cell set by .ic, then 300 ns; the
-current averaged over 150-300 ns) runs the three states, the alternatives made by bench devices on
-the bitlines. Its figures come from the macro's supply current i(vdd) and the gated rail
-v(xdut.vddp) alone, with no device probes, so the same deck runs on an extracted core (design
-review DR-16). Schematic, cell PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5:
+In sleep the header is off and its discharge device holds VDDP within a few uV of 0 V; the
+periphery's gates sit at 0 V and the wordlines, the replica wordline, the write selects and q are
+clamped to vss; the bitlines float. The standby bench (benches/standby.sp, tools/gen_standby.py)
+starts the macro in the settled sleep state (an operating point with every cell set by .ic), runs
+3 us and averages the macro's vdd current over 2-3 us, with the physical checkerboard stored; it
+reads i(vdd) and v(xdut.vddp) alone, so it runs on the extracted array (DR-16). Figures, the array
+from its extraction (ff: CI run of d5c1cec; tt: `signoff sim signoff/erdkeep.toml standby --corner
+tt --at vdd=1.8,0.55` on this tree):
 
-| bitline state in sleep | ff (uA) | tt (uA) |
+| corner, supply | current (nA) | power (nW) |
 |---|---|---|
-| floating (the product) | 0.00223 | 0.000152 |
-| held high (pfet_01v8 W 0.42 L 1 keeper from vdd on each) | 0.118 | not measured |
-| held low (nfet_01v8 W 0.42 L 1 clamp on each) | 0.00557 | not measured |
+| ff 85 C, 1.98 V (row standby <= 2000, stretch 500) | 1.847 | 3.657 |
+| ff 85 C, V_ret 0.55 V (row standby_ret <= 0.8, missed) | 1.072 | 0.590 |
+| tt 27 C, 1.8 V | TT18 | TT18P |
+| tt 27 C, V_ret 0.55 V | TT055 | TT055P |
 
-Runs: `signoff sim signoff/erdkeep.toml standby --corner ff` (all three states) and `--corner tt`,
-whose floating state gave 0.000152 uA and whose held-high operating point then ran past signoff's
-40-minute time-out (the standby rows are judged at ff only). Floating is the least and is the
-product's state: no device holds the bitlines. Held high pushes VDDP to 1.32 V at ff through the
-precharge and read-mux PMOS (gate and source at the same level), the back-feed of DR-2; held low
-makes the pass gate of every cell that stores a 1 see the whole supply. The gated rail settles at
-116 mV at ff and 465 mV at tt. The per-part breakdown of the standby current is the standby
-model's (below). The schematic figure is three orders of
-magnitude under the 2 uA limit; the extracted array's junctions are not in it yet.
+Floating is the bitline state of least current and the product's: with nothing but the cells on
+a bitline it settles where the cells on its 1 side, feeding it from vdd through their off pass
+gates, balance those on its 0 side; held above that level it costs the current that holds it, held
+below it the 1 side's flow grows. The two states set aside, with the bench devices that make them
+(bench standby_states, outside the rows, `signoff sim signoff/erdkeep.toml standby_states --corner
+ff --at vdd=0.55` on commit d5c1cec's circuits): at ff 0.55 V held high (a pfet_01v8 W 0.42 L 1
+keeper from vdd on each bitline) 63.2 nA, the keepers feeding VDDP through the precharge, which is
+open in sleep; held low (an nfet_01v8 W 0.42 L 1 clamp on each) 1.563 nA; floating 1.072 nA.
 
-## Standby model
+### The standby model
 
-model/ (Python on numpy and scipy; `python3 -m model.bench`, bench model, row model_standby at tt
-and ff) projects the standby current from tables that it simulates at the run's corner through
-the same kit models and netlists as the benches (model/standby.py has the equations):
+model/ (Python on numpy and scipy; `python3 -m model.bench`, bench model, rows model_standby at
+tt and ff and model_standby_ret at tt and ff at V_ret) projects the standby current from tables
+that it simulates at the run's corner and supply through the same kit models and netlists as the
+benches (model/standby.py has the equations):
 
     I_standby = 128 I_cell(0) + 128 I_cell(1) + 16 I_replica   (cells at the floating bitlines' voltages)
               + I_header(V_ddp) + I_nwell(V_ddp) + I_wake
-    V_ddp:      I_header(V) + I_nwell(V) = I_periphery(V)        (scipy brentq on the tables)
+    V_ddp:      I_header(V) = I_periphery(V)                     (scipy brentq on the tables)
+    I_discharge = -I_header,vss(V_ddp)                           (where the rail's current goes)
 
-The cell tables hold the full terminal currents (drain, source, bulk) of the six devices in each
-state at each bitline voltage, with the junction areas of the array's extraction (the mean over
-its 256 cells, docs/failures.md M1); the periphery deck sweeps the rail with the cells on each
-bitline as table sources, so the floating bitlines' voltages come out of the same balance; the
-header's table is its off current against V_ddp. As its reference the bench runs the macro in
-sleep, the array block extracted, each block's supply pins on an ammeter of the bench's own, and
-prints the parts beside each other (DR-15). Runs: `signoff sim signoff/erdkeep.toml model --corner
-ff` and `--corner tt` on commit 99f91b6, and the same bench in the CI run of commit 2c2af1d, which
-printed the same figures (model against transistors, the array from its extraction; the bench took
-3.0 minutes at ff and 14.7 at tt in CI, most of it the reference's operating point at gmin 1e-18):
+I_header(V) is the header block's net current into the rail: its off PMOS's feed less what its
+discharge device sinks; I_nwell the periphery blocks' vdd pins (the n-wells that stay on vdd),
+printed block by block. The cell tables hold the full terminal currents (drain, source, bulk) of
+the six devices in each state at each bitline voltage, with the junction areas of the array's
+extraction (the mean over its 256 cells, docs/failures.md M1); the periphery deck sweeps the rail
+over 0-50 mV with the cells on each bitline as table sources, so the floating bitlines' voltages
+come out of the same balance. As its reference the bench runs the macro in sleep, the array block
+extracted, each block's vdd pin on a supply source of its own and its vddp pin on an ammeter,
+3 us from the settled start, averaged over 2-3 us, and prints the parts beside each other (DR-15).
+CI run of d5c1cec (the parts of the rail, rail and discharge, are from the same tables solved on
+this tree's model, which resolves the rail to 1e-15 V):
 
-| part (pA) | ff model | ff transistors | tt model | tt transistors |
+| part (pA) | ff 1.98 V model / transistors | tt 1.8 V | ff 0.55 V | tt 0.55 V |
 |---|---|---|---|---|
-| array block: 272 cells, bit 7's slice and the replica's n-wells | 1578.3 | 1582.9 | 127.56 | 122.73 |
-| of it, the cells alone (model) | 1466.0 | | 121.25 | |
-| header, from vdd into VDDP | 186.28 | 188.09 | 0.205 | 0.217 |
-| n-wells of the periphery outside the array block | 638.0 | 662.0 | 18.18 | 17.96 |
-| wake block (always on) | 88.49 | 88.50 | 1.940 | 1.940 |
-| total (nA) | 2.4911 | 2.5214 | 0.14788 | 0.14284 |
-| model against transistors | -1.20% | | +3.53% | |
-| VDDP (mV) | 125.9 | 113.5 | 427.4 | 412.6 |
-| bl / blb floating (mV) | 105.5 / 121.1 | 105.8 / 120.6 | 382.5 / 406.4 | 382.5 / 406.4 |
+| array block: 272 cells, bit 7's slice and the replica's vdd-well devices | 1615.4 / 1614.6 | 123.40 / 123.65 | 930.2 / 930.2 | 7.438 / 7.193 |
+| of it, the cells alone (model) | 1600.0 | 123.37 | 914.8 | 7.409 |
+| header, its vdd pin | 60.77 / 60.77 | 14.41 / 14.41 | 9.054 / 9.056 | 0.0133 / 0.0136 |
+| the periphery's vdd-well devices outside the array block (seven slices) | 79.98 / 79.98 | 0.158 / 0.154 | 79.98 / 79.98 | 0.153 / 0.153 |
+| of it: decoder, control, column registers | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| wake block (always on) | 88.49 / 88.49 | 1.940 / 1.939 | 52.97 / 52.97 | 0.566 / 0.565 |
+| total (nA) | 1.8446 / 1.8438 | 0.13990 / 0.14015 | 1.0722 / 1.0722 | 0.00817 / 0.00792 |
+| model against transistors | +0.04% | -0.17% | +0.001% | +3.10% |
+| the discharge device's current, VDDP to vss | 116.2 / 116.1 | 14.82 / 14.82 | 71.91 / 71.90 | 0.350 / 0.350 |
+| VDDP (uV) | 0.036 | 0.0043 | 2.7 | 0.045 |
+| bl / blb floating (mV) | 89.6 / 88.3 | 69.4 / 69.0 | 41.0 / 40.2 | 33.3 / 33.0 |
 
-A cell in the sleep state (model, ff 1.98 V 85 C): 5.294 pA in state 0, 5.536 pA in state 1, a
-replica cell 4.981 pA; at tt 0.446 pA, of it 0.408 pA the off pull-up's n-well current (GIDL and
-junction). The n-wells and the off header carry a third of the total at ff: in that run the
-periphery's PMOS n-wells and kit cells' VPB sat on vdd (DR-2) and fed the collapsed rail's nodes
-(the decoder's, slices' and replica's wells now follow Circuit notes). The remaining
-error is two latches that float in sleep and settle differently in the model's sweep and the
-macro's operating point (docs/failures.md M3).
+A cell in the sleep state (model): 5.956 pA in state 0 and 5.915 in state 1 at ff 1.98 V; 3.399
+and 3.380 pA at ff 0.55 V; 0.454 pA at tt 1.8 V, 0.0275 pA at tt 0.55 V. The discharge device
+carries the header's feed and the current that the periphery's vdd-well devices and the bitlines
+put into VDDP; it adds nothing to the vdd current. The two latches that floated in sleep before
+the discharge (docs/failures.md M3) now sit at the rail's 0 V, and the model's error at ff went
+from -1.20% to +0.04%.
 
-The read error probability, Q(split / sigma) for one bit read: the split at sae from one nominal
-sense_split transient at the corner (611.5 mV at ff), sigma from the kit's Pelgrom term for the
-latch's NMOS pair (W 2, L 0.3: 8.77 mV at ff, against 8.74 mV measured by sa_offset over 30
-mismatch samples in the CI run of c6d05f2): 69.7 sigma, read_error_prob 0 in double precision
-(read_error_log10 -1057).
+Standby against supply (0.4 to 1.98 V) at ff 85 C and tt 27 C, model beside transistors, V_ret
+and the highest data-retention voltage (0.455 V, kit sf -40 C) marked (`make standby-supply`:
+tools/plot_standby.py, the model bench at each supply, SUPPLYRUN):
 
-Standby against temperature at ff 1.98 V (`make standby-temp`: the model bench at 0, 27, 55 and
-85 C, tools/plot_standby.py): model within 3.5% of the transistors at each; the -40 C run passed the
-bench's time-out in its rail sweep (docs/failures.md M2), so the plot has no -40 C point.
+![standby against supply](plots/standby_supply.png)
+
+Standby against temperature at ff 1.98 V (`make standby-temp`: the model bench at -40, 0, 27, 55
+and 85 C, TEMPRUN):
 
 ![standby against temperature](plots/standby_temp.png)
 
+The read error probability, Q(split / sigma) for one bit read: the split at sae from one nominal
+sense_split transient at the corner, sigma from the kit's Pelgrom term for the latch's NMOS pair
+(W 2, L 0.3): read_error_prob 0 in double precision at tt and ff (read_error_log10 -1473 and
+-1486, CI run of d5c1cec). Below 1.62 V, at V_ret, no read is made and none is computed.
+
 The planted circuit fault tests/faults/pullup_min_l.patch (the cell's pull-ups at the kit's least
-L 0.15, in the netlists and the drawing; DRC and LVS clean) moves the model's cell from 5.294 to
-3681.7 pA at ff, and the row cell_leak catches it: 3694.8 pA against its 1000 pA (18.38 pA
-without), `signoff sim signoff/erdkeep.toml cell_leak --corner ff` on a patched copy after `make
-layout`; model and macro then both read 1.0025 uA.
+L 0.15, in the netlists and the drawing; DRC and LVS clean) is caught by the row cell_leak: 3694.8
+pA against its 1000 pA (18.38 pA without), `signoff sim signoff/erdkeep.toml cell_leak --corner ff`
+on a patched copy after `make layout` (the cell alone, the same now as when it was planted); on the
+macro of commit 99f91b6, before the retention work, it moved the model's cell from 5.294 to 3681.7
+pA at ff, and model and macro both read 1.0025 uA (not rerun on this tree). The faults check of the
+CI run of d5c1cec caught it again at cell_leak.
 
 ## Layout
 
