@@ -339,28 +339,33 @@ The replica column (16 cells, all on rwl) fires the sense enable three stages af
 falls; rwl comes from a decoder row like the others, so the timer starts from the selected
 wordline's own edge (cells/replica.spice, cells/decoder.spice). Bench sense_split: the drawn array
 block from its extraction with the decoder, row 15 read in column 15 (holding 1) and column 14
-(holding 0), every other cell of both columns holding the opposite value (`signoff sim
-signoff/erdkeep.toml sense_split --corner tt,ss,ff,sf_hot,fs_cold --samples 0 -j 1` on commit
-d3a160d, the bitline devices hvt and L 0.25; nominal, extraction; in brackets the figures this
-table gave before, of an earlier commit's run):
+(holding 0), every other cell of both columns holding the opposite value. Its row
+sense_split_mc (30 mismatch samples a corner, CI run of d5c1cec): least split at sae 606.3 (tt),
+666.6 (ss), 629.9 (ff), 605.0 (sf_hot) and 509.0 mV (fs_cold), the least 62.1 sigma of the latch's
+largest offset sigma (8.19 mV at ff, row sa_sigma): the row's 7-sigma floor has a wide margin,
+and the plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis and attempts
+on signoff/pending and in docs/failures.md (F19, F22 to F25).
 
-| corner | split at sae, read 1 / read 0 (mV) | wl15 to sae (ps) |
-|---|---|---|
-| tt | 722.0 / 772.9 (642.4 / 611.3) | 243 (233) |
-| ss | 853.3 / 895.8 (752.4 / 717.6) | 382 (367) |
-| ff | 725.1 / 783.4 (645.1 / 611.5) | 179 (170) |
-| sf_hot | 734.6 / 781.1 (648.4 / 617.3) | 292 (280) |
-| fs_cold | 646.6 / 684.7 (575.5 / 546.1) | 311 (299) |
+The read of word 31 bit 7 (the far cell, row 15, column 15) as 1 after a 0, at ss -40 C 1.62 V: a
+copy of the read_access deck that `signoff sim signoff/erdkeep.toml read_access --corner ss`
+writes on this tree, with the read path's nets saved and their vdd/2 crossings measured (ngspice
+-b on it; the array from its extraction). Times from the clk pin's rise:
 
-On commit 9dabe1f, before the bitline devices changed, fs_cold gave 589.1 / 630.5 mV and 308 ps.
-In the earlier run, at ss, the time from wl15's midpoint to sae split into the replica bitline's
-fall (95 ps), det (94 ps), saeb (80 ps) and the sae driver with the eight latch feet (99 ps) (a
-copy of the same run with those nets saved). The least split now, 646.6 mV at fs_cold, is 79
-sigma of the latch's offset (8.19 mV, sa_sigma at ff on commit d3a160d; 74 sigma of the CI run's
-8.74 mV): the row sense_split_mc (at least 7 sigma under mismatch) has a wide margin, and the
-plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis and attempts on
-signoff/pending and in docs/failures.md (F19, F22 to F25); its mismatch samples were not rerun
-with the new devices.
+| net | cclk | wl_en | wl15 | rwl | rbl (falling) | det | sae | dout7 | q7 (pin) | wl15 falls |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ns | 0.257 | 1.204 | 1.699 | 1.709 | 1.808 | 1.934 | 2.098 | 2.464 | 2.725 | 2.897 |
+
+Two things that bear on the next change to the read path, neither a fault today:
+- The read bitline discharges fully in every read: the wordline stays open 0.80 ns past sae (it
+  closes through wl_en, whose fall sae starts, and the wordline driver), and blb15 reaches -37 mV
+  (the unselected column 14 on the same row, -23 mV). Each read thus costs the whole swing of one
+  bitline in every column of the row, 16 bitlines, in read energy (Power per access).
+- The high bitline follows the falling one down through the drawn array's coupling: bl15 falls
+  from 1.620 V to 1.442 V at sae and to 1.232 V at its lowest (bl14 to 1.096 V). The extraction
+  couples bl15 to blb15 by 4.33 fF and to blb14 (the next pair's) by 3.38 fF, of the bitline's
+  ~27 fF (19 fF of wire and coupling in the extraction, the rest the cells' and the slice's
+  junctions and gates). The split at sae, 769 mV here, is the two lines' difference: a timer
+  aimed at a split near the latch's offset must count the high line's fall.
 
 ## Standby in sleep
 
