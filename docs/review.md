@@ -10,7 +10,7 @@ corners named there, now on the array's extraction.
 | finding | what shows it | status |
 |---|---|---|
 | DR-1 wake can open a wordline onto low bitlines | retention bench: starts from collapsed sleep (uic, rail and periphery at 0 V, cells set), wakes at three clock phases with ce = we = 1 and pins toggling; rows retention (bits_ok >= 256), retention_lost (0), wl_wake (<= 150 mV), vddp_at_ready (<= 50 mV), every corner, CI | met at every corner (signoff run in CI): 256 bits, 0 lost, wordline peak 15.3 mV worst (ff), VDDP 0.26 V at the first wake |
-| DR-2 bitline state in sleep could not be chosen | pch_b, rsel0_b, rsel1_b driven by NAND gates on vdd with ready as enable (cells/control.spice); write-mux selects and q clamped to vss; standby bench prints the three bitline states | met: floating 0.00228 uA, held high 0.116 uA, held low 0.00305 uA at ff (signoff sim standby --corner ff); floating chosen |
+| DR-2 bitline state in sleep could not be chosen | first fix: pch_b, rsel0_b, rsel1_b driven by NAND gates on vdd with ready as enable; write-mux selects and q clamped to vss. Since the header's discharge holds VDDP at 0 V in sleep (DR-21), pch_b = nor(slp, pch_en) and the read-mux selects come from gates on VDDP and sit at 0 V in sleep (cells/control.spice): the bitlines then float with nothing driving them, and no gate at vdd leaks GIDL into a bitline's drain (docs/standby_notes.md); the standby benches print the three states | met: floating 1.072 nA, held high 63.2 nA, held low 1.563 nA at ff 0.55 V (standby, standby_states); floating 1.847 nA at ff 1.98 V (CI run of d5c1cec); floating chosen |
 | DR-3 standby measured the decap's discharge | standby bench starts in the settled sleep state (operating point, cells set), prints vddp start/end; row standby_vddp_drift <= 1 mV at ff, CI | met: 2.1e-5 mV at ff and tt |
 | DR-4 gmin outweighs leakage at tt | bench gmin: off nfet W 1 L 0.5 at tt, gmin 1e-16 against 1e-19: 0.146% (signoff sim gmin --corner tt); row gmin_masking <= 1%, CI; `[spice] options = "gmin=1e-16"`; leakage benches set 1e-18 | met |
 | DR-5 the model counted only off devices | model/: per-state tables of the full terminal currents (drain, source, bulk) of all six cell devices, on and off, at the floating bitlines' voltages, with the array's junction areas (model/decks.py); the leakage list from the cards, each mechanism measured on one device at ff (cell_leak; docs/datasheet.md); pytest known sum and swapped order (tests/test_model.py) | met: row model_standby, -1.20% at ff and +3.53% at tt (bench model, CI run of 2c2af1d) |
@@ -28,5 +28,8 @@ corners named there, now on the array's extraction.
 | DR-17 the drawn array has no schematic to match | cells/array.spice (tools/gen_array.py) is the drawn block: 16 x 16 cells, the replica column with the sense enable it fires, bit 7's column slice; colreg a leaf of its own; wire loads split (the array's dropped once drawn) | met: LVS of the array matches, 1,688 devices and 64 ports (signoff run signoff/array.toml, SIGNOFF PASS, CI run of c6d05f2); read_access at ss on the extracted array 2.896 ns |
 | DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: five cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: 4,189 s on 8 cores (.ci/run on a clean clone, commit 2c2af1d; 3,434 s at c6d05f2 before the model, BIST and flow benches): the function runs on the extracted array take 20-26 minutes each, the model at tt 14, and the 150 runs of sense_split ~47 s each; where the time and memory go is in the docs/runtime.md and docs/failures.md, F20 (signoff/pending, ci_time) |
 | DR-19 the cell is not sized at the technique's best ratio | cell-level sweep, 366 candidates, neighbours one grid step away (make sweep, docs/sweep.md, docs/plots/cell_sweep.png); read_snm and write_margin under mismatch on the four best | met: PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5 adopted at 2.12e7 (read 120.1 uA at ss, 5.66 pA a cell at ff), against 4.99e6 for the former cell (32.2 uA, 6.45 pA) |
-| DR-20 V_ret is set over the wrong corners | bench hold_snm (wordline and bitlines at 0 V) on the extracted bitcell, 50 samples, every corner's process at -40 and 85 C, 0.10 to 0.70 V (make vret-grid, docs/vret.md); rows hold_snm_ret and hold_snm_ret_nominal at V_ret at both temperatures (signoff/bitcell.toml, CI); planted fault pullup_hvt caught by the nominal row | met: V_ret = 0.55 V, least mean - 3 sigma 70.9 mV at kit sf -40 C (35.6 mV at 0.50 V); DRV 0.135 to 0.455 V (kit sf -40 C the highest); signoff run signoff/bitcell.toml SIGNOFF PASS at 8aee29d |
-| DR-21 VDDP is not collapsed when vdd is lowered soon after sleep rises | cells/header.spice: nfet_01v8 W 4 L 0.25 from VDDP to vss, gate hdr_off; bench vddp_discharge (the wake block driving the header, ~6 pF on VDDP; sleep entry, vdd ramped to 0.6 V 100 ns after sleep rises and back, wake, settled sleep at vdd and `--at vdd=0.6`); rows vddp_discharge (<= 50 ns), vddp_retention (<= 50 mV), vddp_through (<= 1%), every corner | met on the schematic header (signoff sim vddp_discharge, five corners): VDDP under 50 mV 13.1-17.1 ns after sleep rises, at most 5.7 mV over the ramps, through charge at wake 0.04-0.13% of the in-rush; VDDP 0.009 mV at the retention bench's first wake (236 mV before) |
+| DR-20 V_ret is set over the wrong corners | bench hold_snm (wordline and bitlines at 0 V) on the extracted bitcell, 50 samples, every corner's process at -40 and 85 C, 0.10 to 0.70 V (make vret-grid, docs/vret.md); rows hold_snm_ret and hold_snm_ret_nominal at V_ret at both temperatures (signoff/bitcell.toml, CI); planted fault pullup_hvt caught by the nominal row | met: V_ret = 0.55 V, least mean - 3 sigma 70.9 mV at kit sf -40 C (35.6 mV at 0.50 V); DRV 0.135 to 0.455 V (kit sf -40 C the highest); signoff run signoff/bitcell.toml SIGNOFF PASS at 8aee29d and in the CI run of d5c1cec (hold_snm_ret 70.9 mV, the fault caught) |
+| DR-21 VDDP is not collapsed when vdd is lowered soon after sleep rises | cells/header.spice: nfet_01v8 W 4 L 0.25 from VDDP to vss, gate hdr_off; bench vddp_discharge (the wake block driving the header, ~6 pF on VDDP; sleep entry, vdd ramped to V_ret 100 ns after sleep rises and back, wake, settled sleep) with rows vddp_discharge (<= 50 ns), vddp_retention (<= 50 mV), vddp_through (<= 1%); the retention bench's second sleep at V_ret (t_ret = 100 ns, 100 ns ramps, the array extracted) with rows vddp_at_ramp (<= 50 mV) and wl_ret (<= 150 mV), printing max(VDDP - vdd), the bitlines at the ramp's end and the q peaks; every corner, CI | met (CI run of d5c1cec): VDDP under 50 mV 13.1-17.1 ns after sleep rises; 0.06-0.18 mV when the supply starts down; VDDP at least 550 mV under vdd over the ramps; wordlines under 11.5 mV; 256 bits and 0 lost at every corner. The bitlines stand up to 193 mV over the lowered supply at ss -40 C (datasheet, Retention supply). The floating latches of failure M3 now sit at the rail's 0 V: the model's error at ff from -1.20% to +0.04% |
+| DR-22 The views and the V_ret rows push CI to its 120-minute limit | the V_ret sleep is the retention bench's second sleep (no new macro bench; +0.4 us of quiet transient, clk stopped); the V_ret grid, the hold butterfly and the supply and temperature curves are make targets with recorded runs; .ci/run prints each configuration's seconds, each bench's core-minutes (tools/ci_times.py, from signoff's run folders) and CI's CPU time; each bench's budget in docs/runtime.md | open: CI run of d5c1cec 3,501 s on six cores, 286.8 CPU-minutes; a run bound to two cores took WALL2 (docs/runtime.md): over the 120 minutes on two cores, on signoff/pending (ci_time) |
+| DR-23 The standby budgets do not follow from their parts | the model prints the periphery's vdd pins block by block (decoder, control, slices, registers) beside the transistors' and the discharge device's current; the vdd NANDs are gone (pch_b and the read-mux selects come from gates on VDDP, 0 V in sleep; the NAND's NMOS at L 0.25 is moot); the budget at V_ret tested against cell_leak's and the model's cell parts | met at 1.98 V: 1.847 nA at ff (budget 1.9; 2.52 before), the cells 1600 pA, header 60.8, vdd-well devices 95, wake 88.5 (model, CI run of d5c1cec). Missed at V_ret: 1.072 nA at ff 0.55 V against 0.8 (signoff/pending, standby_ret): the cells alone draw 915 pA there, because the floating bitlines' pass-gate flow, not the pull-down's subthreshold current, is the cell's largest term (docs/standby_notes.md); power 0.590 nW, 8.5 times under 5.0 nW, not 10 |
+| DR-24 A behavioural model with x on an access while not ready fails the bench it is checked against | the Verilog model of the macro (architecture, integrator's views) | open: not built yet; it comes with the integrator's views, after the periphery is drawn |
