@@ -2,7 +2,7 @@
 high, every other pin low through kit buffers on a bench supply, each q loaded by a kit inverter
 and 10 fF, the physical checkerboard stored, bitlines floating), built from the top level's own
 instance lines (cells/erdkeep.spice) with each block's vdd pin on a supply source of its own and
-its vddp pin on a zero-volt ammeter. These change no node: the deck is the macro, and its total is
+the header's vddp pin on a zero-volt ammeter. These change no node: the deck is the macro, and its total is
 the sum of the blocks' vdd pins. The array block comes from
 $SIGNOFF_NETLIST, extracted, so only its pins and labelled nets are read (design review DR-16).
 
@@ -47,22 +47,31 @@ def kit_cells(names, have):
     return [netlist.subckt_text(n, *subs[n]) for n in names if n not in have]
 
 
+# the blocks whose vddp pin is on an ammeter: the header's (its net feed into the rail, and by its
+# own balance its discharge device's current). Ammeters on every block's vddp pin made the
+# operating point take 1,638 Newton iterations at ff against 190 (8 minutes against 1): VDDP is
+# held only by the discharge device in sleep (docs/failures.md, M6)
+VDDP_METERED = ("xhdr",)
+
+
 def split_supplies(instances):
     """Each instance's vdd and vddp nets renamed to its own. The vdd pin gets a supply source of its
     own, vvdd_NAME from 0 V at {vdd}: the current into the block's vdd pin is -i(vvdd_NAME), and the
     macro's vdd current is their sum. (Zero-volt ammeters in series from one vdd source, the
-    first form, stalled the transient's first step at tt 0.55 V: docs/failures.md, M4.) The vddp
-    pin gets a zero-volt ammeter from the shared rail: i(vvddp_NAME) > 0 is current from the rail
-    into the block's vddp pin (the header's is negative: it feeds the rail)."""
+    first form, stalled the transient's first step at tt 0.55 V: docs/failures.md, M4.) The
+    header's vddp pin gets a zero-volt ammeter from the shared rail: i(vvddp_xhdr) > 0 is current
+    from the rail into the header's vddp pin (negative while it feeds the rail); the other blocks'
+    vddp pins stay on the rail (VDDP_METERED)."""
     lines, blocks = [], []
     for line in instances:
         words = line.split()
         name = words[0].lower()
-        supplies = [rail for rail in ("vdd", "vddp") if rail in words[1:-1]]
+        supplies = [rail for rail in ("vdd", "vddp") if rail in words[1:-1]
+                    and (rail == "vdd" or name in VDDP_METERED)]
         if not supplies:
             lines.append(line)
             continue
-        words = [words[0]] + [f"{w}_{name}" if w in ("vdd", "vddp") else w for w in words[1:-1]] + [words[-1]]
+        words = [words[0]] + [f"{w}_{name}" if w in supplies else w for w in words[1:-1]] + [words[-1]]
         lines.append(" ".join(words))
         for rail in supplies:
             lines.append(f"vvdd_{name} vdd_{name} 0 {{vdd}}" if rail == "vdd" else

@@ -528,3 +528,16 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: the devices on a bitline sink nothing in sleep: the precharge, equalisers, read mux and
   latch precharge pfet_01v8_hvt, the write mux at L 0.25; the bitlines float at 89 mV and the
   cells draw 1600 pA; the macro 1.846 nA (docs/standby_notes.md).
+
+## M6. The model's reference took eight minutes at ff for an operating point the standby bench finds in one
+- Seen: in the CI run of d5c1cec the model bench took 8.1 minutes at ff and 23.7 at tt, against
+  1.6 minutes for the standby bench at ff: the same macro in the same sleep state. With `rusage`,
+  the reference's operating point took 1,638 Newton iterations (dynamic gmin stepping to 1e-18),
+  the standby bench's 190; the transients were the same (323 iterations).
+- Cause: the reference put a zero-volt ammeter between the rail and every block's vddp pin. In
+  sleep VDDP is held only by the discharge device, and those 25 series sources on it slowed the
+  gmin stepping eightfold (decks cut one difference at a time: per-block vdd sources, the vss
+  node, the hierarchy, the saves, the bitline ties and abstol made no difference; removing the
+  vddp ammeters, or all but the header's, gave 190 iterations and 1.2 minutes).
+- Fix: only the header's vddp pin keeps its ammeter (the bench reads no other block's vddp
+  current; model/reference.py, VDDP_METERED).
