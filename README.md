@@ -43,37 +43,40 @@ and the macro's benches simulate the array's extraction.
 Two sources: the schematic (every block from its SPICE netlist, with estimated wire loads), and
 extraction (the bitcell and the array block from their drawings, Magic's capacitance extraction;
 the periphery outside the array stays schematic). The extracted figures are from one CI run of
-commit 2c2af1d (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
-bitcell.toml), the schematic ones from the runs named; the datasheet (docs/datasheet.md) gives
-the rest, each with its run.
+commit d5c1cec (`.ci/run` on a clean clone: `signoff run` of signoff/erdkeep.toml, array.toml and
+bitcell.toml; the circuits and drawing are this tree's), the schematic ones from the runs named;
+the datasheet (docs/datasheet.md) gives the rest, each with its run.
 
 | figure | schematic | extraction (CI run) | corner | limit |
 |---|---|---|---|---|
-| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits at tt and ss (array from its schematic: signoff sim function on a copy of the configuration without the array's layout key) | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 |
-| standby current, periphery gated, bitlines floating | 0.00223 uA (signoff sim standby --corner ff, first read chain) | 0.00252 uA | ff, 1.98 V, 85 C | <= 2 (stretch 0.5) |
-| read access, clk to loaded q7, far cell | 2.285 ns (array from its schematic, as above) | 2.896 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4) |
-| bitline split at sae, least of 30 mismatch samples a corner | | 425.9 mV, 48.7 offset sigma | fs_cold (least) | >= 7 sigma (aim <= 10, missed) |
+| function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits at tt and ss (first read chain; array from its schematic) | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 |
+| standby current, periphery gated, bitlines floating | | 1.847 nA (3.66 nW); 2.52 nA before the retention work (CI run of 2c2af1d) | ff, 1.98 V, 85 C | <= 2 uA (stretch 0.5) |
+| standby current at the retention supply V_ret = 0.55 V | | 1.072 nA, 0.590 nW | ff, 85 C | <= 0.8 nA (project's own row; missed, signoff/pending) |
+| hold SNM at V_ret (wordline and bitlines at 0 V), mean - 3 sigma of 50 | | 70.9 mV (signoff/bitcell.toml; V_ret and the data-retention voltages from the grid in docs/vret.md) | kit sf, -40 C (worst of five processes at -40 and 85 C) | >= 60 |
+| through a sleep at V_ret and back (retention bench's second sleep) | | 0 bits lost; VDDP 0.06-0.18 mV when the supply starts down, 100 ns after sleep rises | every corner | 0 lost, <= 50 mV |
+| read access, clk to loaded q7, far cell | 2.285 ns (first read chain, array from its schematic) | 2.856 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4) |
+| bitline split at sae, least of 30 mismatch samples a corner | | 509.0 mV, 62.1 offset sigma | fs_cold (least) | >= 7 sigma (aim <= 10, missed) |
 | read SNM, mean - 3 sigma, 50 samples | 160.9 mV (make sweep) | 160.6 mV | sf_hot, 1.62 V (worst) | >= 60 |
 | write margin, nominal / mean - 3 sigma of 50 | 518.3 mV under mismatch (make sweep) | 623.7 / 505.6 mV | fs_cold, 1.62 V (worst) | >= 250 |
-| hold SNM at the retention supply V_ret = 0.55 V (wordline and bitlines at 0 V), mean - 3 sigma of 50 | | 70.9 mV (signoff run signoff/bitcell.toml at 8aee29d; the grid in docs/vret.md) | kit sf, -40 C (worst of five processes at -40 and 85 C) | >= 60 |
-| read-write power at 50 MHz | 0.146 mW (array from its schematic, as above) | 0.199 mW | tt | <= 0.5 |
-| retention after collapsed sleep, 3 wakes | 256 bits, 0 lost (first cut) | 256 bits, 0 lost | every corner | 256, 0 lost |
-| sense amplifier offset sigma, 30 samples | 8.74 mV (CI run: the column slice is simulated from its schematic in this row) | | ff (worst) | <= 10 |
-| array block area | | 4394.0 um2 (101.1 x 43.4 um: signoff run signoff/array.toml on commit d3a160d, the bitline devices hvt and L 0.25; 4436.5 on commit 0fb63a4, the band's p row in three n-wells by net); 4521.5 um2 in the CI run, one well | | printed |
-| model's standby against the transistors (bench model) | | model 0.00249 against 0.00252 uA at ff (-1.20%), 0.000148 against 0.000143 uA at tt (+3.53%), the macro's array extracted | tt, ff | <= 15% |
-| setup / hold at the pins, worst group | | 0.035 / 0.433 ns passed, -0.22 / 0.22 ns failed (a, we, ce; benches pins_*, outside CI) | ss (worst) | none |
-| energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ (bench power, outside CI) | tt | none |
+| read-write power at 50 MHz | 0.146 mW (first read chain, array from its schematic) | 0.198 mW | tt | <= 0.5 |
+| retention after collapsed sleep, 3 wakes | | 256 bits, 0 lost | every corner | 256, 0 lost |
+| sense amplifier offset sigma, 30 samples | 8.19 mV (the column slice simulated from its schematic in this row, CI run) | | ff (worst) | <= 10 |
+| array block area | | 4394.0 um2 (101.1 x 43.4 um; 4521.5 um2 before its band's wells were split and its bitline devices changed) | | printed |
+| model's standby against the transistors (bench model) | | 1.8446 against 1.8438 nA at ff (+0.04%), 0.13990 against 0.14015 nA at tt (-0.17%); at V_ret 1.0722 against 1.0722 nA at ff, 8.17 against 7.92 pA at tt (+3.10%) | tt, ff; and at 0.55 V | <= 15% (aim 5% at V_ret) |
+| setup / hold at the pins, worst group | | 0.035 / 0.433 ns passed, -0.22 / 0.22 ns failed (a, we, ce; benches pins_*, outside CI, on commit 40bc30b's circuits) | ss (worst) | none |
+| energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ (bench power, outside CI, on commit c6d05f2's circuits) | tt | none |
 | March C- BIST: clean array, stuck-at bit, unknowns after reset (bench bist) | logic (Icarus, cocotb, CI run): passes, flags word 13 bit 5, 0 unknown | | no corner | 1, 1, 0 |
 | BIST flow (bench bist_flow: OpenROAD, sky130hd, 20 ns, 5% derate): setup / hold slack, route violations | | 4.663 / 0.475 ns slow, 5.512 / 0.276 ns fast, 0 violations (routed block, its parasitics) | slow, fast Liberty | >= 0, 0 |
 
-"First cut" marks a figure of the first-cut bitcell (PD 0.84/1.0, PG 0.42/1.0) and read chain,
-before the cell sweep; the macro's decks name the extracted array's nets, so they run on the
-schematic array only in a copy whose node names are changed. The whole CI run took 4,189 s on 8
-cores (aim 30 minutes, DR-18); it ends SIGNOFF OPEN for erdkeep (every one of its 34 row items
-passes; what stays open is on signoff/pending: the split's 10-sigma ceiling, a goal missed after
-three recorded attempts, and the planted fault strong_pullup, a listed miss that no longer reaches
-the drawn bitcell; the faults swapped_pg_pu, pullup_min_l and bist_q_same_edge are caught) and
-SIGNOFF PASS for the bitcell and the array block.
+"First cut" and "first read chain" mark figures of earlier circuits, kept for comparison; the
+macro's decks name the extracted array's nets, so they run on the schematic array only in a copy
+whose node names are changed. The CI run of d5c1cec took 3,501 s on six cores and 287 CPU minutes
+(docs/runtime.md, with what a two-core machine takes); it ends SIGNOFF OPEN for erdkeep (40 of 41
+row items pass; open, on signoff/pending: the row standby_ret at V_ret, out of reach with this
+cell after three recorded attempts, the split's 10-sigma ceiling, and the planted fault
+strong_pullup, a listed miss that does not reach the drawn bitcell; the faults swapped_pg_pu,
+pullup_min_l and bist_q_same_edge are caught) and SIGNOFF PASS for the bitcell (with its hold
+rows at V_ret and the fault pullup_hvt caught) and the array block.
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 
@@ -95,7 +98,8 @@ The main job, the function bench (checkerboard and its inverse over all 32 words
 
 The tests (pytest on the project's own scripts, then `signoff run` on every configuration in
 `signoff/`, side by side, each into its own log in build/logs, printed when all have ended), as CI
-runs them: `.ci/run` calls this command, then prints `signoff/pending` and its own wall time.
+runs them: `.ci/run` calls this command, then prints each bench's minutes from signoff's run
+folders (tools/ci_times.py), `signoff/pending`, its CPU time and its wall time.
 
     make test
 
@@ -106,26 +110,30 @@ three cores), `make hold-plot` (the hold butterfly at V_ret), `make benches`,
 `make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
 and array block, build/gds/), `make layout-plots`, `make header-plot` (the header's on/off
 sweep at ss and ff, its plot), `make pin-benches` and `make pins` (the pin-timing benches and
-their runs at ss and ff), `make curve-plots`, `make standby-temp` (the
-model and the transistors over temperature), `make flow` and `make flow-plot` (the BIST's
-OpenROAD flow), `make signoff`, `make pending`.
+their runs at ss and ff), `make curve-plots`, `make standby-temp` and `make standby-supply` (the
+model and the transistors over temperature at ff 1.98 V, and over the supply at ff 85 C and tt
+27 C), `make flow` and `make flow-plot` (the BIST's OpenROAD flow), `make signoff`, `make pending`.
 
 ## Layout of the repository
 
-- `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, control,
-  wake, header, wires (estimated wire loads, generated), erdkeep (the top).
+- `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, colreg,
+  control, wake, header (with the VDDP discharge), wires (estimated wire loads, generated),
+  erdkeep (the top).
 - `benches/` plain ngspice decks; function, read_access, retention, array_read and sense_split are
   generated from `tools/stimulus.py` by `tools/gen_benches.py` (with power), pins_a, pins_d,
   pins_we and pins_ce by `tools/gen_pins.py`, standby and standby_states by `tools/gen_standby.py`;
-  bist.py runs the BIST's logic benches.
+  hold_snm (the hold SNM that sets V_ret), vddp_discharge, header, wake and the cell benches are
+  written by hand; bist.py runs the BIST's logic benches.
 - `layout/` the klayout.db script that draws the bitcell and the array block.
 - `model/` the standby model (numpy, scipy): its equations, its tables and the command bench
   that simulates them at a corner beside the macro's reference.
 - `flow/` the BIST controller's OpenROAD flow: config.mk, the SDC, the runner and its slack judge.
 - `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
   array for the drawn blocks), and `pending`.
-- `docs/` datasheet, W/L sweep, design failures, the review table (review.md) and the cases of
-  the second reading of the plan (design_review.md).
+- `docs/` datasheet, W/L sweep, the V_ret grid (vret.md), design failures, the design notes on
+  standby in sleep (standby_notes.md) and on run time (runtime.md), the review table (review.md)
+  and the cases of the second reading of the plan (design_review.md).
 - `rtl/` the March C- BIST controller (SystemVerilog); `rtl/tb/` its Icarus reset test, its cocotb
   cases and the Python array model they run on.
-- `tools/`, `tests/` generators and the tests of the project's own measurement scripts.
+- `tools/`, `tests/` generators, plots, the V_ret grid's runner (vret_grid.py), CI's time by bench
+  (ci_times.py), and the tests of the project's own measurement scripts.
