@@ -62,8 +62,9 @@ def figures(path):
 
 
 def point_value(folder, name):
-    """The swept value from a point's folder name, e.g. ff_vdd_0.6 or ff_temp_-40.0."""
-    m = re.search(rf"_{name}_(-?[\d.]+)", folder.name)
+    """The swept value from a point's folder name, e.g. ff_vdd_0.6 or ff_temp_-40.0; None for a
+    point with another setting too (ff_temp_0.0_vdd_0.55: a row's own supply beside the sweep)."""
+    m = re.fullmatch(rf"[a-z_]+?_{name}_(-?[\d.]+)", folder.name)
     return float(m.group(1)) if m else None
 
 

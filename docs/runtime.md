@@ -5,6 +5,44 @@ bench's budget, what a machine with fewer cores would take, and the studies of t
 decks' run time (profiles, settings tried and kept or not). The datasheet (docs/datasheet.md)
 holds the product's figures; the design failures met on the way are in docs/failures.md.
 
+CI's limit is 120 minutes, on whatever machine it lands, down to two cores; its aim is 30 minutes
+(DR-18). `.ci/run` prints each configuration's seconds (make signoff), each bench's core-minutes
+(tools/ci_times.py: the span of each run folder's files, summed over the bench's runs, one
+ngspice process a folder), its own CPU time (bash's `times`: user and system of every process it
+waited for) and its wall time.
+
+## CI's time by bench, and each bench's budget
+
+The CI run of commit d5c1cec (`.ci/run` on a clean clone bound to six cores with taskset, erdkeep
+on five jobs beside bitcell and array on one each): 3,501 s wall, 286.8 CPU minutes; erdkeep
+3,491 s, bitcell 635 s, array 147 s. The same commit bound to two cores (erdkeep on two jobs):
+8,463 s (141 minutes) and 281.0 CPU minutes; for its first 50 minutes the six-core run shared the
+machine. A run folder's span counts the time its process waited for a core, so on two cores
+(four processes at once) the spans add up to more than the CPU time; the six-core run's spans
+(309.9 core-minutes in all) are the ones below.
+
+| configuration: bench (runs) | core-minutes, d5c1cec | budget (core-minutes) | what sets it |
+|---|---|---|---|
+| erdkeep: function (5) | 86.6 | 95 | 2.6 us of the macro, array extracted, 16-19 min a corner |
+| erdkeep: sense_split (150) | 62.8 | 70 | 30 mismatch samples a corner, ~25 s each: 6 s reading the deck, 9.5 ns at 20 ps steps |
+| erdkeep: retention (5) | 47.6 | 55 | 1.85 us from collapsed sleep, 9-11 min a corner; the V_ret sleep's 0.4 us add ~1 min (clk stopped) |
+| erdkeep: model (4) | 37.2 | 12 | tt, ff and both at V_ret; the reference's operating point took 8 and 24 min at ff and tt: since d5c1cec one ammeter on VDDP, not 25 (failure M6), 3.3 min for both tt points |
+| erdkeep: sa_offset (150) | 15.9 | 18 | 30 samples a corner, a bisection of 14 transients each |
+| erdkeep: read_access (5) | 12.7 | 15 | |
+| erdkeep: faults swapped_pg_pu, strong_pullup (2 x 250) | 12.8 | 1 | since d5c1cec aimed at the nominal write_margin row, 5 runs each |
+| bitcell: hold_snm (510) | 11.5 | 13 | 50 samples, five corners, two temperatures, and the nominal row |
+| bitcell: read_snm (250) | 8.6 | 0 | since d5c1cec run once, in erdkeep (the locked row on the same extracted cell) |
+| array: array_read (10) | 4.1 | 5 | |
+| erdkeep: write_margin (255), read_snm (250), standby (2), bist_flow, the rest | 9.7 | 12 | |
+| all | 309.9 | 226 | |
+
+The six-core run's CPU time was 93% of its spans; the budgets come to ~210 CPU minutes, 105
+minutes on two cores, if the work packs onto them without a gap.
+
+## On two cores
+
+TWOCORE
+
 ## Studies of the macro decks' run time
 
 In the CI run of commit 2c2af1d (.ci/run on a clean clone, with the model, BIST and flow benches
