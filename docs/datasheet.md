@@ -442,7 +442,16 @@ from -1.20% to +0.04%.
 
 Standby against supply (0.4 to 1.98 V) at ff 85 C and tt 27 C, model beside transistors, V_ret
 and the highest data-retention voltage (0.455 V, kit sf -40 C) marked (`make standby-supply`:
-tools/plot_standby.py, the model bench at each supply, SUPPLYRUN):
+tools/plot_standby.py, the model bench at each supply, run on commit f3267ee; the point at ff
+1.2 V from a rerun of that point, `signoff sim -j 1 --out build/standby_supply/ff12
+signoff/erdkeep.toml model --corner ff --at vdd=1.2`, after the first, made before the reference's
+fix of failure M6, lost half its cells' states in the reference's operating point and failed the
+bench's own check). At ff the model is within 0.06% of the transistors at every supply. At tt the
+macro draws 4-12 pA below 1.2 V and the two part by up to 5% (at 0.4 V by 90%: the transistors
+4.0 pA, the model 7.5): at these currents the reference's 3 us from the settled start are not
+enough for its slowest nodes (failure M5), and the model's DC tables stand for the settled state.
+At ff the cells' current falls only from 1.60 nA at 1.98 V to 0.86 nA at 0.4 V: the floating
+bitlines' pass-gate flow (docs/standby_notes.md).
 
 ![standby against supply](plots/standby_supply.png)
 
