@@ -533,11 +533,14 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Seen: in the CI run of d5c1cec the model bench took 8.1 minutes at ff and 23.7 at tt, against
   1.6 minutes for the standby bench at ff: the same macro in the same sleep state. With `rusage`,
   the reference's operating point took 1,638 Newton iterations (dynamic gmin stepping to 1e-18),
-  the standby bench's 190; the transients were the same (323 iterations).
+  the standby bench's 190; the transients were the same (323 iterations). At ff 1.2 V (the supply
+  curve) its dynamic gmin stepping failed, true gmin stepping found a point with 128 of the 256
+  cells flipped, and the bench's own check refused the run.
 - Cause: the reference put a zero-volt ammeter between the rail and every block's vddp pin. In
   sleep VDDP is held only by the discharge device, and those 25 series sources on it slowed the
   gmin stepping eightfold (decks cut one difference at a time: per-block vdd sources, the vss
   node, the hierarchy, the saves, the bitline ties and abstol made no difference; removing the
   vddp ammeters, or all but the header's, gave 190 iterations and 1.2 minutes).
 - Fix: only the header's vddp pin keeps its ammeter (the bench reads no other block's vddp
-  current; model/reference.py, VDDP_METERED).
+  current; model/reference.py, VDDP_METERED): the model bench at tt, both supplies, 3.3 minutes
+  (27 before); the ff 1.2 V point runs and holds every cell.
