@@ -39,10 +39,12 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 OPTIONS = ".option gmin=1e-18 abstol=1e-16 vntol=1e-9"
 STEPS = 400                 # points of a bitline sweep: 5 mV steps over 0..1.98 V
 # The rail's sweep, header and periphery alike: the header's discharge device holds the rail
-# within uV of 0 V in sleep (it settled at 0.12 V at ff and 0.47 V at tt before it, swept then
-# to 0.6 VDD in 10 mV steps, minutes a deck: docs/failures.md, M2), so 0..50 mV in 1 mV steps
-# brackets the balance with room; a root outside it is an error of the model (standby.rail_root).
-RAIL_SPAN = 0.05
+# within a few uV of 0 V in sleep (it settled at 0.12 V at ff and 0.47 V at tt before it, swept
+# then to 0.6 VDD in 10 mV steps, minutes a deck: docs/failures.md, M2), so 0..5 mV in 1 mV steps
+# brackets the balance with a thousandfold room (the discharge sinks uA at 1 mV); a root outside
+# it is an error of the model (standby.rail_root). At -40 C every point of the periphery's sweep
+# takes true gmin stepping (~20 s), so the sweep is kept short.
+RAIL_SPAN = 0.005
 RAIL_STEP = 0.001
 
 

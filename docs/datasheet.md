@@ -412,7 +412,7 @@ discharge device sinks; I_nwell the periphery blocks' vdd pins (the n-wells that
 printed block by block. The cell tables hold the full terminal currents (drain, source, bulk) of
 the six devices in each state at each bitline voltage, with the junction areas of the array's
 extraction (the mean over its 256 cells, docs/failures.md M1); the periphery deck sweeps the rail
-over 0-50 mV with the cells on each bitline as table sources, so the floating bitlines' voltages
+over 0-5 mV with the cells on each bitline as table sources, so the floating bitlines' voltages
 come out of the same balance. As its reference the bench runs the macro in sleep, the array block
 extracted, each block's vdd pin on a supply source of its own and its vddp pin on an ammeter,
 3 us from the settled start, averaged over 2-3 us, and prints the parts beside each other (DR-15).
