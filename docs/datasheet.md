@@ -383,8 +383,8 @@ tt --at vdd=1.8,0.55` on this tree):
 |---|---|---|
 | ff 85 C, 1.98 V (row standby <= 2000, stretch 500) | 1.847 | 3.657 |
 | ff 85 C, V_ret 0.55 V (row standby_ret <= 0.8, missed) | 1.072 | 0.590 |
-| tt 27 C, 1.8 V | TT18 | TT18P |
-| tt 27 C, V_ret 0.55 V | TT055 | TT055P |
+| tt 27 C, 1.8 V | 0.1403 | 0.2526 |
+| tt 27 C, V_ret 0.55 V | 0.00775 | 0.00426 |
 
 Floating is the bitline state of least current and the product's: with nothing but the cells on
 a bitline it settles where the cells on its 1 side, feeding it from vdd through their off pass

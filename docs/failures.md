@@ -469,7 +469,10 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 ## M4. The model's reference stalled on its first time step at the retention supply
 - Seen: the model bench at tt 0.55 V (and ff 0.6 V with abstol 1e-16) failed: "Timestep too
   small; initial timepoint: trouble with node vsleep_s#branch", every figure void. The standby
-  bench, the same macro in the same state, ran at both.
+  bench, the same macro in the same state, ran at both. The first sign was at ff 1.98 V, with a
+  zero-volt ammeter added on the header's vss pin for the discharge's current: the same stall;
+  that ammeter was dropped (the discharge's current is the header block's vdd and vddp pins'
+  sum, by its own balance).
 - Cause: the reference put every block's vdd pin on a zero-volt ammeter in series from one vdd
   source; with the periphery collapsed and fA flowing in most of those branches, Newton at the
   first, tiny time step did not settle the branch currents. Removing the vdd ammeters (and only
