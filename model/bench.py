@@ -67,12 +67,17 @@ def make_tables(header, cells, vdd, where):
     tables.from_wrdata(where / "header.raw.txt", where / "header.tsv",
                        "the header, off: pin currents (A) against the rail", cols)
     hdr = tables.read(where / "header.tsv")
-    text, cols = decks.periphery_deck(header, cells, vdd, cell_tables)
-    decks.run(text, "periphery", where)
+    for gmin in decks.GMIN_LADDER:
+        text, cols = decks.periphery_deck(header, cells, vdd, cell_tables, gmin=gmin)
+        if decks.UNSOLVED not in decks.run(text, "periphery", where):
+            break
+    else:
+        raise standby.ModelError("the periphery's operating point: no DC method solved it at "
+                                 f"any gmin of {decks.GMIN_LADDER}")
     tables.from_wrdata(where / "periphery.raw.txt", where / "periphery.tsv",
                        "the periphery in sleep: pin currents (A) and bitline voltages against the rail", cols)
     per = tables.read(where / "periphery.tsv")
-    return cell_tables, hdr, per
+    return cell_tables, hdr, per, gmin
 
 
 def fmt(x):
@@ -87,14 +92,26 @@ def main():
     ref_text, ref_blocks = reference.deck(header, cells, vdd)
     ref_proc = decks.start(ref_text, "reference", where)
     try:
-        cell_tables, hdr, per = make_tables(header, cells, vdd, where)
+        cell_tables, hdr, per, gmin = make_tables(header, cells, vdd, where)
         res = standby.standby(cell_tables, hdr, per)
         # no read happens below the operating range (the retention supply holds data only)
         rerr = readerr.read_error(header, cells, vdd, where) if vdd >= V_READ_MIN else {}
     except Exception:
         ref_proc[0].kill()
         raise
+    if gmin != decks.GMIN_LADDER[0]:
+        # the periphery solved only at a larger gmin (at ff -40 C: 1e-15); there the reference's
+        # operating point at 1e-18 fails too (ngspice's transient op flipped 124 of its 256 cells),
+        # so the reference is run afresh at the periphery's gmin: model and transistors alike
+        ref_proc[0].kill()
+        ref_proc[0].wait()
+        ref_proc[1].close()
+        ref_text, ref_blocks = reference.deck(header, cells, vdd, gmin=gmin)
+        ref_proc = decks.start(ref_text, "reference", where)
     ref_log = decks.finish(ref_proc, "reference", where, timeout=3600)
+    if decks.UNSOLVED in ref_log:
+        raise SystemExit(f"model bench: no DC method solved the reference's operating point at "
+                         f"gmin {gmin:g}")
     ref = ref_values(ref_log)
     if ref.get("ref_done") != 1 or "ref_total" not in ref:
         raise SystemExit("model bench: the reference run printed no total")
@@ -153,6 +170,7 @@ def main():
               else f"cell_replica_pa = {fmt(res.cell[state] * 1e12)}")
     for k, v in rerr.items():
         print(f"{k} = {fmt(v)}")
+    print(f"model_gmin = {gmin:g}")   # the periphery's and the reference's
     print(f"model_run_s = {time.time() - t0:.0f}")
 
 

@@ -37,6 +37,7 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 # abstol 1e-16 as the standby bench: at 1e-17 the periphery's sweep fell to gmin stepping at
 # nearly every point (101 of 121 at tt) and took 6 minutes
 OPTIONS = ".option gmin=1e-18 abstol=1e-16 vntol=1e-9"
+OPTIONS_GMIN = ".option gmin={gmin:g} abstol=1e-16 vntol=1e-9"   # the same, at another gmin
 STEPS = 400                 # points of a bitline sweep: 5 mV steps over 0..1.98 V
 # The rail's sweep, header and periphery alike: the header's discharge device holds the rail
 # within a few uV of 0 V in sleep (it settled at 0.12 V at ff and 0.47 V at tt before it, swept
@@ -46,6 +47,15 @@ STEPS = 400                 # points of a bitline sweep: 5 mV steps over 0..1.98
 # takes true gmin stepping (~20 s), so the sweep is kept short.
 RAIL_SPAN = 0.005
 RAIL_STEP = 0.001
+# The periphery's gmin ladder. At ff -40 C no DC method of ngspice finds the periphery's operating
+# point at gmin 1e-18, 1e-17 or 1e-16 (dynamic and true gmin stepping and source stepping fail at
+# every point; the transient op that ngspice falls back to leaves uA of unsettled current on the
+# pins, where the settled periphery draws pA); at 1e-15 each point solves in ~10 s. The deck is
+# run at the first gmin of the ladder whose every point solves, the reference at the same, and the
+# bench prints it (model_gmin); at the rows' corners (tt 27 C, ff 85 C) that is the first, 1e-18.
+GMIN_LADDER = (1e-18, 1e-17, 1e-16, 1e-15)
+# ngspice's last resort, in the log of a point that no DC method solved
+UNSOLVED = "Transient op started"
 
 
 class SimulationError(RuntimeError):
@@ -311,10 +321,10 @@ def cell_source(net, cell_tables):
     return f"bc_{net} {net} 0 i = pwl(v({net}), {pts})"
 
 
-def periphery_deck(header, cells, vdd, cell_tables, root=ROOT):
+def periphery_deck(header, cells, vdd, cell_tables, root=ROOT, gmin=GMIN_LADDER[0]):
     """The periphery with the cells' bitline currents as table sources, the rail vddp swept: each
     bitline settles where the cells' current and the periphery's balance (its floating voltage),
-    at every point of the rail."""
+    at every point of the rail. gmin: one step of GMIN_LADDER."""
     bias = {"vdd": "nvdd", "vddp": "nvddp", "vss": "0"}
     lines = ["* erdkeep standby model: the periphery in sleep, the rail swept (model/decks.py)",
              f".include {header}", f".include {cells}",
@@ -336,7 +346,7 @@ def periphery_deck(header, cells, vdd, cell_tables, root=ROOT):
     cols += [(f"v({n})", f"v.{n.replace('.', '_')}") for n in SLICE_NODES]
     # itl2: Newton iterations a sweep point may take from the last before gmin stepping starts
     # afresh (which may settle the sense latches, bistable in sleep, in the other state)
-    lines += [OPTIONS, ".option itl1=500 itl2=500", ".control",
+    lines += [OPTIONS_GMIN.format(gmin=gmin), ".option itl1=500 itl2=500", ".control",
               f"dc vvddp 0 {RAIL_SPAN:g} {RAIL_STEP:g}"]
     lines += wrdata_lines("periphery.raw.txt", [v for v, _ in cols])
     lines += [".endc", ".end"]

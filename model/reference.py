@@ -80,8 +80,9 @@ def split_supplies(instances):
     return lines, blocks
 
 
-def deck(header, cells, vdd, root=ROOT):
-    """The reference deck's text and the (block, rail) ammeters it reads."""
+def deck(header, cells, vdd, root=ROOT, gmin=1e-18):
+    """The reference deck's text and the (block, rail) ammeters it reads; gmin 1e-18 unless the
+    model's periphery solved only at a larger one (model/decks.py, GMIN_LADDER)."""
     have = set(netlist.subckts(Path(cells).read_text()))
     _, instances = top_instances(root)
     body, blocks = split_supplies(instances)
@@ -121,7 +122,7 @@ def deck(header, cells, vdd, root=ROOT):
     lines += [
         "* gmin 1e-18 and vntol 1e-9 as the standby bench (DR-4); abstol 1e-15 (the standby bench's",
         "* 1e-16 stalled this deck's first time step at 0.6 V, ff: 1 fA against pA a block)",
-        ".option klu gmin=1e-18 abstol=1e-15 vntol=1e-9",
+        f".option klu gmin={gmin:g} abstol=1e-15 vntol=1e-9",
         ".control",
         f"tran 1n {T_END * 1e9:g}n 0 20n",
         "let n = length(time) - 1",

@@ -41,6 +41,7 @@ PU_L = [0.25, 0.5, 1.0]
 BETA = (1.0, 4.0)
 # the collapsed gated rail in sleep, where the slice's far ends sit: 113 mV at ff (bench standby,
 # schematic, first cut); the sweep ranks cells, the standby bench judges the macro
+# (the slice's pfet_01v8 devices below are also the first cut's: the macro's are hvt now)
 V_COLLAPSED = 0.113
 
 

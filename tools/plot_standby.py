@@ -2,7 +2,7 @@
 """Standby current, the standby model beside the transistor reference (the model bench's
 model_standby_ua and xtor_standby_ua), over temperature or over the supply:
 
-    python3 tools/plot_standby.py temp      ff 1.98 V at -40, 0, 27, 55 and 85 C
+    python3 tools/plot_standby.py temp      ff 1.98 V (--at vdd=1.98) at -40, 0, 27, 55 and 85 C
                                             -> docs/plots/standby_temp.png
     python3 tools/plot_standby.py supply    ff 85 C and tt 27 C at vdd 0.4 to 1.98 V, the
                                             retention supply V_ret and the cell's highest
@@ -26,7 +26,7 @@ import stimulus  # noqa: E402
 
 SWEEPS = {
     "temp": {"corners": ["ff"], "name": "temp", "values": [-40, 0, 27, 55, 85],
-             "out": "standby_temp.png"},
+             "fixed": "vdd=1.98", "out": "standby_temp.png"},
     "supply": {"corners": ["ff", "tt"], "name": "vdd",
                "values": [0.4, 0.55, 0.7, 0.9, 1.2, 1.5, 1.8, 1.98],
                "out": "standby_supply.png"},
@@ -47,6 +47,10 @@ def run(sweep, jobs):
         values = ",".join(f"{v:g}" for v in spec["values"])
         cmd = ["signoff", "sim", "-j", str(jobs), "--out", str(keep(sweep, corner)),
                "signoff/erdkeep.toml", "model", "--corner", corner, "--at", f"{spec['name']}={values}"]
+        if "fixed" in spec:
+            # the supply named too, so that the rows with a supply of their own (model_standby_ret
+            # at V_ret) run no points beside the sweep's
+            cmd += ["--at", spec["fixed"]]
         print(" ".join(cmd), flush=True)
         subprocess.run(cmd, cwd=ROOT, check=False)
 
@@ -61,10 +65,15 @@ def figures(path):
     return vals
 
 
-def point_value(folder, name):
-    """The swept value from a point's folder name, e.g. ff_vdd_0.6 or ff_temp_-40.0; None for a
-    point with another setting too (ff_temp_0.0_vdd_0.55: a row's own supply beside the sweep)."""
-    m = re.fullmatch(rf"[a-z_]+?_{name}_(-?[\d.]+)", folder.name)
+def point_value(folder, name, fixed=None):
+    """The swept value from a point's folder name, e.g. ff_vdd_0.6 or ff_temp_-40.0 (with
+    fixed="vdd=1.98": ff_temp_-40.0_vdd_1.98); None for a point with another setting too
+    (ff_temp_0.0_vdd_0.55: a row's own supply beside the sweep)."""
+    tail = ""
+    if fixed:
+        key, _, val = fixed.partition("=")
+        tail = re.escape(f"_{key}_{float(val)}")
+    m = re.fullmatch(rf"[a-z_]+?_{name}_(-?[\d.]+){tail}", folder.name)
     return float(m.group(1)) if m else None
 
 
@@ -75,10 +84,11 @@ def collect(sweep):
     for corner in spec["corners"]:
         rows = []
         for log in sorted(keep(sweep, corner).glob("spec/model/*/command.log")):
-            x = point_value(log.parent, spec["name"])
+            x = point_value(log.parent, spec["name"], spec.get("fixed"))
             v = figures(log)
             if x is not None and "model_standby_ua" in v and "xtor_standby_ua" in v:
-                rows.append((x, v["model_standby_ua"] * 1e3, v["xtor_standby_ua"] * 1e3))
+                rows.append((x, v["model_standby_ua"] * 1e3, v["xtor_standby_ua"] * 1e3,
+                             v.get("model_gmin", 1e-18)))
         out[corner] = sorted(rows)
     return out
 
@@ -98,12 +108,13 @@ def plot(sweep):
         missing += [f"{corner} {v:g}" for v in spec["values"] if v not in have]
         if not rows:
             continue
-        x, m, t = zip(*rows)
+        x, m, t, _ = zip(*rows)
         where = {"ff": "ff 85 C", "tt": "tt 27 C"}[corner] if sweep == "supply" else "ff 1.98 V"
         line, = ax.semilogy(x, t, "o-", label=f"transistors, {where}")
         ax.semilogy(x, m, "s--", color=line.get_color(), label=f"model, {where}")
-        for xi, mi, ti in rows:
-            ax.annotate(f"{100 * (mi - ti) / ti:+.1f}%", (xi, mi), textcoords="offset points",
+        for xi, mi, ti, gi in rows:
+            gnote = f", gmin {gi:g}" if gi != 1e-18 else ""
+            ax.annotate(f"{100 * (mi - ti) / ti:+.1f}%{gnote}", (xi, mi), textcoords="offset points",
                         xytext=(3, 5), fontsize=6)
     if sweep == "supply":
         ax.axvline(stimulus.V_RET, color="k", lw=0.8, ls=":")
@@ -120,8 +131,9 @@ def plot(sweep):
     ax.set_title(title, fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
-    note = (f"signoff sim signoff/erdkeep.toml model --corner C --at {spec['name']}=... "
-            f"(tools/plot_standby.py {sweep}); array extracted")
+    fixed = f" --at {spec['fixed']}" if "fixed" in spec else ""
+    note = (f"signoff sim signoff/erdkeep.toml model --corner C --at {spec['name']}=...{fixed} "
+            f"(tools/plot_standby.py {sweep}); array extracted; gmin 1e-18 unless marked")
     if missing:
         note += "; not run: " + ", ".join(missing)
     fig.text(0.01, 0.01, note, fontsize=5.5)
@@ -131,9 +143,9 @@ def plot(sweep):
     fig.savefig(out)
     print(f"wrote {out}")
     for corner, rows in found.items():
-        for x, m, t in rows:
+        for x, m, t, g in rows:
             print(f"{corner} {spec['name']}={x:g}: model {m:.5g} nA, transistors {t:.5g} nA, "
-                  f"{100 * (m - t) / t:+.2f}%")
+                  f"{100 * (m - t) / t:+.2f}%, gmin {g:g}")
 
 
 def main():

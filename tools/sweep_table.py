@@ -184,7 +184,11 @@ def write_md(rows, grid, picked, peaks, checks, choice, out, source):
              "(wordline low, bitlines floating, the column slice's off devices on the bitlines, "
              "their far ends on the collapsed gated rail at 0.113 V), cells and slice n-wells from "
              "VDD, at ff, 85 C, 1.98 V, gmin 1e-18. It holds subthreshold, junction and, in the "
-             "pfet_01v8 cards, GIDL; the cards carry no gate leakage.", "",
+             "pfet_01v8 cards, GIDL; the cards carry no gate leakage. The slice's devices and the rail "
+             "are the first cut's, on which the cell was chosen: the macro's slice now has "
+             "pfet_01v8_hvt precharge, equaliser and read mux and its rail is held near 0 V in "
+             "sleep by the header's discharge (docs/datasheet.md); the sweep was not rerun on "
+             "them.", "",
              f"Grid: PD W {', '.join(f'{v:g}' for v in grid['pdw'])}; PG W "
              f"{', '.join(f'{v:g}' for v in grid['pgw'])}; PU W "
              f"{', '.join(f'{v:g}' for v in grid['puw'])}; L of PD and PG "
