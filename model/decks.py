@@ -3,7 +3,9 @@
 Each deck includes $SIGNOFF_HEADER (the kit's models at the corner, its temperature) and
 $SIGNOFF_NETLIST (the blocks as signoff hands them over: the bitcell and the array from their
 extraction, the rest from their schematics), sets gmin 1e-18 as the leakage benches do (at tt 27 C
-an off device leaks ~0.1 pA against 1.8 pA of gmin x V at ngspice's default, design review DR-4),
+an off device leaks ~0.1 pA against 1.8 pA of gmin x V at ngspice's default, design review DR-4;
+the periphery, and with it the reference, at a larger one where ngspice solves it at no smaller:
+GMIN_LADDER),
 and writes its tables with wrdata; tables.py turns them into the model's named columns.
 
 Every current is read by a zero-volt ammeter in series with one terminal or pin: i(vNAME) > 0 is

@@ -136,8 +136,9 @@ def plot(sweep):
             f"(tools/plot_standby.py {sweep}); array extracted; gmin 1e-18 unless marked")
     if missing:
         note += "; not run: " + ", ".join(missing)
-    fig.text(0.01, 0.01, note, fontsize=5.5)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    import textwrap
+    fig.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 115)), fontsize=5.5)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     out = ROOT / "docs" / "plots" / spec["out"]
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

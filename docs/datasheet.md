@@ -455,8 +455,20 @@ bitlines' pass-gate flow (docs/standby_notes.md).
 
 ![standby against supply](plots/standby_supply.png)
 
-Standby against temperature at ff 1.98 V (`make standby-temp`: the model bench at -40, 0, 27, 55
-and 85 C, TEMPRUN):
+Standby against temperature at ff 1.98 V (`make standby-temp`: tools/plot_standby.py, the model
+bench at -40, 0, 27, 55 and 85 C with `--at vdd=1.98`, run on commit 89e36a8, array extracted):
+transistors 0.306, 0.307, 0.334, 0.522 and 1.844 nA, the model within 1.2% at each (-1.19%,
+-0.61%, -0.39%, +0.20%, +0.04%). Below 27 C the current is nearly flat: at -40 C the array block
+draws 253 pA (0.92 pA a cell, nearly all of it from the off pull-up's n-well into its drain at
+0 V, the kit's pfet card's drain-to-well term) and the header's off PMOS 49 pA, which its
+discharge device sinks; at 85 C the cells draw 5.9 pA each. At -40 C no DC method of ngspice
+solves the periphery or the macro at gmin 1e-18 (docs/failures.md, M2): that point's model and
+reference run at gmin 1e-15, the first of the model's gmin ladder that solves (model_gmin,
+marked on the plot); at 0 C, where both solve, gmin 1e-15 in place of 1e-18 moved the
+transistors' figure by +0.56% (307.4 to 309.1 pA) and the model's by +0.13% (a run on a copy
+of the tree with the ladder's first step at 1e-15). The floating bitlines at -40 C are not
+settled in the reference's 3 us (the cells' pass gates move them by fA; model 416 mV, reference
+288 mV), which their fA currents make no figure of.
 
 ![standby against temperature](plots/standby_temp.png)
 

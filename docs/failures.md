@@ -399,9 +399,19 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   missed it and each point started afresh.
 - Fix: abstol 1e-16, as the standby bench, and 10 mV steps on the rail: 43 points by gmin
   stepping, 4.7 minutes at tt, run beside the reference.
-- Still open: at ff 1.98 V and -40 C (tools/plot_standby.py, outside the rows' corners) the sweep
-  passed the bench's 20-minute limit for one deck and the run failed, so the temperature plot
-  has no -40 C point.
+- Later, at ff 1.98 V and -40 C (tools/plot_standby.py, outside the rows' corners): first the
+  sweep passed the bench's 20-minute limit for one deck; with the VDDP discharge the rail's sweep
+  is 0 to 5 mV, and then every point of it failed dynamic and true gmin stepping and source
+  stepping, and ngspice's transient op left 9 uA on the wake block's vdd pin where the settled
+  block draws pA; the balance had no root. The transistor reference failed its operating point
+  the same way and its transient op flipped 124 of the 256 cells; the standby bench at -40 C was
+  still in true gmin stepping when it was stopped after 35 minutes. At gmin 1e-17 and 1e-16 the periphery still
+  failed; at 1e-15 each point solved in ~10 s and the reference in 72 s with every cell held.
+- Fix: the model's gmin ladder (model/decks.py, GMIN_LADDER 1e-18 to 1e-15): the periphery runs
+  at the first gmin at which no point needs the transient op, the reference at the same, and the
+  bench prints it (model_gmin). At -40 C model 302.5 pA, transistors 306.2 pA (-1.19%); at 0 C
+  gmin 1e-15 moved the transistors' figure by +0.56% against 1e-18 (docs/datasheet.md). The rows'
+  corners solve at the first step.
 
 ## M3. Two floating latches settle in different states in the model and in the macro
 - Seen: at tt the model's replica bitline rbl rests at 0.02 mV, the macro's at 283 mV; at ff the
