@@ -82,11 +82,12 @@ header-plot:
 	$(SIGNOFF) sim $(CONFIG) header_sweep --corner ss,ff
 	$(PYTHON) tools/plot_header_sweep.py build/signoff/erdkeep.sim.header_sweep/spec/header_sweep docs/plots/header_sweep.png
 
-## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
+## the drawn blocks: build/gds/bitcell.gds, array.gds and header.gds (never committed)
 layout:
 	$(PYTHON_EXE) layout/erdkeep_layout.py build/gds
 
-## the layout pictures of the datasheet: docs/plots/bitcell_layout.png, array_layout.png
+## the layout pictures of the datasheet: docs/plots/bitcell_layout.png, array_layout.png,
+## header_layout.png
 layout-plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/gds docs/plots
 

@@ -17,7 +17,9 @@
 * standby budget; 13.8 ohm at ss (11.9 ohm for the pfet_01v8 L 0.25 before it), with the same gate
 * area, so the wake block's driver sees the same ~1 pF.
 * Junctions: 30 drain strips and 31 source strips of 10 x 0.29 um, every drain strip and the inner
-* source strips shared by two fingers; pd and ps include the gate edges (permod = 1).
+* source strips shared by two fingers; pd and ps include the gate edges (permod = 1). The drawing
+* (layout/erdkeep_layout.py, draw_header) has these strips: its extraction gives the same totals,
+* 87 / 617.4 on vddp and 89.9 / 637.98 on vdd (signoff run signoff/header.toml).
 Xhdr vddp hdr_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=600 l=0.25 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
 * VDDP discharge: nfet_01v8 W 4 L 0.25, on while hdr_off is high, so VDDP is at 0 V before vdd may
 * fall (t_ret = 100 ns after sleep rises) and no periphery latch floats in sleep (DR-21). Sized by
@@ -28,9 +30,15 @@ Xhdr vddp hdr_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=600 l=0.25 nf=60 ad=87 a
 * draws 14 uA peak and 4.7 fC from vdd through the header at ss (56 uA, 19 fC at ff) against the
 * header's 13.8 mA and 10.8 pC in-rush (28.3 mA, 14.4 pC at ff): 0.04-0.13% of the charge. In sleep
 * its drain and source are both at 0 V: it draws nothing from vdd.
+* Drawn as one finger W 4 across, its drain and source strips 4 x 0.29 um (the ad, as, pd, ps here).
 Xdis vddp hdr_off vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VDDP decap: 30 nfet_01v8 gates (W 5 L 5, 25 um2 each) on vddp, drain, source and body on vss;
 * VDDP takes 4.7-5.2 pF over a 0-to-VDD swing, ss-ff (vddp_cap_pf of benches/header.sp). The
 * kit's cards carry no gate leakage (igcmod = igbmod = 0), and in sleep VDDP is at 0 V.
-Xdcap vss vddp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Junctions as drawn: five rows of six gates, each row one diffusion with seven 5 x 0.29 um strips
+* shared by neighbouring gates, 35 strips for the 30 gates: 50.75 um2 and 370.3 um of perimeter
+* (gate edges included), 0.846 um2 and 6.172 um for each gate's drain and for its source (they were
+* 1.45 and 10.58, a strip of its own for each terminal). Drain, source and body are all on vss, so
+* these junctions carry no bias and no current.
+Xdcap vss vddp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=30 ad=0.846 as=0.846 pd=6.172 ps=6.172
 .ends header

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""erdkeep layout: the bitcell and the array block (16 x 16 cells, the replica column and the
-column slice of bit 7), drawn with klayout.db under the ordinary sky130 logic rules.
+"""erdkeep layout: the bitcell, the array block (16 x 16 cells, the replica column and the
+column slice of bit 7) and the header block, drawn with klayout.db under the ordinary sky130
+logic rules.
 
     $PYTHON_EXE layout/erdkeep_layout.py build/gds      (make layout)
 
-writes build/gds/bitcell.gds and build/gds/array.gds; the top cells carry the port labels of
-cells/bitcell.spice and cells/array.spice on metal.
+writes build/gds/bitcell.gds, build/gds/array.gds and build/gds/header.gds; the top cells carry
+the port labels of cells/bitcell.spice, cells/array.spice and cells/header.spice on metal.
 
 Bitcell (W x H = 5.84 x 1.60 um): two inverter halves, the right half the left half turned by
 180 degrees about the centre, so each half's storage node reaches the other half's gate pad in
@@ -22,7 +23,11 @@ over the top joins the columns' vdd lines. Under the cells one band holds bit 7'
 replica column's own devices with the sense enable they fire: a p row in three n-wells (vddp,
 vdd, vddp: P_WELLS), its pfet_01v8_hvt (HVT) under one hvtp region, and an n row, each device (or
 finger of a wide one) on its own diffusion, every terminal in met1 straight up or down to a met2
-track of its net (see Band)."""
+track of its net (see Band).
+
+Header block (33.69 x 43.115 um): the header's 60 fingers in one row in their n-well along the
+upper edge, the hdr_off bar under them, the VDDP discharge, and VDDP's decap in five rows of six
+gates below; vdd and vddp on met2 and met3 straps across the block (see the header's section)."""
 import sys
 from pathlib import Path
 
@@ -751,8 +756,266 @@ def write_array(path):
     d.ly.write(str(path))
 
 
+# ------------------------------------------------------------------------------------------
+# the header block (cells/header.spice): the pfet_01v8_hvt header from vdd to the gated rail
+# vddp (W 600 L 0.25, 60 fingers of 10 um), the VDDP discharge nfet_01v8 (W 4 L 0.25) and VDDP's
+# decap (30 nfet_01v8 gates W 5 L 5 on vddp, drain, source and body on vss)
+# ------------------------------------------------------------------------------------------
+# A rectangle HD_W x HD_H with its ports on its edges: vdd and vddp on met3 straps across the
+# whole width (both side edges), hdr_off on a met1 bar across the whole width (both side edges),
+# vss on a met2 strap along the lower edge. Bottom to top: the decap, five rows of six gates
+# (p-taps on vss under the rows' contact strips), the discharge NMOS, the hdr_off bar, the header
+# in its n-well (n-tap row on vdd along the upper edge).
+#
+# Current: the header carries the periphery's active current, 14-28 mA peak at wake (the in-rush
+# into VDDP's ~5 pF, benches/header.sp at ss and ff) and a few mA in a cycle. The kit's figures at
+# Tj 90 C (sky130_fd_sc_hd techlef): met1 and met2 2.8 mA/um average and 6.1 mA/um rms, met3 6.8
+# and 14.9; mcon 0.36 mA, via1 0.29 mA, via2 0.48 mA each (average). So:
+# - vdd and vddp each run across the block as a met2 strap 4.6 um wide under a met3 strap of the
+#   same width, joined by via2 on a 0.6 um grid (448 a strap): 4.6 x (2.8 + 6.8) = 44 mA average
+#   from one side edge, over the 28 mA peak; the rms limit alone (4.6 x (6.1 + 14.9) = 97 mA) is
+#   far over it.
+# - each of the 61 drain and source strips is a met1 strip 0.26 um wide up its 10 um finger edge,
+#   on ~27 mcon and ~29 licon, with 14 via1 (4.1 mA) up to its own strap: a strip carries two
+#   fingers' share, 0.93 mA at the 28 mA peak, 0.2 mA at 5 mA (met1 0.26 um: 0.73 mA average,
+#   1.6 mA rms).
+# - VDDP's decap takes most of the in-rush: six met2 risers 1.0 um wide from the vddp strap down
+#   to its three gate bars (3 via1 each a bar), six vss risers to the p-tap bars under the rows;
+#   the in-rush is a ~10 ns event at wake, its average nil.
+HD_NF, HD_WF, HD_L = 60, 10.0, 0.25   # header fingers: 60 x W 10 L 0.25
+SDW = 0.29                 # a drain or source strip between two gates: licon 0.17, 0.06 each side
+HD_X0 = 0.5                # the header's diffusion from the left edge
+HD_PW = HD_NF * (HD_L + SDW) + SDW    # its width: 32.69
+HD_W = round(2 * HD_X0 + HD_PW, 3)    # the block's width
+DC_N, DC_ROWS, DC_W, DC_L = 6, 5, 5.0, 5.0   # decap: five rows of six gates W 5 L 5
+DC_RW = DC_N * DC_L + (DC_N + 1) * SDW       # a decap row's width: 32.03
+DC_X0 = round((HD_W - DC_RW) / 2, 3)
+DIS_W, DIS_L = 4.0, 0.25   # the VDDP discharge
+PAD_GAP = 0.83             # between two decap rows whose gates meet over one vddp bar
+TAP_SP = 0.34              # diffusion to a tap strip
+TAP_H = 0.41               # tap strip height
+STRAP_GAP = 0.4            # between the vddp and vdd straps
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def cuts(a, b, size, space, margin):
+    """Lower edges of as many cuts of size at pitch size + space as fit in a .. b with margin at
+    each end, centred (the first one on the 5 nm grid)."""
+    n = max(1, int((b - a - 2 * margin + space + 1e-9) // (size + space)))
+    first = snap(a + (b - a - n * size - (n - 1) * space) / 2)
+    return [round(first + i * (size + space), 3) for i in range(n)]
+
+
+def sd_strip(d, c, x, y0, y1):
+    """A drain or source strip at x (0.29 wide) on a diffusion y0 .. y1: licon and mcon up it,
+    li, and a met1 strip 0.26 wide over the mcon."""
+    xc = x + SDW / 2
+    lic = cuts(y0, y1, 0.17, 0.17, 0.06)
+    for y in lic:
+        d.box(c, LICON, xc - 0.085, y, xc + 0.085, y + 0.17)
+    mc = cuts(y0, y1, 0.17, 0.19, 0.06)
+    d.box(c, LI, xc - 0.085, min(lic[0] - 0.08, mc[0]), xc + 0.085, max(lic[-1] + 0.25, mc[-1] + 0.17))
+    for y in mc:
+        d.box(c, MCON, xc - 0.085, y, xc + 0.085, y + 0.17)
+    d.box(c, MET1, xc - 0.13, mc[0] - 0.06, xc + 0.13, mc[-1] + 0.23)
+    return xc
+
+
+def contact_bar(d, c, x0, x1, y):
+    """A row of licon (y .. y + 0.17) along x0 .. x1 (0.06 inside its ends) under an li bar, and
+    mcon along the bar (the met1 over them is the caller's)."""
+    lic = cuts(x0, x1, 0.17, 0.17, 0.06)
+    for x in lic:
+        d.box(c, LICON, x, y, x + 0.17, y + 0.17)
+    d.box(c, LI, lic[0] - 0.08, y, lic[-1] + 0.25, y + 0.17)
+    for x in cuts(lic[0] - 0.08, lic[-1] + 0.25, 0.17, 0.19, 0.0):
+        d.box(c, MCON, x, y, x + 0.17, y + 0.17)
+    return lic
+
+
+def via1_grid(d, c, x0, x1, y0, y1):
+    """via1 over the overlap x0 .. x1, y0 .. y1 of a met1 and a met2 shape (enclosure 0.085)."""
+    n = 0
+    for x in cuts(x0, x1, 0.15, 0.17, 0.085):
+        for y in cuts(y0, y1, 0.15, 0.17, 0.085):
+            d.box(c, VIA1, x, y, x + 0.15, y + 0.15)
+            n += 1
+    return n
+
+
+def via2_grid(d, c, x0, x1, y0, y1, space=0.4):
+    n = 0
+    for x in cuts(x0, x1, 0.2, space, 0.1):
+        for y in cuts(y0, y1, 0.2, space, 0.1):
+            d.box(c, VIA2, x, y, x + 0.2, y + 0.2)
+            n += 1
+    return n
+
+
+def p_tap_row(d, c, x0, x1, y):
+    """A p-tap strip y .. y + TAP_H under a vss met1 bar 0.05 past it."""
+    d.box(c, TAP, x0, y, x1, y + TAP_H)
+    d.box(c, PSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_H + 0.125)
+    contact_bar(d, c, x0, x1, y + (TAP_H - 0.17) / 2)
+    d.box(c, MET1, x0, y - 0.05, x1, y + TAP_H + 0.05)
+
+
+def draw_header(d):
+    """The header block; returns its cell and its height."""
+    c = d.ly.create_cell("header")
+    # --- decap: rows of six gates on one diffusion each, seven contact strips on vss. Odd rows
+    # (1, 3, 5 from the bottom) have their strips' met1 down to the p-tap bar under them and
+    # their gates' contacts above; even rows the other way, so rows 1-2 and 3-4 share a vddp
+    # bar between them (their gates one poly) and rows 2-3 and 4-5 a p-tap bar on vss
+    y = 0.125                           # the lowest p-tap's p+ implant on the lower edge
+    taps = [y]                          # lower edges of the p-tap strips
+    rows = []
+    y += TAP_H + TAP_SP
+    for k in range(DC_ROWS):
+        rows.append(y)
+        y += DC_W
+        if k % 2 == 0 and k + 1 < DC_ROWS:
+            y += PAD_GAP
+        elif k + 1 < DC_ROWS:
+            taps.append(y + TAP_SP)
+            y += 2 * TAP_SP + TAP_H
+    xg = [round(DC_X0 + SDW + j * (DC_L + SDW), 3) for j in range(DC_N)]    # gate left edges
+    xs = [round(DC_X0 + j * (DC_L + SDW), 3) for j in range(DC_N + 1)]      # strip left edges
+    for t in taps:
+        p_tap_row(d, c, DC_X0, DC_X0 + DC_RW, t)
+    vddp_bars = []
+    for k, yb in enumerate(rows):
+        yt = yb + DC_W
+        d.box(c, DIFF, DC_X0, yb, DC_X0 + DC_RW, yt)
+        d.box(c, NSDM, DC_X0 - 0.125, yb - 0.125, DC_X0 + DC_RW + 0.125, yt + 0.125)
+        down = k % 2 == 0
+        tap = taps[k // 2] if down else taps[k // 2 + 1]
+        for x in xs:
+            m1 = (tap, yt - 0.06 - 0.0) if down else (yb + 0.06, tap + TAP_H)
+            sd_strip(d, c, x, yb, yt)
+            d.box(c, MET1, x + SDW / 2 - 0.13, m1[0], x + SDW / 2 + 0.13, m1[1])
+        if down:                        # gates' contacts above this row
+            ylic = yt + 0.33
+            top = rows[k + 1] + DC_W + 0.13 if k + 1 < DC_ROWS else ylic + 0.25
+            for x in xg:
+                d.box(c, POLY, x, yb - 0.13, x + DC_L, top)
+                for xl in cuts(x, x + DC_L, 0.17, 0.17, 0.08):
+                    d.box(c, LICON, xl, ylic, xl + 0.17, ylic + 0.17)
+            d.box(c, NPC, DC_X0, ylic - 0.1, DC_X0 + DC_RW, ylic + 0.27)
+            d.box(c, LI, xg[0] + 0.0, ylic, xg[-1] + DC_L, ylic + 0.17)
+            for xm in cuts(xg[0], xg[-1] + DC_L, 0.17, 0.19, 0.0):
+                d.box(c, MCON, xm, ylic, xm + 0.17, ylic + 0.17)
+            bar = (ylic - 0.06, ylic + 0.23)
+            d.box(c, MET1, DC_X0, bar[0], DC_X0 + DC_RW, bar[1])
+            vddp_bars.append(bar)
+    t5 = rows[-1] + DC_W
+    # --- the VDDP discharge: W 4 across x, its gate along x, drain (vddp) below on the top vddp
+    # bar, source (vss) above; its gate's pad right of it, in met1 up to the hdr_off bar
+    xd0, xd1 = DC_X0 + 0.1, DC_X0 + 0.1 + DIS_W
+    yd = snap(t5 + 0.85)
+    d.box(c, DIFF, xd0, yd, xd1, yd + 2 * SDW + DIS_L)
+    d.box(c, NSDM, xd0 - 0.125, yd - 0.125, xd1 + 0.125, yd + 2 * SDW + DIS_L + 0.125)
+    contact_bar(d, c, xd0, xd1, yd + 0.06)                          # drain
+    d.box(c, MET1, xd0, vddp_bars[-1][0], xd1, yd + 0.29)
+    ysrc = yd + SDW + DIS_L
+    contact_bar(d, c, xd0, xd1, ysrc + 0.06)                        # source
+    src = (ysrc + 0.005, ysrc + 0.295)
+    d.box(c, MET1, xd0, src[0], xd1, src[1])
+    yg = yd + SDW
+    xp = xd1 + 0.33                                                 # gate pad's licon
+    d.box(c, POLY, xd0 - 0.13, yg, xp + 0.25, yg + DIS_L)
+    ypc = snap(yg + DIS_L / 2 - 0.085)
+    d.box(c, POLY, xd1 + 0.2, ypc - 0.05, xp + 0.25, ypc + 0.22)
+    d.box(c, LICON, xp, ypc, xp + 0.17, ypc + 0.17)
+    d.box(c, NPC, xp - 0.1, ypc - 0.1, xp + 0.27, ypc + 0.27)
+    d.box(c, LI, xp - 0.08, ypc - 0.05, xp + 0.25, ypc + 0.22)
+    d.box(c, MCON, xp, ypc, xp + 0.17, ypc + 0.17)
+    # --- the header: 60 fingers, strip 0 (left) a source; sources on vdd, drains on vddp
+    yp = snap(yd + 2 * SDW + DIS_L + 0.77)
+    ytop = yp + HD_WF
+    x0 = HD_X0
+    d.box(c, DIFF, x0, yp, x0 + HD_PW, ytop)
+    d.box(c, PSDM, x0 - 0.125, yp - 0.125, x0 + HD_PW + 0.125, ytop + 0.17)
+    d.box(c, HVTP, x0 - 0.18, yp - 0.18, x0 + HD_PW + 0.18, ytop + 0.18)
+    # the hdr_off bar under the fingers: poly, licon at each finger, li, mcon, met1 across the block
+    ylg = yp - 0.5
+    d.box(c, POLY, x0 + SDW - 0.1, ylg - 0.08, x0 + HD_PW - SDW + 0.1, ylg + 0.25)
+    d.box(c, NPC, x0 + SDW - 0.2, ylg - 0.1, x0 + HD_PW - SDW + 0.2, ylg + 0.27)
+    gx = [round(x0 + SDW + i * (HD_L + SDW), 3) for i in range(HD_NF)]
+    for x in gx:
+        d.box(c, POLY, x, ylg, x + HD_L, ytop + 0.13)
+        xl = snap(x + HD_L / 2 - 0.085)
+        d.box(c, LICON, xl, ylg, xl + 0.17, ylg + 0.17)
+    d.box(c, LI, gx[0] - 0.05, ylg, gx[-1] + HD_L + 0.05, ylg + 0.17)
+    for xm in cuts(gx[0], gx[-1] + HD_L, 0.17, 0.19, 0.0):
+        d.box(c, MCON, xm, ylg, xm + 0.17, ylg + 0.17)
+    hbar = (ylg - 0.06, ylg + 0.23)
+    d.box(c, MET1, 0, hbar[0], HD_W, hbar[1])
+    d.box(c, MET1, xp + 0.085 - 0.13, ypc - 0.06, xp + 0.085 + 0.13, hbar[1])   # discharge gate
+    # the n-tap row along the upper edge, on vdd
+    ynt = ytop + TAP_SP
+    d.box(c, TAP, x0, ynt, x0 + HD_PW, ynt + TAP_H)
+    d.box(c, NSDM, x0 - 0.125, ytop + 0.17, x0 + HD_PW + 0.125, ynt + TAP_H + 0.125)
+    contact_bar(d, c, x0, x0 + HD_PW, ynt + (TAP_H - 0.17) / 2)
+    ntbar = (ynt - 0.05, ynt + TAP_H + 0.05)
+    d.box(c, MET1, x0, ntbar[0], x0 + HD_PW, ntbar[1])
+    hd_h = round(ynt + TAP_H + 0.2, 3)  # the n-well's upper edge is the block's
+    d.box(c, NWELL, x0 - 0.2, yp - 0.2, x0 + HD_PW + 0.2, hd_h)
+    # straps: vddp over the fingers' lower half, vdd over the upper half, met2 under met3
+    s_vddp = (yp + 0.2, yp + HD_WF / 2 - STRAP_GAP / 2)
+    s_vdd = (yp + HD_WF / 2 + STRAP_GAP / 2, ytop - 0.2)
+    for s in (s_vddp, s_vdd):
+        d.box(c, MET2, 0, s[0], HD_W, s[1])
+        d.box(c, MET3, 0, s[0], HD_W, s[1])
+        via2_grid(d, c, 0, HD_W, s[0], s[1])
+    for s in range(HD_NF + 1):
+        xsd = round(x0 + s * (HD_L + SDW), 3)
+        source = s % 2 == 0
+        xc = xsd + SDW / 2
+        sd_strip(d, c, xsd, yp, ytop)
+        if source:                      # up to the n-tap bar
+            d.box(c, MET1, xc - 0.13, yp + 0.06, xc + 0.13, ntbar[1])
+        strap = s_vdd if source else s_vddp
+        via1_grid(d, c, xc - 0.13, xc + 0.13, strap[0], strap[1])
+    # risers over the decap: vss (even) and vddp (odd) met2 columns 1.0 um wide, twelve across
+    d.box(c, MET2, 0, 0, HD_W, taps[0] + TAP_H + 0.05)                 # vss along the lower edge
+    via1_grid(d, c, DC_X0, DC_X0 + DC_RW, taps[0] - 0.05, taps[0] + TAP_H + 0.05)
+    pitch = HD_W / 12
+    for k in range(12):
+        xa = 1.0 if k == 0 else snap(pitch * (k + 0.5) - 0.5)
+        xb = xa + 1.0
+        if k % 2 == 0:                  # vss: from the lower strap to the p-tap bars (and the first
+            y1 = src[1] if k == 0 else taps[-1] + TAP_H + 0.05      # one to the discharge source)
+            d.box(c, MET2, xa, taps[0], xb, y1)
+            for t in taps[1:]:
+                via1_grid(d, c, xa, xb, t - 0.05, t + TAP_H + 0.05)
+            if k == 0:
+                via1_grid(d, c, xa, xb, *src)
+        else:                           # vddp: from the lowest gate bar up into the vddp strap
+            d.box(c, MET2, xa, vddp_bars[0][0], xb, s_vddp[0] + 0.5)
+            for bar in vddp_bars:
+                via1_grid(d, c, xa, xb, *bar)
+    # ports on the edges
+    d.label(c, MET3, "vdd", 0.3, (s_vdd[0] + s_vdd[1]) / 2)
+    d.label(c, MET3, "vddp", 0.3, (s_vddp[0] + s_vddp[1]) / 2)
+    d.label(c, MET1, "hdr_off", 0.3, (hbar[0] + hbar[1]) / 2)
+    d.label(c, MET2, "vss", 0.3, taps[0] + TAP_H / 2)
+    return c, hd_h
+
+
+def write_header(path):
+    d = Drawing()
+    c, h = draw_header(d)
+    d.ly.write(str(path))
+    return c, h
+
+
 if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
     write_bitcell(out / "bitcell.gds")
     write_array(out / "array.gds")
+    write_header(out / "header.gds")
