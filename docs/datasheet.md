@@ -488,17 +488,19 @@ CI run of d5c1cec caught it again at cell_leak.
 ## Layout
 
 Drawn with klayout.db by one script, layout/erdkeep_layout.py (`make layout` writes
-build/gds/bitcell.gds and build/gds/array.gds, not committed), under the kit's ordinary logic
-rules (no SRAM rules), and judged by `signoff run signoff/bitcell.toml` and `signoff run
-signoff/array.toml`: Magic's full DRC and the kit's KLayout deck, Magic extraction with netgen
-LVS against the schematic, and Magic's capacitance extraction (C only), which the other benches
-then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layout.png
+build/gds/bitcell.gds, build/gds/array.gds and build/gds/header.gds, not committed), under the
+kit's ordinary logic rules (no SRAM rules), and judged by `signoff run signoff/bitcell.toml`,
+`signoff run signoff/array.toml` and `signoff run signoff/header.toml`: Magic's full DRC and the
+kit's KLayout deck, Magic extraction with netgen LVS against the schematic, and Magic's
+capacitance extraction (C only), which the other benches then simulate. Pictures:
+docs/plots/bitcell_layout.png, docs/plots/array_layout.png and docs/plots/header_layout.png
 (tools/plot_layout.py, `make layout-plots`).
 
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
+| header | 33.69 x 43.12 um: the header's 60 fingers (32.7 x 10 um of diffusion) in their n-well along the upper edge, the hdr_off bar and the discharge under it, the decap (five rows of six gates, 32.0 x 29.6 um) below | 1452.5 um2 (header.area_um2) | 0 errors (Magic and the KLayout deck) | match: 91 devices drawn (60 pfet_01v8_hvt fingers W 10 L 0.25, the discharge W 4 L 0.25, 30 decap gates W 5 L 5), 3 in the schematic (the header with nf = 60, the decap with m = 30) | signoff run -j 1 signoff/header.toml on commit d3ec7ba (SIGNOFF PASS, 8 s alone): off-current at ff, VDDP at 0 V, 61.02 pA extracted against 60.77 pA on the schematic (`signoff sim signoff/header.toml header_off --corner ff --schematic`), limit 70 pA |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -620,6 +622,33 @@ Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines)
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead
 (signoff/erdkeep.toml lists `array` with its layout; the periphery's loads stay estimated, now at
 the drawn pitch). The macro's figures on the extracted array are in Figures (extraction) above.
+
+**Header block** (cells/header.spice's `header`; signoff/header.toml). A rectangle 33.69 x
+43.12 um with its ports on its edges: vdd and vddp on met3 straps across the whole width (both
+side edges), hdr_off on a met1 bar across the whole width, vss on a met2 strap along the lower
+edge; the n-well (on vdd) is the upper edge. From the top: an n-tap row on vdd; the header, one
+row of 60 fingers of W 10 L 0.25 under one hvtp region, its 30 drain strips (vddp) and 31 source
+strips (vdd) each 0.29 um wide and shared by two fingers, so the drawn junctions are the
+schematic's (87 um2 and 617.4 um on vddp, 89.9 um2 and 637.98 um on vdd, in the extraction as
+in cells/header.spice); the poly bar of hdr_off under the fingers, a licon at each; the VDDP
+discharge, one finger W 4 L 0.25 across x, its drain on the top gate bar of the decap; the decap,
+five rows of six gates W 5 L 5, each row one diffusion whose seven contact strips on vss are
+shared by neighbouring gates (so each gate's drain and source are 0.846 um2 and 6.172 um, now in
+the schematic too: their bias is nil), rows 1-2 and 3-4 sharing a vddp bar between their gates
+and p-tap bars on vss under the strips. Sizing for the current through the header (14-28 mA peak
+at wake, a few mA in a cycle; the kit's limits at Tj 90 C from the sky130_fd_sc_hd techlef):
+vdd and vddp each a met2 strap 4.6 um wide under a met3 strap of the same width, joined by 448
+via2, 44 mA average from one side edge (met2 2.8 and met3 6.8 mA/um); each drain or source strip
+a met1 strip 0.26 um wide on 29 licon and 27 mcon, with 14 via1 (4.1 mA at 0.29 mA each) to its
+strap, against two fingers' share of the peak, 0.93 mA; six met2 risers 1.0 um wide from the
+vddp strap down to the decap's gate bars and six on vss to its p-taps. In all 2,972 licon, 2,866
+mcon, 1,047 via1 and 896 via2. Extracted wiring (header.wiring_fF): 288 fF, of it 117 fF vdd to
+vddp and 85 fF vddp to vss, beside the ~5 pF of the decap. The header's off-current on the
+extracted block (bench header_off: hdr_off at vdd, VDDP held at 0 V, the vdd pin's current;
+`signoff sim signoff/header.toml header_off --corner tt,ss,sf_hot,fs_cold`): tt 14.50, ss 3.39,
+sf_hot 9.46, fs_cold 3.22 pA; the row is at ff only (61.02 pA, limit 70). netgen merges the
+fingers and compares the summed W and L: a schematic header with nf = 30 also matches, so the
+count of fingers (60 extracted devices of W 10) is the drawing's own.
 
 Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
 

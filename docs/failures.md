@@ -557,3 +557,18 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: only the header's vddp pin keeps its ammeter (the bench reads no other block's vddp
   current; model/reference.py, VDDP_METERED): the model bench at tt, both supplies, 3.3 minutes
   (27 before); the ff 1.2 V point runs and holds every cell.
+
+## HD1. The VDDP discharge bench stopped at its first time step on the drawn header (ss)
+- Seen: benches/vddp_discharge.sp with the header block from its extraction (a configuration
+  listing the header's layout and the wake block's schematic, `signoff sim ... vddp_discharge
+  --corner ss`) aborted at 0.45 ps: "Timestep too small ... trouble with node xw1.rst", every
+  figure void; on the schematic the same configuration ran. benches/header.sp ran on the
+  extraction but lost vddp_cap_pf (its measure of the discharge's charge found nothing).
+- Cause: both decks probe the discharge's drain current, @m.xh1.xdis...[id] (@m.x4.xdis in
+  header.sp); the extracted block is flat and renumbered, so that device does not exist there,
+  and the save of the missing vector in vddp_discharge.sp's .control stopped the transient. With
+  the probe taken out of that save line the same run completed (sleep's rise to VDDP under 50 mV
+  in 15.64 ns, 15.11 on the schematic).
+- Fix: not made on this tree, whose macro still simulates the header's schematic: once the macro
+  takes the drawn header, the two decks read the discharge's current from pins and labelled nets
+  (the header block's vss pin, or its vdd pin less the rail's charge) instead of the device probe.
