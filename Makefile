@@ -82,7 +82,7 @@ header-plot:
 	$(SIGNOFF) sim $(CONFIG) header_sweep --corner ss,ff
 	$(PYTHON) tools/plot_header_sweep.py build/signoff/erdkeep.sim.header_sweep/spec/header_sweep docs/plots/header_sweep.png
 
-## the drawn blocks: build/gds/bitcell.gds and build/gds/array.gds (never committed)
+## the drawn blocks: build/gds/bitcell.gds, array.gds and decoder.gds (never committed)
 layout:
 	$(PYTHON_EXE) layout/erdkeep_layout.py build/gds
 

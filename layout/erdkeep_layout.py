@@ -5,7 +5,8 @@ column slice of bit 7), drawn with klayout.db under the ordinary sky130 logic ru
     $PYTHON_EXE layout/erdkeep_layout.py build/gds      (make layout)
 
 writes build/gds/bitcell.gds and build/gds/array.gds; the top cells carry the port labels of
-cells/bitcell.spice and cells/array.spice on metal.
+cells/bitcell.spice and cells/array.spice on metal. It also writes build/gds/decoder.gds, the row
+decoder of cells/decoder.spice pitch-matched to the array's rows (see its own section below).
 
 Bitcell (W x H = 5.84 x 1.60 um): two inverter halves, the right half the left half turned by
 180 degrees about the centre, so each half's storage node reaches the other half's gate pad in
@@ -751,8 +752,339 @@ def write_array(path):
     d.ly.write(str(path))
 
 
+# ------------------------------------------------------------------------------------------
+# the row decoder (cells/decoder.spice), pitch-matched to the array's rows
+# ------------------------------------------------------------------------------------------
+# The decoder's right edge is x = 0 and its rows are the array's: placed at the origin beside
+# the array block (also at the origin), it abuts the array's left edge and each row's met2
+# wordline output lands on that row's met2 wordline (wordline_y). Every device is drawn with
+# its gate across x and its width along x, so a row's height holds a device's contacts and gate
+# and its width can grow: each row is a line of diffusion columns, n-wells up the block in
+# two columns. Row r is mirrored in y when r is odd, as the array's cells are: local y 0 lies on
+# the rows' shared edge (3.2 um apart), where the sources sit, shared with the mirrored
+# neighbour. Left to right: the met2 rails (pa0-3, pb0-3, en_b, the address lines and wl_en),
+# the NOR3's input pads, its NMOS (vss | pa | s | pb | vss | en_b | s up the row), n-well 1 with
+# its PMOS stack (vddp | pa | pb | en_b | s, the series nodes not contacted) and the first
+# inverter's PMOS, the first inverter's NMOS, the driver's NMOS, n-well 2 with the driver's PMOS
+# (two fingers stacked up the row: source | gate | wl | gate | source), the slp clamp and the
+# met1 slp rail. The replica row (row -1, under row 0) is a row like the others with both
+# predecode inputs on vss; under it the enable driver, the eight predecode NAND2s and the four
+# address inverters, one a slot of 1.6 um, in the NOR's columns, with tap slots between them.
+# Every wire within a row is li; supplies are met1 lines up the columns; the inputs reach their
+# pads by met1 taps from the met2 rails.
+DEC_ROWS = list(range(ROWS)) + [-1]       # row -1: the replica row (rwl)
+# x of the columns (left, right); every device's width lies along x
+XN_R = -11.42                             # the NOR's and the predecode's NMOS end here
+XP_L = -10.82                             # the NOR's and the predecode's PMOS start here
+N_NOR = (XN_R - 0.42, XN_R)               # NOR3 NMOS, W 0.42 (each of three)
+P_NOR = (XP_L, XP_L + 1.26)               # NOR3 PMOS stack, W 1.26
+P_INV = (-8.60, -7.50)                    # first inverter, PMOS W 1.1
+N_INV = (-6.90, -6.35)                    # first inverter, NMOS W 0.55
+N_DRV = (-5.65, -4.90)                    # driver NMOS, two stacked fingers of 0.75 (W 1.5)
+P_DRV = (-4.29, -2.79)                    # driver PMOS, two stacked fingers of 1.5 (W 3.0)
+N_CLAMP = (-1.79, -0.95)                  # slp clamp, W 0.84
+NWELL1 = (XP_L - 0.24, -7.25)             # the NOR's, first inverter's and predecode's PMOS
+NWELL2 = (P_DRV[0] - 0.25, P_DRV[1] + 0.25)
+X_INV_PAD = -9.05                         # the first inverter's gate pad (s)
+X_SB_PAD = -5.95                          # the driver's gate pad (sb), on the poly joining its two gates
+X_SLP = -0.67                             # the slp rail (met1) over the clamp's gate pad
+X_WL_VIA = -2.29                          # where each wordline goes up to met2
+# met1 supply lines up the columns: vss over the NMOS, vddp over the PMOS
+VSS_X = {"nor": -11.63, "inv": -6.625, "drv": -5.275, "clamp": -1.37}
+VDDP_X = {"nor": -10.40, "inv": -8.05, "drv": -3.54}
+# local y of the NOR's contact rows and gates, 0.43 apart (gate 0.15, licon 0.17, 0.055 between)
+C_ROWS = (0.0, 0.46, 0.89, 1.32)
+G_ROWS = (0.245, 0.675, 1.105)
+# met2 rails, right to left from X_RAIL0, 0.46 apart
+RAILS = ["en_b", "pa0", "pa1", "pa2", "pa3", "pb0", "pb1", "pb2", "pb3",
+         "a1", "a1b", "a2", "a2b", "a3", "a3b", "a4", "a4b", "wl_en"]
+X_RAIL0 = -13.8
+RAIL_PITCH = 0.46
+DEC_PINS = ["a1", "a2", "a3", "a4", "wl_en"]
+# the slots under the replica row, top to bottom: (kind, inputs, output)
+PREDECODE = [("tap",), ("enb", ["wl_en"], "en_b"),
+             ("nand", ["a1b", "a2b"], "pa0"), ("nand", ["a1", "a2b"], "pa1"),
+             ("nand", ["a1b", "a2"], "pa2"), ("nand", ["a1", "a2"], "pa3"),
+             ("nand", ["a3b", "a4b"], "pb0"), ("nand", ["a3", "a4b"], "pb1"),
+             ("nand", ["a3b", "a4"], "pb2"), ("nand", ["a3", "a4"], "pb3"), ("tap",),
+             ("inv", ["a1"], "a1b"), ("inv", ["a2"], "a2b"), ("inv", ["a3"], "a3b"),
+             ("inv", ["a4"], "a4b"), ("tap",)]
+# (NMOS W, PMOS W) of the predecode's gates (cells/decoder.spice)
+SLOT_W = {"nand": (0.84, 0.84), "inv": (0.42, 0.84), "enb": (1.5, 3.0)}
+
+
+EN_B_GAP = 0.9             # en_b, the one rail that moves with wl_en, stands apart from the rest
+
+
+def rail_x(net):
+    k = RAILS.index(net)
+    return X_RAIL0 - (0 if k == 0 else EN_B_GAP + RAIL_PITCH * (k - 1))
+
+
+class Rows:
+    """Draws in row r's local frame: x as it is, y from the row's shared edge (mirrored rows
+    count down from their upper edge)."""
+
+    def __init__(self, d, c):
+        self.d, self.c = d, c
+        self.taps = {n: [] for n in RAILS}       # y of each rail's vias
+
+    @staticmethod
+    def y(r, ly):
+        return r * H + ly if r % 2 == 0 else (r + 1) * H - ly
+
+    def box(self, r, ld, x0, ly0, x1, ly1):
+        self.d.box(self.c, ld, x0, self.y(r, ly0), x1, self.y(r, ly1))
+
+    def diff(self, r, x, ly0, ly1):
+        self.box(r, DIFF, x[0], ly0, x[1], ly1)
+
+    def contacts(self, r, x, ly, mcons=(), reach=()):
+        """A contact row across column x at local y: licons 0.34 apart (0.06 or more of
+        diffusion past the end ones), li over them 0.08 past the ends (and on to each x in
+        reach and mcons), an mcon at each x in mcons."""
+        w = x[1] - x[0]
+        n = max(1, int((w - 0.12 + 0.17 + 1e-9) / 0.34))
+        first = round((x[0] + (w - (0.34 * n - 0.17)) / 2) * 200) / 200
+        for i in range(n):
+            xl = first + 0.34 * i
+            self.box(r, LICON, xl, ly - 0.085, xl + 0.17, ly + 0.085)
+        a, b = first - 0.08, first + 0.34 * (n - 1) + 0.17 + 0.08
+        for xm in list(mcons) + list(reach):
+            a, b = min(a, xm - 0.085), max(b, xm + 0.085)
+        self.box(r, LI, a, ly - 0.085, b, ly + 0.085)
+        for xm in mcons:
+            self.box(r, MCON, xm - 0.085, ly - 0.085, xm + 0.085, ly + 0.085)
+
+    def gate(self, r, x0, x1, ly):
+        self.box(r, POLY, x0, ly - 0.075, x1, ly + 0.075)
+
+    def pad(self, r, x, ly, li="h"):
+        """A poly contact at (x, ly): poly 0.33 x 0.27, li 0.08 past the licon in x ("h") or
+        in y ("v"). The npc over it is drawn by the caller."""
+        self.box(r, POLY, x - 0.165, ly - 0.135, x + 0.165, ly + 0.135)
+        self.box(r, LICON, x - 0.085, ly - 0.085, x + 0.085, ly + 0.085)
+        if li == "h":
+            self.box(r, LI, x - 0.165, ly - 0.085, x + 0.165, ly + 0.085)
+        else:
+            self.box(r, LI, x - 0.085, ly - 0.175, x + 0.085, ly + 0.175)
+
+    def mcon_m1(self, r, x, ly, to=None):
+        """An mcon at (x, ly) with its met1, run left to x = to (a rail's via) if given."""
+        self.box(r, MCON, x - 0.085, ly - 0.085, x + 0.085, ly + 0.085)
+        x0 = x - 0.145 if to is None else to - 0.16
+        self.box(r, MET1, x0, ly - 0.13, x + 0.145, ly + 0.13)
+
+    def tap_to(self, r, net, x, ly):
+        """A met1 tap from the pad at x to rail net, with its via1."""
+        self.mcon_m1(r, x, ly, rail_x(net))
+        self.taps[net].append(self.y(r, ly))
+
+    def implant(self, r, ld, x, hi=1.6):
+        self.box(r, ld, x[0] - 0.125, -0.27, x[1] + 0.125, hi)
+
+
+def draw_row(rw, r, pa, pb, out_layer=MET2):
+    """One wordline row: NOR3 (pa, pb, en_b), two inverters, the slp clamp. pa or pb None:
+    that gate on vss (the replica row)."""
+    x_b = N_NOR[0] - 0.3                    # the pb pad, nearest the NMOS
+    x_a = x_b - 0.52                        # the pa and en_b pads, staggered
+    c0, c1, c2, c3 = C_ROWS
+    # NOR3 NMOS: vss | pa | s | pb | vss | en_b | s
+    rw.diff(r, N_NOR, -0.145, c3 + 0.125)
+    rw.contacts(r, N_NOR, c0, mcons=[VSS_X["nor"]])
+    rw.contacts(r, N_NOR, c2, mcons=[VSS_X["nor"]])
+    x_s = XN_R + 0.145                      # s runs up the gap between the NOR's NMOS and PMOS
+    rw.contacts(r, N_NOR, c1, reach=[x_s + 0.17])
+    rw.box(r, LI, x_s, c1 - 0.085, x_s + 0.17, c3 + 0.085)
+    # NOR3 PMOS stack: vddp | pa | m1 | pb | m2 | en_b | s (m1, m2 not contacted)
+    rw.diff(r, P_NOR, -0.145, c3 + 0.125)
+    rw.contacts(r, P_NOR, c0, mcons=[VDDP_X["nor"]])
+    # s: the NMOS's upper row, the stack's drain and on to the first inverter's pad
+    rw.contacts(r, N_NOR, c3, reach=[X_INV_PAD])
+    rw.contacts(r, P_NOR, c3)
+    rw.box(r, LI, X_INV_PAD - 0.085, G_ROWS[0], X_INV_PAD + 0.085, c3 + 0.085)
+    for ly, xp in zip(G_ROWS, (x_a, x_b, x_a)):
+        rw.gate(r, xp - 0.165, P_NOR[1] + 0.13, ly)
+        rw.pad(r, xp, ly)
+    rw.box(r, NPC, x_a - 0.185, 0.0, x_b + 0.185, G_ROWS[2] + 0.185)
+    for net, ly, xp in zip((pa, pb, "en_b"), G_ROWS, (x_a, x_b, x_a)):
+        if net is None:                     # the replica row: this input on vss
+            rw.mcon_m1(r, xp, ly)
+            rw.box(r, MET1, xp, ly - 0.13, VSS_X["nor"], ly + 0.13)
+        else:
+            rw.tap_to(r, net, xp, ly)
+    # first inverter (s -> sb): source on the shared edge, gate, drain at 0.46
+    g, dr = G_ROWS[0], C_ROWS[1]
+    for x in (P_INV, N_INV):
+        rw.diff(r, x, -0.145, dr + 0.125)
+    rw.contacts(r, P_INV, c0, mcons=[VDDP_X["inv"]])
+    rw.contacts(r, N_INV, c0, mcons=[VSS_X["inv"]])
+    rw.contacts(r, P_INV, dr, reach=[X_SB_PAD])
+    rw.contacts(r, N_INV, dr)
+    rw.gate(r, X_INV_PAD - 0.165, N_INV[1] + 0.13, g)
+    rw.pad(r, X_INV_PAD, g)
+    rw.box(r, NPC, X_INV_PAD - 0.185, 0.0, X_INV_PAD + 0.185, g + 0.185)
+    # driver (sb -> wl): two fingers stacked, gates at 0.5 and 1.1 joined by poly at its pad
+    for x in (N_DRV, P_DRV):
+        rw.diff(r, x, -0.145, 1.745)
+    for ly in (0.0, 1.6):
+        rw.contacts(r, N_DRV, ly, mcons=[VSS_X["drv"]])
+        rw.contacts(r, P_DRV, ly, mcons=[VDDP_X["drv"]])
+    for ly in (0.5, 1.1):
+        rw.gate(r, X_SB_PAD - 0.075, P_DRV[1] + 0.13, ly)
+    rw.box(r, POLY, X_SB_PAD - 0.075, 0.425, X_SB_PAD + 0.165, 1.175)
+    rw.pad(r, X_SB_PAD, 0.8, li="v")
+    rw.box(r, NPC, X_SB_PAD - 0.185, 0.615, X_SB_PAD + 0.185, 0.985)
+    rw.box(r, LI, X_SB_PAD - 0.085, dr - 0.085, X_SB_PAD + 0.085, 0.8)
+    # clamp (slp): source on the shared edge, gate at 0.5, drain (wl) at 0.8
+    rw.diff(r, N_CLAMP, -0.145, 0.8 + 0.125)
+    rw.contacts(r, N_CLAMP, c0, mcons=[VSS_X["clamp"]])
+    rw.gate(r, N_CLAMP[0] - 0.13, X_SLP, 0.5)
+    rw.pad(r, X_SLP, 0.5)
+    rw.box(r, MCON, X_SLP - 0.085, 0.415, X_SLP + 0.085, 0.585)
+    rw.box(r, NPC, X_SLP - 0.185, 0.315, X_SLP + 0.185, 0.685)
+    # wl: the driver's drains and the clamp's drain on one li row, up to met2 at X_WL_VIA
+    rw.contacts(r, N_DRV, 0.8, reach=[N_CLAMP[1] - 0.1])
+    rw.contacts(r, P_DRV, 0.8)
+    rw.contacts(r, N_CLAMP, 0.8)
+    rw.box(r, MCON, X_WL_VIA - 0.085, 0.715, X_WL_VIA + 0.085, 0.885)
+    rw.box(r, MET1, X_WL_VIA - 0.13, 0.635, X_WL_VIA + 0.13, 0.965)
+    rw.box(r, VIA1, X_WL_VIA - 0.075, 0.725, X_WL_VIA + 0.075, 0.875)
+    if out_layer == MET2:
+        rw.box(r, MET2, X_WL_VIA - 0.16, 0.64, 0.0, 0.96)
+    else:                                   # rwl: on to met3 at the right edge
+        rw.box(r, MET2, X_WL_VIA - 0.16, 0.64, -0.215, 0.96)
+        rw.box(r, VIA2, -0.5, 0.7, -0.3, 0.9)
+        rw.box(r, MET3, -0.75, 0.635, 0.0, 0.965)
+    # implants: each column's over the row, to the shared edge and 0.27 past it
+    for x in (N_NOR, N_INV, N_CLAMP):
+        rw.implant(r, NSDM, x)
+    for x in (P_NOR, P_INV):
+        rw.implant(r, PSDM, x)
+    rw.implant(r, NSDM, N_DRV, 1.87)
+    rw.implant(r, PSDM, P_DRV, 1.87)
+
+
+def draw_slot(rw, r, kind, ins, out):
+    """A predecode slot in the NOR's columns: NAND2 (N series, P parallel) or an inverter."""
+    wn, wp = SLOT_W[kind]
+    xn, xp = (XN_R - wn, XN_R), (XP_L, XP_L + wp)
+    c0, c1, c2, _ = C_ROWS
+    x_b = xn[0] - 0.3
+    x_a = x_b - 0.52
+    x_o = XN_R + 0.145                      # the output's li up the gap
+    top = c2 if kind == "nand" else c1
+    for x in (xn, xp):
+        rw.diff(r, x, -0.145, top + 0.125)
+    rw.contacts(r, xn, c0, mcons=[VSS_X["nor"]])
+    rw.contacts(r, xp, c0, mcons=[VDDP_X["nor"]])
+    if kind == "nand":                      # N: vss | b | n1 | a | y; P: vddp | b | y | a | vddp
+        rw.contacts(r, xn, c2, reach=[x_o + 0.17])
+        rw.contacts(r, xp, c1, reach=[x_o])
+        rw.contacts(r, xp, c2, mcons=[VDDP_X["nor"]])
+        # b next to vss and a next to y, as the schematic's series pair
+        pads = [(G_ROWS[0], x_a), (G_ROWS[1], x_b)]
+        ins = [ins[1], ins[0]]
+    else:                                   # vss | a | y and vddp | a | y
+        rw.contacts(r, xn, c1, reach=[x_o + 0.17])
+        rw.contacts(r, xp, c1, reach=[x_o])
+        pads = [(G_ROWS[0], x_b)]
+    for (ly, x), net in zip(pads, ins):
+        rw.gate(r, x - 0.165, xp[1] + 0.13, ly)
+        rw.pad(r, x, ly)
+        rw.tap_to(r, net, x, ly)
+    rw.box(r, NPC, min(x for _, x in pads) - 0.185, 0.0, x_b + 0.185, pads[-1][0] + 0.185)
+    # the output: up the gap to 1.25, back over the NMOS to its tap beside the pads
+    rw.box(r, LI, x_o, c1 - 0.085, x_o + 0.17, 1.335)
+    rw.box(r, LI, x_b - 0.175, 1.165, x_o + 0.17, 1.335)
+    rw.tap_to(r, out, x_b, 1.25)
+    rw.implant(r, NSDM, xn)
+    rw.implant(r, PSDM, xp)
+
+
+def draw_tap_slot(rw, r, ly, rows_too):
+    """Substrate taps (vss) under the NMOS columns and n-taps (vddp) in the n-wells, on a strip
+    0.41 tall at local y ly; rows_too: also under the columns that only the rows have."""
+    strips = [(TAP, PSDM, (XN_R - 1.5, XN_R - 0.13), [VSS_X["nor"]]),
+              (TAP, NSDM, (XP_L + 0.22, P_INV[1] - 0.2),
+               [VDDP_X["nor"]] + ([VDDP_X["inv"]] if rows_too else []))]
+    if rows_too:
+        strips += [(TAP, PSDM, (N_INV[0] + 0.2, N_DRV[1] - 0.2), [VSS_X["inv"], VSS_X["drv"]]),
+                   (TAP, NSDM, (P_DRV[0] + 0.19, P_DRV[1] - 0.19), [VDDP_X["drv"]]),
+                   (TAP, PSDM, N_CLAMP, [VSS_X["clamp"]])]
+    for ld, imp, x, mcons in strips:
+        rw.box(r, ld, x[0], ly - 0.205, x[1], ly + 0.205)
+        rw.box(r, imp, x[0] - 0.125, ly - 0.33, x[1] + 0.125, ly + 0.33)
+        rw.contacts(r, x, ly, mcons=mcons)
+
+
+def draw_decoder(d):
+    c = d.ly.create_cell("decoder")
+    rw = Rows(d, c)
+    for r in range(ROWS):
+        draw_row(rw, r, f"pa{r % 4}", f"pb{r // 4}")
+    draw_row(rw, -1, None, None, out_layer=MET3)
+    draw_tap_slot(rw, ROWS, 0.64, True)
+    r = -2
+    for slot in PREDECODE:
+        if slot[0] == "tap":
+            # the first one under the replica row: clear of its driver's far sources
+            draw_tap_slot(rw, r, 0.9 if r == -2 else 0.64 if r % 2 else 0.8, r == -2)
+        else:
+            draw_slot(rw, r, *slot)
+        r -= 1
+    bottom = min(Rows.y(r + 1, 0.0), Rows.y(r + 1, 1.6))
+    top = (ROWS + 1) * H
+    y_tap_top = Rows.y(ROWS, 0.64)
+    y_tap_low = Rows.y(-2, 0.9)
+    # n-wells: well 1 from the lowest slot to the top tap strip, well 2 over the rows' taps
+    d.box(c, NWELL, NWELL1[0], bottom - 0.3, NWELL1[1], y_tap_top + 0.45)
+    d.box(c, NWELL, NWELL2[0], y_tap_low - 0.45, NWELL2[1], y_tap_top + 0.45)
+    # met1 supply lines up the columns, joined by met2 straps over the top tap strip
+    y_vss, y_vddp = top + 0.3, top + 0.8
+    lines = [(x, "vss", bottom - 0.2) for x in (VSS_X["nor"],)] + \
+        [(x, "vss", y_tap_low - 0.3) for k, x in VSS_X.items() if k != "nor"] + \
+        [(VDDP_X["nor"], "vddp", bottom - 0.2)] + \
+        [(x, "vddp", y_tap_low - 0.3) for k, x in VDDP_X.items() if k != "nor"]
+    for x, net, y0 in lines:
+        yv = y_vss if net == "vss" else y_vddp
+        d.box(c, MET1, x - 0.13, y0, x + 0.13, yv + 0.16)
+        d.box(c, VIA1, x - 0.075, yv - 0.075, x + 0.075, yv + 0.075)
+    xs = [x for x, _, _ in lines]
+    for yv, net in ((y_vss, "vss"), (y_vddp, "vddp")):
+        d.box(c, MET2, min(xs) - 0.2, yv - 0.16, max(xs) + 0.2, yv + 0.16)
+        d.label(c, MET2, net, min(xs), yv)
+    # slp: a met1 rail up the clamps' gate pads
+    d.box(c, MET1, X_SLP - 0.13, Rows.y(-1, 0.5) - 0.3, X_SLP + 0.13, Rows.y(ROWS - 1, 0.5) + 0.3)
+    d.label(c, MET1, "slp", X_SLP, Rows.y(-1, 0.5))
+    # the met2 rails, each from its lowest via to its highest; the inputs on to the bottom
+    for net, ys in rw.taps.items():
+        x = rail_x(net)
+        lo = bottom if net in DEC_PINS else min(ys) - 0.2
+        d.box(c, MET2, x - 0.13, lo, x + 0.13, max(ys) + 0.2)
+        for y in ys:
+            d.box(c, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        if net in DEC_PINS:
+            d.label(c, MET2, net, x, bottom + 0.2)
+    # ports: the wordlines at the right edge, rwl on met3, vdd (no device: the macro's supply)
+    for r in range(ROWS):
+        d.label(c, MET2, f"wl{r}", -0.1, wordline_y(r))
+    d.label(c, MET3, "rwl", -0.15, Rows.y(-1, 0.8))
+    d.box(c, MET2, VSS_X["nor"] - 0.2, top + 1.3, VSS_X["nor"] + 0.4, top + 1.6)
+    d.label(c, MET2, "vdd", VSS_X["nor"], top + 1.45)
+    return c
+
+
+def write_decoder(path):
+    d = Drawing()
+    draw_decoder(d)
+    d.ly.write(str(path))
+
+
 if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
     write_bitcell(out / "bitcell.gds")
     write_array(out / "array.gds")
+    write_decoder(out / "decoder.gds")

@@ -488,17 +488,19 @@ CI run of d5c1cec caught it again at cell_leak.
 ## Layout
 
 Drawn with klayout.db by one script, layout/erdkeep_layout.py (`make layout` writes
-build/gds/bitcell.gds and build/gds/array.gds, not committed), under the kit's ordinary logic
-rules (no SRAM rules), and judged by `signoff run signoff/bitcell.toml` and `signoff run
-signoff/array.toml`: Magic's full DRC and the kit's KLayout deck, Magic extraction with netgen
-LVS against the schematic, and Magic's capacitance extraction (C only), which the other benches
-then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layout.png
+build/gds/bitcell.gds, build/gds/array.gds and build/gds/decoder.gds, not committed), under the
+kit's ordinary logic rules (no SRAM rules), and judged by `signoff run signoff/bitcell.toml`,
+`signoff run signoff/array.toml` and `signoff run signoff/decoder.toml`: Magic's full DRC and the
+kit's KLayout deck, Magic extraction with netgen LVS against the schematic, and Magic's
+capacitance extraction (C only), which the other benches then simulate. Pictures:
+docs/plots/bitcell_layout.png, docs/plots/array_layout.png and docs/plots/decoder_layout.png
 (tools/plot_layout.py, `make layout-plots`).
 
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
+| decoder | 22.2 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1251.0 um2 (decoder.area_um2) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 9 s wall alone); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.590 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -615,6 +617,50 @@ the pull-up drawn at W 0.58 L 0.15 read 335.9 mV at fs_cold (extraction), and on
 (the same command with `--schematic`, fs_cold, 50 samples) the pull-up at the pull-down's W 1.0
 L 0.25 read 353.6 mV, the two lengths swapped (pass gate L 0.5, pull-up L 0.15) 331.9 mV, and the
 pass gate at W 0.42 L 0.5 alone 512.1 mV; the full exchange read 175.5 mV there.
+
+**Row decoder** (cells/decoder.spice's `decoder`; docs/plots/decoder_layout.png). Its right edge
+is x = 0 and its rows stand at the array's y, so with both blocks placed at the origin the decoder
+abuts the array's left edge and each row's wordline output (met2, 0.32 um tall as the array's
+wordline, at y = 0.8 + 1.6 r) reaches x = 0 on its wordline's met2 in column 0; but for those and rwl's met3
+(below), nothing comes within 0.48 um of that edge. Every device is drawn with its width along x and its gate
+across, so a row's 1.6 um holds the contacts and gates up the row and the row grows along x.
+Left to right: the met2 rails (en_b 0.9 um apart from the rest, then pa0-3, pb0-3, the address
+lines a1..a4 and their complements, wl_en), the NOR3's staggered input pads, its NMOS strip
+(vss | pa | s | pb | vss | en_b | s up the row), n-well 1 with the NOR3's PMOS strip (vddp | pa |
+pb | en_b | s, W 1.26, the series nodes not contacted) and the first inverter's PMOS, the first
+inverter's NMOS, the driver's NMOS, n-well 2 with the driver's PMOS, the slp clamp, and the met1
+slp rail over the clamps' gate pads (x = -0.67 um). As the array's cells, odd rows are mirrored:
+the sources sit on the edges that two rows share, and the driver is drawn as two fingers stacked
+up the row (source | gate | wl | gate | source, NMOS 2 x 0.75, PMOS 2 x 1.5), so each of its
+diffusions is one strip up all 17 rows with a source row on every row edge. s and sb run in li;
+vss and vddp are met1 lines up the columns, joined by two met2 straps over the top (the vss and
+vddp pins); each input reaches its pad by a met1 tap from its met2 rail. The replica row is row
+-1, under row 0, with its pa and pb gates on vss; its driver puts rwl on met3 at the right edge
+at y = -0.8 um (pin rwl, met3 from x = -0.75 to 0): a met3 line straight along y = -0.8 under
+the array's cells, where the array block has no met3, reaches the replica column's met3 rwl line
+(x = 97.56 um) 1.35 um below that line's lower end (y = 0.55 um), which the macro extends to
+meet it. Under the replica row, in slots of 1.6 um in the NOR's columns (the same mirroring): a
+tap slot, the enable driver, the NAND2s pa0..pa3 and pb0..pb3 (NMOS vss | b | n1 | a | y, as
+the schematic's series pair), a tap slot, the inverters of a1..a4 and a last tap slot; the pins
+a1..a4 and wl_en are their rails' lower ends (met2, at y = -27.2 um). Taps: the rows hold none (a
+tap in a row would break the pitch); tap strips over row 15 and under the replica row keep
+every diffusion of the rows within 14.3 um of a tap licon (LU.2 and LU.3 ask under 15), and the
+predecode's three tap slots keep its own within reach. Drawn junctions: the netlist's ad, as,
+pd and ps are the drawing's, an inner row's and slot's (cells/decoder.spice).
+
+Wordline rise of the extracted decoder alone (bench decoder_wl: row 15 selected, wl_en through a
+kit buffer, 60 fF on every wordline and rwl standing for the array's wordline; `signoff run -j 1
+signoff/decoder.toml`, row decoder_wl_rise at ss): 0.590 ns from wl_en to wl15 at half vddp,
+against 0.485 ns on the schematic with the drawn junctions and no wire (0.494 with the earlier
+estimated junctions), limit 0.6; rwl 0.594 ns (0.487 schematic); tt 0.385 ns extraction. wl15
+ends at 1.62 V and wl14 stays under 0.4 mV. By stage at ss, extraction against schematic (a
+copy of the deck with the inner nets saved, not kept): en_b falls 103 against 66 ps after
+wl_en, s rises 149 against 110 ps later, sb falls 105 against 87 ps, wl15 rises 233 against 222
+ps. The extracted wiring (sum of the capacitors on each net, `signoff extract
+signoff/decoder.toml decoder`): en_b 14.4 fF (its met2 rail up 29 um and the 17 en_b poly lines,
+3.4 um each), wl_en 4.3, pa3 13.3, pb3 12.9, a1 8.2, slp 6.5, s and sb of a row 1.0 and 0.9, each
+wordline's own wire 1.0 fF. The macro (signoff/erdkeep.toml) still simulates the decoder's
+schematic: its read path has not been run with this extraction.
 
 Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines) are gone from
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead

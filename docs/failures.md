@@ -557,3 +557,32 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: only the header's vddp pin keeps its ammeter (the bench reads no other block's vddp
   current; model/reference.py, VDDP_METERED): the model bench at tt, both supplies, 3.3 minutes
   (27 before); the ff 1.2 V point runs and holds every cell.
+
+## DE1. The drawn decoder's predecode NAND2s did not match their schematic (LVS)
+- Seen: the first `signoff run signoff/decoder.toml --only lvs` found ten NMOS "wired
+  differently": each NAND2's series NMOS pair had input a on the device at vss and b on the one
+  at the output.
+- Cause: the slot drew its gates in input order up the strip (vss | a | n1 | b | y), while the
+  schematic's pair is y | a | n1 | b | vss (Xn1 y a n1, Xn2 n1 b vss); a series stack's order is
+  part of its wiring, which netgen compares.
+- Fix: the slot puts b on the gate next to vss and a on the gate next to the output (the PMOS,
+  in parallel, do not care); LVS matches.
+
+## DE2. The wordline driver's gate pad left poly notches 0.09 um wide (DRC)
+- Seen: poly.2 in both Magic and the KLayout deck at every row's driver gate: 34 places, then,
+  with the first fix, 34 at the first inverter's gate end.
+- Cause: the pad (0.33 wide) on the 0.15 um poly that joins the driver's two stacked gates
+  stood out 0.09 um to the right between the two gate lines, leaving 0.09 um slots between it
+  and each line. Widening the joint to the pad's full width closed the slots but brought its
+  lower corner within 0.15 um of the first inverter's gate end, which stops 0.13 um past its
+  NMOS.
+- Fix: the joint runs from its own left edge to the pad's right edge (no slot on the right, the
+  pad's left part only a step on the open side), 0.22 um from the inverter's gate end; DRC clean.
+
+## DE3. Two tap mcons with no met1, and rwl's via2 outside its met2 (DRC)
+- Seen: the first DRC of the decoder also gave m1.4 (mcon not enclosed by met1) at two tap
+  slots in the predecode, via2.4 at rwl's via2 and m3.6 (met3 area 0.198 um2, under 0.24).
+- Cause: the tap slots put an mcon under the first inverter's vddp line, which runs only up the
+  rows; rwl's met2 stopped 0.015 um inside its via2, and its met3 was 0.6 um long.
+- Fix: that mcon only in the tap slot under the rows; rwl's met2 reaches 0.085 um past the via2
+  and its met3 is 0.75 um long (0.2475 um2).
