@@ -500,7 +500,7 @@ docs/plots/bitcell_layout.png, docs/plots/array_layout.png and docs/plots/decode
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
-| decoder | 22.2 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1251.0 um2 (decoder.area_um2) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 9 s wall alone); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.590 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
+| decoder | 22.2 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1251.0 um2 (decoder.area_um2) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 12 s wall alone, with its planted fault); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.590 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -647,6 +647,16 @@ tap in a row would break the pitch); tap strips over row 15 and under the replic
 every diffusion of the rows within 14.3 um of a tap licon (LU.2 and LU.3 ask under 15), and the
 predecode's three tap slots keep its own within reach. Drawn junctions: the netlist's ad, as,
 pd and ps are the drawing's, an inner row's and slot's (cells/decoder.spice).
+
+Abutment: a GDS of both blocks placed at the origin, made for the check and not kept (the
+array's and the decoder's top cells under one cell), reads 0 errors in the kit's KLayout deck
+(`klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc` with feol, beol and
+offgrid on) and in Magic's drc(full); the same with the decoder moved 0.25 um into the array
+reads 18 and 32. The macro's own abutment, with its wiring, is not drawn yet.
+
+The planted layout fault tests/faults/decoder_enb_open.patch (the via1 from row 9's en_b tap up
+to the en_b rail left out) fails the decoder's LVS (row 9's enable gates on a net of their own),
+as signoff/decoder.toml's [[fault]] requires.
 
 Wordline rise of the extracted decoder alone (bench decoder_wl: row 15 selected, wl_en through a
 kit buffer, 60 fF on every wordline and rwl standing for the array's wordline; `signoff run -j 1
