@@ -11,7 +11,9 @@ in the periphery). The bitcell is sized by a cell-level sweep at the best ratio 
 current (ss, -40 C, 1.62 V) to its standby current in the sleep state (ff, 85 C, 1.98 V):
 docs/sweep.md. The bitcell and the array block (the 16 x 16 cells, the replica column and bit 7's
 column slice) are drawn by one klayout.db script (layout/), clean in Magic's DRC and netgen's LVS,
-and the macro's benches simulate the array's extraction.
+and the macro's benches simulate the array's extraction. The same script draws the row decoder,
+pitch-matched to the array's rows (signoff/decoder.toml, SIGNOFF PASS); the macro still
+simulates the decoder's schematic.
 
 ```
           a4..a1      clk ce we a0 d7..d0                        VDD (always on; V_ret in sleep)
@@ -107,8 +109,8 @@ Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner
 stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make vret-grid`
 (the hold SNM grid that sets V_ret and the data-retention voltages, docs/vret.md; ~22 minutes on
 three cores), `make hold-plot` (the hold butterfly at V_ret), `make benches`,
-`make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
-and array block, build/gds/), `make layout-plots`, `make header-plot` (the header's on/off
+`make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell,
+array block and row decoder, build/gds/), `make layout-plots`, `make header-plot` (the header's on/off
 sweep at ss and ff, its plot), `make pin-benches` and `make pins` (the pin-timing benches and
 their runs at ss and ff), `make curve-plots`, `make standby-temp` and `make standby-supply` (the
 model and the transistors over temperature at ff 1.98 V, and over the supply at ff 85 C and tt
@@ -124,12 +126,12 @@ model and the transistors over temperature at ff 1.98 V, and over the supply at 
   pins_we and pins_ce by `tools/gen_pins.py`, standby and standby_states by `tools/gen_standby.py`;
   hold_snm (the hold SNM that sets V_ret), vddp_discharge, header, wake and the cell benches are
   written by hand; bist.py runs the BIST's logic benches.
-- `layout/` the klayout.db script that draws the bitcell and the array block.
+- `layout/` the klayout.db script that draws the bitcell, the array block and the row decoder.
 - `model/` the standby model (numpy, scipy): its equations, its tables and the command bench
   that simulates them at a corner beside the macro's reference.
 - `flow/` the BIST controller's OpenROAD flow: config.mk, the SDC, the runner and its slack judge.
-- `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
-  array for the drawn blocks), and `pending`.
+- `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell,
+  array and decoder for the drawn blocks), and `pending`.
 - `docs/` datasheet, W/L sweep, the V_ret grid (vret.md), design failures, the design notes on
   standby in sleep (standby_notes.md) and on run time (runtime.md), the review table (review.md)
   and the cases of the second reading of the plan (design_review.md).
