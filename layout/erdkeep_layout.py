@@ -795,9 +795,12 @@ VDDP_X = {"nor": -10.40, "inv": -8.05, "drv": -3.54}
 # local y of the NOR's contact rows and gates, 0.43 apart (gate 0.15, licon 0.17, 0.055 between)
 C_ROWS = (0.0, 0.46, 0.89, 1.32)
 G_ROWS = (0.245, 0.675, 1.105)
-# met2 rails, right to left from X_RAIL0, 0.46 apart
-RAILS = ["en_b", "pa0", "pa1", "pa2", "pa3", "pb0", "pb1", "pb2", "pb3",
-         "a1", "a1b", "a2", "a2b", "a3", "a3b", "a4", "a4b", "wl_en"]
+# met2 rails, right to left from X_RAIL0, 0.46 apart, one track each; the lines a3, a3b, a4, a4b
+# run only up to the pb NAND2s and pa0..pa3 only down to the pa NAND2s above them, so each pair
+# shares a track (draw_decoder checks that their spans do not meet)
+RAIL_TRACKS = [["en_b"], ["pa0", "a3"], ["pa1", "a3b"], ["pa2", "a4"], ["pa3", "a4b"],
+               ["pb0"], ["pb1"], ["pb2"], ["pb3"], ["a1"], ["a1b"], ["a2"], ["a2b"], ["wl_en"]]
+RAILS = [n for t in RAIL_TRACKS for n in t]
 X_RAIL0 = -13.8
 RAIL_PITCH = 0.46
 DEC_PINS = ["a1", "a2", "a3", "a4", "wl_en"]
@@ -817,7 +820,7 @@ EN_B_GAP = 0.9             # en_b, the one rail that moves with wl_en, stands ap
 
 
 def rail_x(net):
-    k = RAILS.index(net)
+    k = next(i for i, t in enumerate(RAIL_TRACKS) if net in t)
     return X_RAIL0 - (0 if k == 0 else EN_B_GAP + RAIL_PITCH * (k - 1))
 
 
@@ -1059,10 +1062,17 @@ def draw_decoder(d):
     d.box(c, MET1, X_SLP - 0.13, Rows.y(-1, 0.5) - 0.3, X_SLP + 0.13, Rows.y(ROWS - 1, 0.5) + 0.3)
     d.label(c, MET1, "slp", X_SLP, Rows.y(-1, 0.5))
     # the met2 rails, each from its lowest via to its highest; the inputs on to the bottom
+    spans = {net: (bottom if net in DEC_PINS else min(ys) - 0.2, max(ys) + 0.2)
+             for net, ys in rw.taps.items()}
+    for track in RAIL_TRACKS:
+        for m, n in zip(track, track[1:]):
+            (a0, a1), (b0, b1) = spans[m], spans[n]
+            if a0 < b1 + 0.14 and b0 < a1 + 0.14:
+                raise SystemExit(f"rails {m} and {n} share a track but meet")
     for net, ys in rw.taps.items():
         x = rail_x(net)
-        lo = bottom if net in DEC_PINS else min(ys) - 0.2
-        d.box(c, MET2, x - 0.13, lo, x + 0.13, max(ys) + 0.2)
+        lo, hi = spans[net]
+        d.box(c, MET2, x - 0.13, lo, x + 0.13, hi)
         for y in ys:
             d.box(c, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         if net in DEC_PINS:

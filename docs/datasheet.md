@@ -500,7 +500,7 @@ docs/plots/bitcell_layout.png, docs/plots/array_layout.png and docs/plots/decode
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
-| decoder | 22.2 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1251.0 um2 (decoder.area_um2) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 12 s wall alone, with its planted fault); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.590 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
+| decoder | 20.4 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1147.4 um2 (decoder.area_um2; 1251.0 with a met2 track for each of the 18 rails) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 12 s wall alone, with its planted fault); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.591 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -621,11 +621,13 @@ pass gate at W 0.42 L 0.5 alone 512.1 mV; the full exchange read 175.5 mV there.
 **Row decoder** (cells/decoder.spice's `decoder`; docs/plots/decoder_layout.png). Its right edge
 is x = 0 and its rows stand at the array's y, so with both blocks placed at the origin the decoder
 abuts the array's left edge and each row's wordline output (met2, 0.32 um tall as the array's
-wordline, at y = 0.8 + 1.6 r) reaches x = 0 on its wordline's met2 in column 0; but for those and rwl's met3
-(below), nothing comes within 0.48 um of that edge. Every device is drawn with its width along x and its gate
-across, so a row's 1.6 um holds the contacts and gates up the row and the row grows along x.
-Left to right: the met2 rails (en_b 0.9 um apart from the rest, then pa0-3, pb0-3, the address
-lines a1..a4 and their complements, wl_en), the NOR3's staggered input pads, its NMOS strip
+wordline, at y = 0.8 + 1.6 r) reaches x = 0 on its wordline's met2 in column 0; but for those
+and rwl's met3 (below), nothing comes within 0.48 um of that edge. Every device is drawn with
+its width along x and its gate across, so a row's 1.6 um holds the contacts and gates up the row
+and the row grows along x.
+Left to right: the met2 rails (en_b 0.9 um apart from the rest, then pa0-3, pb0-3, a1, a1b,
+a2, a2b and wl_en; a3, a3b, a4 and a4b, which run only up to the pb NAND2s, share the tracks of
+pa0-3, which run only down to the pa NAND2s above them), the NOR3's staggered input pads, its NMOS strip
 (vss | pa | s | pb | vss | en_b | s up the row), n-well 1 with the NOR3's PMOS strip (vddp | pa |
 pb | en_b | s, W 1.26, the series nodes not contacted) and the first inverter's PMOS, the first
 inverter's NMOS, the driver's NMOS, n-well 2 with the driver's PMOS, the slp clamp, and the met1
@@ -660,15 +662,16 @@ as signoff/decoder.toml's [[fault]] requires.
 
 Wordline rise of the extracted decoder alone (bench decoder_wl: row 15 selected, wl_en through a
 kit buffer, 60 fF on every wordline and rwl standing for the array's wordline; `signoff run -j 1
-signoff/decoder.toml`, row decoder_wl_rise at ss): 0.590 ns from wl_en to wl15 at half vddp,
+signoff/decoder.toml`, row decoder_wl_rise at ss): 0.591 ns from wl_en to wl15 at half vddp,
 against 0.485 ns on the schematic with the drawn junctions and no wire (0.494 with the earlier
-estimated junctions), limit 0.6; rwl 0.594 ns (0.487 schematic); tt 0.385 ns extraction. wl15
+estimated junctions), limit 0.6; rwl 0.594 ns (0.487 schematic); tt 0.385 ns extraction (`signoff sim
+signoff/decoder.toml decoder_wl --corner tt`). wl15
 ends at 1.62 V and wl14 stays under 0.4 mV. By stage at ss, extraction against schematic (a
-copy of the deck with the inner nets saved, not kept): en_b falls 103 against 66 ps after
+copy of the deck with the inner nets saved, not kept): en_b falls 104 against 66 ps after
 wl_en, s rises 149 against 110 ps later, sb falls 105 against 87 ps, wl15 rises 233 against 222
 ps. The extracted wiring (sum of the capacitors on each net, `signoff extract
 signoff/decoder.toml decoder`): en_b 14.4 fF (its met2 rail up 29 um and the 17 en_b poly lines,
-3.4 um each), wl_en 4.3, pa3 13.3, pb3 12.9, a1 8.2, slp 6.5, s and sb of a row 1.0 and 0.9, each
+3.4 um each), wl_en 4.5, pa3 13.3, pb3 12.8, a1 7.9, a3 4.8, slp 6.5, s and sb of a row 1.0 and 0.9, each
 wordline's own wire 1.0 fF. The macro (signoff/erdkeep.toml) still simulates the decoder's
 schematic: its read path has not been run with this extraction.
 
