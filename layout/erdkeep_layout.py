@@ -770,9 +770,8 @@ def write_array(path):
 # met1 slp rail. The replica row (row -1, under row 0) is a row like the others with both
 # predecode inputs on vss; under it the enable driver, the eight predecode NAND2s and the four
 # address inverters, one a slot of 1.6 um, in the NOR's columns, with tap slots between them.
-# Every wire within a row is li; supplies are met1 lines up the columns; the inputs reach their
-# pads by met1 taps from the met2 rails.
-DEC_ROWS = list(range(ROWS)) + [-1]       # row -1: the replica row (rwl)
+# Every wire within a row is li (the wordline then goes up to met2 for the edge); supplies are
+# met1 lines up the columns; the inputs reach their pads by met1 taps from the met2 rails.
 # x of the columns (left, right); every device's width lies along x
 XN_R = -11.42                             # the NOR's and the predecode's NMOS end here
 XP_L = -10.82                             # the NOR's and the predecode's PMOS start here
@@ -786,7 +785,7 @@ N_CLAMP = (-1.79, -0.95)                  # slp clamp, W 0.84
 NWELL1 = (XP_L - 0.24, -7.25)             # the NOR's, first inverter's and predecode's PMOS
 NWELL2 = (P_DRV[0] - 0.25, P_DRV[1] + 0.25)
 X_INV_PAD = -9.05                         # the first inverter's gate pad (s)
-X_SB_PAD = -5.95                          # the driver's gate pad (sb), on the poly joining its two gates
+X_SB_PAD = -5.95                          # the driver's gate pad (sb), on its two gates' joint
 X_SLP = -0.67                             # the slp rail (met1) over the clamp's gate pad
 X_WL_VIA = -2.29                          # where each wordline goes up to met2
 # met1 supply lines up the columns: vss over the NMOS, vddp over the PMOS
@@ -803,6 +802,7 @@ RAIL_TRACKS = [["en_b"], ["pa0", "a3"], ["pa1", "a3b"], ["pa2", "a4"], ["pa3", "
 RAILS = [n for t in RAIL_TRACKS for n in t]
 X_RAIL0 = -13.8
 RAIL_PITCH = 0.46
+EN_B_GAP = 0.9             # en_b, the one rail that moves with wl_en, stands apart from the rest
 DEC_PINS = ["a1", "a2", "a3", "a4", "wl_en"]
 # the slots under the replica row, top to bottom: (kind, inputs, output)
 PREDECODE = [("tap",), ("enb", ["wl_en"], "en_b"),
@@ -814,9 +814,6 @@ PREDECODE = [("tap",), ("enb", ["wl_en"], "en_b"),
              ("inv", ["a4"], "a4b"), ("tap",)]
 # (NMOS W, PMOS W) of the predecode's gates (cells/decoder.spice)
 SLOT_W = {"nand": (0.84, 0.84), "inv": (0.42, 0.84), "enb": (1.5, 3.0)}
-
-
-EN_B_GAP = 0.9             # en_b, the one rail that moves with wl_en, stands apart from the rest
 
 
 def rail_x(net):
