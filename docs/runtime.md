@@ -41,7 +41,34 @@ minutes on two cores, if the work packs onto them without a gap.
 
 ## On two cores
 
-TWOCORE
+The CI run of commit 89d7939 (`.ci/run` on a clean clone bound to two cores with `taskset -c
+0,1`, erdkeep on two jobs beside bitcell and array on one each; the machine's other six cores ran
+other work, none on these two): 7,722 s wall (128.7 minutes) and 256.5 CPU minutes; erdkeep
+7,702 s, bitcell 714 s, array 239 s. It passes the 120 minutes by 9. On two cores CI's floor is
+its CPU time over two, 128 minutes here, so the run packed the cores with no gap worth naming;
+to land on two cores CI needs at least ~20 CPU minutes fewer (to ~235, 118 minutes), with the
+2-minute margin of nothing else. The spans of that run (on two cores they count the waits for a
+core, so the sum, 285.1, is above the CPU time):
+
+| configuration: bench (runs) | core-minutes, 89d7939 on two cores | budget |
+|---|---|---|
+| erdkeep: function (5) | 100.9 | 95 |
+| erdkeep: sense_split (150) | 54.5 | 70 |
+| erdkeep: retention (5) | 49.8 | 55 |
+| bitcell: hold_snm (510) and its fault (10) | 22.7 | 13 |
+| erdkeep: sa_offset (150) | 15.9 | 18 |
+| erdkeep: read_access (5) | 13.0 | 15 |
+| erdkeep: model (4) | 8.6 | 12 |
+| array: array_read (10) | 6.6 | 5 |
+| erdkeep: the rest (standby, write_margin and its faults, bist_flow, read_snm, vddp_discharge, wake, ...) | 12.9 | 12 |
+
+The model bench is inside its new budget (8.6 core-minutes, from 37.2 at d5c1cec: failure M6)
+and the faults' write-margin runs are 0.2 (from 12.8). What is over its budget is what shared a
+core: function (100.9 against 86.6 in the six-core run of d5c1cec) and hold_snm (22.7 against
+11.5) ran beside three other processes on two cores. What sets the floor is the same as before:
+five function runs on the extracted array, the 150 sense_split samples, five retention runs.
+The drawn header and decoder, whose configurations came after this run, each take under 15 s
+(signoff run -j 1, one core). On signoff/pending (ci_time).
 
 ## Studies of the macro decks' run time
 
