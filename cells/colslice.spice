@@ -13,6 +13,9 @@
 * junction current).
 * dq: the captured data bit (colreg); dout, doutb: the sensed bit (= stored bit) and its complement,
 * both low while the latch is precharged; the one that rises sets or resets colreg's q latch.
+* Junctions (ad, as, pd, ps) are the drawn tile's (layout/erdkeep_layout.py, colslice; the same
+* devices as bit 7's slice in the array block): each source and drain end 0.285 um deep, so
+* 0.285 W and 2 (W + 0.285), the foot's for its two fingers of W 1.5.
 .subckt colslice bl0 blb0 bl1 blb1 dq dout doutb pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss
 * --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
 * measured by the offset bench's probe) within the clock's low half at every corner (function bench).
@@ -24,20 +27,20 @@
 * at 56 mV; the hvt one sinks none and its drain junction feeds 0.42 pA (ff 85 C, 1.98 V, an
 * operating-point probe on the benches' models). On-resistance 5430 against 4408 ohm*um at ss
 * -40 C (header_sweep, L 0.15): 23% more, inside the precharge's time (function, read_access).
-Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xp1a bl1 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xp1b blb1 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xe1 bl1 pch_b blb1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xp0a bl0 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xp0b blb0 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xe0 bl0 pch_b blb0 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xp1a bl1 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xp1b blb1 pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xe1 bl1 pch_b blb1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 * --- read mux (rsel<c>_b low selects column c; it rises with sae and isolates the latch). PMOS
 * pass the split near vddp with no threshold loss. n-well on vdd: a diffusion on a bitline.
 * pfet_01v8_hvt: its gate is at 0 V in sleep, so it joins each bitline to sa/sab and to the sinks
 * there; hvt cuts its own leakage as the precharge's.
-Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 * --- sense amplifier: latch pair at L 0.3 for matching (offset ~1/sqrt(WL)); a wide foot so
 * it resolves a 100 mV split in 147 ps at tt, 178 ps at ss (bench sa_offset, mean of 30 samples).
 * Its nodes precharge and equalise with the bitlines. The latch PMOS and the latch precharge keep
@@ -46,35 +49,44 @@ Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=
 * end on vddp, a sink on the bitlines through the open read mux, as the precharge. The latch
 * PMOS pair stays pfet_01v8 (L 0.3, gates near the bitlines' level, so no sink) for its matching
 * and speed.
-Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsp2 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xsp2 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+* the foot: drawn as two fingers of W 1.5, one each side of the pair (junctions of the two)
+Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.855 as=0.855 pd=7.14 ps=7.14
+* dummies: the drawn tile puts one at each end of the latch rows, so both halves of each pair
+* see a like neighbour outside; gate, source, drain and body on one rail (vss for the nfet, vdd
+* for the pfet in the vdd well), so they carry no current and have no bias across a junction.
+* Same W and L as the pair beside them.
+Xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Xdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 * output inverters, one on each latch node so both carry the same load; dout = stored bit.
 * n-well on vddp: the PMOS's diffusions are on vddp and on dout/doutb, driven only from vddp.
-Xon1 doutb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xop1 doutb sa vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xon2 dout sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xop2 dout sab vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xon1 doutb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xop1 doutb sa vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+Xon2 dout sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xop2 dout sab vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 * --- write driver from the captured bit dq (wd = d, wdb = not d). n-well on vddp: its PMOS
 * diffusions are on vddp or on dqb, wd, wdb, driven only from vddp; wd and wdb reach a bitline
 * only through the write-mux NMOS, whose gate is clamped to vss in sleep.
-Xwn1 dqb dq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xwp1 dqb dq vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xwn1 dqb dq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xwp1 dqb dq vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 * drivers: twice the mux NMOS, so the series pair pulls a bitline to 0 well inside the write pulse
-Xwn2 wd dqb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp2 wd dqb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xwn3 wdb dq vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp3 wdb dq vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwn2 wd dqb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Xwp2 wd dqb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xwn3 wdb dq vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+Xwp3 wdb dq vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
 * --- write mux (wsel<c> high in a write to column c; held at vss in sleep by the control block)
 * L 0.25: off with its other end on wd/wdb (~0 V) in sleep, it sinks a bitline at 56 mV by
 * 3.4 pA at L 0.15 and 1.2 pA at L 0.25 (the same probe); W 1.0 kept (the write is in function).
-Xw0a bl0 wsel0 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xw0b blb0 wsel0 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xw1a bl1 wsel1 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xw1b blb1 wsel1 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xw0a bl0 wsel0 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xw0b blb0 wsel0 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xw1a bl1 wsel1 wd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xw1b blb1 wsel1 wdb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.25 ad=0.285 as=0.285 pd=2.57 ps=2.57
 .ends colslice

@@ -232,10 +232,11 @@ def licon_rows(y0, w):
     return [first + 0.34 * i for i in range(n)]
 
 
-def draw_mos(d, c, kind, x, yb, w, l):
+def draw_mos(d, c, kind, x, yb, w, l, up=None):
     """One transistor, diffusion x .. x+0.57+l, yb .. yb+w. Returns the (x, y) of its source,
-    gate and drain met1 landing (source and drain on the licon nearest the channel)."""
-    up = kind == "p"                       # p: gate pad above, contacts land below
+    gate and drain met1 landing (source and drain on the licon nearest the channel). up: the
+    gate pad above and the contacts landing below (default: a p device so, an n device not)."""
+    up = kind == "p" if up is None else up  # p: gate pad above, contacts land below
     dx = 0.57 + l
     d.box(c, DIFF, x, yb, x + dx, yb + w)
     xs, xg, xd = device_columns(x, l)
@@ -751,8 +752,524 @@ def write_array(path):
     d.ly.write(str(path))
 
 
+# ------------------------------------------------------------------------------------------
+# the column slice as a tile (cells/colslice.spice's colslice): two cell columns wide, so the
+# slices of a word abut under the array; bl0 blb0 bl1 blb1 enter at the top edge at the cell
+# columns' bitline x, the control nets and the rails cross it edge to edge in met2, dq, dout
+# and doutb leave at the bottom edge
+# ------------------------------------------------------------------------------------------
+TILE_W = 2 * W             # 11.68
+# Rows from the top: (name, kind, gate side up, n-well net, hvt, symmetric, units). Each device
+# (name, w, l, source, gate, drain) stands on its own diffusion as in the band (draw_mos); its
+# source and drain leave in met1 to the channel on its contact side, its gate to the channel on
+# the other, and ("tap", net) is a tap of the row's well or of the substrate. A symmetric row is
+# the mirror image of itself about the tile's centre line (its units listed from the left edge
+# to the middle); the others are filled left to right, each unit at the first x where its met1
+# columns are free.
+#   P1, P2: the bitline PMOS, pfet_01v8_hvt under one hvtp region, in the vdd well (a diffusion
+#     on a bitline or on sa/sab, which the read mux, open in sleep, joins to the bitlines);
+#     P1 the precharge and equalisers, P2 the read mux and the latch precharge, both landing
+#     in the channel between them, where the bitlines, sa and sab have their tracks.
+#   P3: the latch PMOS pair (pfet_01v8, vdd well), each half the other's mirror image, with a
+#     dummy at each end of the row.
+#   N1: the latch NMOS pair, the foot as two fingers (W 1.5 each, one a side), a dummy at each
+#     end: gates down with the sense enable, sources and drains up with P3's.
+#   N2: the write mux (L 0.25), its gates up with N1's; its bitline ends down with the drivers'.
+#   N3: the output inverters' and the write driver's NMOS.
+#   P4: their PMOS, in a vddp well (diffusions on vddp, dqb, wd, wdb, dout and doutb only).
+# A dummy has gate, source and drain on its body's rail (vss for an nfet, vdd for a pfet in the
+# vdd well), as cells/colslice.spice has it: no bias across it, no current.
+TILE_ROWS = [
+    ("P1", "p", True, "vdd", True, False, [
+        ("tap", "vdd"), ("p0a", 0.84, 0.15, "vddp", "pch_b", "bl0"),
+        ("e0", 0.42, 0.15, "bl0", "pch_b", "blb0"), ("p0b", 0.84, 0.15, "blb0", "pch_b", "vddp"),
+        ("tap", "vdd"), ("p1b", 0.84, 0.15, "vddp", "pch_b", "blb1"),
+        ("e1", 0.42, 0.15, "blb1", "pch_b", "bl1"), ("p1a", 0.84, 0.15, "bl1", "pch_b", "vddp"),
+        ("tap", "vdd")]),
+    ("P2", "p", False, "vdd", True, True, [
+        ("tap", "vdd"), ("r0a", 0.84, 0.15, "bl0", "rsel0_b", "sa"),
+        ("r1a", 0.84, 0.15, "bl1", "rsel1_b", "sa"), ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"),
+        ("centre", ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"))]),
+    ("P3", "p", True, "vdd", False, True, [
+        ("tap", "vdd"), ("dp1", 1.0, 0.3, "vdd", "vdd", "vdd"),
+        ("sp1", 1.0, 0.3, "sa", "sab", "vddp")]),
+    ("N1", "n", False, None, False, True, [
+        ("tap", "vss"), ("dn1", 2.0, 0.3, "vss", "vss", "vss"),
+        ("sfa", 1.5, 0.15, "vss", "sae", "foot"), ("sn1", 2.0, 0.3, "sa", "sab", "foot")]),
+    ("N2", "n", True, None, False, True, [
+        ("tap", "vss"), ("w0a", 1.0, 0.25, "bl0", "wsel0", "wd"),
+        ("w1a", 1.0, 0.25, "bl1", "wsel1", "wd"), ("tap", "vss")]),
+    ("N3", "n", False, None, False, True, [
+        ("tap", "vss"), ("on1", 0.42, 0.15, "vss", "sa", "doutb"),
+        ("wn2", 2.0, 0.15, "vss", "dqb", "wd"),
+        ("centre", ("wn1", 0.42, 0.15, "vss", "dq", "dqb"))]),
+    ("P4", "p", True, "vddp", False, True, [
+        ("tap", "vddp"), ("op1", 0.84, 0.15, "vddp", "sa", "doutb"),
+        ("wp2", 1.0, 0.15, "vddp", "dqb", "wd"),
+        ("centre", ("wp1", 0.84, 0.15, "vddp", "dq", "dqb"))]),
+]
+# nets that cross the tile edge to edge on every track they have, so that abutted tiles join
+TILE_THROUGH = {"pch_b", "rsel0_b", "rsel1_b", "wsel0", "wsel1", "sae", "vdd", "vddp", "vss"}
+TILE_TOP = ("bl0", "blb0", "bl1", "blb1")      # ports at the top edge (met1), at bitline_x
+TILE_BOTTOM = ("dq", "dout", "doutb")          # ports at the bottom edge (met3)
+TILE_EDGE = 0.2            # a row's end diffusions (taps) this far in from the tile's sides
+GAP_GATE = 1.0             # from a row's diffusion edge to the nearest track on its gate side
+GAP_CONTACT = 0.65         # ... on its contact side
+SPINE = 0.4                # met3 spine width (via2 0.2 with 0.1 each side)
+SPINE_PITCH = 0.7          # least x between spines whose y ranges meet (0.3 spacing)
+ENTRY_Y = -0.3             # the bitlines' met1-met2-met3 stack under the top edge
+# The latch nodes sa and sab carry the sense amplifier's input: the latch decides on the split
+# between them, and at tt each fF that one carries over the other shifts its offset by ~13 mV
+# (failures CT1). So every row that touches them is symmetric, its right half the image of its
+# left with each net of a pair for the other (sa | sab, bl0 | blb0, bl1 | blb1, wd | wdb,
+# dq | dqb, dout | doutb); their spines stand at mirrored x with the same y extent, and each of
+# their tracks spans the image of the other's. What is left: the bitlines enter at the cells'
+# x (bl0 and bl1 outside, blb0 and blb1 inside), so a bitline's track to its mux differs from
+# its partner's; and where the pair's gates cross (the latch's two gate channels) sa's track
+# lies over sab's.
+TILE_PAIR = {"sa": "sab", "bl0": "blb0", "bl1": "blb1", "wd": "wdb", "dq": "dqb",
+             "dout": "doutb"}
+TILE_PAIR.update({v: k for k, v in list(TILE_PAIR.items())})
+# the order of each channel's tracks from the top, within the groups of tile_groups: the rails
+# beside the latch nodes, moving nets (sae, the bitlines) a track away from them where they can be
+TILE_ORDER = ["bl0", "blb0", "bl1", "blb1", "rsel0_b", "rsel1_b", "pch_b", "vdd", "vddp", "sa",
+              "sab", "foot", "vss", "sae", "wsel0", "wsel1", "wd", "wdb", "dq", "dqb", "dout",
+              "doutb"]
+
+
+def tile_mirror(dev):
+    """A unit's image about the centre line: source and drain exchanged, and each net of a pair
+    for the other (the image of sp1, sa | sab | vddp, is sp2, vddp | sa | sab)."""
+    if dev[0] == "tap":
+        return dev
+    name, w, l, s, g, dn = dev
+    return (name + "m", w, l, *(TILE_PAIR.get(n, n) for n in (dn, g, s)))
+
+
+def tile_units(row):
+    """A row's units from left to right, a symmetric row's centre unit and mirrored half
+    included."""
+    units = row[6]
+    if not row[5]:
+        return units
+    half = [u for u in units if u[0] != "centre"]
+    centre = [u[1] for u in units if u[0] == "centre"]
+    return half + centre + [tile_mirror(dev) for dev in reversed(half)]
+
+
+def tile_unit_width(dev):
+    return 0.41 if dev[0] == "tap" else 0.57 + dev[2]
+
+
+def tile_symmetric_row(units, gap=0.35):
+    """[(unit, x)] of a symmetric row: its centre unit (if any) on the centre line, the listed
+    half to its left gap apart (gap apart about the centre line if there is none), then the
+    half's image."""
+    half = [u for u in units if u[0] != "centre"]
+    centre = [u[1] for u in units if u[0] == "centre"]
+    mid = []
+    if centre:
+        wc = tile_unit_width(centre[0])
+        x = TILE_W / 2 - wc / 2
+        mid = [(centre[0], round(x, 3))]
+        x -= gap
+    else:
+        x = TILE_W / 2 - gap / 2
+    left = []
+    for dev in reversed(half):
+        x -= tile_unit_width(dev)
+        left.append((dev, round(x, 3)))
+        x -= gap
+    left.reverse()
+    right = [(tile_mirror(dev), round(TILE_W - x0 - tile_unit_width(dev), 3))
+             for dev, x0 in reversed(left)]
+    return left + mid + right
+
+
+def tile_geometry(slots):
+    """y of each (net, channel) track, of each row's diffusion reference and the tile's lower
+    edge, for track slots {(net, channel): k}. Channel i lies over row i (channel len(rows)
+    under the last). A row's reference is its diffusions' lower edge when its contacts land
+    below (gate up), their upper edge when they land above."""
+    nrows = len(TILE_ROWS)
+    track, ref, y = {}, {}, -1.0
+    for ch in range(nrows + 1):
+        n = 1 + max([k for (_, c), k in slots.items() if c == ch] + [-1])
+        for (net, c), k in slots.items():
+            if c == ch:
+                track[(net, c)] = y - k * TRACK
+        ylast = y - (n - 1) * TRACK if n else y + TRACK
+        if ch == nrows:
+            return track, ref, ylast - 0.6
+        name, up = TILE_ROWS[ch][0], TILE_ROWS[ch][2]
+        h = tile_row_h(TILE_ROWS[ch])
+        top = ylast - (GAP_GATE if up else GAP_CONTACT)
+        bot = top - h
+        ref[name] = bot if up else top
+        y = bot - (GAP_CONTACT if up else GAP_GATE)
+
+
+def tile_row_h(row):
+    """The row's height: its widest device."""
+    return max(dev[1] for dev in tile_units(row) if dev[0] != "tap")
+
+
+def tile_wanted(row, dev, x, ref, track):
+    """The met1 columns [(x, y, net, channel)] that a unit at x needs, and its width."""
+    k = [r[0] for r in TILE_ROWS].index(row[0])
+    name, kind, up, _, _, _, units = row
+    cc, gc = (k + 1, k) if up else (k, k + 1)       # contact and gate channels
+    if dev[0] == "tap":
+        yt = ref + 0.215 if up else ref - 0.585
+        return [(x + 0.205, yt + 0.185, dev[1], cc)], 0.41
+    _, w, l, s, g, dn = dev
+    yb = ref if up else ref - w
+    rows_ = licon_rows(yb, w)
+    land = (rows_[0] if up else rows_[-1]) + 0.085
+    ypad = (yb + w + 0.33 if up else yb - 0.5) + 0.085
+    xs, xg, xd = device_columns(x, l)
+    return [(xs, land, s, cc), (xg, ypad, g, gc), (xd, land, dn, cc)], 0.57 + l
+
+
+def tile_place(track, ref):
+    """Places the rows (symmetric ones first, at their fixed x) and returns their items
+    {row: [(device, x, width)]} and the met1 joins [(x, y, net, channel)]."""
+    columns, joins, items = [], [], {}
+
+    def cols_of(want):
+        return [Column(xw, yw, track[(n, ch)], n) for xw, yw, n, ch in want]
+
+    def fits(cols):
+        return not any(a.clashes(b) for a in cols for b in columns)
+
+    # the symmetric rows' centre units first, then their halves, then the other rows
+    for row in TILE_ROWS:
+        for unit in (row[6] if row[5] else []):
+            if unit[0] == "centre":
+                x = round(TILE_W / 2 - tile_unit_width(unit[1]) / 2, 3)
+                cols = cols_of(tile_wanted(row, unit[1], x, ref[row[0]], track)[0])
+                if not fits(cols):
+                    raise SystemExit(f"tile: row {row[0]}'s centre unit clashes")
+                columns.extend(cols)
+    order = sorted(TILE_ROWS, key=lambda r: not r[5])
+    for row in order:
+        name, units = row[0], row[6]
+        if row[5]:
+            # the centre unit on the centre line, then the half from the middle out, each unit
+            # at the first x (leftwards, 0.35 or more from its neighbour) where its columns and
+            # those of its image are free
+            half = [u for u in units if u[0] != "centre"]
+            centre = [u[1] for u in units if u[0] == "centre"]
+            placed = []
+            if centre:
+                wc = tile_unit_width(centre[0])
+                placed.append((centre[0], round(TILE_W / 2 - wc / 2, 3)))
+                edge = TILE_W / 2 - wc / 2 - 0.35
+            else:
+                edge = TILE_W / 2 - 0.175
+            for dev in reversed(half):
+                wi = tile_unit_width(dev)
+                x = edge - wi
+                while True:
+                    x = round(x, 3)
+                    xm = round(TILE_W - x - wi, 3)
+                    cols = cols_of(tile_wanted(row, dev, x, ref[name], track)[0])
+                    mcols = cols_of(tile_wanted(row, tile_mirror(dev), xm, ref[name], track)[0])
+                    if x < TILE_EDGE:
+                        raise SystemExit(f"tile: row {name}'s {dev[0]} finds no place")
+                    if fits(cols) and fits(mcols) and \
+                            not any(a.clashes(b) for a in cols for b in mcols):
+                        break
+                    x -= 0.005
+                placed += [(dev, x), (tile_mirror(dev), xm)]
+                columns.extend(cols + mcols)
+                edge = x - 0.35
+            items[name] = []
+            for dev, x in sorted(placed, key=lambda t: t[1]):
+                want, wi = tile_wanted(row, dev, x, ref[name], track)
+                joins.extend(want)
+                items[name].append((dev, x, wi))
+            continue
+        x, items[name] = TILE_EDGE, []
+        for dev in units:
+            while True:
+                x = round(x, 2)
+                want, wi = tile_wanted(row, dev, x, ref[name], track)
+                cols = cols_of(want)
+                if fits(cols):
+                    break
+                x += 0.01
+            columns.extend(cols)
+            joins.extend(want)
+            items[name].append((dev, x, wi))
+            x += wi + 0.35
+        if x - 0.35 > TILE_W - TILE_EDGE + 1e-6:
+            raise SystemExit(f"tile: row {name} runs to x {x - 0.35:.2f}, past the tile")
+    return items, joins
+
+
+TILE_LATCH = ("sa", "sab")   # placed as a pair: mirrored spines, mirrored tracks
+
+
+def tile_spines(track, joins, bottom):
+    """A met3 spine for each net with tracks in more than one channel, or with a port on an
+    edge: [(net, x, y_top, y_bottom, [track y])]. The bitlines' lie at their cells' bitline x
+    and start at the top edge's stack; sa's and sab's at mirrored x, sa's left, over the union
+    of their y ranges; the others at the free x nearest their joins' mean."""
+    spines = []
+    bx = dict(zip(("bl0", "blb0"), bitline_x(0)))
+    bx.update(zip(("bl1", "blb1"), bitline_x(1)))
+    nets = sorted({n for n, _ in track},
+                  key=lambda n: (n not in bx, n not in TILE_LATCH, n))
+
+    def extent(net):
+        ys = sorted(track[(n, c)] for (n, c) in track if n == net)
+        y0, y1 = max(ys) + 0.2, min(ys) - 0.2
+        if net in TILE_TOP:
+            y0 = ENTRY_Y + 0.2
+        if net in TILE_BOTTOM:
+            y1 = bottom
+        return ys, y0, y1
+
+    def free(x, y0, y1):
+        return 0.45 <= x <= TILE_W - 0.45 and not any(
+            abs(x - sx) < SPINE_PITCH and y1 < sy0 + 0.3 and sy1 < y0 + 0.3
+            for _, sx, sy0, sy1, _ in spines)
+
+    for net in nets:
+        if net == "sab":
+            continue
+        ys, y0, y1 = extent(net)
+        if len(ys) + (net in TILE_TOP) + (net in TILE_BOTTOM) < 2:
+            continue
+        if net == "sa":
+            # midway between column 0's two bitline spines (sab's between column 1's), a vddp
+            # spine each side as a shield: a bitline falls in a read, and sa beside one
+            # bitline's spine (0.3 um of met3 apart) took 2.1 fF from it (failures CT1)
+            ysb, y0b, y1b = extent("sab")
+            y0, y1 = max(y0, y0b), min(y1, y1b)
+            x = round(sum(bitline_x(0)) / 2, 3)
+            spines.append(("sa", x, y0, y1, ys))
+            spines.append(("sab", round(TILE_W - x, 3), y0, y1, ysb))
+            yv, v0, v1 = extent("vddp")
+            for xs in (x - SPINE_PITCH - 0.01, x + SPINE_PITCH + 0.01):
+                for xv in (round(xs, 3), round(TILE_W - xs, 3)):
+                    if not free(xv, v0, v1) or v0 < y0 or v1 > y1:
+                        raise SystemExit(f"tile: no shield for the latch spines at {xv}")
+                    spines.append(("vddp", xv, v0, v1, yv))
+            continue
+        if net == "vddp" and any(sp[0] == "vddp" for sp in spines):
+            continue
+        if net in bx:
+            x = bx[net]
+            if not free(x, y0, y1):
+                raise SystemExit(f"tile: spine {net} not free at {x}")
+        else:
+            js = [j[0] for j in joins if j[2] == net]
+            mean = sum(js) / len(js)
+            x = next(x for x in (round(mean + sg * k * 0.01, 2) for k in range(2000)
+                                 for sg in (1, -1)) if free(x, y0, y1))
+        spines.append((net, x, y0, y1, ys))
+    return spines
+
+
+def tile_spans(track, joins, spines):
+    """Each track's x span: its vias (the met1 joins and the spine's); a through net's from edge
+    to edge; sa's and sab's each the union of its own and the image of the other's."""
+    spans = {}
+    for x, _, net, ch in joins:
+        a, b = spans.get((net, ch), (x, x))
+        spans[(net, ch)] = (min(a, x), max(b, x))
+    for net, x, _, _, ys in spines:
+        for (n, ch), yt in track.items():
+            if n == net and yt in ys:
+                a, b = spans.get((n, ch), (x, x))
+                spans[(n, ch)] = (min(a, x), max(b, x))
+    for (n, ch) in list(spans):
+        if n in TILE_THROUGH:
+            spans[(n, ch)] = (0.2, TILE_W - 0.2)
+    for (n, ch), (a, b) in list(spans.items()):
+        if n == "sa" and ("sab", ch) in spans:
+            c, e = spans[("sab", ch)]
+            lo, hi = min(a, TILE_W - e), max(b, TILE_W - c)
+            spans[("sa", ch)] = (round(lo, 3), round(hi, 3))
+            spans[("sab", ch)] = (round(TILE_W - hi, 3), round(TILE_W - lo, 3))
+    return spans
+
+
+def tile_groups(ch, nets):
+    """A channel's nets in three groups from the top: reached from the row above only, from both,
+    from the row below only, so that the columns down and up overlap in y as little as they can;
+    each group in the order given."""
+    above, below = set(), set()
+    for k, row in enumerate(TILE_ROWS):
+        up = row[2]
+        cc, gc = (k + 1, k) if up else (k, k + 1)
+        for dev in tile_units(row):
+            if dev[0] == "tap":
+                ns = {(dev[1], cc)}
+            else:
+                ns = {(dev[3], cc), (dev[5], cc), (dev[4], gc)}
+            for n, c in ns:
+                if c == ch:
+                    (above if k == ch - 1 else below).add(n)
+    return [[n for n in nets if n in above and n not in below],
+            [n for n in nets if n in above and n in below],
+            [n for n in nets if n in below and n not in above]]
+
+
+def tile_nets():
+    """{channel: [nets]} from the rows, in TILE_ORDER."""
+    out = {}
+    for k, row in enumerate(TILE_ROWS):
+        up = row[2]
+        cc, gc = (k + 1, k) if up else (k, k + 1)
+        for dev in tile_units(row):
+            pairs = [(dev[1], cc)] if dev[0] == "tap" else \
+                [(dev[3], cc), (dev[4], gc), (dev[5], cc)]
+            for n, c in pairs:
+                lst = out.setdefault(c, [])
+                if n not in lst:
+                    lst.append(n)
+    return {c: sorted(ns, key=TILE_ORDER.index) for c, ns in out.items()}
+
+
+def tile_pack(spans, conflicts):
+    slots = {}
+    for ch, nets in tile_nets().items():
+        base = 0
+        for group in tile_groups(ch, nets):
+            held = []
+            for n in group:
+                k = next((k for k, ms in enumerate(held)
+                          if not any((ch, min(n, m), max(n, m)) in conflicts for m in ms)),
+                         len(held))
+                if k == len(held):
+                    held.append([])
+                held[k].append(n)
+                slots[(n, ch)] = base + k
+            base += len(held)
+    return slots
+
+
+def tile_conflicts(spans):
+    out = set()
+    for (n, c), (a, b) in spans.items():
+        for (m, e), (f, g) in spans.items():
+            if c == e and n < m and a - g < TRACK_GAP and f - b < TRACK_GAP:
+                out.add((c, n, m))
+    return out
+
+
+def plan_tile():
+    """As plan_band: pack the channels' tracks, place, and pack again with the conflicts seen,
+    until a packing holds for the placement it gave; failing that, one track a net."""
+    alone = {}
+    for ch, nets in tile_nets().items():
+        base = 0
+        for group in tile_groups(ch, nets):
+            for n in group:
+                alone[(n, ch)] = base
+                base += 1
+    slots, conflicts = alone, set()
+    for _ in range(40):
+        track, ref, bottom = tile_geometry(slots)
+        items, joins = tile_place(track, ref)
+        spines = tile_spines(track, joins, bottom)
+        spans = tile_spans(track, joins, spines)
+        seen = tile_conflicts(spans)
+        if slots is not alone and all(slots[(n, c)] != slots[(m, c)] for c, n, m in seen):
+            return track, ref, bottom, items, joins, spines, spans
+        conflicts |= seen
+        slots = tile_pack(spans, conflicts)
+    track, ref, bottom = tile_geometry(alone)
+    items, joins = tile_place(track, ref)
+    spines = tile_spines(track, joins, bottom)
+    return track, ref, bottom, items, joins, spines, tile_spans(track, joins, spines)
+
+
+def draw_colslice(d):
+    c = d.ly.create_cell("colslice")
+    track, ref, bottom, items, joins, spines, spans = plan_tile()
+    for row in TILE_ROWS:
+        name, kind, up = row[:3]
+        its = sorted(items[name], key=lambda t: t[1])
+        h = tile_row_h(row)
+        yb = ref[name] if up else ref[name] - h
+        for i, (dev, xi, wi) in enumerate(its):
+            left = (its[i - 1][1] + its[i - 1][2] + xi) / 2 if i else 0.0
+            right = (xi + wi + its[i + 1][1]) / 2 if i + 1 < len(its) else TILE_W
+            left, right = round(left * 200) / 200, round(right * 200) / 200
+            tap = dev[0] == "tap"
+            p = kind == "p"
+            d.box(c, (NSDM if tap else PSDM) if p else (PSDM if tap else NSDM),
+                  left, yb - 0.13, right, yb + h + 0.13)
+            if tap:
+                yt = ref[name] + 0.215 if up else ref[name] - 0.585
+                draw_tap(d, c, "n" if p else "p", xi, yt, 0.37, up=True)
+            else:
+                ydev = ref[name] if up else ref[name] - dev[1]
+                draw_mos(d, c, kind, xi, ydev, dev[1], dev[2], up=up)
+    # n-wells: each run of p rows on one net, edge to edge so that abutted tiles share it;
+    # hvtp over each run of hvt rows, HVTP_ENC past their diffusions
+    def extent(name):
+        row = next(r for r in TILE_ROWS if r[0] == name)
+        h = tile_row_h(row)
+        yb = ref[name] if row[2] else ref[name] - h
+        return yb, yb + h
+    for attr, enc, layer in ((3, 0.35, NWELL), (4, HVTP_ENC, HVTP)):
+        run = None
+        for row in TILE_ROWS + [(None,) * 7]:
+            key = row[attr] if row[0] is not None and row[1] == "p" else None
+            if run and run[0] == key:
+                run[2] = extent(row[0])[0]
+                continue
+            if run and run[0]:
+                d.box(c, layer, 0.0, run[2] - enc, TILE_W, run[1] + enc)
+            run = [key, *reversed(extent(row[0]))] if key else None
+            if run:
+                run = [key, run[1], run[2]]
+    # met1 columns with a via on their track, the tracks, the spines
+    for x, y0, net, ch in joins:
+        yt = track[(net, ch)]
+        col = Column(x, y0, yt, net)
+        d.box(c, MET1, x - PAD, col.y0, x + PAD, col.y1)
+        d.box(c, VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+    for (net, ch), (a, b) in spans.items():
+        yt = track[(net, ch)]
+        d.box(c, MET2, a - 0.2, yt - TW / 2, b + 0.2, yt + TW / 2)
+    for net, x, y0, y1, ys in spines:
+        d.box(c, MET3, x - SPINE / 2, y1, x + SPINE / 2, y0)
+        for y in ys:
+            d.box(c, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    # the bitlines' entries: met1 from the top edge, via1, a met2 pad, via2 to the spine
+    entries = list(zip(("bl0", "blb0"), bitline_x(0))) + list(zip(("bl1", "blb1"), bitline_x(1)))
+    for net, x in entries:
+        d.box(c, MET1, x - PAD, ENTRY_Y - 0.2, x + PAD, 0.0)
+        d.box(c, VIA1, x - 0.075, ENTRY_Y - 0.075, x + 0.075, ENTRY_Y + 0.075)
+        d.box(c, MET2, x - 0.2, ENTRY_Y - 0.2, x + 0.2, ENTRY_Y + 0.2)
+        d.box(c, VIA2, x - 0.1, ENTRY_Y - 0.1, x + 0.1, ENTRY_Y + 0.1)
+        d.label(c, MET1, net, x, -0.1)
+    # ports: the through nets on met2 at the left end of their first track, dq, dout and doutb
+    # on met3 at the bottom edge
+    for net in sorted(TILE_THROUGH):
+        ch = min(c_ for (n, c_) in track if n == net)
+        d.label(c, MET2, net, 0.3, track[(net, ch)])
+    for net, x, y0, y1, ys in spines:
+        if net in TILE_BOTTOM:
+            d.label(c, MET3, net, x, bottom + 0.1)
+    return c, bottom
+
+
+def write_colslice(path):
+    d = Drawing()
+    draw_colslice(d)
+    d.ly.write(str(path))
+
+
 if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
     write_bitcell(out / "bitcell.gds")
     write_array(out / "array.gds")
+    write_colslice(out / "colslice.gds")
