@@ -1188,8 +1188,10 @@ def plan_tile():
     return track, ref, bottom, items, joins, spines, tile_spans(track, joins, spines)
 
 
-def draw_colslice(d):
-    c = d.ly.create_cell("colslice")
+def draw_colslice(d, name="colslice", labels=True):
+    """The tile as cell name. Returns it, its lower edge and its ports [(layer, net, x, y)],
+    which it labels if labels (the leaf of seven labels them in its own top cell)."""
+    c = d.ly.create_cell(name)
     track, ref, bottom, items, joins, spines, spans = plan_tile()
     for row in TILE_ROWS:
         name, kind, up = row[:3]
@@ -1249,21 +1251,46 @@ def draw_colslice(d):
         d.box(c, VIA1, x - 0.075, ENTRY_Y - 0.075, x + 0.075, ENTRY_Y + 0.075)
         d.box(c, MET2, x - 0.2, ENTRY_Y - 0.2, x + 0.2, ENTRY_Y + 0.2)
         d.box(c, VIA2, x - 0.1, ENTRY_Y - 0.1, x + 0.1, ENTRY_Y + 0.1)
-        d.label(c, MET1, net, x, -0.1)
-    # ports: the through nets on met2 at the left end of their first track, dq, dout and doutb
-    # on met3 at the bottom edge
+    # ports: the bitlines on met1 at the top edge, the through nets on met2 at the left end of
+    # their first track, dq, dout and doutb on met3 at the bottom edge
+    ports = [(MET1, net, x, -0.1) for net, x in entries]
     for net in sorted(TILE_THROUGH):
         ch = min(c_ for (n, c_) in track if n == net)
-        d.label(c, MET2, net, 0.3, track[(net, ch)])
-    for net, x, y0, y1, ys in spines:
-        if net in TILE_BOTTOM:
-            d.label(c, MET3, net, x, bottom + 0.1)
-    return c, bottom
+        ports.append((MET2, net, 0.3, track[(net, ch)]))
+    ports += [(MET3, net, x, bottom + 0.1) for net, x, _, _, _ in spines if net in TILE_BOTTOM]
+    if labels:
+        for ld, net, x, y in ports:
+            d.label(c, ld, net, x, y)
+    return c, bottom, ports
 
 
 def write_colslice(path):
     d = Drawing()
     draw_colslice(d)
+    d.ly.write(str(path))
+
+
+# the leaf of seven abutted tiles, bits 0 to 6 (cells/colslices.spice): tile k under columns 2k
+# and 2k+1, its ports renamed to the word's (bl0 -> bl<2k>, dq -> dq<k>); the control nets and
+# the rails join at the tiles' edges
+SLICES = 7
+
+
+def write_colslices(path):
+    d = Drawing()
+    tile, _, ports = draw_colslice(d, "colslice", labels=False)
+    c = d.ly.create_cell("colslices")
+    for k in range(SLICES):
+        c.insert(db.CellInstArray(tile.cell_index(), db.Trans(um(k * TILE_W), 0)))
+    for k in range(SLICES):
+        for ld, net, x, y in ports:
+            if net in TILE_THROUGH:
+                if k == 0:
+                    d.label(c, ld, net, x, y)
+                continue
+            col = {"bl0": ("bl", 0), "blb0": ("blb", 0), "bl1": ("bl", 1), "blb1": ("blb", 1)}
+            name = f"{col[net][0]}{2 * k + col[net][1]}" if net in col else f"{net}{k}"
+            d.label(c, ld, name, k * TILE_W + x, y)
     d.ly.write(str(path))
 
 
@@ -1273,3 +1300,4 @@ if __name__ == "__main__":
     write_bitcell(out / "bitcell.gds")
     write_array(out / "array.gds")
     write_colslice(out / "colslice.gds")
+    write_colslices(out / "colslices.gds")

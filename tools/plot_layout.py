@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Renders the drawn blocks to small PNGs for the datasheet (make layout-plots):
-docs/plots/bitcell_layout.png (one cell) and docs/plots/array_layout.png (the whole block).
+docs/plots/bitcell_layout.png (one cell), docs/plots/array_layout.png (the whole block) and
+docs/plots/colslice_layout.png (the column slice tile).
 Needs the klayout module ($PYTHON_EXE) and the GDS of `make layout`. Each PNG carries a tEXt
 chunk naming this tool."""
 import struct
@@ -57,3 +58,4 @@ if __name__ == "__main__":
     out = Path(sys.argv[2] if len(sys.argv) > 2 else "docs/plots")
     render(gds / "bitcell.gds", out / "bitcell_layout.png", 640, 300)
     render(gds / "array.gds", out / "array_layout.png", 900, 440)
+    render(gds / "colslice.gds", out / "colslice_layout.png", 320, 880)

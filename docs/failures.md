@@ -557,3 +557,24 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
 - Fix: only the header's vddp pin keeps its ammeter (the bench reads no other block's vddp
   current; model/reference.py, VDDP_METERED): the model bench at tt, both supplies, 3.3 minutes
   (27 before); the ff 1.2 V point runs and holds every cell.
+
+## CT1. The first column-slice tile's latch read a 35 mV offset with no mismatch (tt)
+- Seen: the extracted tile's sa_offset, nominal (`signoff sim signoff/colslice.toml sa_offset
+  --corner tt --samples 0`), read offset_mv 35.2 and tdec_ps 278, against -0.14 mV and 144 ps
+  on the schematic. The extraction without any capacitors read -0.14 mV; with only the
+  capacitors on sa and sab, 37.7 mV (a copy of the extracted netlist with the others removed).
+- Cause: the first placement filled the rows left to right and put each spine at its joins'
+  mean, so sa carried 14.6 fF of wiring and sab 12.1 (sa's tracks 17.7 um long, sab's 9.4), and
+  1.29 fF from blb0 to sa, which falls in a read of column 0, against 0.00 fF from bl0 to sab.
+  2.5 fF more on sab alone brought the offset to 3.9 mV: about 13 mV a fF at tt in this bench.
+  Mirrored rows alone (the step below without the shields) left sa's spine 0.3 um of met3 from
+  blb0's for 20 um: 2.14 fF from blb0 to sa, sa 12.09 and sab 11.35 fF.
+- Fix: every row that touches the latch nodes is drawn as its own mirror image with each net of
+  a pair for the other (the read mux and latch precharge, the latch PMOS and NMOS with their
+  dummies, the write mux, the output inverters and the write driver); sa's and sab's spines at
+  mirrored x over the same y range, midway between their column's two bitline spines, with a
+  vddp spine each side as a shield; each of their tracks spans the image of the other's. Now sa
+  13.96 and sab 13.58 fF, blb0 to sa 0.26 fF (`signoff extract signoff/colslice.toml colslice`),
+  and the nominal offset 1.67 mV at tt, 2.09 ss, 0.55 ff, 1.57 sf_hot, 1.61 fs_cold
+  (extraction). Of the other track orders tried (sab over sa in the channel of the read mux, in
+  either gate channel of the latch, or in both), none read less than 3.1 mV at tt.
