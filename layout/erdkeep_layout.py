@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""erdkeep layout: the bitcell and the array block (16 x 16 cells, the replica column and the
-column slice of bit 7), drawn with klayout.db under the ordinary sky130 logic rules.
+"""erdkeep layout: the bitcell, the array block (16 x 16 cells, the replica column and the
+column slice of bit 7) and the column slice as a tile two cell columns wide, drawn with
+klayout.db under the ordinary sky130 logic rules.
 
     $PYTHON_EXE layout/erdkeep_layout.py build/gds      (make layout)
 
-writes build/gds/bitcell.gds and build/gds/array.gds; the top cells carry the port labels of
-cells/bitcell.spice and cells/array.spice on metal.
+writes build/gds/bitcell.gds, build/gds/array.gds, build/gds/colslice.gds (the tile) and
+build/gds/colslices.gds (seven tiles abutted, bits 0 to 6); the top cells carry the port labels
+of cells/bitcell.spice, cells/array.spice, cells/colslice.spice and cells/colslices.spice on
+metal.
 
 Bitcell (W x H = 5.84 x 1.60 um): two inverter halves, the right half the left half turned by
 180 degrees about the centre, so each half's storage node reaches the other half's gate pad in
@@ -763,19 +766,21 @@ TILE_W = 2 * W             # 11.68
 # (name, w, l, source, gate, drain) stands on its own diffusion as in the band (draw_mos); its
 # source and drain leave in met1 to the channel on its contact side, its gate to the channel on
 # the other, and ("tap", net) is a tap of the row's well or of the substrate. A symmetric row is
-# the mirror image of itself about the tile's centre line (its units listed from the left edge
-# to the middle); the others are filled left to right, each unit at the first x where its met1
-# columns are free.
+# its own mirror image about the tile's centre line, each net of a pair for the other (TILE_PAIR):
+# its units are the left half from the edge inwards, and ("centre", unit) one on the centre line;
+# the others (P1) are filled left to right, each unit at the first x where its met1 columns are
+# free. Top to bottom:
 #   P1, P2: the bitline PMOS, pfet_01v8_hvt under one hvtp region, in the vdd well (a diffusion
 #     on a bitline or on sa/sab, which the read mux, open in sleep, joins to the bitlines);
-#     P1 the precharge and equalisers, P2 the read mux and the latch precharge, both landing
-#     in the channel between them, where the bitlines, sa and sab have their tracks.
+#     P1 the precharge and equalisers, P2 the read mux and the latch precharge (sq3 on the
+#     centre line), both landing in the channel between them, where the bitlines, sa and sab
+#     have their tracks.
 #   P3: the latch PMOS pair (pfet_01v8, vdd well), each half the other's mirror image, with a
 #     dummy at each end of the row.
 #   N1: the latch NMOS pair, the foot as two fingers (W 1.5 each, one a side), a dummy at each
 #     end: gates down with the sense enable, sources and drains up with P3's.
 #   N2: the write mux (L 0.25), its gates up with N1's; its bitline ends down with the drivers'.
-#   N3: the output inverters' and the write driver's NMOS.
+#   N3: the output inverters' and the write driver's NMOS (dq's inverter on the centre line).
 #   P4: their PMOS, in a vddp well (diffusions on vddp, dqb, wd, wdb, dout and doutb only).
 # A dummy has gate, source and drain on its body's rail (vss for an nfet, vdd for a pfet in the
 # vdd well), as cells/colslice.spice has it: no bias across it, no current.

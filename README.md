@@ -107,29 +107,31 @@ Other targets: `make bench BENCH=read_access CORNER=ss` (one bench at one corner
 stops with the list), `make sweep` (the cell sweep, docs/sweep.md and its plot), `make vret-grid`
 (the hold SNM grid that sets V_ret and the data-retention voltages, docs/vret.md; ~22 minutes on
 three cores), `make hold-plot` (the hold butterfly at V_ret), `make benches`,
-`make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell
-and array block, build/gds/), `make layout-plots`, `make header-plot` (the header's on/off
-sweep at ss and ff, its plot), `make pin-benches` and `make pins` (the pin-timing benches and
-their runs at ss and ff), `make curve-plots`, `make standby-temp` and `make standby-supply` (the
-model and the transistors over temperature at ff 1.98 V, and over the supply at ff 85 C and tt
-27 C), `make flow` and `make flow-plot` (the BIST's OpenROAD flow), `make signoff`, `make pending`.
+`make array`, `make wires` (the generated decks and netlists), `make layout` (the drawn bitcell,
+array block, column-slice tile and its leaf of seven, build/gds/), `make layout-plots`,
+`make header-plot` (the header's on/off sweep at ss and ff, its plot), `make pin-benches` and
+`make pins` (the pin-timing benches and their runs at ss and ff), `make curve-plots`,
+`make standby-temp` and `make standby-supply` (the model and the transistors over temperature
+at ff 1.98 V, and over the supply at ff 85 C and tt 27 C), `make flow` and `make flow-plot`
+(the BIST's OpenROAD flow), `make signoff`, `make pending`.
 
 ## Layout of the repository
 
-- `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice, colreg,
-  control, wake, header (with the VDDP discharge), wires (estimated wire loads, generated),
-  erdkeep (the top).
+- `cells/` one subcircuit a file: bitcell, array (generated), replica, decoder, colslice,
+  colslices (the seven drawn tiles of bits 0 to 6), colreg, control, wake, header (with the VDDP
+  discharge), wires (estimated wire loads, generated), erdkeep (the top).
 - `benches/` plain ngspice decks; function, read_access, retention, array_read and sense_split are
   generated from `tools/stimulus.py` by `tools/gen_benches.py` (with power), pins_a, pins_d,
   pins_we and pins_ce by `tools/gen_pins.py`, standby and standby_states by `tools/gen_standby.py`;
   hold_snm (the hold SNM that sets V_ret), vddp_discharge, header, wake and the cell benches are
   written by hand; bist.py runs the BIST's logic benches.
-- `layout/` the klayout.db script that draws the bitcell and the array block.
+- `layout/` the klayout.db script that draws the bitcell, the array block and the column-slice
+  tile (with the leaf of seven abutted tiles).
 - `model/` the standby model (numpy, scipy): its equations, its tables and the command bench
   that simulates them at a corner beside the macro's reference.
 - `flow/` the BIST controller's OpenROAD flow: config.mk, the SDC, the runner and its slack judge.
-- `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell and
-  array for the drawn blocks), and `pending`.
+- `signoff/` the locked limits (an unchanged copy), the configurations (erdkeep, and bitcell,
+  array and colslice for the drawn blocks), and `pending`.
 - `docs/` datasheet, W/L sweep, the V_ret grid (vret.md), design failures, the design notes on
   standby in sleep (standby_notes.md) and on run time (runtime.md), the review table (review.md)
   and the cases of the second reading of the plan (design_review.md).
