@@ -1,7 +1,8 @@
 * erdkeep column slice: one bit of the word, at the pitch of two bitcell columns (c = a0).
 * Precharge and equalise, a 2:1 read mux of PMOS that also isolates the sense amplifier, a 2:1
-* write mux of NMOS with its write driver, and a cross-coupled latch sense amplifier: the part that
-* is drawn with the array (bit 7's slice is inside cells/array.spice). The slice's data-in capture
+* write mux of NMOS with its write driver, and a cross-coupled latch sense amplifier: drawn as a
+* tile of its own (layout/erdkeep_layout.py, colslice; seven abutted in cells/colslices.spice) and,
+* for bit 7, inside the array block's band (cells/array.spice). The slice's data-in capture
 * flop, q register and Q driver are kit cells in their own leaf, cells/colreg.spice.
 * Everything is on the gated rail vddp, which is held at 0 V in sleep; pch_b, rsel0_b and rsel1_b
 * fall with it, so the precharge, equaliser and read mux have their gates at 0 V in sleep. At sleep
@@ -58,7 +59,8 @@ Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.855 as=0.855 pd=7
 * dummies: the drawn tile puts one at each end of the latch rows, so both halves of each pair
 * see a like neighbour outside; gate, source, drain and body on one rail (vss for the nfet, vdd
 * for the pfet in the vdd well), so they carry no current and have no bias across a junction.
-* Same W and L as the pair beside them.
+* Same W and L as the pair beside them. The array block's band draws none (signoff's LVS drops
+* a device shorted on every terminal, so bit 7's slice still matches).
 Xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 Xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
 Xdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57

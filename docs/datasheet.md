@@ -488,17 +488,20 @@ CI run of d5c1cec caught it again at cell_leak.
 ## Layout
 
 Drawn with klayout.db by one script, layout/erdkeep_layout.py (`make layout` writes
-build/gds/bitcell.gds and build/gds/array.gds, not committed), under the kit's ordinary logic
-rules (no SRAM rules), and judged by `signoff run signoff/bitcell.toml` and `signoff run
-signoff/array.toml`: Magic's full DRC and the kit's KLayout deck, Magic extraction with netgen
-LVS against the schematic, and Magic's capacitance extraction (C only), which the other benches
-then simulate. Pictures: docs/plots/bitcell_layout.png and docs/plots/array_layout.png
-(tools/plot_layout.py, `make layout-plots`).
+build/gds/bitcell.gds, build/gds/array.gds, build/gds/colslice.gds and build/gds/colslices.gds,
+not committed), under the kit's ordinary logic rules (no SRAM rules), and judged by `signoff run
+signoff/bitcell.toml`, `signoff run signoff/array.toml` and `signoff run signoff/colslice.toml`:
+Magic's full DRC and the kit's KLayout deck, Magic extraction with netgen LVS against the
+schematic, and Magic's capacitance extraction (C only), which the other benches then simulate.
+Pictures: docs/plots/bitcell_layout.png, docs/plots/array_layout.png and
+docs/plots/colslice_layout.png (tools/plot_layout.py, `make layout-plots`).
 
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
+| colslice (tile) | 11.68 x 33.59 um: two cell columns wide, seven rows (four p, three n) | 392.33 um2 (colslice.area_um2) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 1 signoff/colslice.toml on commit 081654d (SIGNOFF OPEN: its offset row, below; 239 s on one core) |
+| colslices (leaf) | 81.76 x 33.59 um: seven tiles abutted, bits 0 to 6 under columns 0 to 13 | 2746.3 um2 (colslices.area_um2) | 0 errors | match against cells/colslices.spice (seven colslice instances) | the same run |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -621,7 +624,67 @@ cells/wires.spice; the decks that include erdkeep.spice simulate the array's ext
 (signoff/erdkeep.toml lists `array` with its layout; the periphery's loads stay estimated, now at
 the drawn pitch). The macro's figures on the extracted array are in Figures (extraction) above.
 
-Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile).
+**Column slice tile** (cells/colslice.spice's `colslice`; `make layout` writes
+build/gds/colslice.gds). One bit at the pitch of two cell columns, 11.68 um wide and 33.59 um
+tall (392.33 um2), so the eight slices of the word abut under the array. bl0, blb0, bl1 and blb1
+enter on met1 at the top edge at the cells' bitline x (1.225, 4.615, 7.065 and 10.455 um, from
+`bitline_x`) and go down on met3 spines; pch_b, rsel0_b, rsel1_b, wsel0, wsel1, sae, vdd, vddp
+and vss cross the tile edge to edge on met2 (each on every track it has), so abutted tiles join
+them; dq, dout and doutb leave on met3 at the bottom edge. Top to bottom, seven rows of devices
+with met2 channels between them, every terminal in met1 straight up or down to its channel:
+the precharge and equalisers; the read mux and the latch precharge; the latch PMOS pair
+(pfet_01v8) with a dummy at each end of the row; the latch NMOS pair, the foot as two fingers of
+W 1.5 (one each side) and a dummy at each end; the write mux (L 0.25); the output inverters' and
+the write driver's NMOS; their PMOS. The first three rows stand in one vdd n-well and the last
+in a vddp well, each edge to edge (abutted tiles share them), 17.2 um apart (nwell.2a asks 1.27);
+the 13 pfet_01v8_hvt of the first two rows under one hvtp region, edge to edge, 0.18 um past their
+diffusions, with the latch PMOS gates 3.9 um below it. The dummies (cells/colslice.spice, Xdn1,
+Xdn2, Xdp1, Xdp2) have gate, source and drain on their body's rail; LVS matches them. The
+netlist's junctions are now the drawing's (0.285 um deep ends: ad = 0.285 W; 0.29 W before).
+
+The latch decides on the split between sa and sab, so every row that touches them is its own
+mirror image about the tile's centre line, with each net of a pair for the other (sa and sab,
+bl0 and blb0, bl1 and blb1, wd and wdb, dq and dqb, dout and doutb); only the precharge row is
+filled left to right. sa's and sab's spines stand at mirrored x (2.92 and 8.76 um, midway
+between their column's bitline spines) over the same y range, with a vddp spine each side as a
+shield, and each of their tracks spans the image of the other's. Extracted wiring
+(`signoff extract signoff/colslice.toml colslice`, fF): sa 13.96, sab 13.58; blb0 to sa 0.26,
+bl0 to sab 0.00; bl0 5.83, blb0 9.67, bl1 8.81, blb1 7.80 (the bitlines enter at the cells' x, bl0
+and bl1 outside, so the tracks of blb0 and bl1 to their mirrored mux devices are the longer);
+foot 2.92, sae 4.45. With no mismatch, bench sa_offset on the extracted tile
+(`signoff sim signoff/colslice.toml sa_offset --corner C --samples 0`) reads offset_mv 1.67 at
+tt, 2.09 ss, 0.55 ff, 1.57 sf_hot, 1.61 fs_cold (the schematic: -0.14 at tt), and tdec_ps 293 at
+tt (144 on the schematic, which carries no wiring on sa and sab); the first placement, filled
+left to right, read 35.2 mV (failures CT1).
+
+The tile's row (signoff/colslice.toml, sa_sigma_tile: the locked row sa_sigma's bench and limit,
+sigma of 30 samples at most 10 mV, at ff alone, its worst corner on the schematic):
+
+| source | offset sigma at ff | command |
+|---|---|---|
+| extraction, the row's 30 samples | 10.11 mV (missed; open on signoff/pending) | signoff run -j 1 signoff/colslice.toml |
+| extraction, 120 samples | 9.43 mV (samples 1-30 10.11, 31-60 6.98, 61-90 10.28, 91-120 9.67) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 |
+| schematic, 30 samples | 8.23 mV (8.19 in the macro's CI row sa_sigma) | the row's run with the tile's layout key removed, on a copy |
+
+Each sample draws each device's mismatch in the order the netlist lists them, so the extraction
+and the schematic draw different numbers for the same samples: the extraction with its devices
+listed in reverse order gave 8.04 mV in 30 samples, the schematic so reversed 8.76. With the
+row's own draws, removing the wiring on sa and sab moved it by 0.2 mV (9.91), the bitlines'
+wiring by less (10.16). So the latch's sizes give about 9.4 mV at ff, within the 30-sample
+estimate's spread (about 13%) of the limit (failures CT2).
+
+The planted layout fault tests/faults/vddp_well_untied.patch (the vddp well of the bottom row
+drawn without its n-taps, so the bodies of its five PMOS float) fails the tile's LVS, as
+signoff/colslice.toml's [[fault]] requires (the run above: faults passed).
+
+**Leaf of seven tiles** (cells/colslices.spice's `colslices`, build/gds/colslices.gds): the tile
+seven times side by side, 81.76 x 33.59 um, bits 0 to 6 under columns 0 to 13, its ports named
+as the word's (bl0 ... blb13, dq0 ... dq6, dout0 ... doutb6), the control nets and rails joined
+at the tiles' edges; its DRC and LVS are in the same run. Bit 7's slice inside the array block
+is still drawn in the band, beside the replica column's own devices.
+
+Not checked: antenna rules (signoff runs none); density (no fill: a block, not a tile; the
+column-slice tile and its leaf are not filled either).
 
 ## Power per access
 

@@ -578,3 +578,17 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   and the nominal offset 1.67 mV at tt, 2.09 ss, 0.55 ff, 1.57 sf_hot, 1.61 fs_cold
   (extraction). Of the other track orders tried (sab over sa in the channel of the read mux, in
   either gate channel of the latch, or in both), none read less than 3.1 mV at tt.
+
+## CT2. The tile's offset row read 10.11 mV at ff against 8.19 on the schematic
+- Seen: `signoff run -j 1 signoff/colslice.toml`, row sa_sigma_tile (sigma of 30 samples at
+  ff, at most 10 mV): 10.11 mV on the extracted tile; the same row on the schematic, 8.23 mV
+  (the macro's CI row: 8.19).
+- Cause: not the wiring. On the row's own draws, the extraction without the capacitors on sa
+  and sab read 9.91 mV, without those on the bitlines 10.16 (copies of the extracted netlist).
+  Each device's mismatch is drawn in the order the netlist lists the devices, so the extraction
+  draws other numbers than the schematic: the extraction listed in reverse order read 8.04 mV,
+  the schematic so reversed 8.76. 120 samples on the extraction read 9.43 mV (its four groups of
+  30: 10.11, 6.98, 10.28, 9.67; `signoff sim signoff/colslice.toml sa_offset --corner ff
+  --samples 120`): the latch's sizes sit within the 30-sample estimate's spread of the limit.
+- Fix: none in the drawing (the row is open on signoff/pending). A larger latch pair (offset
+  ~1/sqrt(WL)) would meet it with margin; that is a sizing change.
