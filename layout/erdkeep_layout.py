@@ -866,31 +866,6 @@ def tile_unit_width(dev):
     return 0.41 if dev[0] == "tap" else 0.57 + dev[2]
 
 
-def tile_symmetric_row(units, gap=0.35):
-    """[(unit, x)] of a symmetric row: its centre unit (if any) on the centre line, the listed
-    half to its left gap apart (gap apart about the centre line if there is none), then the
-    half's image."""
-    half = [u for u in units if u[0] != "centre"]
-    centre = [u[1] for u in units if u[0] == "centre"]
-    mid = []
-    if centre:
-        wc = tile_unit_width(centre[0])
-        x = TILE_W / 2 - wc / 2
-        mid = [(centre[0], round(x, 3))]
-        x -= gap
-    else:
-        x = TILE_W / 2 - gap / 2
-    left = []
-    for dev in reversed(half):
-        x -= tile_unit_width(dev)
-        left.append((dev, round(x, 3)))
-        x -= gap
-    left.reverse()
-    right = [(tile_mirror(dev), round(TILE_W - x0 - tile_unit_width(dev), 3))
-             for dev, x0 in reversed(left)]
-    return left + mid + right
-
-
 def tile_geometry(slots):
     """y of each (net, channel) track, of each row's diffusion reference and the tile's lower
     edge, for track slots {(net, channel): k}. Channel i lies over row i (channel len(rows)
@@ -937,8 +912,9 @@ def tile_wanted(row, dev, x, ref, track):
 
 
 def tile_place(track, ref):
-    """Places the rows (symmetric ones first, at their fixed x) and returns their items
-    {row: [(device, x, width)]} and the met1 joins [(x, y, net, channel)]."""
+    """Places the rows (the symmetric ones first, each from the centre line out, then the
+    others left to right) and returns their items {row: [(device, x, width)]} and the met1 joins
+    [(x, y, net, channel)]."""
     columns, joins, items = [], [], {}
 
     def cols_of(want):
