@@ -665,13 +665,15 @@ sigma of 30 samples at most 10 mV, at ff alone, its worst corner on the schemati
 | extraction, the row's 30 samples | 10.11 mV (missed; open on signoff/pending) | signoff run -j 1 signoff/colslice.toml |
 | extraction, 120 samples | 9.43 mV (samples 1-30 10.11, 31-60 6.98, 61-90 10.28, 91-120 9.67) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 |
 | schematic, 30 samples | 8.23 mV (8.19 in the macro's CI row sa_sigma) | the row's run with the tile's layout key removed, on a copy |
+| schematic, 120 samples | 8.78 mV (samples 1-30 8.18, 31-60 8.54, 61-90 10.19, 91-120 7.92) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 --schematic |
 
 Each sample draws each device's mismatch in the order the netlist lists them, so the extraction
 and the schematic draw different numbers for the same samples: the extraction with its devices
 listed in reverse order gave 8.04 mV in 30 samples, the schematic so reversed 8.76. With the
 row's own draws, removing the wiring on sa and sab moved it by 0.2 mV (9.91), the bitlines'
-wiring by less (10.16). So the latch's sizes give about 9.4 mV at ff, within the 30-sample
-estimate's spread (about 13%) of the limit (failures CT2).
+wiring by less (10.16). So the latch's sizes give about 9 mV at ff (9.43 extracted, 8.78 on the
+schematic, 120 samples each, whose spread is about 7%), within the 30-sample estimate's spread
+(about 13%) of the limit: one group of 30 schematic samples reads 10.19 (failures CT2).
 
 The planted layout fault tests/faults/vddp_well_untied.patch (the vddp well of the bottom row
 drawn without its n-taps, so the bodies of its five PMOS float) fails the tile's LVS, as

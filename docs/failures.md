@@ -589,6 +589,7 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   draws other numbers than the schematic: the extraction listed in reverse order read 8.04 mV,
   the schematic so reversed 8.76. 120 samples on the extraction read 9.43 mV (its four groups of
   30: 10.11, 6.98, 10.28, 9.67; `signoff sim signoff/colslice.toml sa_offset --corner ff
-  --samples 120`): the latch's sizes sit within the 30-sample estimate's spread of the limit.
+  --samples 120`), the schematic 8.78 mV (its groups: 8.18, 8.54, 10.19, 7.92; the same with
+  `--schematic`): the latch's sizes sit within the 30-sample estimate's spread of the limit.
 - Fix: none in the drawing (the row is open on signoff/pending). A larger latch pair (offset
   ~1/sqrt(WL)) would meet it with margin; that is a sizing change.
