@@ -500,7 +500,7 @@ docs/plots/colslice_layout.png (tools/plot_layout.py, `make layout-plots`).
 |---|---|---|---|---|---|
 | bitcell | pitch 5.84 x 1.60 um (9.34 um2) | 15.6 um2 (bitcell.area_um2: the box of its shapes, which reach 0.33 um past the pitch to be shared) | 0 errors | match | signoff run signoff/bitcell.toml (SIGNOFF PASS) |
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
-| colslice (tile) | 11.68 x 33.59 um: two cell columns wide, seven rows (four p, three n) | 392.33 um2 (colslice.area_um2) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 1 signoff/colslice.toml on commit 081654d (SIGNOFF OPEN: its offset row, below; 239 s on one core) |
+| colslice (tile) | 11.68 x 33.59 um: two cell columns wide, seven rows (four p, three n) | 392.33 um2 (colslice.area_um2) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 1 signoff/colslice.toml on commit 2ef6267 (SIGNOFF OPEN: its offset row, below; 235 s on one core) |
 | colslices (leaf) | 81.76 x 33.59 um: seven tiles abutted, bits 0 to 6 under columns 0 to 13 | 2746.3 um2 (colslices.area_um2) | 0 errors | match against cells/colslices.spice (seven colslice instances) | the same run |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
