@@ -639,7 +639,7 @@ the write driver's NMOS; their PMOS. The first three rows stand in one vdd n-wel
 in a vddp well, each edge to edge (abutted tiles share them), 17.2 um apart (nwell.2a asks 1.27);
 the 13 pfet_01v8_hvt of the first two rows under one hvtp region, edge to edge, 0.18 um past their
 diffusions, with the latch PMOS gates 3.9 um below it. The dummies (cells/colslice.spice, Xdn1,
-Xdn2, Xdp1, Xdp2) have gate, source and drain on their body's rail; LVS matches them. The
+Xdn2, Xdp1, Xdp2) have gate, source and drain on their body's rail; LVS passes with them. The
 netlist's junctions are now the drawing's (0.285 um deep ends: ad = 0.285 W; 0.29 W before);
 with them and the dummies, the macro's standby at ff 1.98 V 85 C reads 1.8443 nA on this tree
 (`signoff sim signoff/erdkeep.toml standby --corner ff`: the array extracted, bits 0 to 6's
