@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Renders the drawn blocks to small PNGs for the datasheet (make layout-plots):
 docs/plots/bitcell_layout.png (one cell), docs/plots/array_layout.png (the whole block),
-docs/plots/header_layout.png (the header block) and docs/plots/decoder_layout.png (the row decoder).
+docs/plots/header_layout.png (the header block), docs/plots/decoder_layout.png (the row decoder)
+and docs/plots/colslice_layout.png (the column slice tile).
 Needs the klayout module ($PYTHON_EXE) and the GDS of `make layout`. Each PNG carries a tEXt
 chunk naming this tool."""
 import struct
@@ -60,3 +61,4 @@ if __name__ == "__main__":
     render(gds / "array.gds", out / "array_layout.png", 900, 440)
     render(gds / "header.gds", out / "header_layout.png", 560, 700)
     render(gds / "decoder.gds", out / "decoder_layout.png", 420, 1000)
+    render(gds / "colslice.gds", out / "colslice_layout.png", 320, 880)

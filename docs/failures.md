@@ -600,3 +600,39 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   rows; rwl's met2 stopped 0.015 um inside its via2, and its met3 was 0.6 um long.
 - Fix: that mcon only in the tap slot under the rows; rwl's met2 reaches 0.085 um past the via2
   and its met3 is 0.75 um long (0.2475 um2).
+
+## CT1. The first column-slice tile's latch read a 35 mV offset with no mismatch (tt)
+- Seen: the extracted tile's sa_offset, nominal (`signoff sim signoff/colslice.toml sa_offset
+  --corner tt --samples 0`), read offset_mv 35.2 and tdec_ps 278, against -0.14 mV and 144 ps
+  on the schematic. The extraction without any capacitors read -0.14 mV; with only the
+  capacitors on sa and sab, 37.7 mV (a copy of the extracted netlist with the others removed).
+- Cause: the first placement filled the rows left to right and put each spine at its joins'
+  mean, so sa carried 14.6 fF of wiring and sab 12.1 (sa's tracks 17.7 um long, sab's 9.4), and
+  1.29 fF from blb0 to sa, which falls in a read of column 0, against 0.00 fF from bl0 to sab.
+  2.5 fF more on sab alone brought the offset to 3.9 mV: about 13 mV a fF at tt in this bench.
+  Mirrored rows alone (the step below without the shields) left sa's spine 0.3 um of met3 from
+  blb0's for 20 um: 2.14 fF from blb0 to sa, sa 12.09 and sab 11.35 fF.
+- Fix: every row that touches the latch nodes is drawn as its own mirror image with each net of
+  a pair for the other (the read mux and latch precharge, the latch PMOS and NMOS with their
+  dummies, the write mux, the output inverters and the write driver); sa's and sab's spines at
+  mirrored x over the same y range, midway between their column's two bitline spines, with a
+  vddp spine each side as a shield; each of their tracks spans the image of the other's. Now sa
+  13.96 and sab 13.58 fF, blb0 to sa 0.26 fF (`signoff extract signoff/colslice.toml colslice`),
+  and the nominal offset 1.67 mV at tt, 2.09 ss, 0.55 ff, 1.57 sf_hot, 1.61 fs_cold
+  (extraction). Of the other track orders tried (sab over sa in the channel of the read mux, in
+  either gate channel of the latch, or in both), none read less than 3.1 mV at tt.
+
+## CT2. The tile's offset row read 10.11 mV at ff against 8.19 on the schematic
+- Seen: `signoff run -j 1 signoff/colslice.toml`, row sa_sigma_tile (sigma of 30 samples at
+  ff, at most 10 mV): 10.11 mV on the extracted tile; the same row on the schematic, 8.23 mV
+  (the macro's CI row: 8.19).
+- Cause: not the wiring. On the row's own draws, the extraction without the capacitors on sa
+  and sab read 9.91 mV, without those on the bitlines 10.16 (copies of the extracted netlist).
+  Each device's mismatch is drawn in the order the netlist lists the devices, so the extraction
+  draws other numbers than the schematic: the extraction listed in reverse order read 8.04 mV,
+  the schematic so reversed 8.76. 120 samples on the extraction read 9.43 mV (its four groups of
+  30: 10.11, 6.98, 10.28, 9.67; `signoff sim signoff/colslice.toml sa_offset --corner ff
+  --samples 120`), the schematic 8.78 mV (its groups: 8.18, 8.54, 10.19, 7.92; the same with
+  `--schematic`): the latch's sizes sit within the 30-sample estimate's spread of the limit.
+- Fix: none in the drawing (the row is open on signoff/pending). A larger latch pair (offset
+  ~1/sqrt(WL)) would meet it with margin; that is a sizing change.

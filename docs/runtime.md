@@ -67,8 +67,10 @@ and the faults' write-margin runs are 0.2 (from 12.8). What is over its budget i
 core: function (100.9 against 86.6 in the six-core run of d5c1cec) and hold_snm (22.7 against
 11.5) ran beside three other processes on two cores. What sets the floor is the same as before:
 five function runs on the extracted array, the 150 sense_split samples, five retention runs.
-The drawn header and decoder, whose configurations came after this run, each take under 15 s
-(signoff run -j 1, one core). On signoff/pending (ci_time).
+The drawn header, decoder and column-slice tile came after this run, each with its own
+configuration (signoff run -j 1, one core, beside CI's others): header 8 s and decoder 12 s
+(budget 1 core-minute each), colslice 239 s, nearly all of it its offset row's 30 samples at ff
+(budget 5). On signoff/pending (ci_time).
 
 ## Studies of the macro decks' run time
 
