@@ -11,9 +11,14 @@ in the periphery). The bitcell is sized by a cell-level sweep at the best ratio 
 current (ss, -40 C, 1.62 V) to its standby current in the sleep state (ff, 85 C, 1.98 V):
 docs/sweep.md. The bitcell and the array block (the 16 x 16 cells, the replica column and bit 7's
 column slice) are drawn by one klayout.db script (layout/), clean in Magic's DRC and netgen's LVS,
-and the macro's benches simulate the array's extraction. The same script draws the row decoder,
-pitch-matched to the array's rows (signoff/decoder.toml, SIGNOFF PASS); the macro still
-simulates the decoder's schematic.
+and the macro's benches simulate the array's extraction. The same script draws three blocks of
+the periphery, each with its own configuration: the header with the VDDP discharge and the decap
+(signoff/header.toml, SIGNOFF PASS: 61.02 pA off at ff, extracted), the row decoder pitch-matched
+to the array's rows (signoff/decoder.toml, SIGNOFF PASS: wordline rise 0.591 ns at ss, extracted,
+limit 0.6) and the column slice as a tile two cell columns wide with its leaf of seven
+(signoff/colslice.toml, SIGNOFF OPEN: its offset sigma at ff on the extracted tile, 10.11 mV in
+30 samples against 10, on signoff/pending); the macro still simulates these three blocks'
+schematics.
 
 ```
           a4..a1      clk ce we a0 d7..d0                        VDD (always on; V_ret in sleep)

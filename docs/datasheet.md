@@ -936,6 +936,11 @@ against 0.8 nA, out of reach with this cell after three recorded attempts: docs/
 the planted circuit fault strong_pullup, a listed miss (its patch reaches the bitcell's schematic,
 not its drawing, which the benches simulate); the split's 10-sigma ceiling (goal
 sense_split_sigma, missed after three recorded attempts); and two stretch rows, the tt function
-run's time and CI's time (docs/runtime.md). Not rerun on this tree's circuits: the pin-timing
+run's time and CI's time (docs/runtime.md); and the drawn column-slice tile's own offset row
+(sa_sigma_tile, 10.11 mV at ff in 30 samples against 10; 9.43 mV in 120). The header, the row
+decoder and the column-slice tile are drawn and judged in their own configurations, but the
+macro's benches still simulate their schematics with estimated wires (the two VDDP-discharge
+decks probe the discharge by device name, which the header's extraction does not keep: failure
+HD1; the array's rwl line does not yet reach the decoder's rwl pin). Not rerun on this tree's circuits: the pin-timing
 ladders, the power per access and the macro's crossings (their sections say on which circuits
 they ran).
