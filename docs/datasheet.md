@@ -86,10 +86,24 @@ schematic, with estimated wire loads. One CI run of commit d5c1cec: `.ci/run` on
 (bound to six cores), `signoff run -j 5 signoff/erdkeep.toml` beside the bitcell's and the array's
 configurations, 3,501 s wall time, SIGNOFF OPEN for erdkeep (40 of 41 row items pass; the row
 standby_ret, the goal sense_split_sigma's ceiling and the listed-miss fault strong_pullup are on
-signoff/pending) and SIGNOFF PASS for bitcell and array. The circuits, drawing and decks are
-those of this tree (the commits after it aim two faults at another row, run the bitcell's read
-SNM once, and resolve the model's rail balance finer: docs/runtime.md). Rows whose bench holds
-only periphery blocks (sa_offset, header, vddp_discharge, wake, gmin) are schematic.
+signoff/pending) and SIGNOFF PASS for bitcell and array. Rows whose bench holds only periphery
+blocks (sa_offset, header, vddp_discharge, wake, gmin) are schematic. Since that run the decoder's
+and the column slice's schematics carry the junctions of their drawings (and the slice its four
+tied-off dummies), which the macro simulates: the CI run of commit 5d0d2f3 (`.ci/run` on a clean
+clone, eight cores, 3,015 s, the same verdicts, the drawn header, decoder and tile in their own
+configurations beside) gives at the rows' worst corners read access 2.893 ns at ss for the read
+of 0 after 1 (2.856 here) and 2.717 ns for 1 after 0 (2.725 here): on copies of the tree
+(`signoff sim signoff/erdkeep.toml read_access --corner ss`) the decoder's schematic of before
+alone gives 2.876 ns, the slice's of before alone 2.893, the header's alone 2.893, and the
+decoder's and the slice's of before together 2.856, so the two blocks' junctions move it
+together; sae fires at the same time in all of them (to 0.1 ps) and the split at sae grows (768.9
+to 818.2 mV, ss nominal), so the time goes after sae fires (the latch's resolution or its path
+to q), which was not traced on this tree. The split at sae, least nominal 611.8 mV and least of
+the mismatch samples 510.8 mV (both fs_cold),
+offset sigma 8.18 mV (ff), standby 1.844 nA at ff and 1.071 nA at V_ret, power 0.198 mW (tt),
+droop 27.6 mV (ff), unselected wordline 22.7 mV (ff), wordlines low to precharge 0.197 ns (ff),
+wordline while waking 20.7 mV (ff), the model 0.29% at tt and 2.75% at tt V_ret; the other
+rows' worst figures as in the table. The table below is the run of d5c1cec.
 
 | figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
 |---|---|---|---|---|---|---|---|
