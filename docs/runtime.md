@@ -70,7 +70,9 @@ five function runs on the extracted array, the 150 sense_split samples, five ret
 The drawn header, decoder and column-slice tile came after this run, each with its own
 configuration (signoff run -j 1, one core, beside CI's others): header 8 s and decoder 12 s
 (budget 1 core-minute each), colslice 239 s, nearly all of it its offset row's 30 samples at ff
-(budget 5). On signoff/pending (ci_time).
+(budget 5). With them, the CI run of 5d0d2f3 on all eight cores (a clean clone, nothing else
+heavy on the machine) took 3,015 s and 263.7 CPU minutes; on two cores that is at least 132
+minutes. On signoff/pending (ci_time).
 
 ## Studies of the macro decks' run time
 
