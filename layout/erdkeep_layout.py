@@ -1651,10 +1651,7 @@ def tile_spines(track, joins, bottom):
 def tile_spans(track, joins, spines):
     """Each track's x span: its vias (the met1 joins and the spine's); a through net's from edge
     to edge; sa's and sab's each the union of its own and the image of the other's."""
-    spans = {}
-    for x, _, net, ch in joins:
-        a, b = spans.get((net, ch), (x, x))
-        spans[(net, ch)] = (min(a, x), max(b, x))
+    spans = spans_of(joins)
     for net, x, _, _, ys in spines:
         for (n, ch), yt in track.items():
             if n == net and yt in ys:
@@ -1727,15 +1724,6 @@ def tile_pack(spans, conflicts):
     return slots
 
 
-def tile_conflicts(spans):
-    out = set()
-    for (n, c), (a, b) in spans.items():
-        for (m, e), (f, g) in spans.items():
-            if c == e and n < m and a - g < TRACK_GAP and f - b < TRACK_GAP:
-                out.add((c, n, m))
-    return out
-
-
 def plan_tile():
     """As plan_band: pack the channels' tracks, place, and pack again with the conflicts seen,
     until a packing holds for the placement it gave; failing that, one track a net."""
@@ -1752,7 +1740,7 @@ def plan_tile():
         items, joins = tile_place(track, ref)
         spines = tile_spines(track, joins, bottom)
         spans = tile_spans(track, joins, spines)
-        seen = tile_conflicts(spans)
+        seen = conflicts_of(spans)   # the band's test: two tracks of a channel too near in x
         if slots is not alone and all(slots[(n, c)] != slots[(m, c)] for c, n, m in seen):
             return track, ref, bottom, items, joins, spines, spans
         conflicts |= seen
