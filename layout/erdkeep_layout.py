@@ -597,19 +597,23 @@ def pack_tracks(spans, conflicts):
     for zone in TRACKS:
         base = 0
         for nets in track_groups(zone):
-            held = []
-            for n in nets:
-                if (n, zone) not in spans:
-                    continue
-                k = next((k for k, ms in enumerate(held)
-                          if not any((zone, min(n, m), max(n, m)) in conflicts for m in ms)),
-                         len(held))
-                if k == len(held):
-                    held.append([])
-                held[k].append(n)
-                slots[(n, zone)] = base + k
-            base += len(held)
+            base += pack_group([n for n in nets if (n, zone) in spans], zone, conflicts, slots, base)
     return slots
+
+
+def pack_group(nets, zone, conflicts, slots, base):
+    """One group of a channel's nets onto as few tracks as the conflicts allow, from track base
+    on: each net, in order, to the first track that holds no net it conflicts with (into slots);
+    returns the number of tracks the group took."""
+    held = []
+    for n in nets:
+        k = next((k for k, ms in enumerate(held)
+                  if not any((zone, min(n, m), max(n, m)) in conflicts for m in ms)), len(held))
+        if k == len(held):
+            held.append([])
+        held[k].append(n)
+        slots[(n, zone)] = base + k
+    return len(held)
 
 
 def plan_band():
@@ -1711,16 +1715,7 @@ def tile_pack(spans, conflicts):
     for ch, nets in tile_nets().items():
         base = 0
         for group in tile_groups(ch, nets):
-            held = []
-            for n in group:
-                k = next((k for k, ms in enumerate(held)
-                          if not any((ch, min(n, m), max(n, m)) in conflicts for m in ms)),
-                         len(held))
-                if k == len(held):
-                    held.append([])
-                held[k].append(n)
-                slots[(n, ch)] = base + k
-            base += len(held)
+            base += pack_group(group, ch, conflicts, slots, base)
     return slots
 
 
