@@ -697,7 +697,12 @@ def draw_band(d, c):
     # hvtp over the hvt PMOS: one region for each run of them (taps do not end a run)
     for a, b in hvt_regions(items["p"]):
         d.box(c, HVTP, a, yp - HVTP_ENC, b, yp + hp + HVTP_ENC)
-    # met1 columns with a via on their track, and the tracks
+    draw_tracks(d, c, joins, track, spans)
+    return track, spans, bottom
+
+
+def draw_tracks(d, c, joins, track, spans):
+    """The met1 columns, each with a via on its net's track, and the met2 tracks over their spans."""
     for x, y0, net, zone in joins:
         yt = track[(net, zone)]
         col = Column(x, y0, yt, net)
@@ -706,7 +711,6 @@ def draw_band(d, c):
     for (net, zone), (a, b) in spans.items():
         yt = track[(net, zone)]
         d.box(c, MET2, a - 0.2, yt - TW / 2, b + 0.2, yt + TW / 2)
-    return track, spans, bottom
 
 
 def draw_array(d, bitcell, rcell):
@@ -1789,15 +1793,8 @@ def draw_colslice(d, name="colslice", labels=True):
             run = [key, *reversed(extent(row[0]))] if key else None
             if run:
                 run = [key, run[1], run[2]]
-    # met1 columns with a via on their track, the tracks, the spines
-    for x, y0, net, ch in joins:
-        yt = track[(net, ch)]
-        col = Column(x, y0, yt, net)
-        d.box(c, MET1, x - PAD, col.y0, x + PAD, col.y1)
-        d.box(c, VIA1, x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
-    for (net, ch), (a, b) in spans.items():
-        yt = track[(net, ch)]
-        d.box(c, MET2, a - 0.2, yt - TW / 2, b + 0.2, yt + TW / 2)
+    # met1 columns with a via on their track, the tracks (as the band's), the spines
+    draw_tracks(d, c, joins, track, spans)
     for net, x, y0, y1, ys in spines:
         d.box(c, MET3, x - SPINE / 2, y1, x + SPINE / 2, y0)
         for y in ys:
