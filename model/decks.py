@@ -38,8 +38,8 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
              "set ngbehavior=hsa\n")
 # abstol 1e-16 as the standby bench: at 1e-17 the periphery's sweep fell to gmin stepping at
 # nearly every point (101 of 121 at tt) and took 6 minutes
-OPTIONS = ".option gmin=1e-18 abstol=1e-16 vntol=1e-9"
-OPTIONS_GMIN = ".option gmin={gmin:g} abstol=1e-16 vntol=1e-9"   # the same, at another gmin
+OPTIONS_GMIN = ".option gmin={gmin:g} abstol=1e-16 vntol=1e-9"
+OPTIONS = OPTIONS_GMIN.format(gmin=1e-18)
 STEPS = 400                 # points of a bitline sweep: 5 mV steps over 0..1.98 V
 # The rail's sweep, header and periphery alike: the header's discharge device holds the rail
 # within a few uV of 0 V in sleep (it settled at 0.12 V at ff and 0.47 V at tt before it, swept
