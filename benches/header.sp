@@ -35,12 +35,22 @@ vref3 ref3 0 {vdd-0.05}
 vhalf half 0 {vdd/2}
 
 * x4: header off, VDDP ramped from 0 V to VDD by a source: the charge it takes over VDD. The
-* discharge device is on: its drain current (device probe) is taken from the source's.
+* discharge device is on: its drain current is taken from the source's. It is read on xdc4, a copy
+* of the discharge device (nfet_01v8 W 4 L 0.25 with its drawn junctions, as cells/header.spice
+* has it) whose gate and drain follow x4's hdr_off and VDDP through unity voltage sources, source
+* and body at 0 V: its channel current (device probe) is the block's device's at the block's
+* terminal voltages. The drawn header is simulated from its extraction, which is flat and names
+* its devices in its own order, so no device probe reaches the block's own (docs/failures.md
+* HD1). The copy loads nothing.
 vin4 in4 0 pwl(0 {vdd})
 xb4 in4 0 0 vb vb off4 sky130_fd_sc_hd__buf_2
 vp4 vddp4 0 pwl(0 0 150n 0 152n {vdd})
 x4 vdd4 vddp4 off4 0 header
 vdd4 vdd4 0 {vdd}
+* the discharge's copy; keep it the device of cells/header.spice
+eg4 g4c 0 off4 0 1
+ed4 d4c 0 vddp4 0 1
+xdc4 d4c g4c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .option gmin=1e-15
 .tran 10p 220n 0 20p
@@ -53,8 +63,8 @@ vdd4 vdd4 0 {vdd}
 .meas tran vddp_settle_ns param='(ton3-toff3)*1e9'
 .meas tran i3 min i(vdd3) from=20n to=40n
 .meas tran ihdr_inrush_ma param='-i3*1e3'
-.save v(vddp2) v(off3) v(vddp3) v(ref3) v(half) i(vdd1) i(vdd3) i(vp4) @m.x4.xdis.msky130_fd_pr__nfet_01v8[id]
+.save v(vddp2) v(off3) v(vddp3) v(ref3) v(half) i(vdd1) i(vdd3) i(vp4) @m.xdc4.msky130_fd_pr__nfet_01v8[id]
 .meas tran q4 integ i(vp4) from=140n to=170n
-.meas tran q4dis integ @m.x4.xdis.msky130_fd_pr__nfet_01v8[id] from=140n to=170n
+.meas tran q4dis integ @m.xdc4.msky130_fd_pr__nfet_01v8[id] from=140n to=170n
 .meas tran vddp_cap_pf param='-(q4+q4dis)/vdd*1e12'
 .end

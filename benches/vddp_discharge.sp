@@ -22,7 +22,14 @@
 *                      sleep falls (d1)
 *   idis_wake_ma, qdis_wake_pc  the discharge device's peak drain current and charge over the same
 *                      40 ns: the through current from vdd via the header; thru_wake_pct = their
-*                      charge over the header's
+*                      charge over the header's. Read on xdc1, a copy of the discharge device
+*                      (nfet_01v8 W 4 L 0.25 with its drawn junctions, as cells/header.spice has
+*                      it) whose gate and drain follow d1's hdr_off and VDDP through unity
+*                      voltage sources, source and body at 0 V; its channel current (device
+*                      probe, no displacement current) is the block's device's at the terminal
+*                      voltages the block sees. The drawn header is simulated from its extraction,
+*                      which is flat and names its devices in its own order, so no device probe
+*                      reaches the block's own (docs/failures.md HD1). The copy loads nothing.
 *   vddp_settle_ns     sleep's fall (50%) to VDDP within 50 mV of vdd (d1)
 *   vddp_ramp_start_mv, vddp_ret_max_mv  VDDP when vr starts down, and its highest from then until
 *                      vr is back (d2); hdr_off_ret_mv: vr - hdr_off, largest over the same span
@@ -46,6 +53,10 @@ xw1 vd1 0 clk sleep1 rdy1 slp1 off1 wake
 vsh1 vd1 h1 0
 xh1 h1 p1 off1 0 header
 cl1 p1 0 1.3p
+* the discharge's copy, for its current (the figures above); keep it the device of cells/header.spice
+edg1 g1c 0 off1 0 1
+edd1 d1c 0 p1 0 1
+xdc1 d1c g1c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * d2: sleep, vdd down to vret and back, wake
 vs2 s2in 0 pwl(0 0 20n 0 20.1n 1 420n 1 420.1n 0)
@@ -67,7 +78,7 @@ cl3 p3 0 1.3p
 * it (DR-4), vntol as the wake bench (docs/failures.md F6), abstol 1e-15 (H3)
 .option gmin=1e-18 abstol=1e-15 vntol=1e-9
 .control
-save v(vd1) v(vr) v(sleep1) v(p1) i(vsh1) @m.xh1.xdis.msky130_fd_pr__nfet_01v8[id] v(p2) v(off2) v(p3) i(vsh3)
+save v(vd1) v(vr) v(sleep1) v(p1) i(vsh1) @m.xdc1.msky130_fd_pr__nfet_01v8[id] v(p2) v(off2) v(p3) i(vsh3)
 tran 20p 520n 0 0.2n
 let vsup = v(vd1)[0]
 let half = vsup / 2
@@ -125,8 +136,8 @@ if tset gt 0
   meas tran i1w max i(vsh1) from=$&tw to=$&t2
   meas tran q1w integ i(vsh1) from=$&tw to=$&t2
   let tw0 = tw - 1n
-  meas tran idw max @m.xh1.xdis.msky130_fd_pr__nfet_01v8[id] from=$&tw0 to=$&t2
-  meas tran qdw integ @m.xh1.xdis.msky130_fd_pr__nfet_01v8[id] from=$&tw0 to=$&t2
+  meas tran idw max @m.xdc1.msky130_fd_pr__nfet_01v8[id] from=$&tw0 to=$&t2
+  meas tran qdw integ @m.xdc1.msky130_fd_pr__nfet_01v8[id] from=$&tw0 to=$&t2
   let ihdr_inrush_ma = i1w * 1000
   let qhdr_wake_pc = q1w * 1e12
   let idis_wake_ma = idw * 1000

@@ -20,8 +20,9 @@ Wires: bl, blb, vdd and two vss lines run up the cell in met1; the wordline runs
 lower edge joins the two vss lines and meshes the array's ground.
 
 Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells
-whose wordline straps all reach a met3 rwl line up the column, one via2 each; a met2 vdd strap
-over the top joins the columns' vdd lines. Under the cells one band holds bit 7's slice and the
+whose wordline straps all reach a met3 rwl line up the column, one via2 each; the line turns
+under row 0 and runs left along the array's lower edge to the decoder's rwl pin at the left
+edge. A met2 vdd strap over the top joins the columns' vdd lines. Under the cells one band holds bit 7's slice and the
 replica column's own devices with the sense enable they fire: a p row in three n-wells (vddp,
 vdd, vddp: P_WELLS), its pfet_01v8_hvt (HVT) under one hvtp region, and an n row, each device (or
 finger of a wide one) on its own diffusion, every terminal in met1 straight up or down to a met2
@@ -732,7 +733,11 @@ def draw_array(d, bitcell, rcell):
     xr = X_REP + W2
     for r in range(ROWS):
         rwl_via(d, c, xr, wordline_y(r))
-    d.box(c, MET3, xr - 0.2, wordline_y(0) - 0.25, xr + 0.2, wordline_y(ROWS - 1) + 0.25)
+    # ... and down below row 0, then left along the array's lower edge in met3 (over the band's
+    # met2) to the left edge, where the decoder's replica-row driver has its met3 rwl pin (x
+    # -0.75 to 0, y RWL_Y -+ 0.165 in the decoder's drawing, which abuts the array at x = 0)
+    d.box(c, MET3, xr - 0.2, RWL_Y - 0.165, xr + 0.2, wordline_y(ROWS - 1) + 0.25)
+    d.box(c, MET3, -0.2, RWL_Y - 0.165, xr + 0.2, RWL_Y + 0.165)
     track, spans, bottom = draw_band(d, c)
     # ports
     for col in range(COLS):
@@ -741,7 +746,7 @@ def draw_array(d, bitcell, rcell):
         d.label(c, MET1, f"blb{col}", xbb, TOP - 0.8)
     for r in range(ROWS):
         d.label(c, MET2, f"wl{r}", 0.3, wordline_y(r))
-    d.label(c, MET3, "rwl", xr, wordline_y(0))
+    d.label(c, MET3, "rwl", 0.1, RWL_Y)
     d.label(c, MET1, "rbl", X_REP + 1.225, TOP - 0.8)
     d.label(c, MET1, "rblb", X_REP + W - 1.225, TOP - 0.8)
     d.label(c, MET2, "vdd", 0.3, ys + 0.15)
@@ -752,6 +757,9 @@ def draw_array(d, bitcell, rcell):
         a, _ = spans[(net, zone)]
         d.label(c, MET2, net, a, track[(net, zone)])
     return c
+
+
+RWL_Y = -0.8               # the rwl line along the array's lower edge: the decoder's row -1 midline
 
 
 def rwl_via(d, c, x, y):

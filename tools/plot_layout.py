@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Renders the drawn blocks to small PNGs for the datasheet (make layout-plots):
 docs/plots/bitcell_layout.png (one cell), docs/plots/array_layout.png (the whole block),
-docs/plots/header_layout.png (the header block), docs/plots/decoder_layout.png (the row decoder)
-and docs/plots/colslice_layout.png (the column slice tile).
+docs/plots/header_layout.png (the header block), docs/plots/decoder_layout.png (the row decoder),
+docs/plots/colslice_layout.png (the column slice tile) and docs/plots/core_layout.png (the drawn
+blocks placed beside one another, build/gds/core_view.gds: the decoder abutting the array's left
+edge, its wordline and rwl pins on the array's, the seven tiles of bits 0 to 6 under the array's
+band with their columns under columns 0 to 13, the header to the left of the decoder; no top-level
+drawing joins them yet, so the bitlines between the band and the tiles and the rails are not
+drawn).
 Needs the klayout module ($PYTHON_EXE) and the GDS of `make layout`. Each PNG carries a tEXt
 chunk naming this tool."""
 import struct
@@ -10,6 +15,7 @@ import sys
 import zlib
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 # (layer, datatype) -> fill colour; the rest is hidden
@@ -54,6 +60,30 @@ def tag(png, key, text):
     Path(png).write_bytes(data[:end] + chunk + data[end:])
 
 
+def core_view(gds, out):
+    """Writes `out`: the array, the decoder, the seven tiles and the header placed as the
+    docstring says, each block's own drawing copied in whole."""
+    view = db.Layout()
+    view.dbu = 0.001
+    top = view.create_cell("core_view")
+    boxes = {}
+    for name in ("array", "decoder", "colslices", "header"):
+        src = db.Layout()
+        src.read(str(gds / f"{name}.gds"))
+        cell = view.create_cell(f"{name}_view")
+        cell.copy_tree(src.top_cell())
+        boxes[name] = cell.dbbox()
+        boxes[name + "_index"] = cell.cell_index()
+    arr, hdr, tiles = boxes["array"], boxes["header"], boxes["colslices"]
+    at = {"array": (0, 0), "decoder": (0, 0),
+          "colslices": (0, arr.bottom - 2.0 - tiles.top),
+          "header": (boxes["decoder"].left - 4.0 - hdr.right, arr.top - hdr.top)}
+    for name, (x, y) in at.items():
+        top.insert(db.DCellInstArray(boxes[name + "_index"], db.DTrans(x, y)))
+    view.write(str(out))
+    return out
+
+
 if __name__ == "__main__":
     gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out = Path(sys.argv[2] if len(sys.argv) > 2 else "docs/plots")
@@ -62,3 +92,4 @@ if __name__ == "__main__":
     render(gds / "header.gds", out / "header_layout.png", 560, 700)
     render(gds / "decoder.gds", out / "decoder_layout.png", 420, 1000)
     render(gds / "colslice.gds", out / "colslice_layout.png", 320, 880)
+    render(core_view(gds, gds / "core_view.gds"), out / "core_layout.png", 1000, 700)

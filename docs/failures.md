@@ -569,9 +569,18 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   and the save of the missing vector in vddp_discharge.sp's .control stopped the transient. With
   the probe taken out of that save line the same run completed (sleep's rise to VDDP under 50 mV
   in 15.64 ns, 15.11 on the schematic).
-- Fix: not made on this tree, whose macro still simulates the header's schematic: once the macro
-  takes the drawn header, the two decks read the discharge's current from pins and labelled nets
-  (the header block's vss pin, or its vdd pin less the rail's charge) instead of the device probe.
+- Fix: each deck reads the discharge's current on a copy of the device (nfet_01v8 W 4 L 0.25
+  with its drawn junctions) in the bench, its gate and drain driven by unity voltage sources from
+  the block's own hdr_off and VDDP, source and body at 0 V, loading nothing: its channel current
+  (the probe on the copy) is the block's device's at the terminal voltages the block sees. From
+  the pins alone it can't be read: at wake VDDP is already at 0.40 V when hdr_off falls through
+  0.2 V (ss), so the vss pin's charge over that span, 658 fC, is mostly the rail's decap (the
+  through charge is 4.9 fC). On the schematic the copy reads what the block's own probe read
+  (ss: through 0.0437 against 0.0438%, peak 14.05 against 14.07 uA; header.sp's discharge charge
+  23.738 pC against 23.738). With the macro on the drawn header (`signoff sim signoff/erdkeep.toml
+  vddp_discharge --corner ss`): discharge 15.84 ns, through 0.0537%, VDDP's highest in the V_ret
+  ramp 6.14 mV; header.sp: VDDP's capacitance 4.92 pF (4.70 on the schematic).
+
 ## DE1. The drawn decoder's predecode NAND2s did not match their schematic (LVS)
 - Seen: the first `signoff run signoff/decoder.toml --only lvs` found ten NMOS "wired
   differently": each NAND2's series NMOS pair had input a on the device at vss and b on the one
