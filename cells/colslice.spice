@@ -16,7 +16,7 @@
 * both low while the latch is precharged; the one that rises sets or resets colreg's q latch.
 * Junctions (ad, as, pd, ps) are the drawn tile's (layout/erdkeep_layout.py, colslice; the same
 * devices as bit 7's slice in the array block): each source and drain end 0.285 um deep, so
-* 0.285 W and 2 (W + 0.285), the foot's for its two fingers of W 1.5.
+* 0.285 W and 2 (W + 0.285), the foot's for its two fingers of W 2.0.
 .subckt colslice bl0 blb0 bl1 blb1 dq dout doutb pch_b rsel0_b rsel1_b wsel0 wsel1 sae vdd vddp vss
 * --- precharge and equalise (pch_b low): restore a bitline (~27 fF with the slice's junctions,
 * measured by the offset bench's probe) within the clock's low half at every corner (function bench).
@@ -42,29 +42,38 @@ Xr0a bl0 rsel0_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0
 Xr0b blb0 rsel0_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 Xr1a bl1 rsel1_b sa vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
-* --- sense amplifier: latch pair at L 0.3 for matching (offset ~1/sqrt(WL)); a wide foot so
-* it resolves a 100 mV split in 147 ps at tt, 178 ps at ss (bench sa_offset, mean of 30 samples).
-* Its nodes precharge and equalise with the bitlines. The latch PMOS and the latch precharge keep
-* their n-wells on vdd: diffusions on sa/sab, which the read mux, open in sleep, joins to the
-* bitlines. The latch precharge (Xsq1-3) is pfet_01v8_hvt: its gate is at 0 V in sleep and its
-* end on vddp, a sink on the bitlines through the open read mux, as the precharge. The latch
-* PMOS pair stays pfet_01v8 (L 0.3, gates near the bitlines' level, so no sink) for its matching
-* and speed.
-Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
-Xsp2 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
-* the foot: drawn as two fingers of W 1.5, one each side of the pair (junctions of the two)
-Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.855 as=0.855 pd=7.14 ps=7.14
+* --- sense amplifier. Its nodes precharge and equalise with the bitlines. The latch PMOS and
+* the latch precharge keep their n-wells on vdd: diffusions on sa/sab, which the read mux, open in
+* sleep, joins to the bitlines. The latch precharge (Xsq1-3) is pfet_01v8_hvt: its gate is at 0 V
+* in sleep and its end on vddp, a sink on the bitlines through the open read mux, as the
+* precharge. The latch PMOS pair stays pfet_01v8 (gates near the bitlines' level, so no sink).
+* Latch NMOS W 3.5 L 0.3 (was W 2.0): the NMOS pair sets the offset (sigma ~ 1/sqrt(WL)). At ff
+* on the schematic, 30 samples, the NMOS at W 4.0 read 5.30 mV and the PMOS at W 2.0 8.24 mV,
+* against 8.23 mV at the old sizes; a longer L instead (W 2.0 L 0.5) held the split for 284 ps at
+* ss against 179 (nominal), as the decision then waits on a weaker pair. At W 3.5 the offset
+* sigma of 30 samples reads 5.67 mV at ff and 5.39 mV at ss (schematic: `signoff sim
+* signoff/colslice.toml sa_offset --corner ff --samples 30 --schematic`, and at ss).
+* Latch PMOS W 1.5 L 0.2 (was W 1.0 L 0.3): the same gate area, so its small share of the offset
+* is kept, and ~2.25 times the drive: the read mux is still open while the latch decides (rsel0_b
+* follows sae through a buffer), so the high side pulls its bitline back up with it, and that
+* restore sets the end of the decision. Foot W 4.0 (was 3.0) for the wider pair. sae to 80% of
+* vddp across sa/sab at a 100 mV split: 194.4 ps at ss (mean of 30; 183.1 at the old sizes),
+* 114.9 ps at ff (the same runs).
+Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=0.9975 as=0.9975 pd=7.57 ps=7.57
+Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=0.9975 as=0.9975 pd=7.57 ps=7.57
+Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+Xsp2 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+* the foot: drawn as two fingers of W 2.0, one each side of the pair (junctions of the two)
+Xsf foot sae vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.14 as=1.14 pd=9.14 ps=9.14
 * dummies: the drawn tile puts one at each end of the latch rows, so both halves of each pair
 * see a like neighbour outside; gate, source, drain and body on one rail (vss for the nfet, vdd
 * for the pfet in the vdd well), so they carry no current and have no bias across a junction.
 * Same W and L as the pair beside them. The array block's band draws none (signoff's LVS drops
 * a device shorted on every terminal, so bit 7's slice still matches).
-Xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-Xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.57 as=0.57 pd=4.57 ps=4.57
-Xdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
-Xdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=0.9975 as=0.9975 pd=7.57 ps=7.57
+Xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=0.9975 as=0.9975 pd=7.57 ps=7.57
+Xdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+Xdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
 Xsq1 sa pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 Xsq2 sab pch_b vddp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 Xsq3 sa pch_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41

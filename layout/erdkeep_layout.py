@@ -327,7 +327,7 @@ P_WELLS = [
     # precharge and equalisers (on the bitlines); then the replica column's precharge, equaliser
     # and dummy read mux (on rbl/rblb; the dummies' gates on vddp, as a column's read select)
     ("vdd", [
-        [("sp1", 1.0, 0.3, "sa", "sab", "vddp"), ("sp2", 1.0, 0.3, "vddp", "sa", "sab")],
+        [("sp1", 1.5, 0.2, "sa", "sab", "vddp"), ("sp2", 1.5, 0.2, "vddp", "sa", "sab")],
         ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"), ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"),
         ("sq2", 0.42, 0.15, "sab", "pch_b", "vddp"),
         ("r0a", 0.84, 0.15, "sa", "rsel0_b", "bl14"),
@@ -363,18 +363,27 @@ HVT = {"sq1", "sq2", "sq3", "r0a", "r0b", "r1a", "r1b", "p0a", "p0b", "p1a", "p1
        "pc1", "pc2", "eq", "dr", "drb"}
 HVTP_ENC = 0.18
 N_ROW = [
-    # the slice, its foot last
+    # the slice's write driver and write mux
     ("wn1", 0.42, 0.15, "vss", "dq7", "dqb"), ("wn2", 2.0, 0.15, "vss", "dqb", "wd"),
     ("wn3", 2.0, 0.15, "vss", "dq7", "wdb"),
     ("w0a", 1.0, 0.25, "bl14", "wsel0", "wd"), ("w0b", 1.0, 0.25, "blb14", "wsel0", "wdb"),
     ("w1b", 1.0, 0.25, "blb15", "wsel1", "wdb"), ("w1a", 1.0, 0.25, "bl15", "wsel1", "wd"),
+    # the sae driver's NMOS (four fingers of 1.25) in two halves around the latch, its foot
+    # and its output inverters: with the latch NMOS at W 3.5 as fingers, the n row in its old
+    # order (the latch between the output inverters, then the foot, then the driver) ran 2.5 um
+    # further and past the block's edge (failures CT4)
+    *fingers("e3", 5.0, 0.15, "vss", "saeb", "sae", WN_MAX)[:2],
+    *fingers("sf", 4.0, 0.15, "vss", "sae", "foot", WN_MAX),
     ("on1", 0.42, 0.15, "vss", "sa", "doutb7"),
-    [("sn1", 2.0, 0.3, "sa", "sab", "foot"), ("sn2", 2.0, 0.3, "foot", "sa", "sab")],
+    # the latch NMOS pair, W 3.5 each as two fingers of 1.75 (the row is 2.0 tall): sn1's
+    # fingers, then their image, sn2's, so the group is its own mirror image with each net of
+    # the pair for the other
+    [("sn1a", 1.75, 0.3, "sa", "sab", "foot"), ("sn1b", 1.75, 0.3, "foot", "sab", "sa"),
+     ("sn2b", 1.75, 0.3, "sab", "sa", "foot"), ("sn2a", 1.75, 0.3, "foot", "sa", "sab")],
     ("on2", 0.42, 0.15, "vss", "sab", "dout7"),
-    *fingers("sf", 3.0, 0.15, "vss", "sae", "foot", 1.5),
-    # the sense enable: the sae driver's NMOS beside the foot, saeb's series pair, the read gate
-    # and the detector
-    *fingers("e3", 5.0, 0.15, "vss", "saeb", "sae", WN_MAX),
+    # the rest of the sense enable: the sae driver's other half, saeb's series pair, the read
+    # gate and the detector
+    *fingers("e3", 5.0, 0.15, "vss", "saeb", "sae", WN_MAX)[2:],
     *fingers("e1", 4.0, 0.15, "saeb", "det", "n1", WN_MAX),
     *fingers("e5", 4.0, 0.15, "n1", "sen", "vss", WN_MAX),
     ("g1", 0.42, 0.15, "vss", "sen_b", "sen"),
@@ -389,9 +398,10 @@ N_ROW = [
 # where each row starts: so that the rows end under the replica column. The p row: the slice's
 # vddp well under column 6, the vdd well (the slice, then the replica's precharge and dummy mux)
 # under columns 7..11, the vddp well (the sense enable, the rbl holder) from column 12 to the
-# replica column; the n row: the slice under columns 8..11, the sense enable under columns
-# 12..14 with the sae driver's NMOS beside the slice's foot, the replica column's own devices
-# under column 15 and the replica column. The n row starts 0.7 um left of column 8: with the
+# replica column; the n row: the slice under columns 8..11, with the sae driver's NMOS in two
+# halves, one before the slice's foot and one after its output inverters, the rest of the sense
+# enable under columns 12..14, the replica column's own devices under column 15 and the replica
+# column. The n row starts 0.7 um left of column 8: with the
 # write mux at L 0.25, starts 0.1 to 0.7 um left pack the band's tracks the tightest (at column
 # 8's edge the placement took three tracks more, 1.26 um of height), and of those 0.7 keeps the
 # wiring of the latch nodes sa and sab within 0.8 fF of each other (2.3 fF at 0.1 to 0.6)
@@ -1379,7 +1389,7 @@ TILE_W = 2 * W             # 11.68
 #     have their tracks.
 #   P3: the latch PMOS pair (pfet_01v8, vdd well), each half the other's mirror image, with a
 #     dummy at each end of the row.
-#   N1: the latch NMOS pair, the foot as two fingers (W 1.5 each, one a side), a dummy at each
+#   N1: the latch NMOS pair, the foot as two fingers (W 2.0 each, one a side), a dummy at each
 #     end: gates down with the sense enable, sources and drains up with P3's.
 #   N2: the write mux (L 0.25), its gates up with N1's; its bitline ends down with the drivers'.
 #   N3: the output inverters' and the write driver's NMOS (dq's inverter on the centre line).
@@ -1398,11 +1408,11 @@ TILE_ROWS = [
         ("r1a", 0.84, 0.15, "bl1", "rsel1_b", "sa"), ("sq1", 0.42, 0.15, "vddp", "pch_b", "sa"),
         ("centre", ("sq3", 0.42, 0.15, "sa", "pch_b", "sab"))]),
     ("P3", "p", True, "vdd", False, True, [
-        ("tap", "vdd"), ("dp1", 1.0, 0.3, "vdd", "vdd", "vdd"),
-        ("sp1", 1.0, 0.3, "sa", "sab", "vddp")]),
+        ("tap", "vdd"), ("dp1", 1.5, 0.2, "vdd", "vdd", "vdd"),
+        ("sp1", 1.5, 0.2, "sa", "sab", "vddp")]),
     ("N1", "n", False, None, False, True, [
-        ("tap", "vss"), ("dn1", 2.0, 0.3, "vss", "vss", "vss"),
-        ("sfa", 1.5, 0.15, "vss", "sae", "foot"), ("sn1", 2.0, 0.3, "sa", "sab", "foot")]),
+        ("tap", "vss"), ("dn1", 3.5, 0.3, "vss", "vss", "vss"),
+        ("sfa", 2.0, 0.15, "vss", "sae", "foot"), ("sn1", 3.5, 0.3, "sa", "sab", "foot")]),
     ("N2", "n", True, None, False, True, [
         ("tap", "vss"), ("w0a", 1.0, 0.25, "bl0", "wsel0", "wd"),
         ("w1a", 1.0, 0.25, "bl1", "wsel1", "wd"), ("tap", "vss")]),

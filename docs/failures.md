@@ -636,3 +636,40 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   `--schematic`): the latch's sizes sit within the 30-sample estimate's spread of the limit.
 - Fix: none in the drawing (the row is open on signoff/pending). A larger latch pair (offset
   ~1/sqrt(WL)) would meet it with margin; that is a sizing change.
+- Later: the latch pair made larger (CT3): the row reads 6.17 mV (`signoff run -j 2
+  signoff/colslice.toml`, SIGNOFF PASS) and is off signoff/pending.
+
+## CT3. The first larger latch pairs decided 40 to 60% slower at ss
+- Seen: bench sa_offset at ss with no mismatch, schematic (`signoff sim signoff/colslice.toml
+  sa_offset --corner ss --samples 0 --schematic`): sae to an 80% split in 179.4 ps at the old
+  sizes (NMOS W 2.0 L 0.3, PMOS W 1.0 L 0.3, foot W 3.0); the NMOS at W 4.0 L 0.3, the rest
+  kept, 254.4 ps; at W 2.0 L 0.5, 284.2 ps, and 276.9 with a foot of W 4.0. Both give the NMOS
+  pair, which sets the offset, about twice its gate area (at ff, 30 samples, schematic: NMOS
+  W 4.0 5.30 mV, PMOS W 2.0 8.24 mV, against 8.23 at the old sizes).
+- Cause (sae, sa, sab, foot, bl0, blb0 and rsel0_b written from a copy of the deck at ss, split
+  +100 mV): rsel0_b follows sae through a buffer and is still at 0.17 V 250 ps after sae's
+  midpoint, so the read mux stays open and the latch moves its bitlines with its nodes. The pair
+  first pulls both nodes down together (the high node to 1.32 V at the old sizes, to 1.17 V with
+  the NMOS at W 4.0), and the 80% point then waits on the PMOS lifting the high node and its
+  bitline back up. A wider NMOS deepens that dip; a longer L slows the regeneration itself (half
+  the split at +185 ps against +135).
+- Fix: NMOS W 3.5 L 0.3; PMOS W 1.5 L 0.2, the same gate area as W 1.0 L 0.3 (the same Pelgrom
+  term in the kit's model) with about 2.25 times the drive; foot W 4.0. At ss 194.4 ps (mean of
+  30 samples, schematic; 183.1 at the old sizes); offset sigma at ff 5.67 mV on the schematic and
+  6.17 mV on the extracted tile (30 samples; 8.23 and 10.11 before).
+
+## CT4. The band's n row with the wider latch NMOS ran past the array block's edge
+- Seen: with the latch NMOS as two fingers of W 1.75 each (a group of four) and the foot as two
+  of W 2.0, in the n row's old order (the write mux, on1, the latch, on2, the foot, the sae
+  driver's NMOS, the rest of the sense enable), the layout script's placement ended the n row
+  at x = 101.02 um against 98.48, and the block came to 101.65 um wide and one track deeper
+  (4458.9 um2 against 4394.0, the script's drawing, before sign-off).
+- Cause: the group grew 2.4 um and cannot start further left: above it the p row's bitline and
+  rbl devices send their met1 columns down to tracks under sa's and sab's, so the group's sa and
+  sab columns find room only from x = 64.8 on (64.83; 65.02 before). Everything after it moved
+  right by its growth, and the read gate's NMOS e5b past the risers' gap under column 14. Starting
+  the n row 0 to 3 um further left or moving the group along the row did not bring the row back;
+  the foot's fingers split around the group ended it at 98.69 um, but two tracks deeper.
+- Fix: the sae driver's NMOS (four fingers of 1.25) in two halves: two fingers and the foot
+  before on1, two after on2. The n row ends at 99.76 um, the band keeps its 24 tracks and depth,
+  and the block is 4394.0 um2 as before (`signoff run -j 2 signoff/array.toml`, SIGNOFF PASS).
