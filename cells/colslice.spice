@@ -51,8 +51,12 @@ Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as
 * on the schematic, 30 samples, the NMOS at W 4.0 read 5.30 mV and the PMOS at W 2.0 8.24 mV,
 * against 8.23 mV at the old sizes; a longer L instead (W 2.0 L 0.5) held the split for 284 ps at
 * ss against 179 (nominal), as the decision then waits on a weaker pair. At W 3.5 the offset
-* sigma of 30 samples reads 5.67 mV at ff and 5.39 mV at ss (schematic: `signoff sim
-* signoff/colslice.toml sa_offset --corner ff --samples 30 --schematic`, and at ss).
+* sigma at ff reads 6.17 mV on the extracted tile in 30 samples (`signoff run
+* signoff/colslice.toml`, row sa_sigma_tile; 10.11 before) and 6.28 in 120 (`signoff sim
+* signoff/colslice.toml sa_offset --corner ff --samples 120`; 9.43 before); on the schematic
+* 5.67 mV in 30 samples at ff and 5.39 at ss (`signoff sim signoff/erdkeep.toml sa_offset
+* --corner ff`, and ss: row sa_sigma; 8.19 and 7.49 before), 6.12 in 120 at ff (the tile's
+* command with --schematic; 8.78 before).
 * Latch PMOS W 1.5 L 0.2 (was W 1.0 L 0.3): the same gate area, so its small share of the offset
 * is kept, and ~2.25 times the drive: the read mux is still open while the latch decides (rsel0_b
 * follows sae through a buffer), so the high side pulls its bitline back up with it, and that

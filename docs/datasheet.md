@@ -517,8 +517,8 @@ array_layout.png, header_layout.png, decoder_layout.png and colslice_layout.png
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
 | header | 33.69 x 43.12 um: the header's 60 fingers (32.7 x 10 um of diffusion) in their n-well along the upper edge, the hdr_off bar and the discharge under it, the decap (five rows of six gates, 32.0 x 29.6 um) below | 1452.5 um2 (header.area_um2) | 0 errors (Magic and the KLayout deck) | match: 91 devices drawn (60 pfet_01v8_hvt fingers W 10 L 0.25, the discharge W 4 L 0.25, 30 decap gates W 5 L 5), 3 in the schematic (the header with nf = 60, the decap with m = 30) | signoff run -j 1 signoff/header.toml on commit d3ec7ba (SIGNOFF PASS, 8 s alone): off-current at ff, VDDP at 0 V, 61.02 pA extracted against 60.77 pA on the schematic (`signoff sim signoff/header.toml header_off --corner ff --schematic`), limit 70 pA |
 | decoder | 20.4 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1147.4 um2 (decoder.area_um2; 1251.0 with a met2 track for each of the 18 rails) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 12 s wall alone, with its planted fault); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.591 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
-| colslice (tile) | 11.68 x 33.59 um: two cell columns wide, seven rows (four p, three n) | 392.33 um2 (colslice.area_um2) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 1 signoff/colslice.toml on commit 2ef6267 (SIGNOFF OPEN: its offset row, below; 235 s on one core) |
-| colslices (leaf) | 81.76 x 33.59 um: seven tiles abutted, bits 0 to 6 under columns 0 to 13 | 2746.3 um2 (colslices.area_um2) | 0 errors | match against cells/colslices.spice (seven colslice instances) | the same run |
+| colslice (tile) | 11.68 x 35.59 um: two cell columns wide, seven rows (four p, three n) | 415.69 um2 (colslice.area_um2; 392.33 with the smaller latch pair, commit 6510b9b) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 2 signoff/colslice.toml on commit a53b3de (SIGNOFF PASS, 168 s on two cores) |
+| colslices (leaf) | 81.76 x 35.59 um: seven tiles abutted, bits 0 to 6 under columns 0 to 13 | 2909.8 um2 (colslices.area_um2) | 0 errors | match against cells/colslices.spice (seven colslice instances) | the same run |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
 node reaches the other half's gate pad in the middle of the cell without a crossing: NMOS strip
@@ -556,19 +556,21 @@ past their diffusions (hvtp.3 asks 0.18 around the gate) and is far over hvtp's 
 the latch pair's gates stand 0.46 um outside it (hvtp.4 asks 0.18), and Magic extracts the
 devices under it as pfet_01v8_hvt. The vdd wells' taps reach up to the vdd track over the p row,
 the vddp wells' down to the vddp track under it. The n row, from 0.7 um left of column 8: the
-slice under columns 8 to 11, its write mux at L 0.25, the sense enable under columns 12 to 14
-with the sae driver's NMOS beside the slice's foot, then the replica column's dummy write devices
+slice under columns 8 to 11, its write mux at L 0.25, with half the sae driver's NMOS on each
+side of the latch, the rest of the sense enable under columns 12 to 14, then the replica column's dummy write devices
 (L 0.25) and rbl holder under column 15 and the replica column. Each device sits on
 its own diffusion; its terminals leave in met1 straight up or down to a met2 track of their net
 in one of three channels (over the p row, between the rows, under the n row), and nets whose
 spans in x do not meet share a track. A 2.8 um gap in both rows under column 14 carries the met1
 risers of the sense enable's nets between the channels. The sense-amplifier latch pairs (PMOS W
-1.0 L 0.3, NMOS W 2.0 L 0.3) are each placed as one group: side by side, the pair the mirror
-image of itself, so both halves have the same orientation and wiring. Devices wider than their
-row (p 1.5 um, n 2.0 um) are drawn as equal parallel fingers, which LVS merges: the foot (W 3.0)
-and the rbl holder (W 3.0) as two of 1.5, det's PMOS (W 3) as two of 1.5, saeb's series NMOS (W
-4 each) as two of 2.0, the sae driver's PMOS (W 12) as eight of 1.5 and its NMOS (W 5) as four
-of 1.25.
+1.5 L 0.2, NMOS W 3.5 L 0.3) are each placed as one group: side by side, the pair the mirror
+image of itself, so both halves have the same orientation and wiring (the NMOS group is sn1's
+two fingers of 1.75, then sn2's, their image). Devices wider than their row (p 1.5 um, n 2.0 um)
+are drawn as equal parallel fingers, which LVS merges: the latch NMOS (W 3.5 each) as two of
+1.75, the foot (W 4.0) as two of 2.0, the rbl holder (W 3.0) as two of 1.5, det's PMOS (W 3) as
+two of 1.5, saeb's series NMOS (W 4 each) as two of 2.0, the sae driver's PMOS (W 12) as eight
+of 1.5 and its NMOS (W 5) as four of 1.25, two of them before the slice's foot and two after its
+output inverters (failures CT4).
 
 Read of the extracted block alone (`signoff run signoff/array.toml` on commit d3a160d, bench
 array_read, extraction; ideal sources through kit gates; the sense enable made by the block's own
@@ -726,18 +728,18 @@ fingers and compares the summed W and L: a schematic header with nf = 30 also ma
 count of fingers (60 extracted devices of W 10) is the drawing's own.
 
 **Column slice tile** (cells/colslice.spice's `colslice`; `make layout` writes
-build/gds/colslice.gds). One bit at the pitch of two cell columns, 11.68 um wide and 33.59 um
-tall (392.33 um2), so the eight slices of the word abut under the array. bl0, blb0, bl1 and blb1
+build/gds/colslice.gds). One bit at the pitch of two cell columns, 11.68 um wide and 35.59 um
+tall (415.69 um2), so the eight slices of the word abut under the array. bl0, blb0, bl1 and blb1
 enter on met1 at the top edge at the cells' bitline x (1.225, 4.615, 7.065 and 10.455 um, from
 `bitline_x`) and go down on met3 spines; pch_b, rsel0_b, rsel1_b, wsel0, wsel1, sae, vdd, vddp
 and vss cross the tile edge to edge on met2 (each on every track it has), so abutted tiles join
 them; dq, dout and doutb leave on met3 at the bottom edge. Top to bottom, seven rows of devices
 with met2 channels between them, every terminal in met1 straight up or down to its channel:
 the precharge and equalisers; the read mux and the latch precharge; the latch PMOS pair
-(pfet_01v8) with a dummy at each end of the row; the latch NMOS pair, the foot as two fingers of
-W 1.5 (one each side) and a dummy at each end; the write mux (L 0.25); the output inverters' and
+(pfet_01v8, W 1.5 L 0.2) with a dummy at each end of the row; the latch NMOS pair (W 3.5 L 0.3),
+the foot as two fingers of W 2.0 (one each side) and a dummy at each end; the write mux (L 0.25); the output inverters' and
 the write driver's NMOS; their PMOS. The first three rows stand in one vdd n-well and the last
-in a vddp well, each edge to edge (abutted tiles share them), 17.2 um apart (nwell.2a asks 1.27);
+in a vddp well, each edge to edge (abutted tiles share them), 18.7 um apart (nwell.2a asks 1.27);
 the 13 pfet_01v8_hvt of the first two rows under one hvtp region, edge to edge, 0.18 um past their
 diffusions, with the latch PMOS gates 3.9 um below it. The dummies (cells/colslice.spice, Xdn1,
 Xdn2, Xdp1, Xdp2) have gate, source and drain on their body's rail; LVS passes with them. The
@@ -752,39 +754,47 @@ bl0 and blb0, bl1 and blb1, wd and wdb, dq and dqb, dout and doutb); only the pr
 filled left to right. sa's and sab's spines stand at mirrored x (2.92 and 8.76 um, midway
 between their column's bitline spines) over the same y range, with a vddp spine each side as a
 shield, and each of their tracks spans the image of the other's. Extracted wiring
-(`signoff extract signoff/colslice.toml colslice`, fF): sa 13.96, sab 13.58; blb0 to sa 0.26,
-bl0 to sab 0.00; bl0 5.83, blb0 9.67, bl1 8.81, blb1 7.80 (the bitlines enter at the cells' x, bl0
-and bl1 outside, so the tracks of blb0 and bl1 to their mirrored mux devices are the longer);
-foot 2.92, sae 4.45. With no mismatch, bench sa_offset on the extracted tile
-(`signoff sim signoff/colslice.toml sa_offset --corner C --samples 0`) reads offset_mv 1.67 at
-tt, 2.09 ss, 0.55 ff, 1.57 sf_hot, 1.61 fs_cold (the schematic: -0.14 at tt), and tdec_ps 293 at
-tt (144 on the schematic, which carries no wiring on sa and sab); the first placement, filled
-left to right, read 35.2 mV (failures CT1).
+(`signoff extract signoff/colslice.toml colslice`, fF): sa 14.71, sab 14.45; blb0 to sa 0.26,
+bl0 to sab 0.00; bl0 6.07, blb0 10.05, bl1 9.09, blb1 8.09 (the bitlines enter at the cells' x,
+bl0 and bl1 outside, so the tracks of blb0 and bl1 to their mirrored mux devices are the longer);
+foot 4.04, sae 4.73 (with the smaller latch pair, commit 6510b9b: sa 13.96, sab 13.58, bl0 5.83,
+blb0 9.67, bl1 8.81, blb1 7.80, foot 2.92, sae 4.45). With no mismatch, bench sa_offset on the
+extracted tile (`signoff sim signoff/colslice.toml sa_offset --corner tt,ss,ff,sf_hot,fs_cold
+--samples 0`) reads offset_mv 0.83 at tt, 1.43 ss, -0.10 ff, 0.65 sf_hot, 1.18 fs_cold (1.67,
+2.09, 0.55, 1.57 and 1.61 with the smaller pair), and tdec_ps 232 at tt and 204 at ff (293 at tt
+with the smaller pair), where the bench's 100 mV target gives 73 mV on one side (dv100_mv; 99.8
+on the schematic): the precharge's release lifts bl0 and blb0 unequally (68 and 95 mV at ff, a
+copy of the deck with the smaller pair), likely the bitlines' unequal wiring (not traced
+further). The first placement, filled left to right, read 35.2 mV (failures CT1).
 
 The tile's row (signoff/colslice.toml, sa_sigma_tile: the locked row sa_sigma's bench and limit,
 sigma of 30 samples at most 10 mV, at ff alone, its worst corner on the schematic):
 
 | source | offset sigma at ff | command |
 |---|---|---|
-| extraction, the row's 30 samples | 10.11 mV (missed; open on signoff/pending) | signoff run -j 1 signoff/colslice.toml |
-| extraction, 120 samples | 9.43 mV (samples 1-30 10.11, 31-60 6.98, 61-90 10.28, 91-120 9.67) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 |
-| schematic, 30 samples | 8.23 mV (8.19 in the macro's CI row sa_sigma) | the row's run with the tile's layout key removed, on a copy |
-| schematic, 120 samples | 8.78 mV (samples 1-30 8.18, 31-60 8.54, 61-90 10.19, 91-120 7.92) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 --schematic |
+| extraction, the row's 30 samples | 6.17 mV (met) | signoff run -j 2 signoff/colslice.toml |
+| extraction, 120 samples | 6.28 mV (samples 1-30 6.17, 31-60 5.98, 61-90 6.96, 91-120 5.92) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 |
+| schematic, 30 samples | 5.67 mV | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 30 --schematic |
+| schematic, 120 samples | 6.12 mV (samples 1-30 5.67, 31-60 5.96, 61-90 7.06, 91-120 5.61) | signoff sim signoff/colslice.toml sa_offset --corner ff --samples 120 --schematic |
 
-Each sample draws each device's mismatch in the order the netlist lists them, so the extraction
-and the schematic draw different numbers for the same samples: the extraction with its devices
-listed in reverse order gave 8.04 mV in 30 samples, the schematic so reversed 8.76. With the
-row's own draws, removing the wiring on sa and sab moved it by 0.2 mV (9.91), the bitlines'
-wiring by less (10.16). So the latch's sizes give about 9 mV at ff (9.43 extracted, 8.78 on the
-schematic, 120 samples each, whose spread is about 7%), within the 30-sample estimate's spread
-(about 13%) of the limit: one group of 30 schematic samples reads 10.19 (failures CT2).
+With the smaller latch pair (NMOS W 2.0 L 0.3, PMOS W 1.0 L 0.3, foot W 3.0; commit 6510b9b)
+the same four read 10.11 (missed), 9.43 (groups 10.11, 6.98, 10.28, 9.67), 8.23 and 8.78 mV
+(groups 8.18, 8.54, 10.19, 7.92) (failures CT2). The latch's NMOS pair sets the offset: at ff on
+the schematic, 30 samples, the NMOS at twice its gate area read 5.30 mV and the PMOS at twice its
+area 8.24 mV, against 8.23. So the NMOS went to W 3.5 L 0.3 (1.75 times its area), the PMOS to
+W 1.5 L 0.2 (its area kept, about 2.25 times the drive) and the foot to W 4.0, so that the
+decision stays near its old time: sae to an 80% split across sa/sab at a 100 mV split, mean of
+30 samples on the schematic, 194.4 ps at ss against 183.1, and 114.9 ps at ff; a longer L in
+place of the width held the split much longer (failures CT3). Each sample draws each device's
+mismatch in the order the netlist lists them, so the extraction and the schematic draw
+different numbers for the same samples.
 
 The planted layout fault tests/faults/vddp_well_untied.patch (the vddp well of the bottom row
 drawn without its n-taps, so the bodies of its five PMOS float) fails the tile's LVS, as
 signoff/colslice.toml's [[fault]] requires (the run above: faults passed).
 
 **Leaf of seven tiles** (cells/colslices.spice's `colslices`, build/gds/colslices.gds): the tile
-seven times side by side, 81.76 x 33.59 um, bits 0 to 6 under columns 0 to 13, its ports named
+seven times side by side, 81.76 x 35.59 um, bits 0 to 6 under columns 0 to 13, its ports named
 as the word's (bl0 ... blb13, dq0 ... dq6, dout0 ... doutb6), the control nets and rails joined
 at the tiles' edges; its DRC and LVS are in the same run. Bit 7's slice inside the array block
 is still drawn in the band, beside the replica column's own devices.
@@ -950,8 +960,7 @@ against 0.8 nA, out of reach with this cell after three recorded attempts: docs/
 the planted circuit fault strong_pullup, a listed miss (its patch reaches the bitcell's schematic,
 not its drawing, which the benches simulate); the split's 10-sigma ceiling (goal
 sense_split_sigma, missed after three recorded attempts); and two stretch rows, the tt function
-run's time and CI's time (docs/runtime.md); and the drawn column-slice tile's own offset row
-(sa_sigma_tile, 10.11 mV at ff in 30 samples against 10; 9.43 mV in 120). The header, the row
+run's time and CI's time (docs/runtime.md). The header, the row
 decoder and the column-slice tile are drawn and judged in their own configurations, but the
 macro's benches still simulate their schematics with estimated wires (the two VDDP-discharge
 decks probe the discharge by device name, which the header's extraction does not keep: failure
