@@ -374,13 +374,15 @@ N_ROW = [
     # further and past the block's edge (failures CT4)
     *fingers("e3", 5.0, 0.15, "vss", "saeb", "sae", WN_MAX)[:2],
     *fingers("sf", 4.0, 0.15, "vss", "sae", "foot", WN_MAX),
-    ("on1", 0.42, 0.15, "vss", "sa", "doutb7"),
-    # the latch NMOS pair, W 3.5 each as two fingers of 1.75 (the row is 2.0 tall): sn1's
-    # fingers, then their image, sn2's, so the group is its own mirror image with each net of
-    # the pair for the other
-    [("sn1a", 1.75, 0.3, "sa", "sab", "foot"), ("sn1b", 1.75, 0.3, "foot", "sab", "sa"),
-     ("sn2b", 1.75, 0.3, "sab", "sa", "foot"), ("sn2a", 1.75, 0.3, "foot", "sa", "sab")],
     ("on2", 0.42, 0.15, "vss", "sab", "dout7"),
+    # the latch NMOS pair, W 3.5 each as two fingers of 1.75 (the row is 2.0 tall), sn1's and
+    # sn2's in turn, so the group is its own mirror image with each net of the pair for the
+    # other; sab's inverter on2 before it and sa's on1 after it. With sn1's two fingers first
+    # and on1 first, sab's tracks reached further right than sa's in both channels under the
+    # pair: sab's wiring 1.69 fF over sa's (0.70 so, `signoff extract signoff/array.toml array`)
+    [("sn1a", 1.75, 0.3, "sa", "sab", "foot"), ("sn2b", 1.75, 0.3, "foot", "sa", "sab"),
+     ("sn1b", 1.75, 0.3, "sa", "sab", "foot"), ("sn2a", 1.75, 0.3, "foot", "sa", "sab")],
+    ("on1", 0.42, 0.15, "vss", "sa", "doutb7"),
     # the rest of the sense enable: the sae driver's other half, saeb's series pair, the read
     # gate and the detector
     *fingers("e3", 5.0, 0.15, "vss", "saeb", "sae", WN_MAX)[2:],
