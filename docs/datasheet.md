@@ -596,6 +596,19 @@ sa 20.6 against 21.4, sab 21.4 against 21.6, bl15 19.5 against 19.0, blb15 20.0 
 rblb 19.7 against 18.2, sae 11.5 against 11.8. The n row starts 0.7 um left of column 8: starts
 0.1 to 0.6 um left pack the same 24 tracks but leave sab 2.3 fF over sa (failures L8).
 
+With the larger latch pair (NMOS W 3.5 as two fingers of 1.75 each, in turn; PMOS W 1.5 L 0.2;
+foot W 4.0; failures CT3, CT4), `signoff run -j 2 signoff/array.toml` on commit 7be85e2: SIGNOFF
+PASS, 4394.0 um2 as before; every read right at every corner. Split, column 15 / 14 (mV), and
+wl15 to sae (ns): tt 559.8 / 642.9, 0.247; ss 687.5 / 760.6, 0.451; ff 571.9 / 642.7, 0.168;
+sf_hot 562.5 / 632.5, 0.299; fs_cold 538.2 / 623.7, 0.351. On the commit before the change
+(6510b9b, the same command with --only spec) every figure was the table's above: sae within 1
+ps of it, and the split now
+30 to 135 mV larger; the latch's PMOS, 2.25 times stronger, may hold the high bitline nearer
+vddp through the open read mux before sae, but that was not traced. Extracted wiring (`signoff
+extract signoff/array.toml array`, fF, against 6510b9b): sa 23.91 against 20.59, sab 24.61
+against 21.37, foot 3.65 against 2.23, sae 18.16 against 11.54 (the sae driver's NMOS now in two
+halves around the latch).
+
 When the band was split into three wells (commit 0fb63a4, against the one-well band of the CI
 run of 2c2af1d: 504.3 / 523.8 mV and 0.234 ns at tt, 493.5 / 508.3 mV and 0.339 ns at fs_cold),
 the sense enable moved further right and the replica's precharge further left, so sae, rbl and

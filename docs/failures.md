@@ -671,5 +671,13 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   the n row 0 to 3 um further left or moving the group along the row did not bring the row back;
   the foot's fingers split around the group ended it at 98.69 um, but two tracks deeper.
 - Fix: the sae driver's NMOS (four fingers of 1.25) in two halves: two fingers and the foot
-  before on1, two after on2. The n row ends at 99.76 um, the band keeps its 24 tracks and depth,
-  and the block is 4394.0 um2 as before (`signoff run -j 2 signoff/array.toml`, SIGNOFF PASS).
+  before the output inverters and the pair, two after. The n row ends at 99.76 um, the band keeps
+  its 24 tracks and depth, and the block is 4394.0 um2 as before (`signoff run -j 2
+  signoff/array.toml`, SIGNOFF PASS).
+- Then sa and sab were 23.28 and 24.97 fF (`signoff extract signoff/array.toml array`; 20.59 and
+  21.37 before), 1.69 fF apart against L8's 0.8: the group (sn1's two fingers, then sn2's) puts
+  sab's contacts right of sa's, and on2 (sab's gate) stood right of the group, so sab's tracks
+  reached further right in both channels. With sn1's and sn2's fingers in turn, and on2 before the
+  group and on1 after it, sa and sab are 23.91 and 24.61 fF (0.70 apart), the block the same.
+  The sense enable's split driver carries sae over a longer track: 18.16 fF of wiring against
+  11.54, and wl15 to sae moved by at most 1 ps (array_read, extraction).
