@@ -16,9 +16,8 @@ the periphery, each with its own configuration: the header with the VDDP dischar
 (signoff/header.toml, SIGNOFF PASS: 61.02 pA off at ff, extracted), the row decoder pitch-matched
 to the array's rows (signoff/decoder.toml, SIGNOFF PASS: wordline rise 0.591 ns at ss, extracted,
 limit 0.6) and the column slice as a tile two cell columns wide with its leaf of seven
-(signoff/colslice.toml, SIGNOFF OPEN: its offset sigma at ff on the extracted tile, 10.11 mV in
-30 samples against 10, on signoff/pending); the macro still simulates these three blocks'
-schematics.
+(signoff/colslice.toml, SIGNOFF PASS: its offset sigma at ff on the extracted tile, 6.17 mV in
+30 samples against 10); the macro still simulates these three blocks' schematics.
 
 ```
           a4..a1      clk ce we a0 d7..d0                        VDD (always on; V_ret in sleep)
