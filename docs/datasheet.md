@@ -517,7 +517,7 @@ array_layout.png, header_layout.png, decoder_layout.png and colslice_layout.png
 | array | 101.1 x 43.4 um: the cells 93.4 x 25.6 um, the replica column, a 17.0 um band under them | 4394.0 um2 (array.area_um2; 4436.5 before the bitline devices went hvt and L 0.25, commit 9dabe1f; 4521.5 with the band in one n-well, CI run of 2c2af1d) | 0 errors (Magic and the KLayout deck) | match: 1,703 devices drawn, 1,688 in the schematic (wide devices drawn as fingers), 18 of them pfet_01v8_hvt | signoff run signoff/array.toml -j 1 on commit d3a160d (SIGNOFF PASS, 103 s wall beside a macro run; 49 s with -j 2 alone on 9dabe1f) |
 | header | 33.69 x 43.12 um: the header's 60 fingers (32.7 x 10 um of diffusion) in their n-well along the upper edge, the hdr_off bar and the discharge under it, the decap (five rows of six gates, 32.0 x 29.6 um) below | 1452.5 um2 (header.area_um2) | 0 errors (Magic and the KLayout deck) | match: 91 devices drawn (60 pfet_01v8_hvt fingers W 10 L 0.25, the discharge W 4 L 0.25, 30 decap gates W 5 L 5), 3 in the schematic (the header with nf = 60, the decap with m = 30) | signoff run -j 1 signoff/header.toml on commit d3ec7ba (SIGNOFF PASS, 8 s alone): off-current at ff, VDDP at 0 V, 61.02 pA extracted against 60.77 pA on the schematic (`signoff sim signoff/header.toml header_off --corner ff --schematic`), limit 70 pA |
 | decoder | 20.4 x 56.3 um: 17 rows of 1.6 um (wl0..wl15 and the replica row, 27.2 um) with a tap strip over them, the predecode, address inverters and enable driver in 13 slots of 1.6 um (and three tap slots) under them | 1147.4 um2 (decoder.area_um2; 1251.0 with a met2 track for each of the 18 rails) | 0 errors (Magic and the KLayout deck) | match: 263 devices drawn, 229 in the schematic (each wordline driver's NMOS and PMOS as two stacked fingers) | signoff run -j 1 signoff/decoder.toml (SIGNOFF PASS, 12 s wall alone, with its planted fault); row decoder_wl_rise, wl_en to wl15 at half vddp into 60 fF at ss: 0.591 ns extraction, 0.485 ns schematic (`signoff sim signoff/decoder.toml decoder_wl --corner ss --schematic`), limit 0.6 |
-| colslice (tile) | 11.68 x 35.59 um: two cell columns wide, seven rows (four p, three n) | 415.69 um2 (colslice.area_um2; 392.33 with the smaller latch pair, commit 6510b9b) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 2 signoff/colslice.toml on commit a53b3de (SIGNOFF PASS, 168 s on two cores) |
+| colslice (tile) | 11.68 x 35.59 um: two cell columns wide, seven rows (four p, three n) | 415.69 um2 (colslice.area_um2; 392.33 with the smaller latch pair, commit 6510b9b) | 0 errors (Magic and the KLayout deck) | match: 37 devices drawn (the foot as two fingers), 36 in the schematic with its 4 dummies, 13 of them pfet_01v8_hvt | signoff run -j 2 signoff/colslice.toml on commit da223a3 (SIGNOFF PASS, 158 s on two cores) |
 | colslices (leaf) | 81.76 x 35.59 um: seven tiles abutted, bits 0 to 6 under columns 0 to 13 | 2909.8 um2 (colslices.area_um2) | 0 errors | match against cells/colslices.spice (seven colslice instances) | the same run |
 
 **Bitcell.** Two inverter halves, the right one the left one turned by 180 degrees, so each storage
