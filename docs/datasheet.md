@@ -757,9 +757,10 @@ the 13 pfet_01v8_hvt of the first two rows under one hvtp region, edge to edge, 
 diffusions, with the latch PMOS gates 3.9 um below it. The dummies (cells/colslice.spice, Xdn1,
 Xdn2, Xdp1, Xdp2) have gate, source and drain on their body's rail; LVS passes with them. The
 netlist's junctions are now the drawing's (0.285 um deep ends: ad = 0.285 W; 0.29 W before);
-with them and the dummies, the macro's standby at ff 1.98 V 85 C reads 1.8443 nA on this tree
+with them and the dummies, the macro's standby at ff 1.98 V 85 C read 1.8443 nA
 (`signoff sim signoff/erdkeep.toml standby --corner ff`: the array extracted, bits 0 to 6's
-slices from the schematic).
+slices from the schematic); with the larger latch pair (commit d2b9dbc, the same command)
+1.8465 nA, and 1.0767 nA at V_ret 0.55 V (row standby_ret, 1.072 in the CI run of d5c1cec).
 
 The latch decides on the split between sa and sab, so every row that touches them is its own
 mirror image about the tile's centre line, with each net of a pair for the other (sa and sab,
