@@ -49,8 +49,8 @@ Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as
 * precharge. The latch PMOS pair stays pfet_01v8 (gates near the bitlines' level, so no sink).
 * Latch NMOS W 3.5 L 0.3 (was W 2.0): the NMOS pair sets the offset (sigma ~ 1/sqrt(WL)). At ff
 * on the schematic, 30 samples, the NMOS at W 4.0 read 5.30 mV and the PMOS at W 2.0 8.24 mV,
-* against 8.23 mV at the old sizes; a longer L instead (W 2.0 L 0.5) held the split for 284 ps at
-* ss against 179 (nominal), as the decision then waits on a weaker pair. At W 3.5 the offset
+* against 8.23 mV at the old sizes; a longer L instead (W 2.0 L 0.5) took 284 ps to decide at ss
+* against 179 (no mismatch), its pair weaker (docs/failures.md CT3). At W 3.5 the offset
 * sigma at ff reads 6.17 mV on the extracted tile in 30 samples (`signoff run
 * signoff/colslice.toml`, row sa_sigma_tile; 10.11 before) and 6.28 in 120 (`signoff sim
 * signoff/colslice.toml sa_offset --corner ff --samples 120`; 9.43 before); on the schematic
@@ -61,8 +61,9 @@ Xr1b blb1 rsel1_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2394 as
 * is kept, and ~2.25 times the drive: the read mux is still open while the latch decides (rsel0_b
 * follows sae through a buffer), so the high side pulls its bitline back up with it, and that
 * restore sets the end of the decision. Foot W 4.0 (was 3.0) for the wider pair. sae to 80% of
-* vddp across sa/sab at a 100 mV split: 194.4 ps at ss (mean of 30; 183.1 at the old sizes),
-* 114.9 ps at ff (the same runs).
+* vddp across sa/sab at a 100 mV split, mean of 30 samples on the schematic (`signoff sim
+* signoff/colslice.toml sa_offset --corner ss --samples 30 --schematic`): 194.4 ps at ss (183.1 at
+* the old sizes), 114.9 ps at ff.
 Xsn1 sa sab foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=0.9975 as=0.9975 pd=7.57 ps=7.57
 Xsn2 sab sa foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=0.9975 as=0.9975 pd=7.57 ps=7.57
 Xsp1 sa sab vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
