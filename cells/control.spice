@@ -64,16 +64,20 @@ Xwc0 wsel0 slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 Xwc1 wsel1 slp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends control
 
-* pch_b = nor(slp, pch_en), on vddp: ~75 fF of precharge, equaliser and latch-precharge gates with
-* wire (by estimate). Its rise ends the precharge at the clock's rise (on the wordline's path, the
-* and4 of wl_en waits for it): two series PMOS at twice the W 3 that pulled it up before, pch_en's
-* nearest the output (it is the late input; slp is static while ready). Its fall starts the
+* pch_b = nor(slp, pch_en), on vddp. Its rise ends the precharge at the clock's rise (on the
+* wordline's path, the and4 of wl_en waits for it): two series PMOS, pch_en's nearest the output
+* (it is the late input; slp is static while ready). Load: the precharge, equaliser and
+* latch-precharge gates of the eight slices and the replica, and the drawn wiring, 64.6 fF in the
+* seven tiles (9.23 fF a tile) and 26.2 fF in the array block's band (their extraction), 2.4 fF of
+* join (cells/wires.spice). At W 6 (sized for ~75 fF by estimate, before the slices were drawn)
+* pch_b took 0.84 ns from 10 to 90% at ss and wl_en rose 1.451 ns after clk (a read_access copy
+* with the nets saved, commit ee5adfa's circuits); W 12 for the drawn load. Its fall starts the
 * precharge; in sleep and wake slp holds it at vss through Xn1 whatever vddp does. n-well on vddp.
 .subckt ctl_nor2 a b y vddp vss
 Xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp1 m a vddp vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xp2 y b m vddp sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp1 m a vddp vddp sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xp2 y b m vddp sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends ctl_nor2
 
 * NAND3 on vddp for a read-mux select: 16 mux PMOS gates (~30 fF with wire, by estimate). With
