@@ -382,6 +382,34 @@ Two things that bear on the next change to the read path, neither a fault today:
   junctions and gates). The split at sae, 769 mV here, is the two lines' difference: a timer
   aimed at a split near the latch's offset must count the high line's fall.
 
+With the periphery drawn (the header, the decoder and the seven column-slice tiles from their
+extraction, the larger latch pair, the rwl line run along the array's lower edge to the decoder;
+the circuits of commit ee5adfa, the same copy of the read_access deck at ss with the nets saved):
+
+| net | wl_en | wl15 | rwl | sae | dout7 | q7 (pin) | wl_en falls | wl15 falls |
+|---|---|---|---|---|---|---|---|---|
+| ns, 1 after 0 | 1.451 | 2.054 | 2.104 | 2.543 | 2.906 | 3.155 | 2.937 | 3.476 |
+| ns, 0 after 1 | 1.457 | 2.060 | 2.111 | 2.546 | 2.889 | 3.312 | 2.942 | 3.486 |
+
+- Where the time went: wl_en rises 0.235 ns later than with the slices' schematics (1.217 ns on
+  the tree before, commit 39825c5, with the decoder and header already extracted): wl_en waits
+  for the precharge's release (pch_b), and pch_b now carries 64.6 fF of drawn wiring in the seven
+  tiles (9.23 fF a tile, `signoff extract signoff/colslice.toml colslice`) and 26.2 fF in the
+  band, against the 14.8 fF estimated for it before; its driver (ctl_nor2 in the control, PMOS
+  W 6) was sized for ~75 fF. From wl_en on: the decoder 0.60 ns (0.50 on
+  its schematic, the table above), rwl 0.05 ns after the wordline (the rwl line's 13.5 fF along the array's lower
+  edge: 40.3 against 26.8 fF on rwl in the array's extraction), sae 0.44 ns after rwl, the latch
+  and its inverters 0.36 ns, q7's register 0.25-0.42 ns. The pch_b driver's PMOS then went from W 6 to W 12
+  (cells/control.spice): read access at ss 3.068 ns against 3.313 (`signoff sim
+  signoff/erdkeep.toml read_access --corner ss` on each tree).
+- Read energy: the wordline still closes 0.93 ns after sae (0.39 ns from sae to wl_en's fall
+  through the control's inverter and and4, 0.54 ns through the decoder's rows), and the read
+  bitline is at 0 V before it closes. Closing the wordline at sae would save at most the second
+  half of each of the 16 read bitlines' swing; with 0.54 ns of the 0.93 in the drawn decoder's
+  NOR3, inverter and driver, it needs a path from sae into the decoder's rows (a change to the
+  drawn decoder), which was not made; a faster gate in the control alone would take off at most
+  ~0.2 ns, while the bitline reaches 0 V ~0.5 ns after sae.
+
 ## Standby in sleep
 
 In sleep the header is off and its discharge device holds VDDP within a few uV of 0 V; the

@@ -361,6 +361,16 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   under column 6. It ends at 97.6 um, the band packs into 25 tracks, and the block is 4436.5 um2
   (`signoff run signoff/array.toml`, SIGNOFF PASS).
 
+## L9. The planted fault replica_wl_open stopped applying once rwl ran to the decoder
+- Seen: the CI run of commit 1aa846c (`.ci/run` on a clean clone): signoff/array.toml ended
+  SIGNOFF FAIL, faults "patch exited with 1: 1 out of 1 hunk FAILED" for replica_wl_open.
+- Cause: the patch's context was the line drawing the met3 rwl spine up the replica column,
+  which the extension of the rwl line along the array's lower edge (to the decoder's rwl pin)
+  replaced; the patch was not tried against the new drawing before that run.
+- Fix: the patch made again against the new drawing (the same one change: no via to row 9's
+  replica wordline), and every planted patch dry-run against the tree (`patch -p1 --dry-run` on a
+  copy) after a change to the files they touch.
+
 ## B1. The BIST's reset test counted 15 unknown output bits with every flop reset
 - Seen: the first run of rtl/tb/bist_reset_tb.sv (Icarus, logic simulation) printed
   reset_unknown = 15: ce, we, a and d were x at the first sample, inside the reset.
