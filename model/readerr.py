@@ -10,7 +10,7 @@ split: the least of the two reads (a 1 and a 0, row 15 through bit 7's slice) of
     sense_split_mc runs the same deck over 30 mismatch samples, which CI's time affords there and
     not twice.
 sigma_offset: the latch's NMOS pair (cells/colslice.spice Xsn1, Xsn2, as $SIGNOFF_NETLIST gives
-    them), by the kit's Pelgrom terms: in libs.tech/combined/continuous/models_fet.spice the
+    them: the drawn tile's extraction, found by their nets), by the kit's Pelgrom terms: in libs.tech/combined/continuous/models_fet.spice the
     sky130_fd_pr__nfet_01v8 subcircuit draws its threshold shift as
         sw_mm_vth0 * AGAUSS(0, 1, 1) / sqrt(l * w * mult), times the bin's geometry factor
         (0.008*8/l + 0.992) * (0.035*7/w + 0.965) * (0.001*56/(w*l) + 0.999),
@@ -52,11 +52,24 @@ def pfet_sigma(w, l, mult=1):
     return matching_constant("sky130_fd_pr__pfet_01v8") / math.sqrt(l * w * mult)
 
 
+def latch_half(devs, p, node, other, end):
+    """One half of a latch pair: the device (its fingers taken together, W summed) whose gate is
+    on `other` and whose drain and source are `node` and `end`. By its nets, not its name: the
+    drawn tile's extraction names its devices in its own order."""
+    fingers = [d for d in devs if d.is_p == p and d.g == other and {d.d, d.s} == {node, end}]
+    if not fingers or len({d.params["l"] for d in fingers}) != 1:
+        raise decks.SimulationError(f"colslice: no single latch device from {node} to {end} gated by {other}")
+    one = fingers[0]
+    w = sum(d.params["w"] * d.params.get("m", 1) for d in fingers)
+    return netlist.Mos(one.name, one.d, one.g, one.s, one.b, one.model, {**one.params, "w": w, "m": 1})
+
+
 def latch_pairs(cells_text):
+    """The latch's NMOS pair (sa and sab to foot) and PMOS pair (sa and sab to vddp)."""
     subs = netlist.subckts(cells_text)
-    devs = {d.name.lower(): d for d in netlist.mos_devices(subs["colslice"][1])}
-    n = [devs["xsn1"], devs["xsn2"]]
-    p = [devs["xsp1"], devs["xsp2"]]
+    devs = netlist.mos_devices(subs["colslice"][1])
+    n = [latch_half(devs, False, "sa", "sab", "foot"), latch_half(devs, False, "sab", "sa", "foot")]
+    p = [latch_half(devs, True, "sa", "sab", "vddp"), latch_half(devs, True, "sab", "sa", "vddp")]
     return n, p
 
 

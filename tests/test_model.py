@@ -147,3 +147,31 @@ def test_pelgrom_sigma():
     assert readerr.nfet_sigma(2.0, 0.3) == pytest.approx(6.2035e-3, rel=1e-4)
     # pfet_01v8 W 1 L 0.3: 5.856e-3 / sqrt(0.3) = 10.692 mV, no geometry factor
     assert readerr.pfet_sigma(1.0, 0.3) == pytest.approx(10.692e-3, rel=1e-4)
+
+
+def test_latch_pairs_by_nets():
+    """The latch pairs are found by their nets, as the drawn tile's extraction names its devices
+    in its own order; fingers of one half are taken together."""
+    text = """.subckt colslice bl0 blb0 sa_pin vdd vddp vss
+X0 doutb sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 foot sab sa vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3
+X2 sa sab foot vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3
+X3 sab sa foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3
+X4 foot sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X5 vddp sab sa vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2
+X6 sab sa vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2
+X7 sa pch_b sab vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends colslice
+"""
+    n, p = readerr.latch_pairs(text)
+    assert [(d.g, d.params["w"], d.params["l"]) for d in n] == [("sab", 3.5, 0.3), ("sa", 3.5, 0.3)]
+    assert [(d.g, d.params["w"], d.params["l"]) for d in p] == [("sab", 1.5, 0.2), ("sa", 1.5, 0.2)]
+
+
+def test_latch_pairs_missing_half():
+    text = """.subckt colslice sa sab foot vss
+X1 foot sab sa vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3
+.ends colslice
+"""
+    with pytest.raises(readerr.decks.SimulationError):
+        readerr.latch_pairs(text)

@@ -17,7 +17,10 @@ the periphery, each with its own configuration: the header with the VDDP dischar
 to the array's rows (signoff/decoder.toml, SIGNOFF PASS: wordline rise 0.591 ns at ss, extracted,
 limit 0.6) and the column slice as a tile two cell columns wide with its leaf of seven
 (signoff/colslice.toml, SIGNOFF PASS: its offset sigma at ff on the extracted tile, 6.17 mV in
-30 samples against 10); the macro still simulates these three blocks' schematics.
+30 samples against 10). The macro's benches simulate all of them from their extraction (bits 0 to
+6 as seven extracted tiles); only the control, the column registers and the wake block, kit cells
+and small hand-written gates, stay schematic, with estimated wires between the blocks
+(cells/wires.spice). docs/plots/core_layout.png shows the drawn blocks side by side.
 
 ```
           a4..a1      clk ce we a0 d7..d0                        VDD (always on; V_ret in sleep)

@@ -536,8 +536,8 @@ logic rules (no SRAM rules), and judged by `signoff run` of signoff/bitcell.toml
 header.toml, decoder.toml and colslice.toml: Magic's full DRC and the kit's KLayout deck, Magic
 extraction with netgen LVS against the schematic, and Magic's capacitance extraction (C only),
 which the other benches then simulate. Pictures: docs/plots/bitcell_layout.png,
-array_layout.png, header_layout.png, decoder_layout.png and colslice_layout.png
-(tools/plot_layout.py, `make layout-plots`).
+array_layout.png, header_layout.png, decoder_layout.png, colslice_layout.png and
+core_layout.png, the drawn blocks side by side (tools/plot_layout.py, `make layout-plots`).
 
 | block | drawn | area (signoff figure) | DRC | LVS | run |
 |---|---|---|---|---|---|
@@ -839,7 +839,22 @@ signoff/colslice.toml's [[fault]] requires (the run above: faults passed).
 seven times side by side, 81.76 x 35.59 um, bits 0 to 6 under columns 0 to 13, its ports named
 as the word's (bl0 ... blb13, dq0 ... dq6, dout0 ... doutb6), the control nets and rails joined
 at the tiles' edges; its DRC and LVS are in the same run. Bit 7's slice inside the array block
-is still drawn in the band, beside the replica column's own devices.
+is still drawn in the band, beside the replica column's own devices. The macro's seven instances
+of colslice each simulate the tile's extraction (signoff/erdkeep.toml lists the tile's layout);
+the leaf adds only the coupling across the tiles' shared edges, which they do not carry.
+
+**The drawn blocks side by side** (docs/plots/core_layout.png; tools/plot_layout.py writes
+build/gds/core_view.gds, each block's drawing placed whole, and renders it): the decoder at the
+array's left edge, its 16 wordline outputs on the array's wordline straps and its met3 rwl pin on
+the array's rwl line, which turns under row 0 and runs left along the array's lower edge in met3
+to x = 0 (40.3 fF on rwl in the array's extraction, 26.8 fF with the line up the replica column
+alone); the seven tiles 2 um under the array's band, their columns under columns 0 to 13; the
+header left of the decoder. No top-level drawing joins them yet: the bitlines of columns 0 to 13
+from the array's edge through the band to the tiles, the rails, and the control nets between
+the tiles, the band and the control are not drawn (cells/wires.spice estimates the control nets'
+joins at 20 um each). Drawn area, the blocks' own figures: array 4394.0, decoder 1147.4, header
+1452.5, the seven tiles 2909.8 um2, 9903.7 um2 in all (the control, the column registers and the
+wake block are kit-cell schematics with no drawing).
 
 Not checked: antenna rules (signoff runs none); density (no fill: the blocks, the column-slice
 tile and its leaf are not filled).
