@@ -50,31 +50,31 @@ and small hand-written gates, stay schematic, with estimated wires between the b
 ## Results
 
 Two sources: the schematic (every block from its SPICE netlist, with estimated wire loads), and
-extraction (the bitcell and the array block from their drawings, Magic's capacitance extraction;
-the periphery outside the array stays schematic). The extracted figures are from one CI run of
-commit 5d0d2f3 (`.ci/run` on a clean clone, eight cores: `signoff run` of every configuration in
-signoff/; the circuits and drawing are this tree's), the schematic ones from the runs named;
-the datasheet (docs/datasheet.md) gives the rest, each with its run (many from the CI run of
-d5c1cec, before the decoder's and the column slice's netlist junctions were set to their
-drawings: read access at ss 2.856 ns there, 2.893 here; the worst-corner figures of both runs are
-side by side in the datasheet's Figures section).
+extraction (the bitcell, the array block, the header, the row decoder and the column-slice tile
+from their drawings, Magic's capacitance extraction; the control, the column registers and the
+wake block stay schematic). The extracted figures are from one CI run of commit 417ea16 (`.ci/run`
+on a clean clone, eight cores: `signoff run` of every configuration in signoff/; the circuits and
+drawing are this tree's), the schematic ones from the runs named; the datasheet
+(docs/datasheet.md) gives the rest, each with its run, and in its Figures section the worst-corner
+figures with the periphery schematic (CI run of 5d0d2f3) beside these.
 
 | figure | schematic | extraction (CI run) | corner | limit |
 |---|---|---|---|---|
 | function: checkerboard and inverse, 32 words, 50 MHz | 512 of 512 bits at tt and ss (first read chain; array from its schematic) | 512 of 512 bits | tt, ss, ff, sf_hot, fs_cold | 512 |
 | standby current, periphery gated, bitlines floating | | 1.844 nA (3.65 nW); 2.52 nA before the retention work (CI run of 2c2af1d) | ff, 1.98 V, 85 C | <= 2 uA (stretch 0.5) |
-| standby current at the retention supply V_ret = 0.55 V | | 1.071 nA, 0.589 nW | ff, 85 C | <= 0.8 nA (project's own row; missed, signoff/pending) |
+| standby current at the retention supply V_ret = 0.55 V | | 1.077 nA, 0.592 nW | ff, 85 C | <= 0.8 nA (project's own row; missed, signoff/pending) |
 | hold SNM at V_ret (wordline and bitlines at 0 V), mean - 3 sigma of 50 | | 70.9 mV (signoff/bitcell.toml; V_ret and the data-retention voltages from the grid in docs/vret.md) | kit sf, -40 C (worst of five processes at -40 and 85 C) | >= 60 |
-| through a sleep at V_ret and back (retention bench's second sleep) | | 0 bits lost; VDDP 0.06-0.18 mV when the supply starts down, 100 ns after sleep rises | every corner | 0 lost, <= 50 mV |
-| read access, clk to loaded q7, far cell | 2.285 ns (first read chain, array from its schematic) | 2.893 ns | ss, 1.62 V, -40 C | <= 6 (stretch 4) |
-| bitline split at sae, least of 30 mismatch samples a corner | | 510.8 mV, 62.4 offset sigma | fs_cold (least) | >= 7 sigma (aim <= 10, missed) |
+| through a sleep at V_ret and back (retention bench's second sleep) | | 0 bits lost; VDDP 0.08-0.17 mV when the supply starts down, 100 ns after sleep rises | every corner | 0 lost, <= 50 mV |
+| read access, clk to loaded q7, far cell | 2.285 ns (first read chain, array from its schematic) | 3.068 ns (2.893 with the periphery schematic, CI run of 5d0d2f3) | ss, 1.62 V, -40 C | <= 6 (stretch 4) |
+| bitline split at sae, least of 30 mismatch samples a corner | | 502.1 mV, 81.4 offset sigma | fs_cold (least) | >= 7 sigma (aim <= 10, missed) |
 | read SNM, mean - 3 sigma, 50 samples | 160.9 mV (make sweep) | 160.6 mV | sf_hot, 1.62 V (worst) | >= 60 |
 | write margin, nominal / mean - 3 sigma of 50 | 518.3 mV under mismatch (make sweep) | 623.7 / 505.6 mV | fs_cold, 1.62 V (worst) | >= 250 |
-| read-write power at 50 MHz | 0.146 mW (first read chain, array from its schematic) | 0.198 mW | tt | <= 0.5 |
+| read-write power at 50 MHz | 0.146 mW (first read chain, array from its schematic) | 0.267 mW (0.198 with the periphery schematic, CI run of 5d0d2f3: the tiles' drawn wiring, datasheet Figures) | tt | <= 0.5 |
 | retention after collapsed sleep, 3 wakes | | 256 bits, 0 lost | every corner | 256, 0 lost |
-| sense amplifier offset sigma, 30 samples | 8.18 mV (the column slice simulated from its schematic in this row, CI run) | | ff (worst) | <= 10 |
+| sense amplifier offset sigma, 30 samples | 5.67 mV (the larger latch pair, `signoff sim signoff/colslice.toml sa_offset --corner ff --schematic`; 8.18 mV with the smaller one, CI run of 5d0d2f3) | 6.17 mV (the extracted tile) | ff (worst) | <= 10 |
 | array block area | | 4394.0 um2 (101.1 x 43.4 um; 4521.5 um2 before its band's wells were split and its bitline devices changed) | | printed |
-| model's standby against the transistors (bench model) | | 1.8440 against 1.8433 nA at ff (+0.04%), 0.13991 against 0.13950 nA at tt (+0.29%); at V_ret 1.0716 against 1.0716 nA at ff, 8.17 against 7.95 pA at tt (+2.75%) | tt, ff; and at 0.55 V | <= 15% (aim 5% at V_ret) |
+| drawn area, the blocks' own figures | | 9903.7 um2: array 4394.0, decoder 1147.4, header 1452.5, seven tiles 2909.8 (the tile 415.7) | | none |
+| model's standby against the transistors (bench model) | | +0.04% at ff, +0.22% at tt; at V_ret +0.014% at ff, -6.18% at tt (8.18 against 8.72 pA; the aim of 5% missed, signoff/pending) | tt, ff; and at 0.55 V | <= 15% (aim 5% at V_ret) |
 | setup / hold at the pins, worst group | | 0.035 / 0.433 ns passed, -0.22 / 0.22 ns failed (a, we, ce; benches pins_*, outside CI, on commit 40bc30b's circuits) | ss (worst) | none |
 | energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ (bench power, outside CI, on commit c6d05f2's circuits) | tt | none |
 | March C- BIST: clean array, stuck-at bit, unknowns after reset (bench bist) | logic (Icarus, cocotb, CI run): passes, flags word 13 bit 5, 0 unknown | | no corner | 1, 1, 0 |
@@ -82,13 +82,15 @@ side by side in the datasheet's Figures section).
 
 "First cut" and "first read chain" mark figures of earlier circuits, kept for comparison; the
 macro's decks name the extracted array's nets, so they run on the schematic array only in a copy
-whose node names are changed. The CI run of 5d0d2f3 took 3,015 s on eight cores and 263.7 CPU
-minutes (that of 89d7939 bound to two cores 7,722 s: docs/runtime.md); it ends SIGNOFF OPEN for erdkeep (40 of 41
-row items pass; open, on signoff/pending: the row standby_ret at V_ret, out of reach with this
-cell after three recorded attempts, the split's 10-sigma ceiling, and the planted fault
-strong_pullup, a listed miss that does not reach the drawn bitcell; the faults swapped_pg_pu,
-pullup_min_l and bist_q_same_edge are caught) and SIGNOFF PASS for the bitcell (with its hold
-rows at V_ret and the fault pullup_hvt caught) and the array block.
+whose node names are changed. The CI run of 417ea16 took 4,289 s on eight cores and 372.9 CPU
+minutes (on two cores at least 186 minutes, over CI's 120: signoff/pending, ci_time;
+docs/runtime.md). Its verdicts: SIGNOFF PASS for the bitcell, the array block, the header, the
+decoder and the column slice; erdkeep failed on one item, a pending row under which nothing
+failed (the model's 5% aim at V_ret is a stretch row; its key was then moved to the project's
+own, commit d96e4b7); everything else that failed there is on signoff/pending: the row
+standby_ret at V_ret, out of reach with this cell after three recorded attempts, the split's
+10-sigma ceiling, and the planted fault strong_pullup, a listed miss that does not reach the
+drawn bitcell (the faults swapped_pg_pu, pullup_min_l and bist_q_same_edge are caught).
 
 Open items, each with its reason and best figure: `signoff/pending` (CI prints it).
 

@@ -8,8 +8,9 @@ retention supply V_ret = 0.55 V (hold SNM, extraction; Retention supply below).
 
 Each section names the source of its figures, schematic or extraction, and the run that made
 them: `signoff sim signoff/erdkeep.toml BENCH --corner C`, or `signoff run` in CI, with the kit's
-models of that corner. Figures (extraction), Read path, Layout and the crossings are of the drawn
-bitcell and array block; the bitcell sizing and the bitline states in sleep were measured on the
+models of that corner. Figures (extraction), Read path and Layout are of the drawn bitcell, array
+block, header, decoder and column-slice tile (the crossings, of the drawn bitcell and array block
+with the rest schematic: their section names its circuits); the bitcell sizing and the bitline states in sleep were measured on the
 schematic, before the blocks were drawn, with the estimated wire loads of that time. Corners: tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf_hot (kit sf, 1.62 V, 85 C), fs_cold
 (kit fs, 1.62 V, -40 C).
@@ -80,69 +81,89 @@ they meet both with ~9.5 ns to spare.
 
 ## Figures (extraction)
 
-The bitcell and the array block from their extraction (Magic, capacitance only); the periphery
-outside the array (decoder, control, the other seven column slices, colreg, wake, header) from its
-schematic, with estimated wire loads. One CI run of commit d5c1cec: `.ci/run` on a clean clone
-(bound to six cores), `signoff run -j 5 signoff/erdkeep.toml` beside the bitcell's and the array's
-configurations, 3,501 s wall time, SIGNOFF OPEN for erdkeep (40 of 41 row items pass; the row
-standby_ret, the goal sense_split_sigma's ceiling and the listed-miss fault strong_pullup are on
-signoff/pending) and SIGNOFF PASS for bitcell and array. Rows whose bench holds only periphery
-blocks (sa_offset, header, vddp_discharge, wake, gmin) are schematic. Since that run the decoder's
-and the column slice's schematics carry the junctions of their drawings (and the slice its four
-tied-off dummies), which the macro simulates: the CI run of commit 5d0d2f3 (`.ci/run` on a clean
-clone, eight cores, 3,015 s, the same verdicts, the drawn header, decoder and tile in their own
-configurations beside) gives at the rows' worst corners read access 2.893 ns at ss for the read
-of 0 after 1 (2.856 here) and 2.717 ns for 1 after 0 (2.725 here): on copies of the tree
-(`signoff sim signoff/erdkeep.toml read_access --corner ss`) the decoder's schematic of before
-alone gives 2.876 ns, the slice's of before alone 2.893, the header's alone 2.893, and the
-decoder's and the slice's of before together 2.856, so the two blocks' junctions move it
-together; sae fires at the same time in all of them (to 0.1 ps) and the split at sae grows (768.9
-to 818.2 mV, ss nominal), so the time goes after sae fires (the latch's resolution or its path
-to q), which was not traced on this tree. The split at sae, least nominal 611.8 mV and least of
-the mismatch samples 510.8 mV (both fs_cold),
-offset sigma 8.18 mV (ff), standby 1.844 nA at ff and 1.071 nA at V_ret, power 0.198 mW (tt),
-droop 27.6 mV (ff), unselected wordline 22.7 mV (ff), wordlines low to precharge 0.197 ns (ff),
-wordline while waking 20.7 mV (ff), the model 0.29% at tt and 2.75% at tt V_ret; the other
-rows' worst figures as in the table. The table below is the run of d5c1cec.
+The bitcell, the array block, the header, the row decoder and the column-slice tile from their
+extraction (Magic, capacitance only; bits 0 to 6 as seven extracted tiles); the control, the
+column registers and the wake block (kit cells and small hand-written gates) from their
+schematics, with estimated wires between the blocks (cells/wires.spice). One CI run of commit
+417ea16: `.ci/run` on a clean clone on eight cores, `signoff run -j 5 signoff/erdkeep.toml` beside
+the drawn blocks' own configurations, 4,289 s wall and 372.9 CPU minutes. Its verdicts: bitcell,
+array, header, decoder and colslice SIGNOFF PASS; erdkeep failed on one item only, a pending row
+under which nothing failed (the model's 5% aim at V_ret is a stretch row, which gates nothing: its
+key was moved to the project's own, commit d96e4b7, whose CI run is the next); every other item
+that failed is on signoff/pending (standby_ret, the goal sense_split_sigma's ceiling, the fault
+strong_pullup). signoff marks the macro's rows "on the schematic" because those three blocks
+are.
 
 | figure | tt | ss | ff | sf_hot | fs_cold | limit | bench |
 |---|---|---|---|---|---|---|---|
 | function, bits right of 512 | 512 | 512 | 512 | 512 | 512 | 512 | function |
-| read-write power at 50 MHz (mW) | 0.198 | 0.154 | 0.263 | 0.159 | 0.158 | <= 0.5 at tt | function |
-| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 1.731 / 1.849 | 2.725 / 2.856 | 1.320 / 1.369 | 2.102 / 2.235 | 2.189 / 2.295 | <= 6 at ss (stretch 4) | read_access |
-| bitline split at sae (mV) | 800.2 | 768.9 | 684.2 | 801.9 | 600.2 | >= 60 | read_access |
-| split at sae, least of 30 mismatch samples (mV) | 606.3 | 666.6 | 629.9 | 605.0 | 509.0 | >= 61.3 (7 sigma) | sense_split |
-| sense amplifier offset sigma, 30 samples (mV), schematic slice | 7.86 | 7.49 | 8.19 | 7.58 | 7.71 | <= 10 | sa_offset |
+| read-write power at 50 MHz (mW) | 0.267 | 0.209 | 0.348 | 0.212 | 0.212 | <= 0.5 at tt | function |
+| read access, clk to loaded q7 (ns), 1 after 0 / 0 after 1 | 1.755 / 1.900 | 2.818 / 3.068 | 1.326 / 1.435 | 2.138 / 2.326 | 2.191 / 2.365 | <= 6 at ss (stretch 4) | read_access |
+| bitline split at sae (mV) | 853.4 | 969.8 | 842.3 | 910.0 | 660.2 | >= 60 | read_access |
+| split at sae, least of 30 mismatch samples (mV) | 596.1 | 712.0 | 612.2 | 610.4 | 502.1 | >= 61.3 (7 sigma) | sense_split |
+| sense amplifier offset sigma, 30 samples (mV), extracted tile | 6.12 | 5.96 | 6.17 | 5.99 | 5.97 | <= 10 | sa_offset |
 | read SNM, mean - 3 sigma, 50 samples, 1.62 V (mV) | 236.5 | 275.7 | 182.0 | 160.6 | 304.3 | >= 60 | read_snm |
 | write margin, 1.62 V (mV) | 751.2 | 699.9 | 809.4 | 871.9 | 623.7 | >= 250 | write_margin |
-| write margin, mean - 3 sigma of 50, 1.62 V (mV) | 633.2 | 581.4 | 692.7 | 754.7 | 505.6 | >= 250 | write_margin |
-| VDDP droop in the function run (mV) | 23.9 | 18.4 | 27.7 | 19.9 | 20.7 | <= 90 | function |
-| unselected wordline peak (mV) | 19.4 | 15.5 | 22.7 | 18.8 | 18.8 | <= 150 | function |
-| wordlines low to precharge start (ns) | 0.292 | 0.575 | 0.194 | 0.398 | 0.364 | > 0 | function |
-| retention, bits right of 256 | 256 | 256 | 256 | 256 | 256 | 256 | retention |
-| retention, bits lost over 3 wakes, one of them from the V_ret sleep | 0 | 0 | 0 | 0 | 0 | 0 | retention |
-| wordline peak while waking (mV) | 14.4 | 10.1 | 21.2 | 10.4 | 12.4 | <= 150 | retention |
-| VDDP distance from vdd when ready rises (mV) | 0.300 | 0.411 | 1.650 | 0.182 | 0.632 | <= 50 | retention |
-| VDDP when the supply starts down to V_ret, 100 ns after sleep rises (mV) | 0.183 | 0.057 | 0.116 | 0.157 | 0.068 | <= 50 | retention |
-| wordline peak through the V_ret sleep and its wake (mV) | 4.2 | 5.2 | 8.7 | 2.0 | 11.5 | <= 150 | retention |
-| sleep's rise to VDDP under 50 mV, schematic (ns) | 13.4 | 15.1 | 13.1 | 17.1 | 13.5 | <= 50 | vddp_discharge |
-| VDDP's highest while vdd ramps to V_ret and back, schematic (mV) | 5.1 | 3.6 | 6.0 | 5.9 | 3.0 | <= 50 | vddp_discharge |
-| through charge at wake over the header's in-rush, schematic (%) | 0.063 | 0.044 | 0.134 | 0.056 | 0.040 | <= 1 | vddp_discharge |
-| standby current, periphery gated, bitlines floating (uA) |  |  | 0.001847 |  |  | <= 2 at ff (stretch 0.5) | standby |
-| standby current at V_ret = 0.55 V (uA) |  |  | 0.001072 |  |  | <= 0.0008 at ff (missed: signoff/pending) | standby |
-| VDDP drift over the standby window (mV) |  |  | 2.8e-11 |  |  | <= 1 at ff | standby |
-| header off-current, VDDP at 0 V (uA), schematic |  |  | 0.0000608 |  |  | <= 0.15 at ff | header |
+| write margin, mean - 3 sigma of 50, 1.62 V (mV) | | | | | 505.6 (least) | >= 250 | write_margin |
+| VDDP droop in the function run (mV) | 23.0 | 16.4 | 26.1 | 19.9 | 19.1 | <= 90 | function |
+| unselected wordline peak (mV) | 25.1 | 16.7 | 29.1 | 18.4 | 19.8 | <= 150 | function |
+| wordlines low to precharge start (ns) | 0.400 | 0.730 | 0.272 | 0.573 | 0.489 | > 0 | function |
+| retention, bits right of 256 / lost over 3 wakes, one from the V_ret sleep | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | 256 / 0 | retention |
+| wordline peak while waking (mV) | 18.5 | 13.7 | 25.4 | 12.6 | 15.8 | <= 150 | retention |
+| VDDP distance from vdd when ready rises (mV) | 0.184 | 0.344 | 1.938 | 0.058 | 0.560 | <= 50 | retention |
+| VDDP when the supply starts down to V_ret (mV) | 0.152 | 0.085 | 0.141 | 0.171 | 0.095 | <= 50 | retention |
+| wordline peak through the V_ret sleep and its wake (mV) | 5.3 | 5.6 | 11.8 | 2.8 | 14.4 | <= 150 | retention |
+| sleep's rise to VDDP under 50 mV (ns) | 14.0 | 15.8 | 13.6 | 17.8 | 14.1 | <= 50 | vddp_discharge |
+| VDDP's highest while vdd ramps to V_ret and back (mV) | 8.6 | 6.1 | 9.9 | 9.0 | 5.3 | <= 50 | vddp_discharge |
+| through charge at wake over the header's in-rush (%) | 0.070 | 0.054 | 0.138 | 0.063 | 0.054 | <= 1 | vddp_discharge |
+| standby current, periphery gated, bitlines floating (uA) |  |  | 0.001844 |  |  | <= 2 at ff (stretch 0.5) | standby |
+| standby current at V_ret = 0.55 V (uA) |  |  | 0.001077 |  |  | <= 0.0008 at ff (missed: signoff/pending) | standby |
+| header off-current, VDDP at 0 V (uA) |  |  | 0.0000610 |  |  | <= 0.15 at ff | header |
 | wake block current, sleep or active (uA), schematic |  |  | 0.000212 |  |  | <= 0.02 at ff | wake |
 | one bitcell in standby, bitlines high (pA) |  |  | 18.38 |  |  | <= 1000 at ff | cell_leak |
-| standby model against the transistors, 1.8 / 1.98 V (%) | 0.17 |  | 0.04 |  |  | <= 15 at tt and ff | model |
-| standby model against the transistors at V_ret (%) | 3.10 |  | 0.001 |  |  | <= 15 (aim 5) at tt and ff | model |
+| standby model against the transistors, 1.8 / 1.98 V (%) | 0.22 |  | 0.04 |  |  | <= 15 at tt and ff | model |
+| standby model against the transistors at V_ret (%) | 6.18 |  | 0.014 |  |  | <= 15 (aim 5, missed at tt: signoff/pending) at tt and ff | model |
+
+**What the drawn periphery changed.** The worst-corner figures of the CI run of 5d0d2f3 (the
+array block extracted, the rest of the periphery schematic with estimated wires, the smaller
+latch pair, pch_b's driver at W 6) beside those of 417ea16:
+
+| figure (worst corner) | periphery schematic, 5d0d2f3 | periphery drawn, 417ea16 |
+|---|---|---|
+| read access at ss, 0 after 1 (ns) | 2.893 | 3.068 |
+| split at sae at ss, nominal (mV) | 818.2 | 969.8 |
+| least split of the mismatch samples (mV), fs_cold | 510.8 | 502.1 |
+| offset sigma, worst (mV) | 8.18 (ff) | 6.17 (ff) |
+| split over offset sigma (goal sense_split_sigma) | 62.4 | 81.4 |
+| read-write power at tt (mW) | 0.198 | 0.267 |
+| standby at ff 1.98 V (nA) | 1.844 | 1.844 |
+| standby at V_ret, ff (nA) | 1.071 | 1.077 |
+| sleep's rise to VDDP under 50 mV, worst (ns) | 17.1 (sf_hot) | 17.8 (sf_hot) |
+| through charge at wake, worst (%) | 0.134 (ff) | 0.138 (ff) |
+| the model at V_ret, tt (%) | 2.75 | 6.18 |
+| CI on eight cores: wall, CPU | 3,015 s, 263.7 min | 4,289 s, 372.9 min |
+
+Read access, step by step at ss (`signoff sim signoff/erdkeep.toml read_access --corner ss` on
+each tree): 2.893 ns with the periphery schematic; 3.012 with the header and decoder from their
+extraction (the decoder's wordline 0.60 ns from wl_en, 0.50 on its schematic); 3.052 with the rwl
+line run along the array's lower edge to the decoder (13.5 fF more on rwl); 3.313 with the tiles
+extracted and the larger latch pair (wl_en 0.235 ns later: pch_b's drawn wiring, Read path);
+3.068 with pch_b's driver at W 12. Power at tt (function, `signoff sim ... function --corner tt`
+on copies of the tree): 0.209 mW with the header and decoder extracted; 0.212 with the larger
+latch and the tiles' schematic; 0.264 with the tiles extracted (pch_b's driver at W 6) and 0.267
+at W 12: the tiles' drawn wiring, on the control nets (pch_b 9.23 fF a tile, the read and write
+selects and sae 3.1-4.7 fF each) and on the bitlines (6.1-10.1 fF each, 28 of them), which swing
+every cycle, takes the function run's power up by a quarter. The standby parts at ff 1.98 V (the model
+bench's transistor parts in the CI run of 417ea16): the header 60.9 pA (60.8 on its schematic),
+the periphery's vdd pins 83.2 pA (the larger latch PMOS in their vdd wells; 79.4 pA with the
+smaller pair, a model run on commit 39825c5), the array block 1.615 nA, the wake block 88.5 pA.
 
 The read SNM and write-margin rows are of the bitcell, unchanged since the CI run of 2c2af1d;
 this run gave the same worst figures (160.58 mV at sf_hot, 505.58 mV at fs_cold). The hold SNM at
 V_ret is signoff/bitcell.toml's (Retention supply). The least split at sae over the largest offset
-sigma (goal sense_ratio, read_access's split) is 73.3, against at least 6; the least split of the
-mismatch samples (sense_split_mc) over that sigma is 62.1 (goal sense_split_sigma: at least 7,
-met; at most 10, missed: signoff/pending).
+sigma (goal sense_ratio, read_access's split) is 107.0, against at least 6; the least split of the
+mismatch samples (sense_split_mc) over that sigma is 81.4 (goal sense_split_sigma: at least 7,
+met; at most 10, missed: signoff/pending). The CI run of 417ea16 gives them.
 
 ## Bitcell and the sizing technique
 
@@ -357,7 +378,8 @@ block from its extraction with the decoder, row 15 read in column 15 (holding 1)
 (holding 0), every other cell of both columns holding the opposite value. Its row
 sense_split_mc (30 mismatch samples a corner, CI run of d5c1cec): least split at sae 606.3 (tt),
 666.6 (ss), 629.9 (ff), 605.0 (sf_hot) and 509.0 mV (fs_cold), the least 62.1 sigma of the latch's
-largest offset sigma (8.19 mV at ff, row sa_sigma): the row's 7-sigma floor has a wide margin,
+largest offset sigma (8.19 mV at ff, row sa_sigma; with the drawn periphery and the larger latch
+pair, CI run of 417ea16: least 502.1 mV at fs_cold, 81.4 sigma of 6.17 mV): the row's 7-sigma floor has a wide margin,
 and the plan's 10-sigma ceiling (goal sense_split_sigma) is missed, with its analysis and attempts
 on signoff/pending and in docs/failures.md (F19, F22 to F25).
 
@@ -733,8 +755,8 @@ wl_en, s rises 149 against 110 ps later, sb falls 105 against 87 ps, wl15 rises 
 ps. The extracted wiring (sum of the capacitors on each net, `signoff extract
 signoff/decoder.toml decoder`): en_b 14.4 fF (its met2 rail up 29 um and the 17 en_b poly lines,
 3.4 um each), wl_en 4.5, pa3 13.3, pb3 12.8, a1 7.9, a3 4.8, slp 6.5, s and sb of a row 1.0 and 0.9, each
-wordline's own wire 1.0 fF. The macro (signoff/erdkeep.toml) still simulates the decoder's
-schematic: its read path has not been run with this extraction.
+wordline's own wire 1.0 fF. The macro (signoff/erdkeep.toml) simulates this extraction since
+commit 39825c5 (its read path: Read path and Figures).
 
 Wire loads: the array's estimated loads (bitlines, wordlines, the replica lines) are gone from
 cells/wires.spice; the decks that include erdkeep.spice simulate the array's extraction instead
@@ -1012,15 +1034,19 @@ tt), the deepest VDDP dip 30.8 mV (limit 90), the highest unselected wordline 30
 
 ## Open items
 
-What stays open is on signoff/pending: the row standby_ret (standby at V_ret, 1.072 nA at ff
+What stays open is on signoff/pending: the row standby_ret (standby at V_ret, 1.077 nA at ff
 against 0.8 nA, out of reach with this cell after three recorded attempts: docs/standby_notes.md);
 the planted circuit fault strong_pullup, a listed miss (its patch reaches the bitcell's schematic,
 not its drawing, which the benches simulate); the split's 10-sigma ceiling (goal
-sense_split_sigma, missed after three recorded attempts); and two stretch rows, the tt function
-run's time and CI's time (docs/runtime.md). The header, the row
-decoder and the column-slice tile are drawn and judged in their own configurations, but the
-macro's benches still simulate their schematics with estimated wires (the two VDDP-discharge
-decks probe the discharge by device name, which the header's extraction does not keep: failure
-HD1; the array's rwl line does not yet reach the decoder's rwl pin). Not rerun on this tree's circuits: the pin-timing
+sense_split_sigma, missed after three recorded attempts); and three stretch rows, the model's 5%
+aim at V_ret at tt (6.18%, cause not traced), the tt function run's time and CI's time
+(docs/runtime.md; on two cores CI now needs at least 186 minutes). The header, the row decoder and
+the column-slice tile are drawn, judged in their own configurations and simulated from their
+extraction in every macro bench; the control, the column registers and the wake block stay
+schematic. Not drawn yet: bit 7's slice as the tile (it is still drawn in the array block's band,
+beside the replica column's own devices), a top level that joins the blocks (the bitlines from
+the band to the tiles, the rails, the control nets' joins: cells/wires.spice), the tile's bitline
+wiring balance (bl0 6.1 against blb0 10.1 fF), and a path from sae into the decoder's rows that
+would end the read wordline at sae (Read path). Not rerun on this tree's circuits: the pin-timing
 ladders, the power per access and the macro's crossings (their sections say on which circuits
 they ran).

@@ -74,6 +74,34 @@ configuration (signoff run -j 1, one core, beside CI's others): header 8 s and d
 heavy on the machine) took 3,015 s and 263.7 CPU minutes; on two cores that is at least 132
 minutes. On signoff/pending (ci_time).
 
+## The periphery drawn
+
+The CI run of commit 417ea16 (`.ci/run` on a clean clone, all eight cores, nothing else heavy on
+the machine; the header, the decoder and the seven column-slice tiles simulated from their
+extraction in every macro deck): 4,289 s wall and 372.9 CPU minutes, 382.9 core-minutes in run
+folders; erdkeep 4,278 s, bitcell 480 s, colslice 308 s, array 152 s, decoder 17 s, header 14 s.
+On two cores that is at least 186 minutes: over CI's 120 (signoff/pending, ci_time).
+
+| configuration: bench (runs) | core-minutes, 417ea16 | 5d0d2f3's periphery schematic (d5c1cec's spans) | budget |
+|---|---|---|---|
+| erdkeep: function (5) | 118.2 (22.0-25.3 a corner) | 86.6 | 125 |
+| erdkeep: sense_split (150) | 90.9 | 62.8 | 95 |
+| erdkeep: retention (5) | 72.7 | 47.6 | 75 |
+| erdkeep: sa_offset (150) | 24.4 | 15.9 | 26 |
+| erdkeep: read_access (5) | 19.9 | 12.7 | 21 |
+| bitcell: hold_snm (510) and its fault | 15.2 | 11.5 | 16 |
+| erdkeep: model (4) | 9.9 | 8.6 (89d7939) | 12 |
+| colslice: sa_offset (30) | 9.8 | | 11 |
+| array: array_read (10) | 4.4 | 4.1 | 5 |
+| erdkeep: the rest | 17.0 | 12.9 | 18 |
+| all | 382.9 | 263.7 CPU minutes | |
+
+Every macro bench grew by 40-60%: each deck now holds the decoder's extracted nets (645
+capacitors), the seven tiles' (about 120 fF of wiring each on their own nets) and the header's,
+in place of the schematic blocks with one estimated capacitor a control net; the devices are the
+same. The budgets above are the new figures with a few percent over; the function bench's
+time-out (90 minutes a corner) stands. Nothing here was cut to win the time back.
+
 ## Studies of the macro decks' run time
 
 In the CI run of commit 2c2af1d (.ci/run on a clean clone, with the model, BIST and flow benches
