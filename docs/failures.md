@@ -568,6 +568,17 @@ Each entry: what was seen, why, what changed. Figures are schematic simulations 
   current; model/reference.py, VDDP_METERED): the model bench at tt, both supplies, 3.3 minutes
   (27 before); the ff 1.2 V point runs and holds every cell.
 
+## M7. The model bench stopped at tt once the slices came from the drawn tile
+- Seen: `signoff sim signoff/erdkeep.toml model --corner tt` with the column slices from the
+  tile's extraction: "KeyError: 'xsn1'" in model/readerr.py; the V_ret point, which has no read
+  error part, ran.
+- Cause: the read-error part took the latch pairs' W and L from the colslice subcircuit by the
+  schematic's device names (Xsn1, Xsn2, Xsp1, Xsp2); the extraction names its devices in its own
+  order (X0, X9, ...).
+- Fix: the pairs found by their nets (gate on the other latch node, drain and source on its own
+  node and on foot or vddp), fingers of one half taken together; tests/test_model.py holds a
+  case with extraction-style names and a split half, and one with a half missing.
+
 ## HD1. The VDDP discharge bench stopped at its first time step on the drawn header (ss)
 - Seen: benches/vddp_discharge.sp with the header block from its extraction (a configuration
   listing the header's layout and the wake block's schematic, `signoff sim ... vddp_discharge
