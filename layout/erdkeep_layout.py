@@ -19,14 +19,14 @@ Wires: bl, blb, vdd and two vss lines run up the cell in met1; the wordline runs
 (the poly gates reach it at each edge, so no poly carries the wordline); a met2 vss strap on the
 lower edge joins the two vss lines and meshes the array's ground.
 
-Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells
-whose wordline straps all reach a met3 rwl line up the column, one via2 each; the line turns
-under row 0 and runs left along the array's lower edge to the decoder's rwl pin at the left
-edge. A met2 vdd strap over the top joins the columns' vdd lines. Under the cells one band holds bit 7's slice and the
-replica column's own devices with the sense enable they fire: a p row in three n-wells (vddp,
-vdd, vddp: P_WELLS), its pfet_01v8_hvt (HVT) under one hvtp region, and an n row, each device (or
-finger of a wide one) on its own diffusion, every terminal in met1 straight up or down to a met2
-track of its net (see Band).
+Array block: the 16 x 16 cells; 1.2 um to their right the replica column, 16 replica cells whose
+wordline straps all reach a met3 rwl line up the column, one via2 each; the line turns under row
+0 and runs left along the array's lower edge to the decoder's rwl pin at the left edge. A met2
+vdd strap over the top joins the columns' vdd lines. Under the cells one band holds bit 7's
+slice and the replica column's own devices with the sense enable they fire: a p row in three
+n-wells (vddp, vdd, vddp: P_WELLS), its pfet_01v8_hvt (HVT) under one hvtp region, and an n row,
+each device (or finger of a wide one) on its own diffusion, every terminal in met1 straight up
+or down to a met2 track of its net (see Band).
 
 Header block (33.69 x 43.115 um): the header's 60 fingers in one row in their n-well along the
 upper edge, the hdr_off bar under them, the VDDP discharge, and VDDP's decap in five rows of six
