@@ -10,8 +10,8 @@ split: the least of the two reads (a 1 and a 0, row 15 through bit 7's slice) of
     sense_split_mc runs the same deck over 30 mismatch samples, which CI's time affords there and
     not twice.
 sigma_offset: the latch's NMOS pair (cells/colslice.spice Xsn1, Xsn2, as $SIGNOFF_NETLIST gives
-    them: the drawn tile's extraction, found by their nets), by the kit's Pelgrom terms: in libs.tech/combined/continuous/models_fet.spice the
-    sky130_fd_pr__nfet_01v8 subcircuit draws its threshold shift as
+    them: the drawn tile's extraction, found by their nets), by the kit's Pelgrom terms: in
+    libs.tech/combined/continuous/models_fet.spice the sky130_fd_pr__nfet_01v8 subcircuit draws its threshold shift as
         sw_mm_vth0 * AGAUSS(0, 1, 1) / sqrt(l * w * mult), times the bin's geometry factor
         (0.008*8/l + 0.992) * (0.035*7/w + 0.965) * (0.001*56/(w*l) + 0.999),
     with sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-3 V um in models_global.spice ("Matching

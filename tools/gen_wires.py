@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Writes cells/wires.spice: the estimated wire loads of the periphery's nets between blocks that
 are not drawn, one capacitor a net to vss (the control nets' joins between the drawn blocks,
-cclk across the column registers, wl_en from the control to the decoder). The drawn decoder carries wl_en's enable rail up its rows in its own
-extraction. Lengths come from the
-floorplan at the drawn bitcell pitch; the capacitance per um, 0.12 fF/um, is an estimate for a
-metal-2 line between neighbours. The drawn array block's own nets (bitlines, wordlines, the
-replica column's lines, and the control nets inside its band) come from its extraction."""
+cclk across the column registers, wl_en from the control to the decoder). The drawn decoder
+carries wl_en's enable rail up its rows in its own extraction. Lengths come from the floorplan
+at the drawn bitcell pitch; the capacitance per um, 0.12 fF/um, is an estimate for a metal-2
+line between neighbours. The drawn array block's own nets (bitlines, wordlines, the replica
+column's lines, and the control nets inside its band) come from its extraction."""
 import sys
 from pathlib import Path
 
@@ -18,14 +18,11 @@ SLICE_W = 2 * CELL_W               # a column slice spans two bitcell columns
 # to the tiles' edge and from the tiles to the band, by estimate 20 um
 JOIN = 20
 PERIPH_NETS = [
-    ("pch_b", 1, JOIN, "from the control to the drawn tiles and the band"),
-    ("rsel0_b", 1, JOIN, "from the control to the drawn tiles and the band"),
-    ("rsel1_b", 1, JOIN, "from the control to the drawn tiles and the band"),
-    ("wsel0", 1, JOIN, "from the control to the drawn tiles and the band"),
-    ("wsel1", 1, JOIN, "from the control to the drawn tiles and the band"),
+    *[(net, 1, JOIN, "from the control to the drawn tiles and the band")
+      for net in ("pch_b", "rsel0_b", "rsel1_b", "wsel0", "wsel1")],
     ("sae", 1, JOIN, "from the band's sense-enable driver to the drawn tiles"),
     ("cclk", 1, 8 * SLICE_W + 40, "across the column registers (not drawn) and the control"),
-    ("wl_en", 1, 20, "from the control to the drawn decoder's pin"),
+    ("wl_en", 1, JOIN, "from the control to the drawn decoder's pin"),
 ]
 
 
