@@ -29,7 +29,7 @@ corners named there, now on the array's extraction.
 | DR-18 CI passes 30 minutes | .ci/run prints its wall time; configurations side by side (Makefile: five cores for erdkeep, one for each drawn block); decks with checks as control loops, only the checked nodes saved; the access decks' operating point straight to gmin stepping (noopiter); circuit faults aimed at write_margin (strong_pullup, schematic only, a listed miss; swapped_pg_pu, drawn as well, caught) | open: 4,189 s on 8 cores (.ci/run on a clean clone, commit 2c2af1d; 3,434 s at c6d05f2 before the model, BIST and flow benches): the function runs on the extracted array take 20-26 minutes each, the model at tt 14, and the 150 runs of sense_split ~47 s each; where the time and memory go is in the docs/runtime.md and docs/failures.md, F20 (signoff/pending, ci_time) |
 | DR-19 the cell is not sized at the technique's best ratio | cell-level sweep, 366 candidates, neighbours one grid step away (make sweep, docs/sweep.md, docs/plots/cell_sweep.png); read_snm and write_margin under mismatch on the four best | met: PD 1.0/0.25, PG 0.55/0.15, PU 0.42/0.5 adopted at 2.12e7 (read 120.1 uA at ss, 5.66 pA a cell at ff), against 4.99e6 for the former cell (32.2 uA, 6.45 pA) |
 | DR-20 V_ret is set over the wrong corners | bench hold_snm (wordline and bitlines at 0 V) on the extracted bitcell, 50 samples, every corner's process at -40 and 85 C, 0.10 to 0.70 V (make vret-grid, docs/vret.md); rows hold_snm_ret and hold_snm_ret_nominal at V_ret at both temperatures (signoff/bitcell.toml, CI); planted fault pullup_hvt caught by the nominal row | met: V_ret = 0.55 V, least mean - 3 sigma 70.9 mV at kit sf -40 C (35.6 mV at 0.50 V); DRV 0.135 to 0.455 V (kit sf -40 C the highest); signoff run signoff/bitcell.toml SIGNOFF PASS at 8aee29d and in the CI run of d5c1cec (hold_snm_ret 70.9 mV, the fault caught) |
-| DR-21 VDDP is not collapsed when vdd is lowered soon after sleep rises | cells/header.spice: nfet_01v8 W 4 L 0.25 from VDDP to vss, gate hdr_off; bench vddp_discharge (the wake block driving the header, ~6 pF on VDDP; sleep entry, vdd ramped to V_ret 100 ns after sleep rises and back, wake, settled sleep) with rows vddp_discharge (<= 50 ns), vddp_retention (<= 50 mV), vddp_through (<= 1%); the retention bench's second sleep at V_ret (t_ret = 100 ns, 100 ns ramps, the array extracted) with rows vddp_at_ramp (<= 50 mV) and wl_ret (<= 150 mV), printing max(VDDP - vdd), the bitlines at the ramp's end and the q peaks; every corner, CI | met (CI run of d5c1cec): VDDP under 50 mV 13.1-17.1 ns after sleep rises; 0.06-0.18 mV when the supply starts down; VDDP at least 550 mV under vdd over the ramps; wordlines under 11.5 mV; 256 bits and 0 lost at every corner. The bitlines stand up to 193 mV over the lowered supply at ss -40 C (datasheet, Retention supply). The floating latches of failure M3 now sit at the rail's 0 V: the model's error at ff from -1.20% to +0.04% |
+| DR-21 VDDP is not collapsed when vdd is lowered soon after sleep rises | cells/header.spice: nfet_01v8 W 4 L 0.25 from VDDP to vss, gate hdr_off; bench vddp_discharge (the wake block driving the header, ~6 pF on VDDP; sleep entry, vdd ramped to V_ret 100 ns after sleep rises and back, wake, settled sleep) with rows vddp_discharge (<= 50 ns), vddp_retention (<= 50 mV), vddp_through (<= 1%); the retention bench's second sleep at V_ret (t_ret = 100 ns, 100 ns ramps, the array extracted) with rows vddp_at_ramp (<= 50 mV) and wl_ret (<= 150 mV), printing max(VDDP - vdd), the bitlines at the ramp's end and the q peaks; every corner, CI | met (CI run of d5c1cec): VDDP under 50 mV 13.1-17.1 ns after sleep rises; 0.06-0.18 mV when the supply starts down; VDDP at least 550 mV under vdd over the ramps; wordlines under 11.5 mV; 256 bits and 0 lost at every corner. The bitlines stand up to 193 mV over the lowered supply at ss -40 C (datasheet, Retention supply). The floating latches of failure M3 now sit at the rail's 0 V: the model's error at ff from -1.20% to +0.04%. On the drawn header (its extraction; the discharge's current read on a copy of the device in the bench, failure HD1), CI run of 417ea16: 13.6-17.8 ns, VDDP at most 9.9 mV through the V_ret ramps, through charge at most 0.138%, 0.08-0.17 mV when the supply starts down |
 | DR-22 The views and the V_ret rows push CI to its 120-minute limit | the V_ret sleep is the retention bench's second sleep (no new macro bench; +0.4 us of quiet transient, clk stopped); the V_ret grid, the hold butterfly and the supply and temperature curves are make targets with recorded runs; .ci/run prints each configuration's seconds, each bench's core-minutes (tools/ci_times.py, from signoff's run folders) and CI's CPU time; each bench's budget in docs/runtime.md | open: CI run of d5c1cec 3,501 s on six cores, 286.8 CPU-minutes; a clean-clone run of 89d7939 bound to two cores took 7,722 s (128.7 minutes, 256.5 CPU minutes; docs/runtime.md): over the 120 minutes on two cores, on signoff/pending (ci_time); with the periphery drawn and simulated from its extraction, the CI run of 417ea16 took 4,289 s on eight cores and 372.9 CPU minutes (at least 186 minutes on two cores) |
 | DR-23 The standby budgets do not follow from their parts | the model prints the periphery's vdd pins block by block (decoder, control, slices, registers) beside the transistors' and the discharge device's current; the vdd NANDs are gone (pch_b and the read-mux selects come from gates on VDDP, 0 V in sleep; the NAND's NMOS at L 0.25 is moot); the budget at V_ret tested against cell_leak's and the model's cell parts | met at 1.98 V: 1.847 nA at ff (budget 1.9; 2.52 before), the cells 1600 pA, header 60.8, vdd-well devices 95, wake 88.5 (model, CI run of d5c1cec). Missed at V_ret: 1.072 nA at ff 0.55 V against 0.8 (signoff/pending, standby_ret): the cells alone draw 915 pA there, because the floating bitlines' pass-gate flow, not the pull-down's subthreshold current, is the cell's largest term (docs/standby_notes.md); power 0.590 nW, 8.5 times under 5.0 nW, not 10 |
 | DR-24 A behavioural model with x on an access while not ready fails the bench it is checked against | the Verilog model of the macro (architecture, integrator's views) | open: not built yet; it comes with the integrator's views, after the periphery is drawn |
