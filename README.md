@@ -76,7 +76,7 @@ figures with the periphery schematic (CI run of 5d0d2f3) beside these.
 | drawn area, the blocks' own figures | | 9903.7 um2: array 4394.0, decoder 1147.4, header 1452.5, seven tiles 2909.8 (the tile 415.7) | | none |
 | model's standby against the transistors (bench model) | | +0.04% at ff, +0.22% at tt; at V_ret +0.014% at ff, -6.18% at tt (8.18 against 8.72 pA; the aim of 5% missed, signoff/pending) | tt, ff; and at 0.55 V | <= 15% (aim 5% at V_ret) |
 | setup / hold at the pins, worst group | | 0.035 / 0.433 ns passed, -0.22 / 0.22 ns failed (a, we, ce; benches pins_*, outside CI, on commit 40bc30b's circuits) | ss (worst) | none |
-| energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ (bench power, outside CI, on commit c6d05f2's circuits) | tt | none |
+| energy a write / a read at 50 MHz | | 3.51 / 4.45 pJ on commit c6d05f2's circuits with the periphery schematic (bench power, outside CI); not this tree's: its drawn periphery draws about a third more (read-write power 0.198 against 0.267 mW, CI runs of 5d0d2f3 and 417ea16) | tt | none |
 | March C- BIST: clean array, stuck-at bit, unknowns after reset (bench bist) | logic (Icarus, cocotb, CI run): passes, flags word 13 bit 5, 0 unknown | | no corner | 1, 1, 0 |
 | BIST flow (bench bist_flow: OpenROAD, sky130hd, 20 ns, 5% derate): setup / hold slack, route violations | | 4.663 / 0.475 ns slow, 5.512 / 0.276 ns fast, 0 violations (routed block, its parasitics) | slow, fast Liberty | >= 0, 0 |
 
