@@ -1049,8 +1049,6 @@ schematic. Not drawn yet: bit 7's slice as the tile (it is still drawn in the ar
 beside the replica column's own devices), a top level that joins the blocks (the bitlines from
 the band to the tiles, the rails, the control nets' joins: cells/wires.spice), the tile's bitline
 wiring balance (bl0 6.1 against blb0 10.1 fF), and a path from sae into the decoder's rows that
-would end the read wordline at sae (Read path). The power per access does not hold for this tree:
-its table is of commit c6d05f2's circuits with the periphery schematic, and the drawn periphery
-draws about a third more (read-write power at tt 0.198 against 0.267 mW, CI runs of 5d0d2f3 and
-417ea16); bench power was not run on this tree. Not rerun on this tree's circuits: the pin-timing
-ladders and the macro's crossings (their sections say on which circuits they ran).
+would end the read wordline at sae (Read path). The power per access does not hold for this tree
+(its section says why); bench power was not run on it. Not rerun on this tree's circuits: the
+pin-timing ladders and the macro's crossings (their sections say on which circuits they ran).
